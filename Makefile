@@ -1,0 +1,58 @@
+SHELL := /bin/bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
+
+PYTHON_SYSTEM := $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+BUILD := build/ltsa
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+.PHONY: all sizing netlist layout signoff test clean
+
+all: signoff
+
+sizing: $(BUILD)/sizing.tcl
+netlist: $(BUILD)/ltsa.spice
+layout: $(BUILD)/ltsa.gds
+
+$(VENV)/installed: pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON_SYSTEM) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# the build steps need only the standard library, so they run without the virtual environment
+$(BUILD)/sizing.tcl: sizing/ltsa.toml citsam/sizing.py
+	mkdir -p $(BUILD)
+	$(PYTHON_SYSTEM) -m citsam sizing $< --tcl $@
+
+# xschem takes the port order from ltsa.sym beside the schematic; it can stop with no netlist
+# where HOME has no .xschem folder
+$(BUILD)/ltsa.spice: xschem/ltsa.sch xschem/ltsa.sym
+	mkdir -p $(BUILD) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(BUILD) --tcl 'set undo_type memory; set top_is_subckt 1' xschem/ltsa.sch
+	grep -qx '\.subckt ltsa bl blb outp outn clk en vdd vss' $@ || { echo '$@: no .subckt ltsa in the port order of xschem/ltsa.sym' >&2; exit 1; }
+
+# Magic returns 0 after a Tcl error, so the outputs are removed first and looked for afterwards
+$(BUILD)/ltsa.gds $(BUILD)/ltsa.lef &: mag/ltsa.tcl $(BUILD)/sizing.tcl
+	rm -f $(BUILD)/ltsa.gds $(BUILD)/ltsa.lef $(BUILD)/ltsa.mag
+	LTSA_SIZING=$(BUILD)/sizing.tcl LTSA_OUT=$(BUILD) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) mag/ltsa.tcl </dev/null >$(BUILD)/magic.log 2>&1 \
+		|| { tail -20 $(BUILD)/magic.log; exit 1; }
+	@if grep -q "^Error" $(BUILD)/magic.log || [ ! -s $(BUILD)/ltsa.gds ] || [ ! -s $(BUILD)/ltsa.lef ]; then \
+		tail -20 $(BUILD)/magic.log; echo "layout: Magic did not write the GDS and LEF"; exit 1; fi
+
+signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice
+	signoff run signoff/ltsa.toml
+
+test: $(VENV)/installed $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice
+	$(VENV)/bin/python -m pytest -q
+	signoff run signoff/ltsa.toml
+
+clean:
+	rm -rf build

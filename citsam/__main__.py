@@ -1,0 +1,5 @@
+import sys
+
+from citsam.cli import main
+
+sys.exit(main())

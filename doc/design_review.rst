@@ -1,0 +1,214 @@
+Design review findings
+======================
+
+The table below lists the ten findings of *Design review of the sense
+amplifier plan*, which examined the plan before any design work began. For
+each finding it gives the failing case, the fix that the plan took, and the
+test or run that covers it in this repository. Most of those tests and runs are
+not built yet, and the entry names the issue that builds them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 30 26 22
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Covered by
+   * - 1\. Energy row fails at the first starting sizing
+     - high
+     - With two identical cycles and a full reset, the first sizing drew 79 to
+       107 fJ over the seven corners against the 80 fJ of the energy row. The
+       recharge of about 43 fF of low output from its bitline costs about
+       63 fJ by itself, more than the plan's estimate, which left out the
+       junctions.
+     - Energy against decision time is named as the binding trade. A new
+       starting sizing sits at the edge of both rows, and the sizing search
+       holds energy at ff, 125 C and decision time at ss, 125 C as hard
+       constraints and reports the Pareto front when no trial meets both.
+     - Not built yet. Issue 4 builds the read bench (rows energy and
+       decision_time at seven corners), and issue 6 builds the sizing search
+       and its Pareto front.
+   * - 2\. Output reset through P3/P4 lets the cycle length fake rows 2 and 3
+     - high
+     - The low output recharges through P3 or P4 in 4.1 to 5.3 ns. With a
+       6 ns period at tt, the next cycle began with 139 mV left at the latch,
+       and decision_time read 184 ps instead of 252 ps and energy 69 fJ
+       instead of 85 fJ.
+     - The read bench alternates the input sign and fails the measure when
+       V(outp) − V(outn) at the CLK rise is more than 1 mV from the input.
+       The CLK-low time comes from the sizing file and is published as a
+       minimum. The sizing search includes the reset.
+     - Not built yet. Issue 4 builds the read bench's reset check with a case
+       of too short a CLK-low time that must fail the measure.
+   * - 3\. The read bench did not apply 50 mV to the latch
+     - medium
+     - A sink sized as cbl·dvin left 31 to 34 mV on the bitlines and 20 to
+       25 mV at the outputs, because P3 and P4 share the charge with the
+       output nodes. decision_time at ss, 125 C then read 392 ps for a
+       weaker input than the row states.
+     - The sink stops through a voltage-controlled switch at Vpc − dvin, and
+       the outputs settle before CLK rises. The reset check also catches an
+       input that has not arrived.
+     - Not built yet. Issue 4 builds the reset check and the known-answer
+       stand-in cells for the bench.
+   * - 4\. Pass-device mismatch uses up the margin of row 6 at 0.7 VDD
+     - medium
+     - At 0.55/0.35, P3 and P4 have a sigma(ΔVt) of about 35 mV and move the
+       trip point by about 0.1 mV per mV near 0.7 VDD. That leaves 2 to
+       3.4 mV of offset outside the two-term model, and puts sigma_model and
+       sigma_ratio between −3 % and −11 %.
+     - Row 6 with margin is a constraint of the sizing search, and the P3/P4
+       area is free. The model keeps the form of the specification.
+     - Not built yet. Issue 5 builds the fit bench at seven corners and four
+       levels, and issue 6 builds the sizing search with its row 6 margin.
+   * - 5\. CI would run past 60 minutes
+     - high
+     - A 100-copy wide deck of extracted copies took 59 s of CPU, 52 s of it
+       setup, so the fit runs cost about 70 core-minutes before the vtp_sign
+       fault repeats them. The whole run came to about 100 minutes on
+       2 cores.
+     - The fit bench simulates the four levels of a corner and seed in one
+       ngspice process and caches each copy's results under ``build/cache/``
+       by the SHA-256 of the deck text. Extracted decks hold 25 copies, N3
+       and N4 use few wide fingers, and offset_pc07 takes 20 samples. The
+       budget is about 94 core-minutes.
+     - The CI time recorded in the notes of each landing, first recorded by
+       the first landing. The fit bench's measured cost is recorded once
+       issue 5 builds the fit bench and its cache.
+   * - 6\. Sizing to the mean sigma ignores the 30-sample figure
+     - high
+     - The offset row judges \|mean\| + 3 sigma of 30 fixed samples, whose
+       sigma scatters by about 13 %. A true sigma of 9 mV fails with a
+       probability of 0.29, and 7.6 mV with a 3 mV mean fails with 0.09.
+     - The sizing aims at a true sigma of 7.0 mV or less and a mean of 2 mV
+       or less at every corner, about 1.2 um² per input device, which fails
+       with a probability below 0.01.
+     - Not built yet. Issue 6 builds the sizing search and its confirming
+       Monte Carlo, which reports that probability.
+   * - 7\. The planned input-pair order gives a systematic offset
+     - high
+     - In the row "dummy, N1, N2, N2, N1, dummy", outp owns both end drains
+       and outn only the centre one. The nominal offset was 4.7 to 14 mV,
+       1 fF on outp moved it by about 6 mV, and a dummy on an outp diffusion
+       failed LVS.
+     - Eight fingers in the order N1 N1 N2 N2 N2 N2 N1 N1, with end dummies
+       on tail and their gates on vss. An own check fails when outp and outn
+       differ by more than 0.2 fF of extracted capacitance.
+     - The layout of this landing draws the row in that order. It ties each
+       dummy's gate to tail as well, not to vss, because LVS drops only a
+       device whose gate, drain and source are joined, and a gate on vss
+       would leave a real gate capacitance between vss and tail. The checks
+       are not built yet. Issue 3 builds ``citsam check-symmetry`` with the
+       unbalanced_outputs fault, and ``citsam check-layout`` for the dummies
+       and the guard ring.
+   * - 8\. The area budget leaves no room for routing
+     - medium
+     - Stacking the input pair with island dummies and its ring, N3 and N4,
+       and the n-well with its ring made 5.41 × 14.42 um, which is 78 um²
+       and left 2 um² of the 80 um² row for rails, routing and pins.
+     - The input-pair row of finding 7, N3 and N4 beside its ring, and an
+       area budget for each part.
+     - The area row of ``signoff run signoff/ltsa.toml``, which this landing
+       builds. On the sizing of this landing that run reports 73.0 um² for
+       the bounding box, implants included, and the row is met. The layout
+       draws P1 and P2 in two fingers each so that the n-well fits its
+       share. Issue 6 builds the sizing search, which takes its area from
+       the layout generator.
+   * - 9\. sigma_ratio on 50 fresh samples scatters too much
+     - medium
+     - At 0.7 VDD, with 50 training and 50 fresh samples, the fresh
+       sigma_ratio had a standard deviation of 4.2 %. Each item fell outside
+       ±10 % with a probability of about 0.025, so one of twelve items failed
+       with about 0.27.
+     - sigma_ratio is taken on at least 100 training samples, where it equals
+       sqrt(R²) − 1 for least squares. sigma_model, the form that sees the
+       sign, is taken on at least 50 fresh samples.
+     - Not built yet. Issue 5 builds the unit test of the sigma_ratio
+       identity and the fit bench.
+   * - 10\. The magnitude of vth folds PMOS thresholds at ff, 125 C
+     - medium
+     - At ff and 125 C, ngspice reports pfet_01v8_lvt thresholds of
+       +0.025 V at 5/0.35 and −0.031 to −0.042 V at 1 to 3 um. Taking
+       magnitudes flips Diff(Vtp) there, and b came out near −1.2 at
+       0.7 VDD against a positive b at the other corners.
+     - Thresholds keep the sign that ngspice reports, and
+       Diff(Vtp) = vth(P2) − vth(P1).
+     - Not built yet. Issue 5 builds the unit test with negative PMOS
+       thresholds.
+
+Cases from a second reading of the plan
+=======================================
+
+A second reading of the plan raised the case below without a simulation. It
+was then checked with one short run.
+
+1. The energy row credits back the clock energy
+-----------------------------------------------
+
+The case
+   The read bench counts the energy of every supplying source as the integral
+   of v·i over the cycle. CLK is an ideal source, so it takes back on the fall
+   the energy it gave the gate capacitance on the rise, and its net figure is
+   near zero. A real clock driver returns nothing and draws C·VDD² from its
+   supply. The case estimated about 10 fF of clock load on N3, P3 and P4,
+   which is about 14 fJ for each cycle at 1.2 V.
+
+The run
+   The deck ``doc/studies/clock_energy.sp`` holds the clock-side devices at
+   their sizes in the sizing file, N3 (nfet_01v8_lvt, 5/0.15, 2 fingers) and
+   P3 and P4 (pfet_01v8_lvt, 0.6/0.35 each), at tt and 27 C. The drains and
+   sources of P3 and P4 sit at 1.2 V with their bodies on vdd, as while
+   sampling. The drain and source of N3 sit at 0 V, as with en high and N3
+   conducting, which gives N3 its largest channel charge. CLK is a pulse from
+   0 to 1.2 V with 50 ps edges, high for 1 ns in a 4 ns period, and the
+   second period is measured. The deck integrates with Gear's method, because
+   the positive part of the source current also collects trapezoidal ringing,
+   which inflates the figure at a coarse step. ngspice 45 expands
+   ``$PDK_ROOT`` in the ``.lib`` line, so only that variable needs to be set.
+   From the repository root::
+
+      mkdir -p /tmp/clock_energy
+      printf 'set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n' > /tmp/clock_energy/.spiceinit
+      deck=$PWD/doc/studies/clock_energy.sp
+      cd /tmp/clock_energy && ngspice -b "$deck"
+
+   The second line sets one thread and the kit's own ngspice settings, which
+   choose the model bin by finger width.
+
+The result
+   The case holds. The run prints these figures.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 60 20 20
+
+      * - Figure
+        - Printed as
+        - Value
+      * - Integral of v·i of the clock source over one period, as the energy
+          row now counts it
+        - e_vi_fj
+        - 0.06 fJ
+      * - VDD times the charge the source delivers while its current flows
+          out of it
+        - e_charge_fj
+        - 12.0 fJ
+      * - Gate capacitance implied by that charge
+        - c_implied_ff
+        - 8.3 fF
+
+   The clock load is 8.3 fF rather than the 10 fF of the case, so the energy
+   missed is 12.0 fJ and not 14 fJ. That is 15 % of the 80 fJ of the energy
+   row, and more than the 1.4 fJ between the row and the 78.6 fJ that the
+   plan gives for its starting sizing.
+
+What is done
+   The read bench is not built yet, and issue 4 builds it. The rule goes into
+   the read bench's description. The sources clk and en are counted as VDD
+   times the charge they deliver while their current is positive, with no
+   credit for returned charge. The bench integrates that figure with Gear's
+   method or a step fine enough that ringing does not reach it. The sizing
+   search uses the same figure. The case stays on the pending list until the
+   read bench exists.

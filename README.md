@@ -1,0 +1,73 @@
+# citsam
+
+citsam sizes a latch-type sense amplifier (`ltsa`) for SRAM reads by its measured mismatch sensitivity, and proves the sizing on a block that is drawn, extracted and signed off on sky130A.
+
+## The block
+
+Two cross-coupled inverters (N1/P1 and N2/P2) hold the outputs. The PMOS pass devices P3 and P4 connect the bitlines to the outputs while CLK is low. N3 is the clocked foot and N4 the enable. Every device is nfet_01v8_lvt or pfet_01v8_lvt, and every PMOS is at least 0.35 um long.
+
+| Port | Direction | Description |
+|---|---|---|
+| bl, blb | input | Bitlines, precharged to Vpc |
+| outp, outn | output | Latch outputs, outp on the bl side |
+| clk | input | Samples while low, decides while high |
+| en | input | Block enable |
+| vdd, vss | supply | 1.2 V and ground |
+
+The port order is `bl blb outp outn clk en vdd vss`.
+
+`sizing/ltsa.toml` holds every width, length and finger count, and the CLK-low time. Both views read it. `xschem/ltsa_sch.py` types the schematic `xschem/ltsa.sch` from it, and `mag/ltsa.tcl` draws the layout in Magic from it.
+
+| Device | W (um) | L (um) | Fingers |
+|---|---|---|---|
+| N1, N2 | 6 | 0.2 | 4 each |
+| P1, P2 | 2.5 | 0.35 | 2 each |
+| P3, P4 | 0.6 | 0.35 | 1 each |
+| N3 | 5 | 0.15 | 2 |
+| N4 | 8 | 0.15 | 4 |
+
+The input pair is one row of eight fingers in the order N1 N1 N2 N2 N2 N2 N1 N1, with a dummy finger at each end and a p+ guard ring around the row. Each dummy has its gate, drain and source on tail, so that LVS drops it as a shorted device. N3 and N4 share one diffusion beside the ring. P1 to P4 share one n-well with an n+ ring. The outp and outn buses lie on opposite sides of each row, and the clock line runs between a vss line and a vdd line so that it couples to neither bus.
+
+## Building and signing off
+
+The project needs `signoff`, the sign-off command of this machine, and the kit's tools on the path: ngspice, Magic, Netgen, KLayout and xschem. `PDK_ROOT` must name the folder that holds sky130A, and Python 3.11 or later must be installed.
+
+| Command | Does |
+|---|---|
+| `make` | Builds the schematic netlist and the layout from source and runs `signoff run signoff/ltsa.toml` |
+| `make test` | Sets up `.venv`, runs the tests with pytest, builds the block and runs `signoff run signoff/ltsa.toml` whole |
+
+Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, the best verdict is SIGNOFF OPEN, and no release is cut.
+
+The build writes into `build/`, which is never committed.
+
+| File | Made by |
+|---|---|
+| `build/ltsa/sizing.tcl` | `citsam sizing`, from the sizing file |
+| `build/ltsa/ltsa.spice` | xschem, from the schematic; LVS reads it |
+| `build/ltsa/ltsa.gds`, `build/ltsa/ltsa.lef` | Magic, from `mag/ltsa.tcl` |
+
+The committed LEF `lef/ltsa.lef` must equal the built one. After a change to the layout, copy the built LEF over it.
+
+## Sign-off configuration
+
+`signoff/ltsa.toml` includes `signoff/ltsa.limits.toml`, a byte-for-byte copy of the locked specification, and adds the library entry for the cell and the planted faults. `signoff/pending` lists every figure, cell and fault of the specification that is not met or not built yet, each with its reason.
+
+A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project.
+
+| Fault | Patch | Fails |
+|---|---|---|
+| pass_short | P3's source shorted to its drain in the layout generator | lvs |
+
+## Repository
+
+| Folder | Holds |
+|---|---|
+| `citsam/` | The Python package |
+| `sizing/` | The chosen sizing |
+| `xschem/` | Schematic, symbol and the script that types the schematic |
+| `mag/` | The Magic layout generator |
+| `lef/` | The committed LEF view |
+| `signoff/` | Configuration, locked limits copy, pending list |
+| `tests/` | pytest suites, `cases/` with the inputs written here, `faults/` with the planted faults |
+| `doc/` | Design review table and study decks |
