@@ -16,12 +16,9 @@ array set rule {
     pc_ndiff        0.19
     pc_pdiff        0.235
     pad_half        0.175
-    mcon_met1       0.03
-    mcon_met1_end   0.06
     ring_width      0.29
     ring_gap        0.3
     well_tap        0.18
-    tap_well        0.13
     well_ndiff      0.5
     diff_space      0.27
     bus_half        0.115
@@ -101,14 +98,13 @@ proc row_length {gates} {
     return [expr {$length + [region_length $previous 0]}]
 }
 
-# One diffusion with its gates, centred on y. Gates are {length width} pairs. Returns the gate
-# edges and the contact centres, and draws a contact with its li strip in every region.
+# One diffusion with its gates, centred on yc. Gates are {length width} pairs. Draws a contact
+# with its li strip in every region, and returns the gate edges, the contact centres and the end.
 proc fet_row {fet diff contact x0 yc gates} {
     set count [llength $gates]
     set x $x0
     set edges {}
     set centres {}
-    set spans {}
     for {set i 0} {$i <= $count} {incr i} {
         set left [expr {$i > 0 ? [lindex $gates [expr {$i - 1}] 1] : 0}]
         set right [expr {$i < $count ? [lindex $gates $i 1] : 0}]
@@ -125,8 +121,9 @@ proc fet_row {fet diff contact x0 yc gates} {
             }
         }
 
+        # the contact sits beside the narrower gate, or beside the only one
         set offset [expr {$::rule(contact_gate) + $::rule(contact) / 2.0}]
-        if {$i == 0 || ($left != $right && $left > $right)} {
+        if {$i == 0 || ($i < $count && $left > $right)} {
             set cx [expr {$x + $length - $offset}]
         } elseif {$i == $count || $left < $right} {
             set cx [expr {$x + $offset}]
@@ -137,7 +134,6 @@ proc fet_row {fet diff contact x0 yc gates} {
         draw $contact [expr {$cx - 0.085}] [expr {$yc - $half}] [expr {$cx + 0.085}] [expr {$yc + $half}]
         strip $cx [expr {$yc - $half - $::rule(li_contact)}] [expr {$yc + $half + $::rule(li_contact)}]
         lappend centres $cx
-        lappend spans [expr {$half + $::rule(li_contact)}]
         set x [expr {$x + $length}]
 
         if {$i < $count} {
@@ -151,7 +147,7 @@ proc fet_row {fet diff contact x0 yc gates} {
             set x [expr {$x + $gate_length}]
         }
     }
-    return [list $edges $centres $spans $x]
+    return [list $edges $centres $x]
 }
 
 proc gate_centre {edges index} {
@@ -244,8 +240,7 @@ set centre [expr {max($half_input, $half_pmos)}]
 set input_x [expr {$centre - $input_length / 2.0}]
 set pmos_x [expr {$centre - $pmos_length / 2.0}]
 
-# vertical plan
-# a poly contact keeps the diffusion spacing from its own row and from the ring's tap
+# vertical plan, where a poly contact keeps its spacing from its own row and from the ring's tap
 set n_zone [expr {$rule(pc_ndiff) + $rule(contact) + $rule(pc_pdiff)}]
 set p_zone [expr {$rule(pc_pdiff) + $rule(contact) + $rule(pc_ndiff)}]
 set input_bottom [expr {$rule(ring_width) + $n_zone}]
@@ -253,7 +248,7 @@ set input_top [expr {$input_bottom + $input_width}]
 set input_y [expr {($input_bottom + $input_top) / 2.0}]
 set pring_top [expr {$input_top + $n_zone + $rule(ring_width)}]
 # The clock runs between a vss line on the p+ ring and a vdd line on the n+ ring, so that it
-# couples to neither output bus.
+# couples to neither output bus. The gap leaves metal1 spacing around its via pads.
 set clk_y [expr {$pring_top + 0.24}]
 set well_bottom [expr {$pring_top + 0.3}]
 set pmos_bottom [expr {$well_bottom + $rule(well_tap) + $rule(ring_width) + $p_zone}]
@@ -262,7 +257,7 @@ set pmos_y [expr {($pmos_bottom + $pmos_top) / 2.0}]
 set well_top [expr {$pmos_top + $p_zone + $rule(ring_width) + $rule(well_tap)}]
 
 # input pair
-lassign [fet_row nfetlvt ndiff ndc $input_x $input_y $input_gates] in_edges in_contacts in_spans in_end
+lassign [fet_row nfetlvt ndiff ndc $input_x $input_y $input_gates] in_edges in_contacts in_end
 set gate_count [llength $input_gates]
 set last_gate [expr {$gate_count - 1}]
 set n2_first [expr {1 + $half_n1}]
@@ -289,19 +284,15 @@ set n_bottom_level [contact_level $input_bottom -1 $rule(pc_ndiff)]
 strap $in_edges $input_gates $input_y $n2_first $n2_last $input_top 1 $rule(pc_ndiff)
 strap $in_edges $input_gates $input_y 1 $half_n1 $input_bottom -1 $rule(pc_ndiff)
 strap $in_edges $input_gates $input_y [expr {$n2_last + 1}] [expr {$last_gate - 1}] $input_bottom -1 $rule(pc_ndiff)
-set outp_pcs {}
-set outn_pcs {}
 for {set i 0} {$i <= $gate_count} {incr i} {
     set x [lindex $in_contacts $i]
     switch [lindex $in_nets $i] {
         outn {
             poly_contact $x $n_top_level
-            lappend outp_pcs $x
             strip $x $n_bottom_level $input_y
         }
         outp {
             poly_contact $x $n_bottom_level
-            lappend outn_pcs $x
             strip $x $input_y $n_top_level
         }
     }
@@ -344,7 +335,7 @@ set foot_x [expr {$pring_x1 + $rule(ring_width) + $rule(well_ndiff)}]
 set foot_bottom [expr {max($rule(ring_width) + $rule(pc_ndiff) + 0.35, $clk_y - $rule(pc_ndiff) - $rule(contact) / 2.0 - $foot_width)}]
 set foot_top [expr {$foot_bottom + $foot_width}]
 set foot_y [expr {($foot_bottom + $foot_top) / 2.0}]
-lassign [fet_row nfetlvt ndiff ndc $foot_x $foot_y $foot_gates] foot_edges foot_contacts foot_spans foot_end
+lassign [fet_row nfetlvt ndiff ndc $foot_x $foot_y $foot_gates] foot_edges foot_contacts foot_end
 set n3_last [expr {$sizing(N3.fingers) - 1}]
 set n4_first [expr {$n3_last + 1}]
 set n4_last [expr {[llength $foot_gates] - 1}]
@@ -383,9 +374,9 @@ wire metal1 [expr {$tail_left - 0.145}] $input_y [expr {$tail_right + 0.145}] $i
 
 # pmos row
 set pmos_left_x $pmos_x
-lassign [fet_row pfetlvt pdiff pdc $pmos_left_x $pmos_y $left_gates] pl_edges pl_contacts pl_spans pl_end
+lassign [fet_row pfetlvt pdiff pdc $pmos_left_x $pmos_y $left_gates] pl_edges pl_contacts pl_end
 set pmos_right_x [expr {$pl_end + $rule(diff_space)}]
-lassign [fet_row pfetlvt pdiff pdc $pmos_right_x $pmos_y $right_gates] pr_edges pr_contacts pr_spans pr_end
+lassign [fet_row pfetlvt pdiff pdc $pmos_right_x $pmos_y $right_gates] pr_edges pr_contacts pr_end
 set p_top_level [contact_level $pmos_top 1 $rule(pc_pdiff)]
 set p_bottom_level [contact_level $pmos_bottom -1 $rule(pc_pdiff)]
 set p_ring_inner_top [expr {$pmos_top + $p_zone}]
@@ -481,6 +472,14 @@ foreach x [list $riser_outp $riser_outn] {
     wire metal2 $x 0 $x $p_top_level 0.13
 }
 
+# Each riser also lands on its drain strip in the other zone of the pmos row, so that the
+# bitline pads and the P3 and P4 gates see the same metal on outp as on outn.
+foreach {x level} [list $riser_outp $p_bottom_level $riser_outn $p_top_level] {
+    strip $x $pmos_y $level
+    mcon_at $x $level
+    via_at $x $level
+}
+
 # clock line between the rings, on to the N3 gates
 foreach x [list $x_bl $x_blb] {
     via_at $x $clk_level
@@ -488,9 +487,11 @@ foreach x [list $x_bl $x_blb] {
     wire metal2 $x $clk_y $x $clk_level 0.13
     via_at $x $clk_y
 }
-set clk_pin_x [snap [expr {($well_x1 + [lindex $clk_pcs 0]) / 2.0}]]
-wire metal1 [expr {$x_bl - 0.16}] $clk_y $clk_pin_x $clk_y $rule(bus_half)
-draw metal1 [expr {$clk_pin_x - 0.16}] [expr {min($clk_y, $foot_level) - 0.13}] \
+# the clock pin rises over N3, well away from the outn riser
+set clk_pin_x [lindex $clk_pcs end]
+set clk_join_x [snap [expr {($well_x1 + [lindex $clk_pcs 0]) / 2.0}]]
+wire metal1 [expr {$x_bl - 0.16}] $clk_y $clk_join_x $clk_y $rule(bus_half)
+draw metal1 [expr {$clk_join_x - 0.16}] [expr {min($clk_y, $foot_level) - 0.13}] \
     [expr {[lindex $clk_pcs end] + 0.185}] [expr {max($clk_y, $foot_level) + 0.13}]
 foreach x $clk_pcs { mcon_at $x $foot_level }
 
@@ -529,8 +530,6 @@ for {set x [expr {$nring_x0 - $rule(ring_width) / 2.0}]} {$x < $nring_x1 + $rule
 
 # inputs leave at the top edge on metal2
 set en_pin_x [lindex $en_pcs end]
-via_at $clk_pin_x $clk_y
-via_at $en_pin_x $foot_level
 foreach {x y} [list $x_bl $p_top_level $x_blb $p_top_level $clk_pin_x $clk_y $en_pin_x $foot_level] {
     via_at $x $y
     wire metal2 $x $y $x $well_top 0.13
