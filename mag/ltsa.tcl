@@ -373,8 +373,7 @@ set tail_right [lindex $clk_pcs end]
 wire metal1 [expr {$tail_left - 0.145}] $input_y [expr {$tail_right + 0.145}] $input_y $rule(power_half)
 
 # pmos row
-set pmos_left_x $pmos_x
-lassign [fet_row pfetlvt pdiff pdc $pmos_left_x $pmos_y $left_gates] pl_edges pl_contacts pl_end
+lassign [fet_row pfetlvt pdiff pdc $pmos_x $pmos_y $left_gates] pl_edges pl_contacts pl_end
 set pmos_right_x [expr {$pl_end + $rule(diff_space)}]
 lassign [fet_row pfetlvt pdiff pdc $pmos_right_x $pmos_y $right_gates] pr_edges pr_contacts pr_end
 set p_top_level [contact_level $pmos_top 1 $rule(pc_pdiff)]
