@@ -9,16 +9,18 @@ endif
 PYTHON_SYSTEM := $(shell command -v python3.11 || command -v python3)
 VENV := .venv
 BUILD := build/ltsa
+EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout signoff test clean
+.PHONY: all sizing netlist layout extract check-layout signoff test clean
 
 all: signoff
 
 sizing: $(BUILD)/sizing.tcl
 netlist: $(BUILD)/ltsa.spice
 layout: $(BUILD)/ltsa.gds
+extract: $(EXTRACTED)
 
 $(VENV)/installed: pyproject.toml
 	rm -rf $(VENV)
@@ -47,11 +49,19 @@ $(BUILD)/ltsa.gds $(BUILD)/ltsa.lef &: mag/ltsa.tcl $(BUILD)/sizing.tcl
 	@if grep -q "^Error" $(BUILD)/magic.log || [ ! -s $(BUILD)/ltsa.gds ] || [ ! -s $(BUILD)/ltsa.lef ]; then \
 		tail -20 $(BUILD)/magic.log; echo "layout: Magic did not write the GDS and LEF"; exit 1; fi
 
+$(EXTRACTED): $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice signoff/ltsa.toml
+	signoff extract signoff/ltsa.toml ltsa
+
+check-layout: $(VENV)/installed $(BUILD)/ltsa.gds $(EXTRACTED)
+	$(VENV)/bin/python -m citsam check-layout $(BUILD)/ltsa.gds
+	$(VENV)/bin/python -m citsam check-symmetry $(EXTRACTED)
+
 signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice
 	signoff run signoff/ltsa.toml
 
 test: $(VENV)/installed $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice
 	$(VENV)/bin/python -m pytest -q
+	$(MAKE) --no-print-directory check-layout
 	signoff run signoff/ltsa.toml
 
 clean:

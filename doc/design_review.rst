@@ -27,8 +27,8 @@ not built yet, and the entry names the issue that builds them.
        starting sizing sits at the edge of both rows, and the sizing search
        holds energy at ff, 125 C and decision time at ss, 125 C as hard
        constraints and reports the Pareto front when no trial meets both.
-     - Not built yet. Issue 4 builds the read bench (rows energy and
-       decision_time at seven corners), and issue 6 builds the sizing search
+     - Not built yet. Issue 11 builds the read bench (rows energy and
+       decision_time at seven corners), and issue 13 builds the sizing search
        and its Pareto front.
    * - 2\. Output reset through P3/P4 lets the cycle length fake rows 2 and 3
      - high
@@ -40,7 +40,7 @@ not built yet, and the entry names the issue that builds them.
        V(outp) − V(outn) at the CLK rise is more than 1 mV from the input.
        The CLK-low time comes from the sizing file and is published as a
        minimum. The sizing search includes the reset.
-     - Not built yet. Issue 4 builds the read bench's reset check with a case
+     - Not built yet. Issue 11 builds the read bench's reset check with a case
        of too short a CLK-low time that must fail the measure.
    * - 3\. The read bench did not apply 50 mV to the latch
      - medium
@@ -51,7 +51,7 @@ not built yet, and the entry names the issue that builds them.
      - The sink stops through a voltage-controlled switch at Vpc − dvin, and
        the outputs settle before CLK rises. The reset check also catches an
        input that has not arrived.
-     - Not built yet. Issue 4 builds the reset check and the known-answer
+     - Not built yet. Issue 11 builds the reset check and the known-answer
        stand-in cells for the bench.
    * - 4\. Pass-device mismatch uses up the margin of row 6 at 0.7 VDD
      - medium
@@ -62,7 +62,7 @@ not built yet, and the entry names the issue that builds them.
      - Row 6 with margin is a constraint of the sizing search, and the P3/P4
        area is free. The model keeps the form of the specification.
      - Not built yet. Issue 5 builds the fit bench at seven corners and four
-       levels, and issue 6 builds the sizing search with its row 6 margin.
+       levels, and issue 13 builds the sizing search with its row 6 margin.
    * - 5\. CI would run past 60 minutes
      - high
      - A 100-copy wide deck of extracted copies took 59 s of CPU, 52 s of it
@@ -85,7 +85,7 @@ not built yet, and the entry names the issue that builds them.
      - The sizing aims at a true sigma of 7.0 mV or less and a mean of 2 mV
        or less at every corner, about 1.2 um² per input device, which fails
        with a probability below 0.01.
-     - Not built yet. Issue 6 builds the sizing search and its confirming
+     - Not built yet. Issue 13 builds the sizing search and its confirming
        Monte Carlo, which reports that probability.
    * - 7\. The planned input-pair order gives a systematic offset
      - high
@@ -96,13 +96,17 @@ not built yet, and the entry names the issue that builds them.
      - Eight fingers in the order N1 N1 N2 N2 N2 N2 N1 N1, with end dummies
        on tail and their gates on vss. An own check fails when outp and outn
        differ by more than 0.2 fF of extracted capacitance.
-     - The layout of this landing draws the row in that order. It ties each
+     - Covered. The layout draws the row in that order, and ties each
        dummy's gate to tail as well, not to vss, because LVS drops only a
        device whose gate, drain and source are joined, and a gate on vss
-       would leave a real gate capacitance between vss and tail. The checks
-       are not built yet. Issue 3 builds ``citsam check-symmetry`` with the
-       unbalanced_outputs fault, and ``citsam check-layout`` for the dummies
-       and the guard ring.
+       would leave a real gate capacitance between vss and tail.
+       ``citsam check-symmetry`` sums every capacitor on outp and on outn in
+       the netlist that ``signoff extract`` writes, and fails when the totals
+       differ by more than 0.2 fF. ``make check-layout`` on the built block
+       reports 4.551 fF on outp and 4.586 fF on outn. The unbalanced_outputs
+       fault adds 0.98 fF to outp, and the faults check of ``signoff run``
+       shows the symmetry check failing on it. The section on the
+       symmetry check below compares that figure with the kit's constants.
    * - 8\. The area budget leaves no room for routing
      - medium
      - Stacking the input pair with island dummies and its ring, N3 and N4,
@@ -110,12 +114,14 @@ not built yet, and the entry names the issue that builds them.
        and left 2 um² of the 80 um² row for rails, routing and pins.
      - The input-pair row of finding 7, N3 and N4 beside its ring, and an
        area budget for each part.
-     - The area row of ``signoff run signoff/ltsa.toml``, which this landing
-       builds. On the sizing of this landing that run reports 73.0 um² for
-       the bounding box, implants included, and the row is met. The layout
-       draws P1 and P2 in two fingers each so that the n-well fits its
-       share. Issue 6 builds the sizing search, which takes its area from
-       the layout generator.
+     - Covered. The area row of ``signoff run signoff/ltsa.toml`` reports
+       73.0 um² for the bounding box, implants included, and the row is met.
+       ``citsam check-layout`` shows that this layout holds the row of
+       finding 7, with a dummy of the same length 0.280 um beyond each end
+       and an unbroken p+ tap ring around it. The layout draws P1 and P2 in
+       two fingers each so that the n-well fits its share. The sizing search,
+       which takes its area from the layout generator, is not built yet, and
+       issue 13 builds it.
    * - 9\. sigma_ratio on 50 fresh samples scatters too much
      - medium
      - At 0.7 VDD, with 50 training and 50 fresh samples, the fresh
@@ -205,10 +211,54 @@ The result
    plan gives for its starting sizing.
 
 What is done
-   The read bench is not built yet, and issue 4 builds it. The rule goes into
+   The read bench is not built yet, and issue 11 builds it. The rule goes into
    the read bench's description. The sources clk and en are counted as VDD
    times the charge they deliver while their current is positive, with no
    credit for returned charge. The bench integrates that figure with Gear's
    method or a step fine enough that ringing does not reach it. The sizing
    search uses the same figure. The case stays on the pending list until the
    read bench exists.
+
+The symmetry check against the kit's constants
+==============================================
+
+``citsam check-symmetry`` adds up the capacitors that Magic extracts, so its
+figure was set once against a calculation from the kit's constants. Magic's
+extraction rules for sky130A give metal2 over the substrate 17.5 aF/um² of
+area and 37.76 aF/um of edge. The study ``doc/studies/metal2_plate.tcl``
+extracts lone metal2 plates with the options that ``signoff extract`` uses.
+From the repository root::
+
+   mkdir -p /tmp/metal2_plate
+   study=$PWD/doc/studies/metal2_plate.tcl
+   cd /tmp/metal2_plate && magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc "$study" </dev/null
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Plate
+     - From the constants
+     - Magic
+   * - 10 × 10 um
+     - 3.260 fF
+     - 3.260 fF
+   * - 5 × 20 um
+     - 3.638 fF
+     - 3.638 fF
+   * - 3.5 × 3.5 um
+     - 0.743 fF
+     - 0.743 fF
+
+The unbalanced_outputs fault hangs the 3.5 × 3.5 um plate under the cell on
+the outp riser, which it joins along 0.26 um of edge, so the constants give
+0.72 fF for it. In the log of that fault from the faults check of
+``signoff run``, the symmetry check reports 5.530 fF on outp against 4.551 fF
+on the clean block, which is 0.98 fF more. The same patch was also built and
+extracted in a scratch copy of the repository, and a comparison of its
+capacitors with the clean block's showed outp to vss grown by 0.92 fF and
+outp to outn, tail, vdd and clk by 0.06 fF together. The lone plate has no
+neighbours, while in the block it lies along the vss rail and the substrate
+tap of the bottom edge. The extra coupling to vss was not split further. The
+block's figure is 1.35 times the calculated one, so a sum that counted a
+capacitor twice or dropped a side would stand out.

@@ -30,12 +30,13 @@ The input pair is one row of eight fingers in the order N1 N1 N2 N2 N2 N2 N1 N1,
 
 ## Building and signing off
 
-The project needs `signoff`, the sign-off command of this machine, and the kit's tools on the path: ngspice, Magic, Netgen, KLayout and xschem. `PDK_ROOT` must name the folder that holds sky130A, and Python 3.11 or later must be installed.
+The project needs `signoff`, the sign-off command of this machine, and the kit's tools on the path: ngspice, Magic, Netgen, KLayout and xschem. `PDK_ROOT` must name the folder that holds sky130A, and Python 3.11 or later must be installed. `make test` installs the Python packages, KLayout's Python module among them, into `.venv`.
 
 | Command | Does |
 |---|---|
 | `make` | Builds the schematic netlist and the layout from source and runs `signoff run signoff/ltsa.toml` |
-| `make test` | Sets up `.venv`, runs the tests with pytest, builds the block and runs `signoff run signoff/ltsa.toml` whole |
+| `make check-layout` | Runs the project's own layout checks on the built block |
+| `make test` | Sets up `.venv`, runs the tests with pytest, builds the block, runs `make check-layout` and then `signoff run signoff/ltsa.toml` whole |
 
 Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, the best verdict is SIGNOFF OPEN, and no release is cut.
 
@@ -46,8 +47,20 @@ The build writes into `build/`, which is never committed.
 | `build/ltsa/sizing.tcl` | `citsam sizing`, from the sizing file |
 | `build/ltsa/ltsa.spice` | xschem, from the schematic; LVS reads it |
 | `build/ltsa/ltsa.gds`, `build/ltsa/ltsa.lef` | Magic, from `mag/ltsa.tcl` |
+| `build/extracted/ltsa.spice` | `signoff extract signoff/ltsa.toml ltsa`, the netlist that sign-off simulates |
 
 The committed LEF `lef/ltsa.lef` must equal the built one. After a change to the layout, copy the built LEF over it.
+
+## Layout checks
+
+The project has two checks of its own for what `signoff` does not judge. Both print what they found, and a last line that starts with `check-layout:` or `check-symmetry:` and says pass or FAIL with the first rule that failed. A file that cannot be read fails.
+
+| Command | Reads | Fails when |
+|---|---|---|
+| `citsam check-layout GDS` | The layout, with KLayout | N1 and N2 cannot be found, or an end of their row lacks a dummy gate of the same length within 0.28 um, or no unbroken ring of p+ tap encloses the row |
+| `citsam check-symmetry NETLIST` | The extracted netlist | The capacitors on outp and on outn, to ground and coupling, differ in total by more than 0.2 fF |
+
+The layout check finds the input pair from the layout itself. It connects diffusion, local interconnect and metal up to metal2 with their labels, and takes every n-channel gate with a diffusion on outp as a finger of N1 and one on outn as a finger of N2. The 0.28 um is the kit's least spacing of two gates with a diffusion contact between them, licon.1 and twice licon.11. The symmetry check counts only the capacitors of the netlist, so device junctions and gates, which the models hold, are not in its totals. A coupling capacitor between outp and outn counts on both.
 
 ## Sign-off configuration
 
@@ -58,6 +71,9 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | Fault | Patch | Fails |
 |---|---|---|
 | pass_short | P3's source shorted to its drain in the layout generator | lvs |
+| no_dummies | The input pair row drawn without its end dummies | `make check-layout` |
+| no_guard_ring | The p+ guard ring left out | `make check-layout` |
+| unbalanced_outputs | A metal2 plate of about 1 fF under the cell on the outp riser | `make check-layout` |
 
 ## Repository
 
@@ -71,3 +87,4 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | `signoff/` | Configuration, locked limits copy, pending list |
 | `tests/` | pytest suites, `cases/` with the inputs written here, `faults/` with the planted faults |
 | `doc/` | Design review table and study decks |
+| `tests/layouts.py` | Draws the small layouts that the layout check's tests read, at test time |
