@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout signoff test clean
+.PHONY: all sizing netlist layout extract check-layout fit signoff test clean
 
 all: signoff
 
@@ -55,6 +55,9 @@ $(EXTRACTED): $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice signoff/ltsa.toml
 check-layout: $(VENV)/installed $(BUILD)/ltsa.gds $(EXTRACTED)
 	$(VENV)/bin/python -m citsam check-layout $(BUILD)/ltsa.gds
 	$(VENV)/bin/python -m citsam check-symmetry $(EXTRACTED)
+
+fit: $(VENV)/installed $(BUILD)/ltsa.spice $(EXTRACTED)
+	$(VENV)/bin/python -m citsam fit --corners all --samples 200 --checks --report doc/fit.rst
 
 signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice
 	signoff run signoff/ltsa.toml

@@ -1,8 +1,15 @@
 import argparse
+import os
 import sys
+import time
 from pathlib import Path
 
-from citsam import layout_rules, sizing
+from citsam import corners, fit, kit, layout_rules, model, montecarlo, netlist, sizing, spice
+
+FAILURES = (corners.SpecificationError, kit.KitError, netlist.NetlistError, spice.SpiceError,
+            montecarlo.MonteCarloError, model.ModelError)
+SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_PC", "SIGNOFF_DIR",
+                     "SIGNOFF_VDD")
 
 
 def main(argv=None):
@@ -22,7 +29,40 @@ def main(argv=None):
     symmetry.add_argument("netlist", type=Path)
     symmetry.add_argument("--cell", default="ltsa")
 
+    fitting = commands.add_parser("fit", help="fit the offset to Diff(Vtn) and Diff(Vtp) by wide Monte Carlo")
+    fitting.add_argument("--netlist", type=Path, default=Path("build/extracted/ltsa.spice"))
+    fitting.add_argument("--cell", default="ltsa")
+    fitting.add_argument("--limits", type=Path, default=corners.LIMITS)
+    fitting.add_argument("--corners", default="tt", help="corner names separated by commas, or all")
+    fitting.add_argument("--levels", help="precharge levels as fractions of VDD, by default those of row sigma_model")
+    fitting.add_argument("--samples", type=int, default=100)
+    fitting.add_argument("--copies", type=int, help="copies in each deck, by default 25 extracted or 50 schematic")
+    fitting.add_argument("--seed", type=int, default=1)
+    fitting.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    fitting.add_argument("--out", type=Path, default=Path("build/fit"))
+    fitting.add_argument("--report", type=Path, help="write a report in reStructuredText with its plots beside it")
+    fitting.add_argument("--checks", action="store_true",
+                         help="at the first corner, compare a and b with finite differences, the sigma with 30 "
+                              "single-copy samples, and the wide deck's speed with one run for every step")
+    fitting.add_argument("--schematic", type=Path, default=Path("build/ltsa/ltsa.spice"),
+                         help="the schematic netlist for the speed comparison")
+    fitting.add_argument("--speed-samples", type=int, default=2,
+                         help="samples found with one ngspice run for every bisection step")
+
+    bench = commands.add_parser("bench-fit", help="the fit bench that signoff runs for row 6")
+    bench.add_argument("--cell", default="ltsa")
+    bench.add_argument("--limits", type=Path, default=corners.LIMITS)
+    bench.add_argument("--training", type=int, default=100)
+    bench.add_argument("--fresh", type=int, default=50)
+    bench.add_argument("--copies", type=int)
+    bench.add_argument("--workers", type=int, default=1)
+    bench.add_argument("--cache", type=Path, default=Path("build/cache"))
+
     arguments = parser.parse_args(argv)
+    if arguments.command == "fit":
+        return _fit(arguments)
+    if arguments.command == "bench-fit":
+        return _bench_fit(arguments)
     if arguments.command == "sizing":
         return _sizing(arguments)
     if arguments.command == "check-layout":
@@ -82,3 +122,170 @@ def _check_symmetry(arguments):
     print(f"check-symmetry: FAIL: outp and outn differ by {abs(difference):.3f} fF "
           f"(outp - outn = {difference:+.3f} fF), more than {limit:.3f} fF")
     return 1
+
+
+def _copies(arguments, cell):
+    copies = arguments.copies
+    if copies is None:
+        copies = montecarlo.COPIES["extracted" if cell.extracted else "schematic"]
+    if copies < 1:
+        raise montecarlo.MonteCarloError("the copy count must be at least one")
+    return copies
+
+
+def _levels(arguments, specification):
+    if not arguments.levels:
+        return specification.fit_levels()
+    try:
+        return tuple(float(level) for level in arguments.levels.split(","))
+    except ValueError:
+        raise corners.SpecificationError(f"cannot read the precharge levels {arguments.levels!r}") from None
+
+
+def _fit(arguments):
+    from citsam import report
+
+    started = time.monotonic()
+    try:
+        specification = corners.load(arguments.limits)
+        names = list(specification.corners) if arguments.corners == "all" else arguments.corners.split(",")
+        chosen = [specification.corner(name.strip()) for name in names]
+        levels = _levels(arguments, specification)
+        cell = netlist.read(arguments.netlist, arguments.cell)
+        copies = _copies(arguments, cell)
+        if arguments.samples < 4:
+            raise montecarlo.MonteCarloError("a fit needs at least four samples")
+        results = {}
+        for corner in chosen:
+            header = tuple(kit.corner_lines(corner.process, corner.temp, corner.vdd, specification.kit))
+            bench = montecarlo.Bench(cell, header, corner.vdd, levels)
+            chunks = montecarlo.plan(arguments.samples, copies, 1000 * arguments.seed)
+            print(f"fit: {corner.name}, {arguments.samples} samples in {len(chunks)} decks of up to {copies} copies",
+                  file=sys.stderr)
+            samples = montecarlo.run(bench, chunks, arguments.out / corner.name, arguments.workers, progress=True)
+            fits = {level: fit.fit(samples.dvtn[level], samples.dvtp[level], samples.offset[level], level)
+                    for level in levels}
+            results[corner.name] = (samples, fits)
+        elapsed = time.monotonic() - started
+        checks = _checks(arguments, specification, chosen[0], cell, copies, results) if arguments.checks else None
+    except FAILURES as error:
+        print(f"fit: FAIL: {error}", file=sys.stderr)
+        return 1
+
+    run = report.FitRun(arguments, cell, copies, results, elapsed, sys.argv, checks)
+    report.write_samples(run, arguments.out / "samples.csv")
+    for line in report.fit_table(run):
+        print(line)
+    for line in report.check_lines(run):
+        print(line)
+    if arguments.report:
+        report.write_fit_report(run, arguments.report)
+        print(f"fit: wrote {arguments.report}")
+    return 0
+
+
+def _checks(arguments, specification, corner, cell, copies, results):
+    import numpy as np
+
+    lines = kit.corner_lines(corner.process, corner.temp, corner.vdd, specification.kit, mismatch=False)
+    levels = tuple(results[corner.name][1])
+    nominal = montecarlo.Bench(cell, tuple(lines), corner.vdd, levels, steps=16)
+    print(f"fit: finite differences at {corner.name}", file=sys.stderr)
+    slopes, _ = montecarlo.finite_differences(nominal, arguments.out / "checks" / "finite_differences")
+
+    header = tuple(kit.corner_lines(corner.process, corner.temp, corner.vdd, specification.kit))
+    top = max(levels)
+    at_top = montecarlo.Bench(cell, header, corner.vdd, (top,))
+    print(f"fit: 30 single-copy samples with seeds 1 to 30 at {corner.name}", file=sys.stderr)
+    single = montecarlo.run(at_top, [montecarlo.Chunk(seed, 1) for seed in range(1, 31)],
+                            arguments.out / "checks" / "single", arguments.workers, progress=True)
+
+    # the speed decks take seeds apart from the fit's
+    speed = {}
+    for path in (arguments.schematic, arguments.netlist):
+        speed_cell = netlist.read(path, arguments.cell)
+        kind = "extracted" if speed_cell.extracted else "schematic"
+        count = montecarlo.COPIES[kind]
+        bench = montecarlo.Bench(speed_cell, header, corner.vdd, (top,))
+        print(f"fit: speed of the {kind} netlist, {count} copies in one deck and {arguments.speed_samples} "
+              "samples with one run for every step", file=sys.stderr)
+        wide = montecarlo.run(bench, [montecarlo.Chunk(9000, count)], arguments.out / "checks" / f"wide_{kind}")
+        steps = [montecarlo.stepwise(bench, 9000 + index, top, arguments.out / "checks" / f"steps_{kind}_{index}")
+                 for index in range(arguments.speed_samples)]
+        speed[kind] = {
+            "path": path,
+            "copies": count,
+            "wide_rate": count / wide.seconds,
+            "step_rate": len(steps) / sum(step["core_seconds"] for step in steps),
+            "runs": steps[0]["runs"],
+            "first_offset": (float(wide.offset[top][0]), steps[0]["offset"]),
+        }
+    return {
+        "corner": corner,
+        "slopes": slopes,
+        "fits": results[corner.name][1],
+        "single_sigma": float(np.std(single.offset[top], ddof=1)),
+        "single_mean": float(np.mean(single.offset[top])),
+        "wide_sigma": float(np.std(results[corner.name][0].offset[top], ddof=1)),
+        "wide_mean": float(np.mean(results[corner.name][0].offset[top])),
+        "top": top,
+        "speed": speed,
+    }
+
+
+def _bench_fit(arguments):
+    missing = [name for name in SIGNOFF_VARIABLES if not os.environ.get(name)]
+    if missing:
+        print(f"bench-fit: FAIL: {', '.join(missing)} not set; signoff sets them when it runs the bench",
+              file=sys.stderr)
+        return 1
+    environment = os.environ
+    try:
+        specification = corners.load(arguments.limits)
+        levels = specification.fit_levels()
+        try:
+            level = float(environment["SIGNOFF_PC"])
+            seed = int(environment["SIGNOFF_SEED"])
+            vdd = float(environment["SIGNOFF_VDD"])
+        except ValueError as error:
+            raise corners.SpecificationError(f"cannot read a SIGNOFF variable ({error})") from None
+        matches = [known for known in levels if abs(known - level) < 1e-9]
+        if not matches:
+            raise corners.SpecificationError(f"Vpc = {level:g} VDD is not a level of the fit "
+                                             f"({', '.join(f'{known:g}' for known in levels)})")
+        level = matches[0]
+        header = spice.header_lines(environment["SIGNOFF_HEADER"])
+        cell = netlist.read(Path(environment["SIGNOFF_NETLIST"]), arguments.cell)
+        copies = _copies(arguments, cell)
+        bench = montecarlo.Bench(cell, header, vdd, levels)
+        cache = montecarlo.Cache(arguments.cache)
+        folder = Path(environment["SIGNOFF_DIR"])
+        training = montecarlo.run(bench, montecarlo.plan(arguments.training, copies, 1000 * seed),
+                                  folder / "training", arguments.workers, cache)
+        fresh = montecarlo.run(bench, montecarlo.plan(arguments.fresh, copies, 1000 * seed + 500),
+                               folder / "fresh", arguments.workers, cache)
+        trained = fit.fit(training.dvtn[level], training.dvtp[level], training.offset[level], level)
+        on_training = model.predict(trained.coefficients, training.dvtn[level], training.dvtp[level])
+        on_fresh = model.predict(trained.coefficients, fresh.dvtn[level], fresh.dvtp[level])
+        figures = {
+            "sigma_err_pct": model.sigma_err_pct(fresh.offset[level], on_fresh),
+            "sigma_ratio_err_pct": model.sigma_ratio_err_pct(training.offset[level], on_training),
+            "a": trained.a,
+            "b": trained.b,
+            "c_mv": trained.c * 1e3,
+            "cc_n": trained.cc_n,
+            "cc_p": trained.cc_p,
+            "rms_error_mv": trained.rms_error * 1e3,
+            "sigma_mc_mv": model.sigma(fresh.offset[level]) * 1e3,
+        }
+    except FAILURES as error:
+        print(f"bench-fit: FAIL: {error}", file=sys.stderr)
+        return 1
+    simulated = training.simulated + fresh.simulated
+    cached = training.cached + fresh.cached
+    print(f"bench-fit: {training.count} training and {fresh.count} fresh samples at Vpc = {level:g} VDD, "
+          f"{simulated} decks simulated in {training.seconds + fresh.seconds:.1f} core-seconds, "
+          f"{cached} read from the cache")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -62,6 +62,23 @@ The project has two checks of its own for what `signoff` does not judge. Both pr
 
 The layout check finds the input pair from the layout itself. It connects diffusion, local interconnect and metal up to metal2 with their labels, and takes every n-channel gate with a diffusion on outp as a finger of N1 and one on outn as a finger of N2. The 0.28 um is the kit's least spacing of two gates with a diffusion contact between them, licon.1 and twice licon.11. The symmetry check counts only the capacitors of the netlist, so device junctions and gates, which the models hold, are not in its totals. A coupling capacitor between outp and outn counts on both.
 
+## Sensitivity fit
+
+citsam fits each sample's input offset to the threshold differences of the input pair and the latch load, offset = a·Diff(Vtn) + b·Diff(Vtp) + c, with Diff(Vtn) = VtN1 − VtN2 and Diff(Vtp) = VtP2 − VtP1. Each threshold is the `vth` that ngspice reports at the operating point of the sampling state, with its sign, and a device drawn as fingers takes the width-weighted mean of its fingers. The offset is the negated trip point of V(bl) − V(blb), so a positive offset makes the latch decide as if bl were higher.
+
+The samples come from a wide Monte Carlo deck. One ngspice process holds up to 25 copies of an extracted cell or 50 of a schematic one, each with its own bitline sources and 20 fF on each output, and the kit draws every device's mismatch separately in each copy. At each precharge level the deck runs one operating point for the thresholds, checks that every copy decides low at −150 mV and high at +150 mV, and then narrows every copy's bracket at once with 12 bisection steps of one short transient each, to 0.07 mV. A copy whose bracket ends decide the same way fails the run. Runs larger than one deck are split into decks of consecutive seeds, which run side by side.
+
+| Command | Does |
+|---|---|
+| `citsam fit` | Fits a, b and c at each corner and precharge level asked for, writes every sample to `build/fit/samples.csv`, and with `--report` writes a report and its plots |
+| `citsam fit --checks` | Adds, at the first corner, a and b from finite differences, the sigma of 30 single-copy samples, and the speed of the wide deck against one ngspice run for every bisection step |
+| `citsam bench-fit` | The fit bench that `signoff` runs for row 6, from the header and netlist that `signoff` gives it |
+| `make fit` | Runs the command that wrote `doc/fit.rst` |
+
+The fit bench draws 100 training samples and 50 fresh ones for each corner and seed, at all four precharge levels in one ngspice process for each deck. The training decks take seeds from 1000 times the seed that `signoff` gives, and the fresh decks from 500 above that. It prints `sigma_ratio_err_pct`, the sigma of the model's predictions on its training samples against their Monte Carlo sigma, and `sigma_err_pct`, the sigma that the model explains on the fresh samples, sqrt(max(0, var(sim) − var(sim − pred))), against theirs. Only the second sees the sign of b. It also prints a, b, c_mv, cc_n, cc_p, rms_error_mv and sigma_mc_mv.
+
+`signoff` runs the bench once for each level, corner and seed, and may start the four levels of one corner and seed together. Each deck's thresholds and offsets are therefore stored under `build/cache/`, keyed by the SHA-256 of the deck text and `.spiceinit`, and a file lock on each key lets one run simulate a deck while the others go on to other decks or wait for it. Any change to the netlist, models, seed or control section gives a new key.
+
 ## Sign-off configuration
 
 `signoff/ltsa.toml` includes `signoff/ltsa.limits.toml`, a byte-for-byte copy of the locked specification, and adds the library entry for the cell and the planted faults. `signoff/pending` lists every figure, cell and fault of the specification that is not met or not built yet, each with its reason.
@@ -74,6 +91,7 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | no_dummies | The input pair row drawn without its end dummies | `make check-layout` |
 | no_guard_ring | The p+ guard ring left out | `make check-layout` |
 | unbalanced_outputs | A metal2 plate of about 1 fF under the cell on the outp riser | `make check-layout` |
+| vtp_sign | The Diff(Vtp) column of the fit negated in `citsam/fit.py` only | spec:sigma_model |
 
 ## Repository
 
@@ -85,6 +103,6 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | `mag/` | The Magic layout generator |
 | `lef/` | The committed LEF view |
 | `signoff/` | Configuration, locked limits copy, pending list |
-| `tests/` | pytest suites, `cases/` with the inputs written here, `faults/` with the planted faults |
-| `doc/` | Design review table and study decks |
+| `tests/` | pytest suites, `cases/` with the inputs written here, `fixtures/` with files taken from `signoff`'s runs, `faults/` with the planted faults |
+| `doc/` | Design review table, the fit report and study decks |
 | `tests/layouts.py` | Draws the small layouts that the layout check's tests read, at test time |
