@@ -101,7 +101,7 @@ def plot_correlation(run, path, made_by):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(4.5, 3.0))
+    figure, axis = plt.subplots(figsize=(6.5, 3.2))
     for corner, (_, fits) in run.results.items():
         levels = list(fits)
         line, = axis.plot(levels, [fits[level].cc_n for level in levels], "o-", markersize=3,
@@ -110,7 +110,7 @@ def plot_correlation(run, path, made_by):
                   label=f"{corner} cc_p")
     axis.set_xlabel("Vpc (VDD)")
     axis.set_ylabel("correlation with offset")
-    axis.legend(fontsize=6)
+    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1.0), ncol=2)
     figure.text(0.01, 0.01, made_by, fontsize=5)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path, dpi=110)
@@ -269,11 +269,12 @@ def check_section(run):
         "",
         *slope_lines(checks),
         "",
-        f"The offset row draws 30 samples with seeds 1 to 30. The same 30 single-copy decks at Vpc = "
+        "signoff gives the samples of a row the seeds 1, 2 and on, so the offset row will draw seeds 1 to 30. "
+        f"Single-copy decks with those 30 seeds at Vpc = "
         f"{top:g} VDD gave a sigma of {checks['single_sigma'] * 1e3:.2f} mV and a mean of "
         f"{checks['single_mean'] * 1e3:+.2f} mV. The wide Monte Carlo above gave "
-        f"{checks['wide_sigma'] * 1e3:.2f} mV and {checks['wide_mean'] * 1e3:+.2f} mV, a ratio of {ratio:.2f}. "
-        "These single-copy decks are citsam's own, not the offset bench, which is not built yet.",
+        f"{checks['wide_sigma'] * 1e3:.2f} mV and {checks['wide_mean'] * 1e3:+.2f} mV, so the two sigmas "
+        f"differ by {abs(ratio - 1) * 100:.0f} %. These single-copy decks are citsam's own, not the offset bench, which is not built yet.",
         "",
         f"For the speed figure, one wide deck at Vpc = {top:g} VDD was set against "
         f"{run.arguments.speed_samples} samples whose {next(iter(speed.values()))['runs']} steps (the operating "
