@@ -61,8 +61,13 @@ not built yet, and the entry names the issue that builds them.
        sigma_ratio between −3 % and −11 %.
      - Row 6 with margin is a constraint of the sizing search, and the P3/P4
        area is free. The model keeps the form of the specification.
-     - Not built yet. Issue 5 builds the fit bench at seven corners and four
-       levels, and issue 13 builds the sizing search with its row 6 margin.
+     - Partly covered. The fit bench measures sigma_model and sigma_ratio at
+       seven corners and four levels in ``signoff run``. On the starting
+       block, in the run of the commit that added the bench, the worst were
+       −4.3 % for sigma_model and −3.0 % for sigma_ratio, both at ss, 125 C
+       and 0.7 VDD, where the model left an rms error of 2.5 mV in
+       ``doc/fit.rst``. The row 6 margin of the sizing search is not built
+       yet, and issue 13 builds it.
    * - 5\. CI would run past 60 minutes
      - high
      - A 100-copy wide deck of extracted copies took 59 s of CPU, 52 s of it
@@ -75,8 +80,12 @@ not built yet, and the entry names the issue that builds them.
        and N4 use few wide fingers, and offset_pc07 takes 20 samples. The
        budget is about 94 core-minutes.
      - The CI time recorded in the notes of each landing, first recorded by
-       the first landing. The fit bench's measured cost is recorded once
-       issue 5 builds the fit bench and its cache.
+       the first landing. In the run of the commit that added the fit bench,
+       each corner and seed simulated six decks of 25 copies and read the
+       other eighteen from the cache, for 98 to 224 core-seconds, and the
+       fit bench took 32 core-minutes in all. The vtp_sign fault read every
+       deck from the cache. The benches of rows 1 to 4 are not built yet, so
+       the budget is not yet measured whole.
    * - 6\. Sizing to the mean sigma ignores the 30-sample figure
      - high
      - The offset row judges \|mean\| + 3 sigma of 30 fixed samples, whose
@@ -131,8 +140,10 @@ not built yet, and the entry names the issue that builds them.
      - sigma_ratio is taken on at least 100 training samples, where it equals
        sqrt(R²) − 1 for least squares. sigma_model, the form that sees the
        sign, is taken on at least 50 fresh samples.
-     - Not built yet. Issue 5 builds the unit test of the sigma_ratio
-       identity and the fit bench.
+     - Covered. ``tests/test_fit.py`` checks sigma_ratio = sqrt(R²) − 1 on
+       the training samples, and that a flipped b fails sigma_model on fresh
+       samples while it leaves sigma_ratio unchanged. The fit bench takes 100
+       training and 50 fresh samples at each corner, level and seed.
    * - 10\. The magnitude of vth folds PMOS thresholds at ff, 125 C
      - medium
      - At ff and 125 C, ngspice reports pfet_01v8_lvt thresholds of
@@ -141,8 +152,11 @@ not built yet, and the entry names the issue that builds them.
        0.7 VDD against a positive b at the other corners.
      - Thresholds keep the sign that ngspice reports, and
        Diff(Vtp) = vth(P2) − vth(P1).
-     - Not built yet. Issue 5 builds the unit test with negative PMOS
-       thresholds.
+     - Covered. ``tests/test_montecarlo.py`` reads a result whose PMOS
+       thresholds are negative and requires Diff(Vtp) = +8 mV, where
+       magnitudes would give −8 mV. In the run of the commit that added the
+       fit bench, b at ff, 125 C and 0.7 VDD came out at 0.63 and 0.62 for
+       the two seeds, positive like every other corner.
 
 Cases from a second reading of the plan
 =======================================
