@@ -17,7 +17,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 all: signoff
 
-sizing: $(BUILD)/sizing.tcl
+sizing: $(BUILD)/sizing.tcl $(BUILD)/clock.spice
 netlist: $(BUILD)/ltsa.spice
 layout: $(BUILD)/ltsa.gds
 extract: $(EXTRACTED)
@@ -32,6 +32,11 @@ $(VENV)/installed: pyproject.toml
 $(BUILD)/sizing.tcl: sizing/ltsa.toml citsam/sizing.py
 	mkdir -p $(BUILD)
 	$(PYTHON_SYSTEM) -m citsam sizing $< --tcl $@
+
+# the read bench includes the CLK-low time from here
+$(BUILD)/clock.spice: sizing/ltsa.toml citsam/sizing.py
+	mkdir -p $(BUILD)
+	$(PYTHON_SYSTEM) -m citsam sizing $< --clock $@
 
 # xschem takes the port order from ltsa.sym beside the schematic; it can stop with no netlist
 # where HOME has no .xschem folder
@@ -59,10 +64,10 @@ check-layout: $(VENV)/installed $(BUILD)/ltsa.gds $(EXTRACTED)
 fit: $(VENV)/installed $(BUILD)/ltsa.spice $(EXTRACTED)
 	$(VENV)/bin/python -m citsam fit --corners all --samples 200 --checks --report doc/fit.rst
 
-signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice
+signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
 	signoff run signoff/ltsa.toml
 
-test: $(VENV)/installed $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice
+test: $(VENV)/installed $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
 	$(VENV)/bin/python -m pytest -q
 	$(MAKE) --no-print-directory check-layout
 	signoff run signoff/ltsa.toml

@@ -4,10 +4,8 @@ import sys
 import time
 from pathlib import Path
 
-from citsam import corners, fit, kit, layout_rules, model, montecarlo, netlist, sizing, spice
+from citsam import corners, kit, layout_rules, netlist, sizing, spice
 
-FAILURES = (corners.SpecificationError, kit.KitError, netlist.NetlistError, spice.SpiceError,
-            montecarlo.MonteCarloError, model.ModelError)
 SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_PC", "SIGNOFF_DIR",
                      "SIGNOFF_VDD")
 
@@ -19,6 +17,7 @@ def main(argv=None):
     check = commands.add_parser("sizing", help="check a sizing file, and write it for the layout generator")
     check.add_argument("file", type=Path)
     check.add_argument("--tcl", type=Path, help="write the sizes as a Tcl array to this file")
+    check.add_argument("--clock", type=Path, help="write the CLK-low time as a SPICE parameter to this file")
 
     layout = commands.add_parser("check-layout", help="check the dummies and the p+ guard ring of the input pair")
     layout.add_argument("gds", type=Path)
@@ -48,6 +47,8 @@ def main(argv=None):
                          help="the schematic netlist for the speed comparison")
     fitting.add_argument("--speed-samples", type=int, default=2,
                          help="samples found with one ngspice run for every bisection step")
+    fitting.add_argument("--offset-runs", type=Path, default=Path("build/signoff/ltsa/spec/offset"),
+                         help="the run folders of the offset row that signoff run left")
 
     bench = commands.add_parser("bench-fit", help="the fit bench that signoff runs for row 6")
     bench.add_argument("--cell", default="ltsa")
@@ -81,6 +82,9 @@ def _sizing(arguments):
     if arguments.tcl:
         arguments.tcl.parent.mkdir(parents=True, exist_ok=True)
         arguments.tcl.write_text(sizing.tcl_text(chosen))
+    if arguments.clock:
+        arguments.clock.parent.mkdir(parents=True, exist_ok=True)
+        arguments.clock.write_text(sizing.clock_text(chosen))
     for device in chosen.devices.values():
         print(f"{device.name} {device.model} w={device.w:g} l={device.l:g} fingers={device.fingers}")
     print(f"clock low {chosen.clock_low_ns:g} ns")
@@ -124,7 +128,17 @@ def _check_symmetry(arguments):
     return 1
 
 
+# the fit commands load NumPy, which the build steps do without
+def _failures():
+    from citsam import model, montecarlo
+
+    return (corners.SpecificationError, kit.KitError, netlist.NetlistError, spice.SpiceError,
+            montecarlo.MonteCarloError, model.ModelError)
+
+
 def _copies(arguments, cell):
+    from citsam import montecarlo
+
     copies = arguments.copies
     if copies is None:
         copies = montecarlo.COPIES["extracted" if cell.extracted else "schematic"]
@@ -143,7 +157,7 @@ def _levels(arguments, specification):
 
 
 def _fit(arguments):
-    from citsam import report
+    from citsam import fit, montecarlo, report
 
     started = time.monotonic()
     try:
@@ -168,7 +182,7 @@ def _fit(arguments):
             results[corner.name] = (samples, fits)
         elapsed = time.monotonic() - started
         checks = _checks(arguments, specification, chosen[0], cell, copies, results) if arguments.checks else None
-    except FAILURES as error:
+    except _failures() as error:
         print(f"fit: FAIL: {error}", file=sys.stderr)
         return 1
 
@@ -187,6 +201,8 @@ def _fit(arguments):
 def _checks(arguments, specification, corner, cell, copies, results):
     import numpy as np
 
+    from citsam import montecarlo
+
     lines = kit.corner_lines(corner.process, corner.temp, corner.vdd, specification.kit, mismatch=False)
     levels = tuple(results[corner.name][1])
     nominal = montecarlo.Bench(cell, tuple(lines), corner.vdd, levels, steps=16)
@@ -199,6 +215,19 @@ def _checks(arguments, specification, corner, cell, copies, results):
     print(f"fit: 30 single-copy samples with seeds 1 to 30 at {corner.name}", file=sys.stderr)
     single = montecarlo.run(at_top, [montecarlo.Chunk(seed, 1) for seed in range(1, 31)],
                             arguments.out / "checks" / "single", arguments.workers, progress=True)
+
+    row = _offset_row(arguments.offset_runs, corner.name, top)
+    own = {chunk_seed: float(value) for chunk_seed, value in zip(range(1, 31), single.offset[top])}
+    shared = sorted(set(row) & set(own))
+    row_check = None
+    if row:
+        row_check = {
+            "count": len(row),
+            "sigma": float(np.std(list(row.values()), ddof=1)),
+            "mean": float(np.mean(list(row.values()))),
+            "largest_difference": max(abs(row[seed] - own[seed]) for seed in shared) if shared else None,
+            "compared": len(shared),
+        }
 
     # the speed decks take seeds apart from the fit's
     speed = {}
@@ -230,10 +259,30 @@ def _checks(arguments, specification, corner, cell, copies, results):
         "wide_mean": float(np.mean(results[corner.name][0].offset[top])),
         "top": top,
         "speed": speed,
+        "row": row_check,
+        "offset_runs": arguments.offset_runs,
     }
 
 
+def _offset_row(folder, corner, level):
+    import re
+
+    values = {}
+    for run in sorted(Path(folder).glob(f"{corner}_pc_*_sample_*")):
+        match = re.fullmatch(rf"{re.escape(corner)}_pc_([0-9.]+)_sample_(\d+)", run.name)
+        if not match or abs(float(match.group(1)) - level) > 1e-9:
+            continue
+        log = run / "run.log"
+        found = re.search(r"^offset_mv = (\S+)$", log.read_text(), re.MULTILINE) if log.exists() else None
+        if not found:
+            raise spice.SpiceError(f"{log}: the offset row's run printed no offset_mv")
+        values[int(match.group(2))] = float(found.group(1)) * 1e-3
+    return values
+
+
 def _bench_fit(arguments):
+    from citsam import fit, model, montecarlo
+
     missing = [name for name in SIGNOFF_VARIABLES if not os.environ.get(name)]
     if missing:
         print(f"bench-fit: FAIL: {', '.join(missing)} not set; signoff sets them when it runs the bench",
@@ -278,7 +327,7 @@ def _bench_fit(arguments):
             "rms_error_mv": trained.rms_error * 1e3,
             "sigma_mc_mv": model.sigma(fresh.offset[level]) * 1e3,
         }
-    except FAILURES as error:
+    except _failures() as error:
         print(f"bench-fit: FAIL: {error}", file=sys.stderr)
         return 1
     simulated = training.simulated + fresh.simulated

@@ -216,6 +216,28 @@ def slope_lines(checks):
     return [line]
 
 
+def single_copy_lines(checks):
+    top = checks["top"]
+    ratio = checks["wide_sigma"] / checks["single_sigma"]
+    text = (f"signoff gives the samples of a row the seeds 1, 2 and on, and the offset row draws 30. citsam's "
+            f"single-copy decks with those 30 seeds at Vpc = {top:g} VDD gave a sigma of "
+            f"{checks['single_sigma'] * 1e3:.2f} mV and a mean of {checks['single_mean'] * 1e3:+.2f} mV. The wide "
+            f"Monte Carlo above gave {checks['wide_sigma'] * 1e3:.2f} mV and {checks['wide_mean'] * 1e3:+.2f} mV, "
+            f"so the two sigmas differ by {abs(ratio - 1) * 100:.0f} %.")
+    row = checks["row"]
+    if not row:
+        return [text + f" No run of the offset row was found in ``{checks['offset_runs']}``, so the offset "
+                "bench itself was not compared."]
+    text += (f" The offset row of ``signoff run``, read from ``{checks['offset_runs']}``, gave "
+             f"{row['sigma'] * 1e3:.2f} mV and {row['mean'] * 1e3:+.2f} mV on its {row['count']} samples")
+    if row["compared"]:
+        text += (f", and its {row['compared']} samples of the same seeds differ from citsam's by "
+                 f"{row['largest_difference'] * 1e3:.2g} mV at most.")
+    else:
+        text += ", with no seed in common with citsam's decks."
+    return [text]
+
+
 def slope_rows(checks):
     rows = [("Vpc (VDD)", "a fitted", "a by difference", "b fitted", "b by difference")]
     for level, (a, b) in checks["slopes"].items():
@@ -269,12 +291,7 @@ def check_section(run):
         "",
         *slope_lines(checks),
         "",
-        "signoff gives the samples of a row the seeds 1, 2 and on, so the offset row will draw seeds 1 to 30. "
-        f"Single-copy decks with those 30 seeds at Vpc = "
-        f"{top:g} VDD gave a sigma of {checks['single_sigma'] * 1e3:.2f} mV and a mean of "
-        f"{checks['single_mean'] * 1e3:+.2f} mV. The wide Monte Carlo above gave "
-        f"{checks['wide_sigma'] * 1e3:.2f} mV and {checks['wide_mean'] * 1e3:+.2f} mV, so the two sigmas "
-        f"differ by {abs(ratio - 1) * 100:.0f} %. These single-copy decks are citsam's own, not the offset bench, which is not built yet.",
+        *single_copy_lines(checks),
         "",
         f"For the speed figure, one wide deck at Vpc = {top:g} VDD was set against "
         f"{run.arguments.speed_samples} samples whose {next(iter(speed.values()))['runs']} steps (the operating "

@@ -153,6 +153,10 @@ def _check_layout(sizing, where):
             raise SizingError(f"{where}: {name} needs an even finger count, not {sizing[name].fingers}")
 
 
+def clock_text(sizing):
+    return f"* written by citsam from {sizing.path}\n.param tlow={sizing.clock_low_ns!r}n\n"
+
+
 def tcl_text(sizing):
     """Tcl that sets the array sizing(DEVICE.KEY) for the Magic generator."""
     lines = [f"# written by citsam from {sizing.path}"]

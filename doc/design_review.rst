@@ -1,8 +1,10 @@
 Design review findings
 ======================
 
-The table below lists the ten findings of *Design review of the sense
-amplifier plan*, which examined the plan before any design work began. For
+The table below lists the fifteen findings of *Design review of the sense
+amplifier plan*. Findings 1 to 10 examined the plan before any design work
+began, and findings 11 to 15 come from its review of the first drawn block and
+of the sizing search on extracted candidates. For
 each finding it gives the failing case, the fix that the plan took, and the
 test or run that covers it in this repository. Most of those tests and runs are
 not built yet, and the entry names the issue that builds them.
@@ -27,9 +29,11 @@ not built yet, and the entry names the issue that builds them.
        starting sizing sits at the edge of both rows, and the sizing search
        holds energy at ff, 125 C and decision time at ss, 125 C as hard
        constraints and reports the Pareto front when no trial meets both.
-     - Not built yet. Issue 11 builds the read bench (rows energy and
-       decision_time at seven corners), and issue 13 builds the sizing search
-       and its Pareto front.
+     - Partly covered. The read bench measures energy and decision_time at
+       seven corners in ``signoff run``, and ``doc/benches.rst`` gives its
+       figures on the starting block, 125 to 149 fJ and 276 to 488 ps. Both
+       rows fail and stay in ``signoff/pending``. The sizing search and its
+       Pareto front are not built yet, and issue 13 builds them.
    * - 2\. Output reset through P3/P4 lets the cycle length fake rows 2 and 3
      - high
      - The low output recharges through P3 or P4 in 4.1 to 5.3 ns. With a
@@ -40,8 +44,14 @@ not built yet, and the entry names the issue that builds them.
        V(outp) − V(outn) at the CLK rise is more than 1 mV from the input.
        The CLK-low time comes from the sizing file and is published as a
        minimum. The sizing search includes the reset.
-     - Not built yet. Issue 11 builds the read bench's reset check with a case
-       of too short a CLK-low time that must fail the measure.
+     - Covered. The read bench alternates the input sign, and its reset
+       check compares the latch at the CLK rise after decisions of either
+       sign, as finding 13 revised it. ``tests/test_benches.py`` runs a
+       stand-in whose outputs reset through 10 kΩ, which passes at a CLK-low
+       time of 3 ns and fails at 1 ns, and stand-ins that keep 0.45 mV and
+       0.55 mV of the previous decision on either side of the 1 mV limit. On
+       the extracted block the reset check failed at ss, 125 C up to 7.0 ns,
+       and the sizing file now holds 7.5 ns.
    * - 3\. The read bench did not apply 50 mV to the latch
      - medium
      - A sink sized as cbl·dvin left 31 to 34 mV on the bitlines and 20 to
@@ -51,8 +61,11 @@ not built yet, and the entry names the issue that builds them.
      - The sink stops through a voltage-controlled switch at Vpc − dvin, and
        the outputs settle before CLK rises. The reset check also catches an
        input that has not arrived.
-     - Not built yet. Issue 11 builds the reset check and the known-answer
-       stand-in cells for the bench.
+     - Covered. A 100 Ω switch holds the low bitline at Vpc − dvin from a
+       source until CLK rises. ``tests/test_benches.py`` has stand-ins whose
+       bitline leaks leave the input 0.45 mV short of dvin, which passes, and
+       0.56 mV short, which fails, and one with 20 pF on each bitline, which
+       fails. The known-answer cases are listed in ``doc/benches.rst``.
    * - 4\. Pass-device mismatch uses up the margin of row 6 at 0.7 VDD
      - medium
      - At 0.55/0.35, P3 and P4 have a sigma(ΔVt) of about 35 mV and move the
@@ -157,6 +170,64 @@ not built yet, and the entry names the issue that builds them.
        magnitudes would give −8 mV. In the run of the commit that added the
        fit bench, b at ff, 125 C and 0.7 VDD came out at 0.63 and 0.62 for
        the two seeds, positive like every other corner.
+   * - 11\. Rows 2 and 3 both fail on the extracted starting sizing
+     - high
+     - A first estimate timed only the falling output and started the latch
+       from an uncharged tail. With the plan's measure and a settled input,
+       tdec was 371 ps at tt and 501 ps at ss, 125 C, and energy 100 to
+       120 fJ at all seven corners.
+     - The plan states the measured table and names both rows as failing at
+       the starting sizing. No limit or measure is eased.
+     - Covered for the measure. In ``signoff run`` the read bench gives
+       359 to 363 ps at tt and 487.5 ps at ss, 125 C, and 125 to 149 fJ, so both rows
+       fail and stay in ``signoff/pending``. The energy is higher than the
+       review's, and its vdd term of 32 fJ at tt is more than twice the
+       review's 14 fJ. That difference was not traced. The sizing search is
+       not built yet, and issue 13 builds it.
+   * - 12\. CLK energy was defined two ways
+     - high
+     - On one run, VDD times the charge that CLK delivers gave 19 fJ and the
+       integral of v·i of the ideal CLK source 2.2 fJ, so the same block read
+       96 fJ by one rule and 79 fJ by the other.
+     - energy_fj is VDD times the charge that each supplying source
+       delivers, counting only outflowing current.
+     - Covered. On a stand-in with 13 fF on clk, the read bench's CLK term is
+       18.73 fJ against 18.72 fJ for 13 fF times VDD², and the vdd term, which
+       charges 3 fF from clk to vdd on each CLK fall, is 4.28 fJ against
+       4.32 fJ. On the extracted block CLK delivers 17.5 to 20.7 fJ a cycle.
+   * - 13\. At ff 125 C the latch raises the low bitline while sampling
+     - high
+     - With the pfet_01v8_lvt threshold near zero, P2 leaks and held outn
+       2.95 mV above blb. With blb floating, the latch saw 38 mV, and a reset
+       check against the input failed for every candidate there.
+     - The sink holds the low bitline until CLK rises, the input check allows
+       0.5 mV, the reset check compares decisions of either sign, and the
+       static error is printed as reset_err_mv.
+     - Covered. At ff, 125 C the read bench prints reset_err_mv of +2.71 and
+       −2.71 mV for the two signs and passes its checks. The stand-ins of
+       findings 2 and 3 fail the checks as they should.
+   * - 14\. Many candidates of the search cannot be drawn or simulated
+     - medium
+     - Fingers under 0.42 um have no model, two fingers a device give the row
+       N1 N2 N2 N1, an odd count has no mirrored row, and Optuna stops on the
+       first exception.
+     - Finger width of 0.42 um or more, N1 and N2 in multiples of four, and
+       every failure an infeasible trial with its reason.
+     - Partly covered. With N1 at half the width of N2, as the
+       n1_half_width fault draws it, the generator's layout passed
+       ``signoff run --only drc,lvs`` in a scratch copy of the project. The
+       search and the layouts at the corners of its range are not built yet,
+       and issue 13 builds them.
+   * - 15\. Trials on their own extraction are not the signed-off figures
+     - medium
+     - Other extractions differ from ``signoff extract`` by more than 5 %,
+       which is 4 fJ at the energy row, and a candidate with a spacing error
+       is smaller and wins on area.
+     - Each trial runs ``signoff run --only drc`` and ``signoff extract`` in
+       its own run folder, and a DRC error or LVS mismatch is an infeasible
+       trial.
+     - Not built yet. Issue 13 builds the search and its check against the
+       read bench on the signed-off netlist.
 
 Cases from a second reading of the plan
 =======================================
@@ -225,13 +296,13 @@ The result
    plan gives for its starting sizing.
 
 What is done
-   The read bench is not built yet, and issue 11 builds it. The rule goes into
-   the read bench's description. The sources clk and en are counted as VDD
-   times the charge they deliver while their current is positive, with no
-   credit for returned charge. The bench integrates that figure with Gear's
-   method or a step fine enough that ringing does not reach it. The sizing
-   search uses the same figure. The case stays on the pending list until the
-   read bench exists.
+   The read bench counts every supplying source, clk and en among them, as
+   VDD times the charge it delivers while its current flows out of it. It
+   integrates with a step of 5 ps or less, and on the capacitor stand-in of
+   finding 12 its CLK term lies within 0.1 % of the capacitance times VDD², so
+   ringing does not reach it. On the extracted block CLK delivers 17.5 to
+   20.7 fJ a cycle, more than this deck's 12.0 fJ. The deck leaves out the
+   block's wiring on CLK, about 3.7 fF, which adds 5.3 fJ at 1.2 V.
 
 The symmetry check against the kit's constants
 ==============================================
@@ -276,3 +347,26 @@ neighbours, while in the block it lies along the vss rail and the substrate
 tap of the bottom edge. The extra coupling to vss was not split further. The
 block's figure is 1.35 times the calculated one, so a sum that counted a
 capacitor twice or dropped a side would stand out.
+
+Cases from building the benches
+===============================
+
+Three cases came up while the benches were built and run on the extracted
+block. ``doc/benches.rst`` gives the runs.
+
+A floating high bitline
+   With both bitlines floating after precharge, the high bitline drooped by
+   about 2 mV through the latch's coupling while the low output followed its
+   bitline down. The input check then failed in every cycle at every corner.
+   The high bitline now stays on its precharge switch until CLK rises.
+
+The CLK-low time
+   The 3.0 ns of the first sizing file failed the input check or the reset
+   check at every corner. The least time that passes at all seven, on a 0.5 ns grid, is
+   7.5 ns, and the sizing file holds it.
+
+The kickback estimate from P3's overlap
+   The model's overlap of P3 is 0.012 fF, which predicts 0.29 mV on a 50 fF
+   bitline, against 12.6 mV measured at tt. That comparison misses its
+   factor of 1.5 by far. P3's channel charge, 0.75 fC to the bitline side as
+   it turns off, predicts 15 mV, 1.2 times the measured kick.

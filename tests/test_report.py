@@ -1,6 +1,8 @@
 from types import SimpleNamespace
 
-from citsam import report
+import pytest
+
+from citsam import cli, report, spice
 
 
 def fits(*pairs):
@@ -41,3 +43,23 @@ def test_the_worst_agreement_is_taken_in_either_order():
 def test_a_difference_of_the_other_sign_is_named():
     line = report.slope_lines(checks([(0.98, 0.0), (0.97, 0.0), (0.9, -0.09), (0.65, 0.43)]))[0]
     assert "a sign that differs at some level" in line
+
+
+def offset_run(folder, name, text):
+    (folder / name).mkdir(parents=True)
+    (folder / name / "run.log").write_text(text)
+
+
+def test_the_offset_row_is_read_for_its_corner_and_level_only(tmp_path):
+    offset_run(tmp_path, "tt_pc_1.0_sample_1", "offset_mv = 1.5\n")
+    offset_run(tmp_path, "tt_pc_1.0_sample_2", "offset_mv = -2.25\n")
+    offset_run(tmp_path, "tt_pc_0.7_sample_1", "offset_mv = 9\n")
+    offset_run(tmp_path, "tt_hot_pc_1.0_sample_1", "offset_mv = 8\n")
+    assert cli._offset_row(tmp_path, "tt", 1.0) == {1: pytest.approx(1.5e-3), 2: pytest.approx(-2.25e-3)}
+    assert cli._offset_row(tmp_path / "absent", "tt", 1.0) == {}
+
+
+def test_an_offset_run_without_its_figure_fails(tmp_path):
+    offset_run(tmp_path, "tt_pc_1.0_sample_1", "offset: FAIL: both ends of the 150 mV bracket decide the same way\n")
+    with pytest.raises(spice.SpiceError, match="printed no offset_mv"):
+        cli._offset_row(tmp_path, "tt", 1.0)

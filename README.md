@@ -47,6 +47,7 @@ The build writes into `build/`, which is never committed.
 | `build/ltsa/sizing.tcl` | `citsam sizing`, from the sizing file |
 | `build/ltsa/ltsa.spice` | xschem, from the schematic; LVS reads it |
 | `build/ltsa/ltsa.gds`, `build/ltsa/ltsa.lef` | Magic, from `mag/ltsa.tcl` |
+| `build/ltsa/clock.spice` | `citsam sizing`, the CLK-low time for the read bench |
 | `build/extracted/ltsa.spice` | `signoff extract signoff/ltsa.toml ltsa`, the netlist that sign-off simulates |
 
 The committed LEF `lef/ltsa.lef` must equal the built one. After a change to the layout, copy the built LEF over it.
@@ -61,6 +62,18 @@ The project has two checks of its own for what `signoff` does not judge. Both pr
 | `citsam check-symmetry NETLIST` | The extracted netlist | The capacitors on outp and on outn, to ground and coupling, differ in total by more than 0.2 fF |
 
 The layout check finds the input pair from the layout itself. It connects diffusion, local interconnect and metal up to metal2 with their labels, and takes every n-channel gate with a diffusion on outp as a finger of N1 and one on outn as a finger of N2. The 0.28 um is the kit's least spacing of two gates with a diffusion contact between them, licon.1 and twice licon.11. The symmetry check counts only the capacitors of the netlist, so device junctions and gates, which the models hold, are not in its totals. A coupling capacitor between outp and outn counts on both.
+
+## Benches
+
+`signoff` runs three ngspice decks of the project on the extracted netlist at every corner, and `doc/benches.rst` describes them with their known-answer cases.
+
+| Bench | Rows | Method |
+|---|---|---|
+| `benches/offset.sp` | offset, offset_pc07 | Bisection on V(bl) − V(blb) in the control section, from ±150 mV to 0.073 mV, printing the negated trip point as `offset_mv` |
+| `benches/read.sp` | decision_time, energy, kickback | Five cycles with input signs +, +, −, −, + on 50 fF bitlines, cycles 3 and 5 measured, printing `tdec_ps`, `energy_fj`, `kick_mv` and `reset_err_mv` |
+| `benches/standby.sp` | leakage | Operating point with EN and CLK low and the bitlines at VDD, printing `leak_na` |
+
+The read bench prints no figure, and its rows fail, when the bitline differential at a CLK rise is more than 0.5 mV from dvin, when the latch at a CLK rise after a decision of the other sign differs by more than 1 mV from the latch after one of the same sign, or when a decision goes the wrong way. Its CLK-low time comes from `sizing/ltsa.toml`, and 7.5 ns is the least on a 0.5 ns grid that passes that reset check at every corner.
 
 ## Sensitivity fit
 
@@ -92,6 +105,7 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | no_guard_ring | The p+ guard ring left out | `make check-layout` |
 | unbalanced_outputs | A metal2 plate of about 1 fF under the cell on the outp riser | `make check-layout` |
 | vtp_sign | The Diff(Vtp) column of the fit negated in `citsam/fit.py` only | spec:sigma_model |
+| n1_half_width | N1 at half its width in the sizing file and the schematic, so that both views draw it and LVS matches | spec:offset |
 
 ## Repository
 
@@ -101,6 +115,7 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | `sizing/` | The chosen sizing |
 | `xschem/` | Schematic, symbol and the script that types the schematic |
 | `mag/` | The Magic layout generator |
+| `benches/` | The ngspice decks that `signoff` runs |
 | `lef/` | The committed LEF view |
 | `signoff/` | Configuration, locked limits copy, pending list |
 | `tests/` | pytest suites, `cases/` with the inputs written here, `fixtures/` with files taken from `signoff`'s runs, `faults/` with the planted faults |
