@@ -121,7 +121,9 @@ def write_fit_report(run, path):
     path = Path(path)
     pictures = path.parent / path.stem
     pictures.mkdir(parents=True, exist_ok=True)
-    made_by = f"made by {run.command} at {commit()}"
+    # the plots below change tracked files, so the commit is read before they are written
+    source = commit()
+    made_by = f"made by {run.command} at {source}"
     first = next(iter(run.results))
     scatter = pictures / f"scatter_{first}.png"
     correlation = pictures / "correlation.png"
@@ -134,7 +136,7 @@ def write_fit_report(run, path):
         "Sensitivity fit",
         "===============",
         "",
-        f"This report was written by ``{run.command}`` at {commit()}. Do not edit it. Run the command again.",
+        f"This report was written by ``{run.command}`` at {source}. Do not edit it. Run the command again.",
         "",
         f"The wide Monte Carlo ran {samples_per_level} samples of cell ``{run.cell.name}`` from "
         f"``{arguments.netlist}``, in decks of up to {run.copies} copies with seeds from "
