@@ -1,7 +1,7 @@
 Sensitivity fit
 ===============
 
-This report was written by ``citsam fit --corners all --samples 200 --checks --report doc/fit.rst`` at commit 32c13d1. Do not edit it. Run the command again.
+This report was written by ``citsam fit --corners all --samples 200 --checks --report doc/fit.rst`` at commit b1e8f84. Do not edit it. Run the command again.
 
 The wide Monte Carlo ran 200 samples of cell ``ltsa`` from ``build/extracted/ltsa.spice``, in decks of up to 25 copies with seeds from 1000, at each corner and precharge level below. Each sample's offset was found by bisection on V(bl) − V(blb), and its thresholds were read at the operating point of the sampling state. The fit is offset = a·Diff(Vtn) + b·Diff(Vtp) + c on those samples.
 
@@ -50,11 +50,11 @@ Plots
 
 .. figure:: fit/scatter_tt.png
 
-   Offset against Diff(Vtn) and Diff(Vtp) at tt, made by citsam fit --corners all --samples 200 --checks --report doc/fit.rst at commit 32c13d1.
+   Offset against Diff(Vtn) and Diff(Vtp) at tt, made by citsam fit --corners all --samples 200 --checks --report doc/fit.rst at commit b1e8f84.
 
 .. figure:: fit/correlation.png
 
-   Correlation of the offset with each term against Vpc, made by citsam fit --corners all --samples 200 --checks --report doc/fit.rst at commit 32c13d1.
+   Correlation of the offset with each term against Vpc, made by citsam fit --corners all --samples 200 --checks --report doc/fit.rst at commit b1e8f84.
 
 Second simulations
 ------------------
@@ -72,15 +72,15 @@ Vpc (VDD) a fitted a by difference b fitted b by difference
 
 The fitted a and the difference agree within 2.9 % at every level. Where the fitted b is 0.05 or more (0.7, 0.8 VDD), b agrees within 2.3 % with the same sign. Elsewhere b is too small for a relative comparison.
 
-signoff gives the samples of a row the seeds 1, 2 and on, so the offset row will draw seeds 1 to 30. Single-copy decks with those 30 seeds at Vpc = 1 VDD gave a sigma of 7.51 mV and a mean of -0.15 mV. The wide Monte Carlo above gave 6.87 mV and -0.75 mV, so the two sigmas differ by 8 %. These single-copy decks are citsam's own, not the offset bench, which is not built yet.
+signoff gives the samples of a row the seeds 1, 2 and on, and the offset row draws 30. citsam's single-copy decks with those 30 seeds at Vpc = 1 VDD gave a sigma of 7.51 mV and a mean of -0.15 mV. The wide Monte Carlo above gave 6.87 mV and -0.75 mV, so the two sigmas differ by 8 %. The offset row of ``signoff run``, read from ``build/signoff/ltsa/spec/offset``, gave 7.51 mV and -0.15 mV on its 30 samples, and its 30 samples of the same seeds differ from citsam's by 3.8e-09 mV at most.
 
 For the speed figure, one wide deck at Vpc = 1 VDD was set against 2 samples whose 15 steps (the operating point, both ends of the bracket and every bisection step) each ran in an ngspice process of its own, on the same netlist and one after the other. Core-seconds are the processor time of the ngspice processes.
 
 ========= ====== ========================== =============================== =====
 Netlist   Copies Wide deck (samples/core-s) One run a step (samples/core-s) Ratio
 ========= ====== ========================== =============================== =====
-schematic 50     12.631                     0.371                           34.1
-extracted 25     5.053                      0.275                           18.4
+schematic 50     14.638                     0.393                           37.2
+extracted 25     5.744                      0.343                           16.7
 ========= ====== ========================== =============================== =====
 
 The wide deck's first copy and the first sample run a step at a time share a seed, and gave offsets of schematic +11.243 mV against +11.243 mV, and extracted +2.527 mV against +2.527 mV.
@@ -88,4 +88,4 @@ The wide deck's first copy and the first sample run a step at a time share a see
 Run time
 --------
 
-The fit took 178 s of wall time and 1230 core-seconds of ngspice with 8 workers, or 1.14 samples per core-second, counting each sample once for all its levels.
+The fit took 186 s of wall time and 1304 core-seconds of ngspice with 8 workers, or 1.07 samples per core-second, counting each sample once for all its levels.
