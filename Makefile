@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit signoff test clean
+.PHONY: all sizing netlist layout extract check-layout fit candidate compare signoff test clean
 
 all: signoff
 
@@ -63,6 +63,29 @@ check-layout: $(VENV)/installed $(BUILD)/ltsa.gds $(EXTRACTED)
 
 fit: $(VENV)/installed $(BUILD)/ltsa.spice $(EXTRACTED)
 	$(VENV)/bin/python -m citsam fit --corners all --samples 200 --checks --report doc/fit.rst
+
+# Another sizing file is drawn, extracted and simulated in a copy of the sources, so that the
+# block's own build stays as it is. The copy's rows run without its faults.
+CANDIDATE_DIR = build/candidates/$(basename $(notdir $(CANDIDATE)))
+candidate:
+	test -n "$(CANDIDATE)" || { echo 'candidate: name a sizing file with CANDIDATE=FILE' >&2; exit 1; }
+	rm -rf $(CANDIDATE_DIR)
+	mkdir -p $(CANDIDATE_DIR)
+	cp -r Makefile pyproject.toml citsam mag xschem sizing signoff benches lef $(CANDIDATE_DIR)/
+	cp $(CANDIDATE) $(CANDIDATE_DIR)/sizing/ltsa.toml
+	cd $(CANDIDATE_DIR) && $(PYTHON_SYSTEM) xschem/ltsa_sch.py sizing/ltsa.toml xschem/ltsa.sch
+	$(MAKE) -C $(CANDIDATE_DIR) --no-print-directory layout netlist sizing extract
+	cd $(CANDIDATE_DIR) && ln -s $(CURDIR)/.venv .venv && signoff run signoff/ltsa.toml --only drc,lvs,spec
+
+# the block's own offset row must have run, as make test runs it
+PELGROM := build/candidates/sizing_pelgrom_only
+compare: $(VENV)/installed $(EXTRACTED)
+	$(MAKE) --no-print-directory candidate CANDIDATE=tests/cases/sizing_pelgrom_only.toml
+	$(VENV)/bin/python -m citsam compare sizing/ltsa.toml $(EXTRACTED) \
+		tests/cases/sizing_pelgrom_only.toml $(PELGROM)/build/extracted/ltsa.spice \
+		--names 'the starting sizing,the Pelgrom-only sizing' --corners tt,ss_hot,ff_hot --samples 400 \
+		--offset-runs build/signoff/ltsa/spec/offset $(PELGROM)/build/signoff/ltsa/spec/offset \
+		--report doc/compare.rst
 
 signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
 	signoff run signoff/ltsa.toml

@@ -50,6 +50,25 @@ def main(argv=None):
     fitting.add_argument("--offset-runs", type=Path, default=Path("build/signoff/ltsa/spec/offset"),
                          help="the run folders of the offset row that signoff run left")
 
+    compare = commands.add_parser("compare", help="set the Pelgrom area rule, the fitted model and Monte Carlo "
+                                                  "side by side for two sizings")
+    compare.add_argument("reference", nargs=2, metavar=("SIZING", "NETLIST"),
+                         help="the reference sizing and its extracted netlist")
+    compare.add_argument("other", nargs=2, metavar=("SIZING", "NETLIST"),
+                         help="the sizing set against it and its extracted netlist")
+    compare.add_argument("--names", default="reference,other", help="two labels separated by a comma")
+    compare.add_argument("--cell", default="ltsa")
+    compare.add_argument("--limits", type=Path, default=corners.LIMITS)
+    compare.add_argument("--corners", default="tt", help="corner names separated by commas, or all")
+    compare.add_argument("--levels", help="precharge levels as fractions of VDD, by default those of row sigma_model")
+    compare.add_argument("--samples", type=int, default=200)
+    compare.add_argument("--seed", type=int, default=1)
+    compare.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    compare.add_argument("--offset-runs", type=Path, nargs=2, metavar=("REFERENCE", "OTHER"),
+                         help="the offset row's run folders that signoff run left for each sizing")
+    compare.add_argument("--out", type=Path, default=Path("build/compare"))
+    compare.add_argument("--report", type=Path, help="write a report in reStructuredText with its plot beside it")
+
     bench = commands.add_parser("bench-fit", help="the fit bench that signoff runs for row 6")
     bench.add_argument("--cell", default="ltsa")
     bench.add_argument("--limits", type=Path, default=corners.LIMITS)
@@ -64,6 +83,8 @@ def main(argv=None):
         return _fit(arguments)
     if arguments.command == "bench-fit":
         return _bench_fit(arguments)
+    if arguments.command == "compare":
+        return _compare(arguments)
     if arguments.command == "sizing":
         return _sizing(arguments)
     if arguments.command == "check-layout":
@@ -130,10 +151,10 @@ def _check_symmetry(arguments):
 
 # the fit commands load NumPy, which the build steps do without
 def _failures():
-    from citsam import model, montecarlo
+    from citsam import model, montecarlo, pelgrom
 
     return (corners.SpecificationError, kit.KitError, netlist.NetlistError, spice.SpiceError,
-            montecarlo.MonteCarloError, model.ModelError)
+            montecarlo.MonteCarloError, model.ModelError, pelgrom.PelgromError, sizing.SizingError)
 
 
 def _copies(arguments, cell):
@@ -337,4 +358,63 @@ def _bench_fit(arguments):
           f"{cached} read from the cache")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    return 0
+
+
+def _compare(arguments):
+    from citsam import fit, montecarlo, pelgrom, report
+
+    started = time.monotonic()
+    names = [name.strip() for name in arguments.names.split(",")]
+    try:
+        if len(names) != 2 or not all(names):
+            raise pelgrom.PelgromError(f"--names needs two labels separated by a comma, not {arguments.names!r}")
+        specification = corners.load(arguments.limits)
+        chosen = [specification.corner(name.strip()) for name in
+                  (list(specification.corners) if arguments.corners == "all" else arguments.corners.split(","))]
+        levels = _levels(arguments, specification)
+        pelgrom.require_levels(dict.fromkeys(levels), specification.fit_levels(), "the levels asked for")
+        constants = pelgrom.constants(specification.kit)
+        for runs in arguments.offset_runs or ():
+            if not runs.is_dir():
+                raise spice.SpiceError(f"{runs}: no run folders of the offset row; run signoff first")
+        # both sizings and netlists are read before anything is simulated
+        inputs = [(name, sizing.load(sizing_path), netlist.read(Path(netlist_path), arguments.cell),
+                   sizing_path, netlist_path, runs)
+                  for name, (sizing_path, netlist_path), runs in zip(names, (arguments.reference, arguments.other),
+                                                                     arguments.offset_runs or (None, None))]
+        sides = []
+        for name, chosen_sizing, cell, sizing_path, netlist_path, runs in inputs:
+            copies = montecarlo.COPIES["extracted" if cell.extracted else "schematic"]
+            results = {}
+            for corner in chosen:
+                header = tuple(kit.corner_lines(corner.process, corner.temp, corner.vdd, specification.kit))
+                bench = montecarlo.Bench(cell, header, corner.vdd, levels)
+                chunks = montecarlo.plan(arguments.samples, copies, 1000 * arguments.seed)
+                print(f"compare: {name} at {corner.name}, {arguments.samples} samples", file=sys.stderr)
+                samples = montecarlo.run(bench, chunks, arguments.out / name / corner.name, arguments.workers,
+                                         progress=True)
+                fits = {level: fit.fit(samples.dvtn[level], samples.dvtp[level], samples.offset[level], level)
+                        for level in levels}
+                pelgrom.require_levels(fits, specification.fit_levels(), name)
+                rows = {}
+                if runs is not None:
+                    for level in (1.0, 0.7):
+                        rows[level] = _offset_row(runs, corner.name, level)
+                results[corner.name] = (samples, fits, rows)
+            sides.append(report.CompareSide(name, Path(sizing_path), Path(netlist_path), chosen_sizing, results,
+                                            pelgrom.sigma_dvtn(chosen_sizing, constants),
+                                            pelgrom.sigma_dvtp(chosen_sizing, constants),
+                                            pelgrom.pair_area(chosen_sizing), runs))
+        run = report.CompareRun(arguments, sides, levels, [corner.name for corner in chosen],
+                                time.monotonic() - started, sys.argv)
+    except _failures() as error:
+        print(f"compare: FAIL: {error}", file=sys.stderr)
+        return 1
+
+    for line in report.compare_table(run):
+        print(line)
+    if arguments.report:
+        report.write_compare_report(run, arguments.report)
+        print(f"compare: wrote {arguments.report}")
     return 0

@@ -1,6 +1,7 @@
 import csv
 import shlex
 import subprocess
+import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -307,3 +308,228 @@ def check_section(run):
         f"of {', and '.join(first)}.",
         "",
     ]
+
+
+@dataclass
+class CompareSide:
+    name: str
+    sizing_path: Path
+    netlist_path: Path
+    sizing: object
+    results: dict
+    sigma_dvtn: float
+    sigma_dvtp: float
+    pair_area: float
+    offset_runs: Path | None
+
+
+@dataclass
+class CompareRun:
+    arguments: object
+    sides: list
+    levels: tuple
+    corners: list
+    elapsed: float
+    argv: list
+
+    @property
+    def command(self):
+        return "citsam " + " ".join(shlex.quote(part) for part in self.argv[1:])
+
+
+def model_sigma(side, corner, level):
+    from citsam import model
+
+    return model.predicted_sigma(side.results[corner][1][level].coefficients, side.sigma_dvtn, side.sigma_dvtp)
+
+
+def departure_pct(side, corner, level):
+    return (side.sigma_dvtn / side.results[corner][1][level].sigma_simulated - 1) * 100
+
+
+def row_figure(values):
+    import statistics
+
+    if len(values) < 2:
+        return None
+    numbers = list(values.values())
+    return abs(statistics.mean(numbers)) + 3 * statistics.stdev(numbers)
+
+
+SIDE_COLUMNS = ("Sizing", "Corner", "Vpc (VDD)", "b", "Pelgrom (mV)", "Model (mV)", "Monte Carlo (mV)",
+                "Pelgrom against Monte Carlo")
+
+
+def side_rows(run):
+    for side in run.sides:
+        for corner in run.corners:
+            for level in run.levels:
+                fitted = side.results[corner][1][level]
+                yield (side.name, corner, f"{level:g}", f"{fitted.b:+.3f}", f"{side.sigma_dvtn * 1e3:.2f}",
+                       f"{model_sigma(side, corner, level) * 1e3:.2f}", f"{fitted.sigma_simulated * 1e3:.2f}",
+                       f"{departure_pct(side, corner, level):+.1f} %")
+
+
+PAIR_COLUMNS = ("Corner", "Vpc (VDD)", "Area ratio, equation (5)", "Model ratio", "Monte Carlo ratio")
+
+
+def pair_rows(run):
+    reference, other = run.sides
+    ratio = (reference.pair_area / other.pair_area) ** 0.5
+    for corner in run.corners:
+        for level in run.levels:
+            measured = (other.results[corner][1][level].sigma_simulated
+                        / reference.results[corner][1][level].sigma_simulated)
+            modelled = model_sigma(other, corner, level) / model_sigma(reference, corner, level)
+            yield (corner, f"{level:g}", f"{ratio:.3f}", f"{modelled:.3f}", f"{measured:.3f}")
+
+
+def compare_table(run):
+    lines = []
+    for columns, rows in ((SIDE_COLUMNS, list(side_rows(run))), (PAIR_COLUMNS, list(pair_rows(run)))):
+        table = [columns, *rows]
+        widths = [max(len(row[column]) for row in table) for column in range(len(columns))]
+        lines += ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in table]
+    return lines
+
+
+def departure_lines(run):
+    lines = []
+    for side in run.sides:
+        found, held = [], []
+        for corner in run.corners:
+            far = [level for level in run.levels if abs(departure_pct(side, corner, level)) > 10]
+            if far:
+                found.append(f"{corner} at {', '.join(f'{level:g}' for level in far)} VDD")
+            else:
+                held.append(corner)
+        text = f"For {side.name}, the Pelgrom prediction of {side.sigma_dvtn * 1e3:.2f} mV departs from Monte Carlo "
+        text += f"by more than 10 % at {'; '.join(found)}" if found else "by no more than 10 % anywhere"
+        if found and held:
+            text += f", and by no more than 10 % at any level at {', '.join(held)}"
+        lines.append(text + ".")
+    return lines
+
+
+def offset_row_lines(run):
+    lines = []
+    for side in run.sides:
+        if side.offset_runs is None:
+            lines.append(f"No offset-row runs were given for {side.name}.")
+            continue
+        parts = []
+        for corner in run.corners:
+            rows = side.results[corner][2]
+            for level, values in sorted(rows.items(), reverse=True):
+                figure = row_figure(values)
+                if figure is None:
+                    parts.append(f"none at {corner} and {level:g} VDD")
+                else:
+                    parts.append(f"{figure * 1e3:.2f} mV at {corner} and {level:g} VDD on {len(values)} samples")
+        lines.append(f"The offset bench, read from ``{side.offset_runs}``, gives \\|mean\\| + 3 sigma of "
+                     f"{'; '.join(parts)} for {side.name}.")
+    return lines
+
+
+def area_lines(run):
+    reference, other = run.sides
+    corner = run.corners[0]
+    top, bottom = max(run.levels), min(run.levels)
+
+    def reached(side, level):
+        return side.results[corner][1][level].sigma_simulated * 1e3
+
+    return [f"{other.name[:1].upper()}{other.name[1:]} spends {other.pair_area:.3f} um² of gate on N1 and N2 against "
+            f"{reference.pair_area:.3f} um² for {reference.name}. At {corner} it reaches a Monte Carlo sigma of "
+            f"{reached(other, top):.2f} mV at {top:g} VDD and {reached(other, bottom):.2f} mV at {bottom:g} VDD, "
+            f"against {reached(reference, top):.2f} mV and {reached(reference, bottom):.2f} mV for "
+            f"{reference.name}."]
+
+
+def plot_compare(run, path, made_by):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    count = len(run.corners)
+    figure, axes = plt.subplots(1, count, figsize=(3.2 * count + 1.6, 3.2), sharey=True, squeeze=False)
+    styles = {"Pelgrom": ":", "Model": "--", "Monte Carlo": "-"}
+    for axis, corner in zip(axes[0], run.corners):
+        for side, colour in zip(run.sides, ("tab:blue", "tab:orange")):
+            levels = list(run.levels)
+            curves = {
+                "Pelgrom": [side.sigma_dvtn * 1e3] * len(levels),
+                "Model": [model_sigma(side, corner, level) * 1e3 for level in levels],
+                "Monte Carlo": [side.results[corner][1][level].sigma_simulated * 1e3 for level in levels],
+            }
+            for label, values in curves.items():
+                axis.plot(levels, values, styles[label], marker="o", markersize=3, color=colour,
+                          label=f"{side.name}, {label}")
+        axis.set_title(corner, fontsize=9)
+        axis.set_xlabel("Vpc (VDD)")
+    axes[0][0].set_ylabel("sigma of offset (mV)")
+    axes[0][-1].legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1.0))
+    figure.text(0.01, 0.01, textwrap.fill(made_by, 160), fontsize=5)
+    figure.tight_layout(rect=(0, 0.09, 1, 1))
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+def write_compare_report(run, path):
+    path = Path(path)
+    pictures = path.parent / path.stem
+    pictures.mkdir(parents=True, exist_ok=True)
+    source = commit()
+    made_by = f"made by {run.command} at {source}"
+    picture = pictures / "sigma.png"
+    plot_compare(run, picture, made_by)
+    reference, other = run.sides
+    arguments = run.arguments
+    lines = [
+        "Pelgrom comparison",
+        "==================",
+        "",
+        f"This report was written by ``{run.command}`` at {source}. Do not edit it. Run the command again.",
+        "",
+        f"It sets two sizings side by side, {reference.name} from ``{reference.sizing_path}`` on "
+        f"``{reference.netlist_path}`` and {other.name} from ``{other.sizing_path}`` on ``{other.netlist_path}``. "
+        f"For each, the wide Monte Carlo ran {arguments.samples} samples at each corner and precharge level, with "
+        f"seeds from {1000 * arguments.seed}, and fitted offset = a·Diff(Vtn) + b·Diff(Vtp) + c.",
+        "",
+        "The Pelgrom prediction is the sigma of Diff(Vtn) from the kit's constant and the areas of N1 and N2, "
+        "which the area rule takes as the sigma of the offset at every level. The model's sigma is "
+        "sqrt((a·sigma(Diff(Vtn)))² + (b·sigma(Diff(Vtp)))²), with a and b from the fit and both sigmas from the "
+        "kit's constants and the device areas. The Monte Carlo sigma is that of the simulated offsets.",
+        "",
+        "Sigma against Vpc",
+        "-----------------",
+        "",
+        *rst_table([SIDE_COLUMNS, *side_rows(run)]),
+        "",
+        *departure_lines(run),
+        "",
+        f".. figure:: {pictures.name}/{picture.name}",
+        "",
+        f"   Sigma of offset against Vpc for both sizings, {made_by}.",
+        "",
+        "Ratios",
+        "------",
+        "",
+        f"Equation (5) of *Mismatch Analysis and Statistical Design at 65 nm and Below* predicts the ratio of "
+        f"sigmas, {other.name} over {reference.name}, as the square root of the ratio of input-pair areas, "
+        f"{reference.name} over {other.name}. The model and Monte Carlo ratios are the same ratio of their "
+        "sigmas.",
+        "",
+        *rst_table([PAIR_COLUMNS, *pair_rows(run)]),
+        "",
+        "Area and sigma",
+        "--------------",
+        "",
+        *area_lines(run),
+        "",
+        *offset_row_lines(run),
+        "",
+        f"The comparison took {run.elapsed:.0f} s of wall time with {arguments.workers} workers.",
+        "",
+    ]
+    path.write_text("\n".join(lines))

@@ -1,0 +1,54 @@
+# The starting sizing with N1 and N2 widened by the area rule alone, to a sigma of Diff(Vtn) of
+# 7.0 mV: 2 x (5.456 mV um)^2 / (7.0 mV)^2 / 0.2 um = 6.075 um, 6.08 um on the 5 nm finger grid.
+# Everything else is as in sizing/ltsa.toml. Widths are totals over all fingers, in um.
+
+[N1]
+model = "nfet_01v8_lvt"
+w = 6.08
+l = 0.2
+fingers = 4
+
+[N2]
+model = "nfet_01v8_lvt"
+w = 6.08
+l = 0.2
+fingers = 4
+
+[P1]
+model = "pfet_01v8_lvt"
+w = 2.5
+l = 0.35
+fingers = 2
+
+[P2]
+model = "pfet_01v8_lvt"
+w = 2.5
+l = 0.35
+fingers = 2
+
+[P3]
+model = "pfet_01v8_lvt"
+w = 0.6
+l = 0.35
+fingers = 1
+
+[P4]
+model = "pfet_01v8_lvt"
+w = 0.6
+l = 0.35
+fingers = 1
+
+[N3]
+model = "nfet_01v8_lvt"
+w = 5.0
+l = 0.15
+fingers = 2
+
+[N4]
+model = "nfet_01v8_lvt"
+w = 8.0
+l = 0.15
+fingers = 4
+
+[clock]
+low_ns = 7.5

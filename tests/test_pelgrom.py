@@ -1,0 +1,77 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from citsam import pelgrom, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+START = sizing.load(ROOT / "sizing" / "ltsa.toml")
+PELGROM = sizing.load(CASES / "sizing_pelgrom_only.toml")
+
+
+def test_the_pelgrom_sigma_of_diff_vtn_against_a_hand_calculation():
+    # 5.456 mV um over the root of 6 um x 0.2 um for each of two devices
+    hand = 5.456e-3 * math.sqrt(2 / 1.2)
+    assert hand == pytest.approx(7.0437e-3, rel=1e-4)
+    assert pelgrom.sigma_dvtn(START, pelgrom.constants()) == pytest.approx(hand, rel=0.01)
+
+
+def test_the_area_ratio_of_equation_5_inverts_with_the_order():
+    forward = pelgrom.area_ratio(PELGROM, START)
+    backward = pelgrom.area_ratio(START, PELGROM)
+    assert pelgrom.pair_area(PELGROM) == pytest.approx(2 * 6.08 * 0.2)
+    assert forward == pytest.approx(math.sqrt(2.432 / 2.4))
+    assert backward == pytest.approx(1 / forward)
+    assert forward > 1 > backward
+
+
+def test_the_pelgrom_case_holds_the_area_rule_and_nothing_else_changes():
+    constant = pelgrom.constants()[pelgrom.NMOS]
+    for name in ("N1", "N2"):
+        device = PELGROM[name]
+        assert device.w == pelgrom.pair_width(constant, device.l, device.fingers, 7.0e-3)
+        assert (device.l, device.fingers) == (START[name].l, START[name].fingers)
+    for name in sizing.DEVICES[2:]:
+        assert PELGROM[name] == START[name]
+    assert PELGROM.clock_low_ns == START.clock_low_ns
+
+
+def test_the_rule_rounds_up_to_the_finger_grid():
+    constant = pelgrom.constants()[pelgrom.NMOS]
+    width = pelgrom.pair_width(constant, 0.2, 4, 7.0e-3)
+    assert width == pytest.approx(6.08)
+    assert constant * math.sqrt(2 / (width * 0.2)) <= 7.0e-3
+    narrower = width - 4 * pelgrom.GRID_UM
+    assert constant * math.sqrt(2 / (narrower * 0.2)) > 7.0e-3
+
+
+def test_a_fit_without_one_level_fails():
+    fits = {0.7: None, 0.8: None, 1.0: None}
+    with pytest.raises(pelgrom.PelgromError, match="lacks Vpc = 0.9 VDD"):
+        pelgrom.require_levels(fits, (0.7, 0.8, 0.9, 1.0), "the Pelgrom sizing")
+    pelgrom.require_levels({**fits, 0.9: None}, (0.7, 0.8, 0.9, 1.0), "the Pelgrom sizing")
+
+
+def compare(*arguments):
+    return subprocess.run([sys.executable, "-m", "citsam", "compare", *arguments], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
+def test_compare_with_a_missing_or_garbled_sizing_fails(tmp_path):
+    netlist = str(CASES / "ltsa_fingers.spice")
+    missing = compare(str(tmp_path / "absent.toml"), netlist, str(CASES / "sizing_pelgrom_only.toml"), netlist)
+    assert missing.returncode == 1 and "compare: FAIL:" in missing.stderr and "cannot read" in missing.stderr
+    garbled = compare("sizing/ltsa.toml", netlist, str(CASES / "sizing_garbled.toml"), netlist)
+    assert garbled.returncode == 1 and "cannot parse the sizing file" in garbled.stderr
+
+
+def test_compare_without_all_four_levels_fails():
+    netlist = str(CASES / "ltsa_fingers.spice")
+    result = compare("sizing/ltsa.toml", netlist, str(CASES / "sizing_pelgrom_only.toml"), netlist,
+                     "--levels", "0.7,0.8,0.9")
+    assert result.returncode == 1
+    assert "compare: FAIL: the fit of the levels asked for lacks Vpc = 1 VDD" in result.stderr

@@ -87,6 +87,9 @@ The samples come from a wide Monte Carlo deck. One ngspice process holds up to 2
 | `citsam fit --checks` | Adds, at the first corner, a and b from finite differences, the sigma of 30 single-copy samples, and the speed of the wide deck against one ngspice run for every bisection step |
 | `citsam bench-fit` | The fit bench that `signoff` runs for row 6, from the header and netlist that `signoff` gives it |
 | `make fit` | Runs the command that wrote `doc/fit.rst` |
+| `citsam compare` | Sets the Pelgrom area rule, the fitted model and the wide Monte Carlo side by side for two sizings, at each precharge level and corner asked for |
+| `make candidate CANDIDATE=FILE` | Draws, extracts and simulates another sizing file in a copy of the sources under `build/candidates/`, running DRC, LVS and every row there |
+| `make compare` | Builds the Pelgrom-only sizing of `tests/cases/sizing_pelgrom_only.toml` as a candidate and runs the command that wrote `doc/compare.rst`, after `make test` has run the block's own rows |
 
 The fit bench draws 100 training samples and 50 fresh ones for each corner and seed, at all four precharge levels in one ngspice process for each deck. The training decks take seeds from 1000 times the seed that `signoff` gives, and the fresh decks from 500 above that. It prints `sigma_ratio_err_pct`, the sigma of the model's predictions on its training samples against their Monte Carlo sigma, and `sigma_err_pct`, the sigma that the model explains on the fresh samples, sqrt(max(0, var(sim) − var(sim − pred))), against theirs. Only the second sees the sign of b. It also prints a, b, c_mv, cc_n, cc_p, rms_error_mv and sigma_mc_mv.
 
