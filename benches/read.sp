@@ -14,9 +14,10 @@ vclk clk 0 pulse(0 {vdd} {tlow} {tedge} {tedge} {thigh-tedge} {period})
 cp outp 0 {cload}
 cn outn 0 {cload}
 
-* bitlines, each precharged to Vpc by a switch from 100 ps after CLK falls. A bitline's switch
-* opens when its sink engages, 1 ns before CLK rises, or else when CLK starts to rise. A floating
-* high bitline drooped by about 2 mV through the latch, which the 0.5 mV input check rejects.
+* bitlines, each precharged to Vpc by a switch from 100 ps after CLK falls. The low bitline's
+* switch opens at half the CLK-low time, before its sink engages, and the high bitline's when CLK
+* starts to rise. A floating high bitline drooped by about 2 mV through the latch, which the
+* 0.5 mV input check rejects.
 cbl bl 0 {cbl}
 cblb blb 0 {cbl}
 vprebl prebl 0 {pc*vdd}

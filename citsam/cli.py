@@ -62,6 +62,8 @@ def main(argv=None):
     compare.add_argument("--corners", default="tt", help="corner names separated by commas, or all")
     compare.add_argument("--levels", help="precharge levels as fractions of VDD, by default those of row sigma_model")
     compare.add_argument("--samples", type=int, default=200)
+    compare.add_argument("--target-mv", type=float, default=7.0,
+                         help="the sigma of offset that the area rule sizes for, in mV")
     compare.add_argument("--seed", type=int, default=1)
     compare.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     compare.add_argument("--offset-runs", type=Path, nargs=2, metavar=("REFERENCE", "OTHER"),

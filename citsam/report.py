@@ -433,17 +433,32 @@ def offset_row_lines(run):
 
 def area_lines(run):
     reference, other = run.sides
-    corner = run.corners[0]
     top, bottom = max(run.levels), min(run.levels)
+    target = run.arguments.target_mv
 
-    def reached(side, level):
+    def reached(side, corner, level):
         return side.results[corner][1][level].sigma_simulated * 1e3
 
+    def against(side, level):
+        return ", ".join(f"{(reached(side, corner, level) / target - 1) * 100:+.0f} % at {corner}"
+                         for corner in run.corners)
+
+    first = run.corners[0]
     return [f"{other.name[:1].upper()}{other.name[1:]} spends {other.pair_area:.3f} um² of gate on N1 and N2 against "
-            f"{reference.pair_area:.3f} um² for {reference.name}. At {corner} it reaches a Monte Carlo sigma of "
-            f"{reached(other, top):.2f} mV at {top:g} VDD and {reached(other, bottom):.2f} mV at {bottom:g} VDD, "
-            f"against {reached(reference, top):.2f} mV and {reached(reference, bottom):.2f} mV for "
-            f"{reference.name}."]
+            f"{reference.pair_area:.3f} um² for {reference.name}. At {first} it reaches a Monte Carlo sigma of "
+            f"{reached(other, first, top):.2f} mV at {top:g} VDD and {reached(other, first, bottom):.2f} mV at "
+            f"{bottom:g} VDD, against {reached(reference, first, top):.2f} mV and "
+            f"{reached(reference, first, bottom):.2f} mV for {reference.name}. Against the target of {target:g} mV "
+            f"that the area rule sized it for, its Monte Carlo sigma lies {against(other, top)} at {top:g} VDD, "
+            f"and {against(other, bottom)} at {bottom:g} VDD."]
+
+
+def scatter_lines(run):
+    count = run.arguments.samples
+    scatter = (2 * (count - 1)) ** -0.5 * 100
+    return [f"With {count} samples, a sigma scatters by about {scatter:.1f} %, and the difference of two "
+            f"independent ones by about {scatter * 2 ** 0.5:.1f} %. A departure or a ratio within that of its "
+            "prediction does not tell the two apart."]
 
 
 def plot_compare(run, path, made_by):
@@ -507,6 +522,8 @@ def write_compare_report(run, path):
         *rst_table([SIDE_COLUMNS, *side_rows(run)]),
         "",
         *departure_lines(run),
+        "",
+        *scatter_lines(run),
         "",
         f".. figure:: {pictures.name}/{picture.name}",
         "",

@@ -63,3 +63,9 @@ def test_an_offset_run_without_its_figure_fails(tmp_path):
     offset_run(tmp_path, "tt_pc_1.0_sample_1", "offset: FAIL: both ends of the 150 mV bracket decide the same way\n")
     with pytest.raises(spice.SpiceError, match="printed no offset_mv"):
         cli._offset_row(tmp_path, "tt", 1.0)
+
+
+def test_the_sampling_scatter_of_a_sigma():
+    run = SimpleNamespace(arguments=SimpleNamespace(samples=401))
+    line = report.scatter_lines(run)[0]
+    assert "a sigma scatters by about 3.5 %" in line and "by about 5.0 %" in line
