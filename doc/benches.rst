@@ -44,7 +44,8 @@ transients, which leaves it 0.073 mV wide. The bench prints
 ``offset_mv``, the negated midpoint of the bracket in millivolts. When both
 ends of the bracket decide the same way, the offset lies outside it, the bench
 prints ``offset: FAIL`` and no figure, and the row fails. The bracket holds the
-60 to 90 mV of the n1_half_width fault.
+offsets of the n1_half_width fault, whose 210 samples lay between 32.7 and
+80.3 mV in the faults check of the ``signoff run`` that added the benches.
 
 The deck's transient, clock, loads, bracket and steps are those of the wide
 Monte Carlo deck of ``citsam/montecarlo.py``, and a test holds the two
