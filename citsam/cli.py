@@ -170,6 +170,11 @@ def _copies(arguments, cell):
     return copies
 
 
+def _corners(arguments, specification):
+    names = list(specification.corners) if arguments.corners == "all" else arguments.corners.split(",")
+    return [specification.corner(name.strip()) for name in names]
+
+
 def _levels(arguments, specification):
     if not arguments.levels:
         return specification.fit_levels()
@@ -185,8 +190,7 @@ def _fit(arguments):
     started = time.monotonic()
     try:
         specification = corners.load(arguments.limits)
-        names = list(specification.corners) if arguments.corners == "all" else arguments.corners.split(",")
-        chosen = [specification.corner(name.strip()) for name in names]
+        chosen = _corners(arguments, specification)
         levels = _levels(arguments, specification)
         cell = netlist.read(arguments.netlist, arguments.cell)
         copies = _copies(arguments, cell)
@@ -372,8 +376,7 @@ def _compare(arguments):
         if len(names) != 2 or not all(names):
             raise pelgrom.PelgromError(f"--names needs two labels separated by a comma, not {arguments.names!r}")
         specification = corners.load(arguments.limits)
-        chosen = [specification.corner(name.strip()) for name in
-                  (list(specification.corners) if arguments.corners == "all" else arguments.corners.split(","))]
+        chosen = _corners(arguments, specification)
         levels = _levels(arguments, specification)
         pelgrom.require_levels(dict.fromkeys(levels), specification.fit_levels(), "the levels asked for")
         constants = pelgrom.constants(specification.kit)

@@ -118,13 +118,17 @@ def plot_correlation(run, path, made_by):
     plt.close(figure)
 
 
-def write_fit_report(run, path):
+def report_start(run, path):
     path = Path(path)
     pictures = path.parent / path.stem
     pictures.mkdir(parents=True, exist_ok=True)
-    # the plots below change tracked files, so the commit is read before they are written
+    # the plots change tracked files, so the commit is read before they are written
     source = commit()
-    made_by = f"made by {run.command} at {source}"
+    return path, pictures, source, f"made by {run.command} at {source}"
+
+
+def write_fit_report(run, path):
+    path, pictures, source, made_by = report_start(run, path)
     first = next(iter(run.results))
     scatter = pictures / f"scatter_{first}.png"
     correlation = pictures / "correlation.png"
@@ -491,11 +495,7 @@ def plot_compare(run, path, made_by):
 
 
 def write_compare_report(run, path):
-    path = Path(path)
-    pictures = path.parent / path.stem
-    pictures.mkdir(parents=True, exist_ok=True)
-    source = commit()
-    made_by = f"made by {run.command} at {source}"
+    path, pictures, source, made_by = report_start(run, path)
     picture = pictures / "sigma.png"
     plot_compare(run, picture, made_by)
     reference, other = run.sides
