@@ -66,6 +66,7 @@ fit: $(VENV)/installed $(BUILD)/ltsa.spice $(EXTRACTED)
 
 # Another sizing file is drawn, extracted and simulated in a copy of the sources, so that the
 # block's own build stays as it is. The copy's rows run without its faults.
+CHECKS = drc,lvs,spec
 CANDIDATE_DIR = build/candidates/$(basename $(notdir $(CANDIDATE)))
 candidate:
 	test -n "$(CANDIDATE)" || { echo 'candidate: name a sizing file with CANDIDATE=FILE' >&2; exit 1; }
@@ -75,7 +76,7 @@ candidate:
 	cp $(CANDIDATE) $(CANDIDATE_DIR)/sizing/ltsa.toml
 	cd $(CANDIDATE_DIR) && $(PYTHON_SYSTEM) xschem/ltsa_sch.py sizing/ltsa.toml xschem/ltsa.sch
 	$(MAKE) -C $(CANDIDATE_DIR) --no-print-directory layout netlist sizing extract
-	cd $(CANDIDATE_DIR) && ln -s $(CURDIR)/.venv .venv && signoff run signoff/ltsa.toml --only drc,lvs,spec
+	cd $(CANDIDATE_DIR) && ln -s $(CURDIR)/.venv .venv && signoff run signoff/ltsa.toml --only $(CHECKS)
 
 # the block's own offset row must have run, as make test runs it
 PELGROM := build/candidates/sizing_pelgrom_only

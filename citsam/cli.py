@@ -71,6 +71,35 @@ def main(argv=None):
     compare.add_argument("--out", type=Path, default=Path("build/compare"))
     compare.add_argument("--report", type=Path, help="write a report in reStructuredText with its plot beside it")
 
+    size = commands.add_parser("size", help="search for the least-area sizing that meets every row, on extracted "
+                                            "candidates")
+    size.add_argument("--study", default=None, help="the study's name, by default ltsa-least-area")
+    size.add_argument("--seed", type=int, default=None, help="the TPE sampler's seed, by default 1")
+    size.add_argument("--trials", type=int, required=True,
+                      help="run trials until the study holds this many; 0 reads the study as it is")
+    size.add_argument("--storage", default=None,
+                      help="a database URL, or a file for SQLite, by default build/search/study.db")
+    size.add_argument("--workers", type=int, default=1, help="trials at once")
+    size.add_argument("--cores", type=int, default=4, help="cores for each trial's simulations")
+    size.add_argument("--out", type=Path, default=None, help="run folders, by default build/search")
+    size.add_argument("--sizing", type=Path, default=Path("sizing/ltsa.toml"),
+                      help="the sizing file that a new study starts from and the choice is written to")
+    size.add_argument("--allow-miss", default="", help="rows, separated by commas, that the chosen trial may miss; "
+                                                       "the trial that misses them least is taken")
+    size.add_argument("--limits", type=Path, default=corners.LIMITS)
+    size.add_argument("--report", type=Path, help="write a report in reStructuredText with its plot beside it")
+
+    single = commands.add_parser("trial", help="draw, judge and simulate one sizing file as a trial of the search")
+    single.add_argument("file", type=Path)
+    single.add_argument("--out", type=Path, default=Path("build/search/single"))
+    single.add_argument("--cores", type=int, default=4)
+    single.add_argument("--limits", type=Path, default=corners.LIMITS)
+
+    agree = commands.add_parser("check-search", help="compare the search's record in a sizing file with a "
+                                                     "signoff run of the block")
+    agree.add_argument("file", type=Path)
+    agree.add_argument("run", type=Path, help="the run folder of signoff run, such as build/signoff/ltsa")
+
     bench = commands.add_parser("bench-fit", help="the fit bench that signoff runs for row 6")
     bench.add_argument("--cell", default="ltsa")
     bench.add_argument("--limits", type=Path, default=corners.LIMITS)
@@ -89,6 +118,12 @@ def main(argv=None):
         return _compare(arguments)
     if arguments.command == "sizing":
         return _sizing(arguments)
+    if arguments.command == "size":
+        return _size(arguments)
+    if arguments.command == "trial":
+        return _trial(arguments)
+    if arguments.command == "check-search":
+        return _check_search(arguments)
     if arguments.command == "check-layout":
         return _check_layout(arguments)
     if arguments.command == "check-symmetry":
@@ -422,4 +457,94 @@ def _compare(arguments):
     if arguments.report:
         report.write_compare_report(run, arguments.report)
         print(f"compare: wrote {arguments.report}")
+    return 0
+
+
+def _size(arguments):
+    from citsam import report, search
+
+    started = time.monotonic()
+    name = arguments.study or search.STUDY
+    seed = search.SEED if arguments.seed is None else arguments.seed
+    out = arguments.out or search.FOLDER
+    storage = arguments.storage or search.STORAGE
+    allowed = tuple(row.strip() for row in arguments.allow_miss.split(",") if row.strip())
+    try:
+        unknown = [row for row in allowed if row not in search.CONSTRAINTS]
+        if unknown:
+            raise search.SearchError(f"--allow-miss names {unknown[0]!r}, which is not one of "
+                                     f"{', '.join(search.CONSTRAINTS)}")
+        if arguments.trials < 0 or arguments.workers < 1 or arguments.cores < 1:
+            raise search.SearchError("the trial count cannot be negative, and workers and cores must be at least 1")
+        specification = corners.load(arguments.limits)
+        start = sizing.load(arguments.sizing) if arguments.sizing.exists() else None
+        finder = search.Search(name, seed, Path.cwd(), out, specification, arguments.cores)
+        if arguments.trials:
+            study = search.run(finder, storage, arguments.trials, arguments.workers, start)
+        else:
+            study = search.open_study(name, storage, seed, create=False)
+        found, failed = search.records(study)
+    except (search.SearchError, sizing.SizingError, corners.SpecificationError, kit.KitError) as error:
+        print(f"size: FAIL: {error}", file=sys.stderr)
+        return 1
+
+    for line in report.search_lines(study, found, failed):
+        print(line)
+    chosen = search.choose(found, allowed)
+    if arguments.report:
+        report.write_search_report(study, found, failed, chosen, allowed, arguments.report, sys.argv,
+                                   time.monotonic() - started)
+        print(f"size: wrote {arguments.report}")
+    if chosen is None:
+        what = f"every constraint but {', '.join(allowed)}" if allowed else "every constraint"
+        print(f"size: no trial of {len(study.trials)} meets {what}; {arguments.sizing} is left as it is")
+        for name_, (value, record) in search.best_figures(found).items():
+            if value > 0:
+                print(f"size: best {search.describe(name_, value, record.worst)}, trial {record.number}")
+        return 1
+    search.write_choice(study, chosen, arguments.sizing, allowed)
+    print(f"size: wrote trial {chosen.number} to {arguments.sizing}, {chosen.area_um2:.3f} um2")
+    for name_, value in search.misses(chosen).items():
+        print(f"size: the chosen trial misses {search.describe(name_, value, chosen.worst)}")
+    return 0
+
+
+def _trial(arguments):
+    from citsam import search
+
+    try:
+        specification = corners.load(arguments.limits)
+        text = arguments.file.read_text()
+    except (corners.SpecificationError, OSError) as error:
+        print(f"trial: FAIL: {error}", file=sys.stderr)
+        return 1
+    outcome = search.evaluate(text, arguments.out, Path.cwd(), specification, arguments.cores)
+    worst = search.figures(outcome)
+    values = search.violations(worst, search.limits(specification))
+    for corner, figures in outcome.read.items():
+        print(f"{corner}: " + ", ".join(f"{key} = {value:.4g}" for key, value in figures.items()))
+    for corner, entry in outcome.montecarlo.items():
+        for level, figures in entry["levels"].items():
+            print(f"{corner} Vpc = {level:g} VDD: " + ", ".join(f"{key} = {value:.4g}"
+                                                              for key, value in figures.items()))
+    for name, value in values.items():
+        print(f"{'miss' if value > 0 else 'meet'} {search.describe(name, value, worst)}")
+    print(f"trial took {outcome.seconds:.0f} s")
+    if outcome.reason:
+        print(f"trial: infeasible, {outcome.reason}")
+        return 1
+    return 0
+
+
+def _check_search(arguments):
+    from citsam import agreement
+
+    try:
+        lines = agreement.check(arguments.file, arguments.run)
+    except (agreement.AgreementError, sizing.SizingError) as error:
+        print(f"check-search: FAIL: {error}")
+        return 1
+    for line in lines:
+        print(line)
+    print("check-search: pass")
     return 0

@@ -1,4 +1,5 @@
 import csv
+import math
 import shlex
 import subprocess
 import textwrap
@@ -549,4 +550,182 @@ def write_compare_report(run, path):
         f"The comparison took {run.elapsed:.0f} s of wall time with {arguments.workers} workers.",
         "",
     ]
+    path.write_text("\n".join(lines))
+
+
+def trial_span(study):
+    starts = [trial.datetime_start for trial in study.trials if trial.datetime_start]
+    ends = [trial.datetime_complete for trial in study.trials if trial.datetime_complete]
+    if not starts or not ends:
+        return 0.0
+    return (max(ends) - min(starts)).total_seconds()
+
+
+def outcome_counts(found, failed):
+    """Trials by their outcome: feasible, missing constraints, or stopped at a stage."""
+    counts = {"feasible": 0}
+    for record in found:
+        if record.reason:
+            stage = record.reason.split(":")[0]
+            counts[f"stopped at {stage}"] = counts.get(f"stopped at {stage}", 0) + 1
+        elif record.feasible:
+            counts["feasible"] += 1
+        else:
+            counts["missed a constraint"] = counts.get("missed a constraint", 0) + 1
+    if failed:
+        counts["failed in Optuna"] = len(failed)
+    return counts
+
+
+def search_lines(study, found, failed):
+    from citsam import search
+
+    total = len(study.trials)
+    lines = [f"size: study {study.study_name}, {total} trials, {trial_span(study):.0f} s from first start to last end"]
+    for outcome, count in outcome_counts(found, failed).items():
+        lines.append(f"size: {count} {outcome}")
+    for name, (value, record) in search.best_figures(found).items():
+        lines.append(f"size: best {search.describe(name, value, record.worst)}, trial {record.number}")
+    return lines
+
+
+def sizes_cell(record):
+    from citsam import search
+
+    chosen = search.candidate(record.params)
+    parts = []
+    for span in search.RANGE:
+        fingers, finger, length = chosen[span.name]
+        parts.append(f"{span.name} {fingers}x{finger:g}/{length:g}")
+    return ", ".join(parts)
+
+
+FRONT_COLUMNS = ("Trial", "Energy (fJ)", "tdec (ps)", "Kickback (mV)", "Sigma (mV)", "Area (um2)",
+                 "Misses", "Sizes, fingers x finger width / length (um)")
+
+
+def front_rows(front):
+    from citsam import search
+
+    for record in front:
+        worst = record.worst
+        missed = ", ".join(sorted(search.misses(record))) or "none"
+        yield (str(record.number), f"{worst['energy']:.1f}", f"{worst['decision_time']:.1f}",
+               f"{worst['kickback']:.1f}" if "kickback" in worst else "-",
+               f"{worst['sigma']:.2f}" if "sigma" in worst else "-",
+               f"{record.area_um2:.2f}", missed, sizes_cell(record))
+
+
+CORNER_COLUMNS = ("Corner", "tdec (ps)", "Energy (fJ)", "Kickback (mV)", "Reset (mV)")
+
+
+def corner_rows(record):
+    for corner, entry in record.read.items():
+        yield (corner, f"{entry.get('tdec_ps', math.nan):.1f}", f"{entry.get('energy_fj', math.nan):.1f}",
+               f"{entry.get('kick_mv', math.nan):.1f}", f"{entry.get('reset_gap_mv', math.nan):.2f}")
+
+
+def plot_front(found, front, chosen, bars, path, made_by):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    measured = [record for record in found if "energy" in record.worst and "decision_time" in record.worst]
+    figure, axes = plt.subplots(figsize=(7, 5))
+    axes.scatter([record.worst["decision_time"] for record in measured],
+                 [record.worst["energy"] for record in measured], s=12, color="0.6", label="trials")
+    axes.plot([record.worst["decision_time"] for record in front], [record.worst["energy"] for record in front],
+              "o-", color="tab:blue", label="Pareto front")
+    if chosen is not None:
+        axes.plot([chosen.worst["decision_time"]], [chosen.worst["energy"]], "*", markersize=14, color="tab:red",
+                  label=f"chosen, trial {chosen.number}")
+    axes.axvline(bars.decision_ps, color="tab:orange", linestyle="--", label=f"{bars.decision_ps:g} ps limit")
+    axes.axhline(bars.energy_fj, color="tab:green", linestyle="--", label=f"{bars.energy_fj:g} fJ limit")
+    axes.set_xlabel("worst decision time over ss and ff at -40 C and 125 C (ps)")
+    axes.set_ylabel("worst energy per decision (fJ)")
+    axes.set_title("Energy against decision time", fontsize=10)
+    axes.legend(fontsize=8)
+    figure.text(0.01, 0.005, made_by, fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
+@dataclass
+class SearchRun:
+    argv: list
+
+    @property
+    def command(self):
+        return "citsam " + " ".join(shlex.quote(part) for part in self.argv[1:])
+
+
+def write_search_report(study, found, failed, chosen, allowed, path, argv, elapsed):
+    from citsam import search
+
+    run = SearchRun(argv)
+    path, pictures, source, made_by = report_start(run, path)
+    bars = search.limits(search.corners.load())
+    front = search.pareto(found)
+    picture = pictures / "front.png"
+    plot_front(found, front, chosen, bars, picture, made_by)
+    total = len(study.trials)
+    counts = outcome_counts(found, failed)
+    span = trial_span(study)
+    lines = [
+        "Sizing search",
+        "=============",
+        "",
+        f"This report was written by ``{run.command}`` at {source}. Do not edit it. Run the command again.",
+        "",
+        f"The study {study.study_name} holds {total} trials, sampled by Optuna's TPE sampler with seed "
+        f"{study.user_attrs.get('seed')}. Its trials ran from the first start to the last end in {span:.0f} s "
+        f"on {study.user_attrs.get('cores', 'an unrecorded number of')} cores. Each trial drew its candidate with "
+        "the Magic generator, ran ``signoff run --only drc,lvs`` and ``signoff extract`` in its own run folder, "
+        f"simulated the read bench at {', '.join(search.READ_CORNERS)} on that extracted netlist, and fitted a and b "
+        f"from {search.MONTE_CARLO_SAMPLES} wide Monte Carlo samples at {', '.join(search.MONTE_CARLO_CORNERS)} and "
+        f"Vpc of {', '.join(f'{level:g}' for level in search.MONTE_CARLO_LEVELS)} VDD.",
+        "",
+        "Outcomes",
+        "--------",
+        "",
+        *rst_table([("Outcome", "Trials", "Share"),
+                    *[(outcome, str(count), f"{100 * count / max(total, 1):.0f} %") for outcome, count in
+                      counts.items()]]),
+        "",
+    ]
+    stopped = {}
+    for record in found:
+        if record.reason:
+            stopped.setdefault(record.reason.split(":")[0], record)
+    for stage, record in stopped.items():
+        lines += [f"The first trial stopped at {stage} was trial {record.number}: {record.reason}", ""]
+
+    lines += ["Best figures", "------------", "",
+              "Each row gives the trial that came closest to the constraint, among trials that were simulated.", "",
+              *rst_table([("Constraint", "Best figure", "Against its limit", "Trial"),
+                          *[(name, f"{record.worst[name]:.4g} {search.UNITS[name]}", f"{100 * value:+.1f} %",
+                             str(record.number)) for name, (value, record) in search.best_figures(found).items()]]),
+              ""]
+
+    lines += ["Chosen trial", "------------", ""]
+    if chosen is None:
+        what = f"every constraint but {', '.join(allowed)}" if allowed else "every constraint"
+        lines += [f"No trial meets {what}, so the command wrote no sizing file.", ""]
+    else:
+        missed = sorted(search.misses(chosen))
+        lines += [f"Trial {chosen.number} was written to the sizing file, with {chosen.area_um2:.3f} um² of area. "
+                  f"Its sizes are {sizes_cell(chosen)}, with a CLK-low time of {chosen.clock_low_ns:g} ns."]
+        if missed:
+            lines += ["", f"No trial meets every constraint. The chosen trial meets all but {', '.join(missed)}, "
+                          "and among such trials it misses them least."]
+        lines += ["", *rst_table([CORNER_COLUMNS, *corner_rows(chosen)]), ""]
+
+    lines += ["Pareto front", "------------", "",
+              "A trial is on the front when no other trial has both less energy and a shorter decision time. "
+              "Both figures are the worst over the read bench's corners.", "",
+              *rst_table([FRONT_COLUMNS, *front_rows(front)]), "",
+              f".. figure:: {pictures.name}/{picture.name}", "",
+              f"   Worst energy against worst decision time of every simulated trial, {made_by}.", "",
+              f"The command took {elapsed:.0f} s.", ""]
     path.write_text("\n".join(lines))

@@ -7,6 +7,8 @@ DEVICES = ("N1", "N2", "P1", "P2", "P3", "P4", "N3", "N4")
 MODELS = {"N": "nfet_01v8_lvt", "P": "pfet_01v8_lvt"}
 DEVICE_KEYS = ("model", "w", "l", "fingers")
 CLOCK_KEYS = ("low_ns",)
+SEARCH_KEYS = ("study", "seed", "trial", "area_um2", "read")
+READ_KEYS = ("tdec_ps", "energy_fj")
 
 # bounds in nm: the plan's PMOS length, the kit's shortest lvt NMOS and narrowest modelled finger
 MIN_LENGTH_NM = {"N": 150, "P": 350}
@@ -36,6 +38,7 @@ class Sizing:
     path: Path
     devices: dict
     clock_low_ns: float
+    search: dict | None = None
 
     def __getitem__(self, name):
         return self.devices[name]
@@ -58,7 +61,7 @@ def load(path):
 
 def parse(table, path):
     where = str(path)
-    expected = set(DEVICES) | {"clock"}
+    expected = set(DEVICES) | {"clock", "search"}
     unknown = sorted(set(table) - expected)
     if unknown:
         raise SizingError(f"{where}: unknown section {unknown[0]!r}")
@@ -76,9 +79,37 @@ def parse(table, path):
     if low_ns <= 0:
         raise SizingError(f"{where}: clock low_ns must be positive, not {low_ns}")
 
-    sizing = Sizing(Path(path), devices, low_ns)
+    search = _search(table["search"], where) if "search" in table else None
+    sizing = Sizing(Path(path), devices, low_ns, search)
     _check_layout(sizing, where)
     return sizing
+
+
+def _search(entry, where):
+    """The record of the sizing search that chose these sizes."""
+    if not isinstance(entry, dict):
+        raise SizingError(f"{where}: search must be a table")
+    _check_keys("search", entry, SEARCH_KEYS, where, optional=("misses",))
+    if not isinstance(entry["study"], str) or not entry["study"]:
+        raise SizingError(f"{where}: search study must name the study, not {entry['study']!r}")
+    for key in ("seed", "trial"):
+        value = entry[key]
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise SizingError(f"{where}: search {key} must be a whole number, not {value!r}")
+    _number("search", "area_um2", entry["area_um2"], where)
+    misses = entry.get("misses", [])
+    if not isinstance(misses, list) or not all(isinstance(row, str) for row in misses):
+        raise SizingError(f"{where}: search misses must be a list of row names")
+    read = entry["read"]
+    if not isinstance(read, dict) or not read:
+        raise SizingError(f"{where}: search read must hold a table for each corner")
+    for corner, figures in read.items():
+        if not isinstance(figures, dict):
+            raise SizingError(f"{where}: search read {corner} must be a table")
+        _check_keys(f"search read {corner}", figures, READ_KEYS, where)
+        for key in READ_KEYS:
+            _number(f"search read {corner}", key, figures[key], where)
+    return entry
 
 
 def _device(name, entry, where):
@@ -107,11 +138,11 @@ def _device(name, entry, where):
     return Device(name, model, w, l, fingers)
 
 
-def _check_keys(name, entry, keys, where):
+def _check_keys(name, entry, keys, where, optional=()):
     for key in keys:
         if key not in entry:
             raise SizingError(f"{where}: {name} lacks the key {key!r}")
-    unknown = sorted(set(entry) - set(keys))
+    unknown = sorted(set(entry) - set(keys) - set(optional))
     if unknown:
         raise SizingError(f"{where}: {name} has an unknown key {unknown[0]!r}")
 

@@ -4,6 +4,7 @@ cd $env(LTSA_OUT)
 # layout rules in um, with the least values the kit allows unless noted
 array set rule {
     contact         0.17
+    contact_space   0.17
     contact_gate    0.055
     diff_contact    0.06
     li_contact      0.08
@@ -21,6 +22,9 @@ array set rule {
     well_tap        0.18
     well_ndiff      0.5
     diff_space      0.27
+    implant_diff    0.125
+    implant_space   0.38
+    metal_space     0.14
     bus_half        0.115
     power_half      0.15
 }
@@ -178,6 +182,15 @@ proc contact_level {edge sign pc_space} {
     return [expr {$edge + $sign * ($pc_space + $::rule(contact) / 2.0)}]
 }
 
+# Magic centres a row of licon cuts in its contact on the cut pitch, so the end cuts sit in from
+# the contact's ends by half the spare length, rounded down to the 5 nm grid
+proc end_cut_inset {length} {
+    set size [expr {round($::rule(contact) * 200)}]
+    set pitch [expr {$size + round($::rule(contact_space) * 200)}]
+    set spare [expr {(round($length * 200) - $size) % $pitch}]
+    return [expr {$spare / 2 / 200.0}]
+}
+
 # ring of tap around a box given by its inner edges; contacts stop short of the corners so that
 # each keeps the tap enclosure along its length
 proc ring {tap contact x0 y0 x1 y1} {
@@ -189,9 +202,15 @@ proc ring {tap contact x0 y0 x1 y1} {
     draw $tap [expr {$x0 - $w}] $y0 $x0 $y1
     draw $tap $x1 $y0 [expr {$x1 + $w}] $y1
 
+    # The li of a row is only as tall as its cuts, so the end cuts need li.5's enclosure
+    # sideways. Where the spare length leaves them too near the ends, the li runs on past the
+    # side's li strip.
     foreach y [list [expr {$y0 - $w + $margin}] [expr {$y1 + $margin}]] {
-        draw $contact [expr {$x0 - $w + $end}] $y [expr {$x1 + $w - $end}] [expr {$y + $::rule(contact)}]
-        draw li [expr {$x0 - $w + $margin}] $y [expr {$x1 + $w - $margin}] [expr {$y + $::rule(contact)}]
+        set first [expr {$x0 - $w + $end}]
+        set last [expr {$x1 + $w - $end}]
+        set overhang [expr {max($end - $margin, $::rule(li_contact) - [end_cut_inset [expr {$last - $first}]])}]
+        draw $contact $first $y $last [expr {$y + $::rule(contact)}]
+        draw li [expr {$first - $overhang}] $y [expr {$last + $overhang}] [expr {$y + $::rule(contact)}]
     }
     foreach x [list [expr {$x0 - $w + $margin}] [expr {$x1 + $margin}]] {
         draw $contact $x [expr {$y0 + $end}] [expr {$x + $::rule(contact)}] [expr {$y1 - $end}]
@@ -332,7 +351,29 @@ for {set i 0} {$i < $sizing(N3.fingers)} {incr i} { lappend foot_gates [finger N
 for {set i 0} {$i < $sizing(N4.fingers)} {incr i} { lappend foot_gates [finger N4] }
 set foot_width [expr {max([lindex [finger N3] 1], [lindex [finger N4] 1])}]
 set foot_x [expr {$pring_x1 + $rule(ring_width) + $rule(well_ndiff)}]
-set foot_bottom [expr {max($rule(ring_width) + $rule(pc_ndiff) + 0.35, $clk_y - $rule(pc_ndiff) - $rule(contact) / 2.0 - $foot_width)}]
+set foot_floor [expr {$rule(ring_width) + $rule(pc_ndiff) + 0.35}]
+set foot_bottom [expr {max($foot_floor, $clk_y - $rule(pc_ndiff) - $rule(contact) / 2.0 - $foot_width)}]
+
+# The tail bus reaches the N3 drains on metal1 at input_y, under the foot bus, so a narrow foot
+# row comes down until the two buses keep their spacing. Its poly contacts then sit below the
+# clock line, and the clock bar over N3 stretches down to them.
+set foot_bottom [expr {min($foot_bottom, $input_y - $rule(power_half) - $rule(metal_space) - $rule(bus_half) + $rule(pc_ndiff) + $rule(contact) / 2.0)}]
+
+# Where the foot row's nsdm comes sideways within the implant spacing of the n+ ring's, the row
+# keeps that spacing below the ring, or beside it if it is too wide to fit below. Magic would
+# otherwise bridge the two nsdm corners round the p+ ring's psdm and leave a neck narrower than
+# nsdm.2 allows.
+set nring_right [expr {$pmos_x + $pmos_length + $ring_span}]
+set nring_bottom [expr {$well_bottom + $rule(well_tap)}]
+set implant_reach [expr {2 * $rule(implant_diff) + $rule(implant_space)}]
+if {$foot_x - $nring_right < $implant_reach} {
+    set below [expr {$nring_bottom - $implant_reach - $foot_width}]
+    if {$below >= $foot_floor} {
+        set foot_bottom [expr {min($foot_bottom, $below)}]
+    } else {
+        set foot_x [expr {$nring_right + $implant_reach}]
+    }
+}
 set foot_top [expr {$foot_bottom + $foot_width}]
 set foot_y [expr {($foot_bottom + $foot_top) / 2.0}]
 lassign [fet_row nfetlvt ndiff ndc $foot_x $foot_y $foot_gates] foot_edges foot_contacts foot_end
@@ -353,6 +394,8 @@ for {set i 0} {$i <= [llength $foot_gates]} {incr i} {
         strip $x $foot_bus_level $foot_y
         mcon_at $x $foot_bus_level
     } elseif {$i <= $n3_last} {
+        # drain strip out to the tail bus
+        strip $x $input_y $foot_y
         mcon_at $x $input_y
         poly_contact $x $foot_level
         lappend clk_pcs $x
@@ -490,8 +533,12 @@ foreach x [list $x_bl $x_blb] {
 set clk_pin_x [lindex $clk_pcs end]
 set clk_join_x [snap [expr {($well_x1 + [lindex $clk_pcs 0]) / 2.0}]]
 wire metal1 [expr {$x_bl - 0.16}] $clk_y $clk_join_x $clk_y $rule(bus_half)
-draw metal1 [expr {$clk_join_x - 0.16}] [expr {min($clk_y, $foot_level) - 0.13}] \
+draw metal1 [expr {$clk_join_x - 0.16}] [expr {$clk_y - 0.13}] \
     [expr {[lindex $clk_pcs end] + 0.185}] [expr {max($clk_y, $foot_level) + 0.13}]
+# A lowered foot row takes the bar down over the N3 contacts alone. Dropped from the join, it
+# would run across the vss shield line where the pmos row is the narrower.
+draw metal1 [expr {[lindex $clk_pcs 0] - 0.185}] [expr {min($clk_y, $foot_level) - 0.13}] \
+    [expr {[lindex $clk_pcs end] + 0.185}] [expr {$clk_y + 0.13}]
 foreach x $clk_pcs { mcon_at $x $foot_level }
 
 # shield lines on the facing sides of the two rings
@@ -519,6 +566,12 @@ draw metal1 $bottom_x0 0.03 $cell_right 0.26
 for {set x [expr {$bottom_x0 + 0.3}]} {$x < $cell_right - 0.3} {set x [expr {$x + 0.5}]} {
     mcon_at $x 0.145
 }
+
+# The p+ ring's bottom contacts run on into the tap's, and Magic centres the cuts over the
+# whole run, so the ring's bottom left corner takes its li from that length.
+set run_first [expr {$pring_x0 - $rule(ring_width) + 0.12}]
+set run_inset [end_cut_inset [expr {$cell_right - 0.12 - $run_first}]]
+draw li [expr {$run_first - $rule(li_contact) + $run_inset}] 0.06 [expr {$run_first + $rule(contact)}] 0.23
 
 # vdd rail along the top edge
 set vdd_y [expr {$well_top - $rule(well_tap) - $rule(ring_width) / 2.0}]

@@ -1,0 +1,244 @@
+import math
+import tomllib
+from pathlib import Path
+
+import optuna
+import pytest
+
+from citsam import cli, corners, search, sizing
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+START = sizing.load(ROOT / "sizing" / "ltsa.toml")
+PARAMETERS = search.parameters_of(START)
+READ = {corner: {"tdec_ps": 350.0, "energy_fj": 75.0, "kick_mv": 10.0, "reset_gap_mv": 0.2, "input_error_mv": 0.01}
+        for corner in search.READ_CORNERS}
+
+
+def met(**changes):
+    values = {name: -0.5 for name in search.CONSTRAINTS}
+    values.update(changes)
+    return values
+
+
+def record(number, area, violations=None, reason=None, energy=75.0, delay=350.0):
+    worst = {"energy": energy, "decision_time": delay, "kickback": 10.0, "sigma": 6.5, "area": area}
+    return search.Record(number, dict(PARAMETERS), area, worst, violations or met(), reason, READ, 7.5)
+
+
+def test_the_least_area_wins_in_either_order():
+    small, large = record(1, 60.0), record(2, 70.0)
+    assert search.choose([small, large]).number == 1
+    assert search.choose([large, small]).number == 1
+
+
+def test_a_smaller_trial_that_misses_by_a_hair_is_passed_over():
+    hair = record(1, 50.0, met(energy=1e-9))
+    larger = record(2, 70.0)
+    assert search.choose([hair, larger]).number == 2
+    assert search.choose([larger, hair]).number == 2
+
+
+def test_an_infeasible_trial_is_never_chosen_even_with_met_figures():
+    undrawn = record(1, 40.0, reason="lvs: nets differ")
+    assert search.choose([undrawn]) is None
+    assert search.choose([undrawn, record(2, 70.0)]).number == 2
+
+
+def test_an_empty_feasible_set_gives_no_choice():
+    assert search.choose([]) is None
+    assert search.choose([record(1, 60.0, met(energy=0.8)), record(2, 50.0, met(decision_time=0.1))]) is None
+
+
+def test_an_allowed_miss_takes_the_least_miss_before_area():
+    closer = record(1, 75.0, met(energy=0.40))
+    farther = record(2, 55.0, met(energy=0.60))
+    assert search.choose([closer, farther], ("energy",)).number == 1
+    assert search.choose([farther, closer], ("energy",)).number == 1
+    other = record(3, 50.0, met(energy=0.30, decision_time=0.01))
+    assert search.choose([closer, other], ("energy",)).number == 1
+
+
+def test_the_pareto_front_drops_dominated_trials():
+    fast = record(1, 60.0, energy=120.0, delay=300.0)
+    frugal = record(2, 60.0, energy=90.0, delay=450.0)
+    beaten = record(3, 60.0, energy=125.0, delay=460.0)
+    assert [entry.number for entry in search.pareto([beaten, fast, frugal])] == [2, 1]
+    assert [entry.number for entry in search.pareto([frugal, fast, beaten])] == [2, 1]
+
+
+def test_violations_are_fractions_of_the_limits_and_unmeasured_ones_miss():
+    bars = search.limits(corners.load(ROOT / corners.LIMITS))
+    values = search.violations({"energy": 80.8, "decision_time": 396.0}, bars)
+    assert values["energy"] == pytest.approx(0.01)
+    assert values["decision_time"] == pytest.approx(-0.01)
+    assert values["sigma"] == search.UNMEASURED
+
+
+def test_the_sigma_and_row6_figures_take_the_worst_corner_in_either_order():
+    def outcome(first, second):
+        levels = lambda sigma, row6: {1.0: {"sigma_mv": sigma, "c_mv": -1.0, "row6_pct": -1.0},  # noqa: E731
+                                      0.7: {"sigma_mv": 9.0, "c_mv": 0.5, "row6_pct": row6}}
+        return search.Outcome(70.0, dict(READ), {"ss_cold": {"levels": levels(*first)},
+                                                 "ss_hot": {"levels": levels(*second)}})
+
+    for pair in (((6.9, -2.0), (7.1, -4.0)), ((7.1, -4.0), (6.9, -2.0))):
+        worst = search.figures(outcome(*pair))
+        assert worst["sigma"] == 7.1
+        assert worst["row6"] == 4.0
+        assert worst["mean"] == 1.0
+
+
+def test_the_read_figures_take_the_worse_cycle_and_fail_a_wrong_decision(tmp_path):
+    values = {f"cycle_{name}_{k}": [0.05 if k in (1, 2, 5) else -0.05] for k in range(1, 6)
+              for name in ("input", "latch")}
+    values.update(tdec_ps=[390.0, 401.0], energy_fj=[81.0, 79.0], kick_mv=[12.0, 11.0])
+    figures = search.read_figures(values, [], tmp_path / "run.log", 0.05)
+    assert (figures["tdec_ps"], figures["energy_fj"], figures["kick_mv"]) == (401.0, 81.0, 12.0)
+    stale = search.read_figures(values, ["read: FAIL: the latch at a CLK rise still holds"], tmp_path, 0.05)
+    assert "tdec_ps" not in stale
+    with pytest.raises(search.Infeasible, match="wrong way"):
+        search.read_figures(values, ["read: FAIL: a decision went the wrong way"], tmp_path, 0.05)
+    del values["tdec_ps"]
+    with pytest.raises(search.Infeasible, match="no|0 values"):
+        search.read_figures(values, [], tmp_path / "run.log", 0.05)
+
+
+def test_a_written_sizing_file_reads_back_with_its_record(tmp_path):
+    chosen = search.candidate(PARAMETERS)
+    text = search.sizing_text(chosen, "test", {"study": "s", "seed": 3, "trial": 7, "area_um2": 73.014,
+                                               "read": {"ss_hot": {"tdec_ps": 487.5, "energy_fj": 139.2}}})
+    path = tmp_path / "ltsa.toml"
+    path.write_text(text)
+    back = sizing.load(path)
+    assert back.search["trial"] == 7 and back.search["read"]["ss_hot"]["tdec_ps"] == 487.5
+    for name in sizing.DEVICES:
+        assert back[name] == START[name].__class__(name, START[name].model, START[name].w, START[name].l,
+                                                   START[name].fingers)
+    assert back.clock_low_ns == START.clock_low_ns
+
+
+@pytest.mark.parametrize("case", ["least", "greatest", "narrow_many", "wide_few"])
+def test_the_range_cases_are_corners_of_the_search_range(case):
+    table = tomllib.loads((CASES / f"sizing_range_{case}.toml").read_text())
+    for span in search.RANGE:
+        for device in span.devices:
+            entry = table[device]
+            finger = entry["w"] / entry["fingers"]
+            assert entry["fingers"] in (min(span.fingers), max(span.fingers))
+            assert any(math.isclose(finger, end) for end in span.finger_um)
+            assert any(math.isclose(entry["l"], end) for end in span.length_um)
+
+
+def fake_study(tmp_path, outcomes):
+    storage = f"sqlite:///{tmp_path / 'study.db'}"
+    study = search.open_study("test", storage, 1, create=True)
+    study.set_user_attr("seed", 1)
+    bars = search.limits(corners.load(ROOT / corners.LIMITS))
+    for area, reason, energy in outcomes:
+        trial = study.ask()
+        search.suggest(trial)
+        worst = {"energy": energy, "decision_time": 350.0, "kickback": 10.0, "reset": 0.2, "input": 0.01,
+                 "sigma": 6.5, "mean": 1.0, "row6": 3.0, "area": area}
+        values = search.violations(worst, bars)
+        for name, value in search.constraints(values, reason).items():
+            trial.set_constraint(name, value)
+        trial.set_user_attr("worst", worst)
+        trial.set_user_attr("violations", values)
+        trial.set_user_attr("reason", reason)
+        trial.set_user_attr("read", READ)
+        trial.set_user_attr("area_um2", area)
+        study.tell(trial, area)
+    return storage
+
+
+def size(tmp_path, storage, *extra):
+    target = tmp_path / "ltsa.toml"
+    if not target.exists():
+        target.write_text((ROOT / "sizing" / "ltsa.toml").read_text())
+    arguments = ["size", "--study", "test", "--seed", "1", "--trials", "0", "--storage", storage,
+                 "--sizing", str(target), "--limits", str(ROOT / corners.LIMITS), *extra]
+    return cli.main(arguments), target
+
+
+def test_a_study_with_no_feasible_trial_writes_nothing(tmp_path, capsys):
+    storage = fake_study(tmp_path, [(60.0, None, 95.0), (50.0, "drc: li.5", 70.0)])
+    before = (ROOT / "sizing" / "ltsa.toml").read_text()
+    status, target = size(tmp_path, storage)
+    assert status == 1
+    assert target.read_text() == before
+    out = capsys.readouterr().out
+    assert "no trial of 2 meets every constraint" in out
+    assert "best energy 95 fJ" in out
+
+
+def test_the_least_area_feasible_trial_is_written(tmp_path):
+    storage = fake_study(tmp_path, [(70.0, None, 75.0), (60.0, None, 78.0), (50.0, None, 81.0)])
+    status, target = size(tmp_path, storage)
+    assert status == 0
+    written = sizing.load(target)
+    assert written.search["trial"] == 1
+    assert written.search["study"] == "test" and written.search["seed"] == 1
+    assert written.search["area_um2"] == 60.0
+
+
+def test_an_allowed_miss_is_written_with_the_miss_named(tmp_path):
+    storage = fake_study(tmp_path, [(70.0, None, 95.0), (60.0, None, 99.0)])
+    status, target = size(tmp_path, storage, "--allow-miss", "energy")
+    assert status == 0
+    written = sizing.load(target)
+    assert written.search["trial"] == 0
+    assert written.search["misses"] == ["energy"]
+
+
+def test_a_garbled_study_fails_clearly(tmp_path, capsys):
+    garbage = tmp_path / "study.db"
+    garbage.write_bytes(b"this is not a database\n" * 40)
+    status, _ = size(tmp_path, f"sqlite:///{garbage}")
+    assert status == 1
+    assert "size: FAIL: cannot open the study" in capsys.readouterr().err
+
+
+def test_a_study_trial_without_records_fails_clearly(tmp_path, capsys):
+    storage = f"sqlite:///{tmp_path / 'study.db'}"
+    study = search.open_study("test", storage, 1, create=True)
+    trial = study.ask()
+    search.suggest(trial)
+    study.tell(trial, 50.0)
+    status, _ = size(tmp_path, storage)
+    assert status == 1
+    assert "lacks the records" in capsys.readouterr().err
+
+
+def test_a_missing_study_fails_clearly(tmp_path, capsys):
+    status, _ = size(tmp_path, f"sqlite:///{tmp_path / 'empty.db'}")
+    assert status == 1
+    assert "holds no study named 'test'" in capsys.readouterr().err
+
+
+def test_a_garbled_sizing_file_fails_the_search(tmp_path, capsys):
+    target = tmp_path / "ltsa.toml"
+    target.write_text((CASES / "sizing_garbled.toml").read_text())
+    status, _ = size(tmp_path, f"sqlite:///{tmp_path / 'study.db'}", "--trials", "1")
+    assert status == 1
+    assert "size: FAIL:" in capsys.readouterr().err
+
+
+@pytest.mark.filterwarnings("ignore:Fixed parameter .* is out of range")
+def test_an_undrawable_candidate_is_infeasible_and_the_study_goes_on(tmp_path):
+    specification = corners.load(ROOT / corners.LIMITS)
+    finder = search.Search("test", 1, ROOT, tmp_path / "runs", specification, 1)
+    storage = f"sqlite:///{tmp_path / 'study.db'}"
+    study = search.open_study("test", storage, 1, create=True)
+    for name, width in (("N1N2_finger_um", 0.3), ("P3P4_finger_um", 0.41)):
+        study.enqueue_trial(dict(PARAMETERS, **{name: width}))
+    study = search.run(finder, storage, 2, 1)
+    found, failed = search.records(study)
+    assert not failed
+    assert [entry.number for entry in found] == [0, 1]
+    for entry in found:
+        assert entry.reason.startswith("sizing:") and "below 0.42 um" in entry.reason
+        assert not entry.feasible
+        assert entry.area_um2 is None
+    assert all(trial.state == optuna.trial.TrialState.COMPLETE for trial in study.trials)
+    assert search.choose(found) is None
