@@ -274,11 +274,11 @@ def read_log(path):
     return values, failures
 
 
-def read_figures(values, failures, path, dvin):
+def read_figures(values, failures, where, dvin):
     """Worst figures of the measured cycles of one corner, and the reset and input errors."""
     def first(name):
         if name not in values:
-            raise Infeasible("read", f"{path} holds no {name}")
+            raise Infeasible("read", f"{where} printed no {name}")
         return values[name][0]
 
     latch = {k: first(f"cycle_latch_{k}") for k in range(1, 6)}
@@ -292,10 +292,17 @@ def read_figures(values, failures, path, dvin):
         raise Infeasible("read", wrong[0])
     if failures:
         return figures
-    for name in ("tdec_ps", "energy_fj", "kick_mv"):
+    for name in ("energy_fj", "kick_mv"):
         if len(values.get(name, ())) != 2:
-            raise Infeasible("read", f"{path} holds {len(values.get(name, ()))} values of {name}, not 2")
+            raise Infeasible("read", f"{where} printed {len(values.get(name, ()))} values of {name}, not 2")
         figures[name] = max(values[name])
+    # a decision that never reaches 90 % of the swing while CLK is high has no tdec, which
+    # leaves the decision time unmeasured and so missed
+    count = len(values.get("tdec_ps", ()))
+    if count == 2:
+        figures["tdec_ps"] = max(values["tdec_ps"])
+    elif count:
+        raise Infeasible("read", f"{where} printed {count} values of tdec_ps, not 2")
     return figures
 
 
@@ -309,7 +316,7 @@ def read_bench(folder, cores, dvin):
         if len(runs) != 1 or not (runs[0] / "run.log").exists():
             raise Infeasible("read", f"no run of the read bench at {corner} ({last_lines(text)})")
         values, failures = read_log(runs[0] / "run.log")
-        results[corner] = read_figures(values, failures, runs[0] / "run.log", dvin)
+        results[corner] = read_figures(values, failures, f"the read bench at {corner}", dvin)
     return results
 
 
@@ -362,7 +369,7 @@ def evaluate(text, folder, root, specification, cores=4):
         outcome.area_um2 = draw(folder)
         extracted = judge_layout(folder)
         outcome.read = read_bench(folder, cores, float(specification.row("decision_time").at["dvin"]))
-        if all("energy_fj" in figures for figures in outcome.read.values()):
+        if all("energy_fj" in figures and "tdec_ps" in figures for figures in outcome.read.values()):
             outcome.montecarlo = monte_carlo(folder, extracted, chosen_sizing, specification, cores)
     except Infeasible as error:
         outcome.reason = str(error)

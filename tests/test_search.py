@@ -99,8 +99,14 @@ def test_the_read_figures_take_the_worse_cycle_and_fail_a_wrong_decision(tmp_pat
     assert "tdec_ps" not in stale
     with pytest.raises(search.Infeasible, match="wrong way"):
         search.read_figures(values, ["read: FAIL: a decision went the wrong way"], tmp_path, 0.05)
+    values["tdec_ps"] = [390.0]
+    with pytest.raises(search.Infeasible, match="1 values of tdec_ps"):
+        search.read_figures(values, [], tmp_path / "run.log", 0.05)
     del values["tdec_ps"]
-    with pytest.raises(search.Infeasible, match="no|0 values"):
+    slow = search.read_figures(values, [], tmp_path / "run.log", 0.05)
+    assert "tdec_ps" not in slow and slow["energy_fj"] == 81.0
+    del values["energy_fj"]
+    with pytest.raises(search.Infeasible, match="0 values of energy_fj"):
         search.read_figures(values, [], tmp_path / "run.log", 0.05)
 
 
