@@ -256,6 +256,7 @@ def judge_layout(folder):
     return folder / "build" / "extracted" / "ltsa.spice"
 
 
+ENERGY_TERMS = ("energy_vdd_fj", "energy_clk_fj", "energy_en_fj", "energy_bl_fj")
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -292,17 +293,24 @@ def read_figures(values, failures, where, dvin):
         raise Infeasible("read", wrong[0])
     if failures:
         return figures
-    for name in ("energy_fj", "kick_mv"):
-        if len(values.get(name, ())) != 2:
-            raise Infeasible("read", f"{where} printed {len(values.get(name, ()))} values of {name}, not 2")
-        figures[name] = max(values[name])
-    # a decision that never reaches 90 % of the swing while CLK is high has no tdec, which
-    # leaves the decision time unmeasured and so missed
+    # A decision that never reaches 90 % of the swing while CLK is high has no tdec. The bench
+    # then prints only the energy terms of each cycle, so the energy is their sum, and the
+    # decision time and kickback are left unmeasured and so missed.
     count = len(values.get("tdec_ps", ()))
     if count == 2:
-        figures["tdec_ps"] = max(values["tdec_ps"])
-    elif count:
+        names = ("tdec_ps", "energy_fj", "kick_mv")
+    elif count == 0:
+        names = ENERGY_TERMS
+    else:
         raise Infeasible("read", f"{where} printed {count} values of tdec_ps, not 2")
+    for name in names:
+        if len(values.get(name, ())) != 2:
+            raise Infeasible("read", f"{where} printed {len(values.get(name, ()))} values of {name}, not 2")
+    if count == 2:
+        for name in names:
+            figures[name] = max(values[name])
+    else:
+        figures["energy_fj"] = max(sum(values[name][cycle] for name in ENERGY_TERMS) for cycle in (0, 1))
     return figures
 
 

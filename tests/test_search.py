@@ -102,11 +102,14 @@ def test_the_read_figures_take_the_worse_cycle_and_fail_a_wrong_decision(tmp_pat
     values["tdec_ps"] = [390.0]
     with pytest.raises(search.Infeasible, match="1 values of tdec_ps"):
         search.read_figures(values, [], tmp_path / "run.log", 0.05)
-    del values["tdec_ps"]
+    del values["tdec_ps"], values["energy_fj"], values["kick_mv"]
+    values.update(energy_vdd_fj=[20.0, 21.0], energy_clk_fj=[10.0, 10.0], energy_en_fj=[0.5, 0.5],
+                  energy_bl_fj=[70.0, 68.0])
     slow = search.read_figures(values, [], tmp_path / "run.log", 0.05)
-    assert "tdec_ps" not in slow and slow["energy_fj"] == 81.0
-    del values["energy_fj"]
-    with pytest.raises(search.Infeasible, match="0 values of energy_fj"):
+    assert "tdec_ps" not in slow and "kick_mv" not in slow
+    assert slow["energy_fj"] == pytest.approx(100.5)
+    del values["energy_bl_fj"]
+    with pytest.raises(search.Infeasible, match="0 values of energy_bl_fj"):
         search.read_figures(values, [], tmp_path / "run.log", 0.05)
 
 
