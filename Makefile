@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit candidate compare signoff test clean
+.PHONY: all sizing netlist layout extract check-layout fit candidate compare size signoff test clean
 
 all: signoff
 
@@ -88,6 +88,12 @@ compare: $(VENV)/installed $(EXTRACTED)
 		--offset-runs build/signoff/ltsa/spec/offset $(PELGROM)/build/signoff/ltsa/spec/offset \
 		--report doc/compare.rst
 
+# The study is kept in build/search/study.db, so a second run with the same count only reads it.
+# A chosen trial is written over sizing/ltsa.toml, and the schematic must then be typed again.
+TRIALS = 160
+size: $(VENV)/installed
+	$(VENV)/bin/python -m citsam size --trials $(TRIALS) --workers 2 --cores 4 --report doc/search.rst $(SIZE_OPTIONS)
+
 signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
 	signoff run signoff/ltsa.toml
 
@@ -95,6 +101,7 @@ test: $(VENV)/installed $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spi
 	$(VENV)/bin/python -m pytest -q
 	$(MAKE) --no-print-directory check-layout
 	signoff run signoff/ltsa.toml
+	$(VENV)/bin/python -m citsam check-search sizing/ltsa.toml build/signoff/ltsa
 
 clean:
 	rm -rf build

@@ -84,8 +84,10 @@ def main(argv=None):
     size.add_argument("--out", type=Path, default=None, help="run folders, by default build/search")
     size.add_argument("--sizing", type=Path, default=Path("sizing/ltsa.toml"),
                       help="the sizing file that a new study starts from and the choice is written to")
-    size.add_argument("--allow-miss", default="", help="rows, separated by commas, that the chosen trial may miss; "
-                                                       "the trial that misses them least is taken")
+    size.add_argument("--allow-miss", default="",
+                      help="constraints, separated by commas, that the chosen trial may miss; the sampler then "
+                           "minimizes how far they are missed under the others, and the trial that misses them "
+                           "least is taken")
     size.add_argument("--limits", type=Path, default=corners.LIMITS)
     size.add_argument("--report", type=Path, help="write a report in reStructuredText with its plot beside it")
 
@@ -478,7 +480,7 @@ def _size(arguments):
             raise search.SearchError("the trial count cannot be negative, and workers and cores must be at least 1")
         specification = corners.load(arguments.limits)
         start = sizing.load(arguments.sizing) if arguments.sizing.exists() else None
-        finder = search.Search(name, seed, Path.cwd(), out, specification, arguments.cores)
+        finder = search.Search(name, seed, Path.cwd(), out, specification, arguments.cores, allowed)
         if arguments.trials:
             study = search.run(finder, storage, arguments.trials, arguments.workers, start)
         else:

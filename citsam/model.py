@@ -60,3 +60,13 @@ def sigma_err_pct(simulated, predicted):
 
 def predicted_sigma(coefficients, sigma_dvtn, sigma_dvtp):
     return math.hypot(coefficients.a * sigma_dvtn, coefficients.b * sigma_dvtp)
+
+
+def row_failure_probability(mean, sigma, samples=30, limit=0.030, draws=100_000, seed=1):
+    """How often |mean| + 3 s of a fixed draw of samples from N(mean, sigma) exceeds the limit."""
+    if sigma <= 0 or samples < 2 or draws < 1 or limit <= 0:
+        raise ModelError("the sigma, the limit and the counts of samples and draws must be positive")
+    generator = np.random.default_rng(seed)
+    offsets = generator.normal(mean, sigma, size=(draws, samples))
+    figure = np.abs(offsets.mean(axis=1)) + 3 * offsets.std(axis=1, ddof=1)
+    return float(np.mean(figure > limit))

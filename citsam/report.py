@@ -160,6 +160,7 @@ def write_fit_report(run, path):
         "",
         *growth_lines(run),
         "",
+        *row_risk_section(run),
         "Plots",
         "-----",
         "",
@@ -181,6 +182,34 @@ def write_fit_report(run, path):
         "",
     ]
     path.write_text("\n".join(lines))
+
+
+ROW_COLUMNS = ("Corner", "Mean (mV)", "Sigma (mV)", "Probability of failing row offset")
+
+
+def row_risk_section(run):
+    """The chance that the offset row's fixed samples fail, from the sigma and mean that the wide
+    Monte Carlo found at Vpc = VDD."""
+    from citsam import model
+
+    rows = []
+    for corner, (samples, _) in run.results.items():
+        top = max(samples.levels)
+        if abs(top - 1.0) > 1e-9:
+            return []
+        mean = float(samples.offset[top].mean())
+        sigma = model.sigma(samples.offset[top])
+        chance = model.row_failure_probability(mean, sigma)
+        rows.append((corner, f"{mean * 1e3:.2f}", f"{sigma * 1e3:.2f}", f"{chance:.4f}"))
+    return ["Offset row",
+            "----------",
+            "",
+            "The offset row judges \\|mean\\| + 3 sigma of 30 samples against 30 mV. Taking the mean and sigma of "
+            "the wide Monte Carlo at Vpc = VDD as true, 100,000 draws of 30 normal samples, seed 1, give the "
+            "probability that such a figure exceeds 30 mV.",
+            "",
+            *rst_table([ROW_COLUMNS, *rows]),
+            ""]
 
 
 def sample_rate(run):
@@ -458,6 +487,23 @@ def area_lines(run):
             f"and {against(other, bottom)} at {bottom:g} VDD."]
 
 
+def reduction_rows(run):
+    reference, other = run.sides
+    change = (reference.pair_area / other.pair_area - 1) * 100
+    for corner in run.corners:
+        for level in (max(run.levels), min(run.levels)):
+            mine = reference.results[corner][1][level].sigma_simulated
+            theirs = other.results[corner][1][level].sigma_simulated
+            yield (corner, f"{level:g}", f"{mine * 1e3:.2f}", f"{theirs * 1e3:.2f}",
+                   f"{(1 - mine / theirs) * 100:+.1f} %", f"{change:+.1f} %")
+
+
+def reduction_columns(run):
+    reference, other = run.sides
+    return ("Corner", "Vpc (VDD)", f"Sigma, {reference.name} (mV)", f"Sigma, {other.name} (mV)",
+            "Sigma reduction", "Input-pair area change")
+
+
 def scatter_lines(run):
     count = run.arguments.samples
     scatter = (2 * (count - 1)) ** -0.5 * 100
@@ -544,6 +590,11 @@ def write_compare_report(run, path):
         "--------------",
         "",
         *area_lines(run),
+        "",
+        f"The sigma reduction is that of {reference.name}'s Monte Carlo sigma against {other.name}'s, and the area "
+        f"change is that of {reference.name}'s input-pair area against {other.name}'s.",
+        "",
+        *rst_table([reduction_columns(run), *reduction_rows(run)]),
         "",
         *offset_row_lines(run),
         "",

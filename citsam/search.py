@@ -510,11 +510,12 @@ def storage_url(storage):
     return f"sqlite:///{text}"
 
 
-def constraints(values, reason):
+def constraints(values, reason, allowed=()):
     """The violations that the sampler ranks trials by; a stopped trial misses every constraint."""
+    kept = [name for name in CONSTRAINTS if name not in allowed]
     if reason:
-        return {name: max(values[name], UNMEASURED) for name in CONSTRAINTS}
-    return dict(values)
+        return {name: max(values[name], UNMEASURED) for name in kept}
+    return {name: values[name] for name in kept}
 
 
 def open_study(name, storage, seed, create):
@@ -543,6 +544,7 @@ class Search:
     out: Path
     specification: object
     cores: int
+    allowed: tuple = ()
 
     def objective(self, trial):
         chosen = suggest(trial)
@@ -554,7 +556,7 @@ class Search:
     def store(self, trial, outcome):
         worst = figures(outcome)
         values = violations(worst, limits(self.specification))
-        for name, value in constraints(values, outcome.reason).items():
+        for name, value in constraints(values, outcome.reason, self.allowed).items():
             trial.set_constraint(name, value)
         trial.set_user_attr("worst", worst)
         trial.set_user_attr("violations", values)
@@ -564,6 +566,11 @@ class Search:
                             if outcome.montecarlo else {})
         trial.set_user_attr("area_um2", outcome.area_um2)
         trial.set_user_attr("seconds", outcome.seconds)
+        # with misses allowed, the sampler minimizes how far the trial misses them
+        if self.allowed:
+            if outcome.reason:
+                return UNMEASURED * len(self.allowed)
+            return sum(values[name] for name in self.allowed)
         return outcome.area_um2 if outcome.area_um2 is not None else AREA_UNDRAWN_UM2
 
 
@@ -572,11 +579,15 @@ def run(search, storage, trials, workers, start=None):
     if "seed" not in study.user_attrs:
         study.set_user_attr("seed", search.seed)
         study.set_user_attr("cores", workers * search.cores)
+        study.set_user_attr("allowed", list(search.allowed))
         if start is not None and not study.trials:
             study.enqueue_trial(parameters_of(start))
     elif study.user_attrs["seed"] != search.seed:
         raise SearchError(f"the study {search.name!r} was started with seed {study.user_attrs.get('seed')}, "
                           f"not {search.seed}")
+    elif study.user_attrs.get("allowed", []) != list(search.allowed):
+        raise SearchError(f"the study {search.name!r} was started allowing misses of "
+                          f"{study.user_attrs.get('allowed') or 'no row'}, not {list(search.allowed) or 'no row'}")
     import optuna
 
     waiting = optuna.trial.TrialState.WAITING

@@ -115,3 +115,24 @@ def test_a_term_without_spread_fails():
 def test_an_offset_without_spread_fails_the_error():
     with pytest.raises(model.ModelError, match="no spread"):
         model.sigma_err_pct(np.ones(5), np.ones(5))
+
+
+def test_the_offset_row_failure_probability_against_the_plan():
+    # The review gives 0.29 for a true sigma of 9 mV and 0.09 for 7.6 mV with a 3 mV mean. The plan puts
+    # 7.0 mV with a 2 mV mean below 0.01, and this draw gives 0.011.
+    assert model.row_failure_probability(0.0, 0.009) == pytest.approx(0.29, abs=0.01)
+    assert model.row_failure_probability(0.003, 0.0076) == pytest.approx(0.09, abs=0.01)
+    assert model.row_failure_probability(0.002, 0.007) == pytest.approx(0.011, abs=0.002)
+    assert model.row_failure_probability(-0.002, 0.007) == pytest.approx(model.row_failure_probability(0.002, 0.007), abs=0.002)
+
+
+def test_the_offset_row_failure_probability_steps_with_the_limit():
+    tight = model.row_failure_probability(0.0, 0.0075, limit=0.0225)
+    loose = model.row_failure_probability(0.0, 0.0075, limit=0.0235)
+    assert tight > 0.55 > 0.5 > loose
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 0.0), (0.0, -0.007), (0.0, 0.007, 1)])
+def test_the_offset_row_failure_probability_refuses_bad_inputs(arguments):
+    with pytest.raises(model.ModelError):
+        model.row_failure_probability(*arguments)

@@ -251,3 +251,33 @@ def test_an_undrawable_candidate_is_infeasible_and_the_study_goes_on(tmp_path):
         assert entry.area_um2 is None
     assert all(trial.state == optuna.trial.TrialState.COMPLETE for trial in study.trials)
     assert search.choose(found) is None
+
+
+def test_with_a_miss_allowed_the_sampler_minimizes_it_under_the_other_constraints(tmp_path):
+    specification = corners.load(ROOT / corners.LIMITS)
+    study = search.open_study("test", f"sqlite:///{tmp_path / 'study.db'}", 1, create=True)
+    outcome = search.Outcome(70.0, {corner: dict(READ[corner], energy_fj=96.0 if corner == "ff_hot" else 90.0)
+                                    for corner in READ},
+                             {name: {"levels": {1.0: {"sigma_mv": 6.5, "c_mv": 1.0, "row6_pct": 1.0},
+                                                0.7: {"sigma_mv": 9.0, "c_mv": 1.0, "row6_pct": 2.0}}}
+                              for name in search.MONTE_CARLO_CORNERS})
+    for allowed, expected in (((), 70.0), (("energy",), 0.2)):
+        trial = study.ask()
+        search.suggest(trial)
+        finder = search.Search("test", 1, ROOT, tmp_path, specification, 1, allowed)
+        assert finder.store(trial, outcome) == pytest.approx(expected)
+        study.tell(trial, expected)
+    first, second = study.trials
+    assert first.constraints["energy"] == pytest.approx(0.2)
+    assert "energy" not in second.constraints and second.constraints["sigma"] < 0
+
+
+def test_a_study_resumed_with_other_allowed_misses_fails(tmp_path):
+    specification = corners.load(ROOT / corners.LIMITS)
+    storage = f"sqlite:///{tmp_path / 'study.db'}"
+    study = search.open_study("test", storage, 1, create=True)
+    study.set_user_attr("seed", 1)
+    study.set_user_attr("allowed", [])
+    finder = search.Search("test", 1, ROOT, tmp_path, specification, 1, ("energy",))
+    with pytest.raises(search.SearchError, match="allowing misses"):
+        search.run(finder, storage, 1, 1)

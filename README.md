@@ -36,7 +36,7 @@ The project needs `signoff`, the sign-off command of this machine, and the kit's
 |---|---|
 | `make` | Builds the schematic netlist and the layout from source and runs `signoff run signoff/ltsa.toml` |
 | `make check-layout` | Runs the project's own layout checks on the built block |
-| `make test` | Sets up `.venv`, runs the tests with pytest, builds the block, runs `make check-layout` and then `signoff run signoff/ltsa.toml` whole |
+| `make test` | Sets up `.venv`, runs the tests with pytest, builds the block, runs `make check-layout`, then `signoff run signoff/ltsa.toml` whole, and then `citsam check-search` on its run folder |
 
 Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, the best verdict is SIGNOFF OPEN, and no release is cut.
 
@@ -94,6 +94,43 @@ The samples come from a wide Monte Carlo deck. One ngspice process holds up to 2
 The fit bench draws 100 training samples and 50 fresh ones for each corner and seed, at all four precharge levels in one ngspice process for each deck. The training decks take seeds from 1000 times the seed that `signoff` gives, and the fresh decks from 500 above that. It prints `sigma_ratio_err_pct`, the sigma of the model's predictions on its training samples against their Monte Carlo sigma, and `sigma_err_pct`, the sigma that the model explains on the fresh samples, sqrt(max(0, var(sim) − var(sim − pred))), against theirs. Only the second sees the sign of b. It also prints a, b, c_mv, cc_n, cc_p, rms_error_mv and sigma_mc_mv.
 
 `signoff` runs the bench once for each level, corner and seed, and may start the four levels of one corner and seed together. Each deck's thresholds and offsets are therefore stored under `build/cache/`, keyed by the SHA-256 of the deck text and `.spiceinit`, and a file lock on each key lets one run simulate a deck while the others go on to other decks or wait for it. Any change to the netlist, models, seed or control section gives a new key.
+
+## Sizing search
+
+`citsam size` searches for the least-area sizing that meets every row, with Optuna's TPE sampler and a fixed seed. Each trial samples the finger count, finger width and length of N1/N2, P1/P2, P3/P4, N3 and N4, and the CLK-low time. Matched devices take one set of sizes, and N1 and N2 take finger counts in multiples of four for the generator's mirrored row.
+
+| Devices | Fingers | Finger width (um) | Length (um) |
+|---|---|---|---|
+| N1, N2 | 4 or 8 | 0.42 to 3.0 | 0.15 to 0.5 |
+| P1, P2 | 2 or 4 | 0.42 to 2.5 | 0.35 to 0.7 |
+| P3, P4 | 1 | 0.42 to 1.5 | 0.35 to 0.7 |
+| N3 | 2 or 4 | 0.42 to 3.0 | 0.15 to 0.3 |
+| N4 | 2, 4 or 6 | 0.42 to 3.0 | 0.15 to 0.3 |
+
+Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 ns. The sizings in `tests/cases/sizing_range_*.toml` are the corners of this range, and each passes DRC and LVS with `make candidate CANDIDATE=FILE CHECKS=drc,lvs`.
+
+A trial writes its candidate into a run folder of its own under `build/search/`, which holds the sizing file, a small configuration with the read bench, and links to the generator, benches and package. There it runs the Magic generator, `signoff run --only drc,lvs` and `signoff extract`, so that the trial sees the netlist that sign-off simulates. It takes the area from the bounding box of the generator's GDS. It then runs the read bench with `signoff sim` at ss and ff at −40 C and 125 C, and fits a and b to 50 wide Monte Carlo samples at ss, −40 C and ss, 125 C, at Vpc of VDD and 0.7 VDD. A candidate that the sizing file refuses, that the generator cannot draw, that has a DRC error or an LVS mismatch, or whose simulation fails ends as an infeasible trial with its reason, and the study goes on.
+
+| Constraint | Met when |
+|---|---|
+| sigma | sqrt((a·sigma(Diff(Vtn)))² + (b·sigma(Diff(Vtp)))²) at Vpc = VDD is 7.0 mV or less at both Monte Carlo corners, with both sigmas from the kit's constants and the device areas |
+| mean | \|c\| at Vpc = VDD is 2 mV or less at both Monte Carlo corners |
+| row6 | The sigma of the fit's predictions is within 5 % of the Monte Carlo sigma at both levels and corners |
+| energy, decision_time, kickback | The worst of the two measured cycles at each read corner meets the row's limit |
+| reset, input | The read bench's reset and input checks pass at every read corner |
+| area | The generator's bounding box meets the area row |
+
+The search keeps the trial with the least area that meets every constraint, and writes it to `sizing/ltsa.toml` with a `[search]` table that records the study, its seed, the trial, its area and its read figures at each corner. With `--allow-miss ROWS` it keeps, among the trials that meet every other constraint, the one that misses the named rows least. When no trial qualifies, it names the rows with their best figures and writes nothing.
+
+| Command | Does |
+|---|---|
+| `citsam size --trials N` | Runs trials until the study in `build/search/study.db` holds N, then chooses; `--storage URL` lets several machines share one study, `--workers` runs trials side by side |
+| `citsam size --trials 0 --report FILE` | Reads the study as it is and writes a report with its Pareto front of energy against decision time |
+| `citsam trial FILE` | Draws, judges and simulates one sizing file as the search does, and prints its figures |
+| `citsam check-search FILE RUN` | Compares the `[search]` record of a sizing file with a `signoff run` folder. It fails when a recorded tdec or energy differs by more than 1 % from the worse cycle that sign-off simulated at that corner, or when the recorded area differs from sign-off's |
+| `make size` | Runs the command that wrote `doc/search.rst` |
+
+With more than one worker, trials finish in an order that depends on their run times, so the sampler's choices are not repeated exactly from the seed.
 
 ## Sign-off configuration
 
