@@ -257,6 +257,25 @@ def judge_layout(folder):
 
 
 ENERGY_TERMS = ("energy_vdd_fj", "energy_clk_fj", "energy_en_fj", "energy_bl_fj")
+def own_checks(gds, extracted):
+    """The project's own layout checks, which the block must also pass in make test."""
+    from citsam import layout_rules
+
+    try:
+        result = layout_rules.check_layout(gds)
+    except layout_rules.CheckError as error:
+        raise Infeasible("check-layout", str(error)) from None
+    if not result.passed:
+        raise Infeasible("check-layout", result.failures[0])
+    try:
+        symmetry = layout_rules.check_symmetry(extracted)
+    except layout_rules.CheckError as error:
+        raise Infeasible("check-symmetry", str(error)) from None
+    if not symmetry.passed:
+        raise Infeasible("check-symmetry", f"outp - outn = {symmetry.difference_ff:+.3f} fF, more than "
+                                           f"{layout_rules.SYMMETRY_LIMIT_FF:.3f} fF apart")
+
+
 VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -376,6 +395,7 @@ def evaluate(text, folder, root, specification, cores=4):
             raise Infeasible("sizing", str(error)) from None
         outcome.area_um2 = draw(folder)
         extracted = judge_layout(folder)
+        own_checks(folder / "build" / "ltsa" / "ltsa.gds", extracted)
         outcome.read = read_bench(folder, cores, float(specification.row("decision_time").at["dvin"]))
         if all("energy_fj" in figures and "tdec_ps" in figures for figures in outcome.read.values()):
             outcome.montecarlo = monte_carlo(folder, extracted, chosen_sizing, specification, cores)

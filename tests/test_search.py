@@ -281,3 +281,17 @@ def test_a_study_resumed_with_other_allowed_misses_fails(tmp_path):
     finder = search.Search("test", 1, ROOT, tmp_path, specification, 1, ("energy",))
     with pytest.raises(search.SearchError, match="allowing misses"):
         search.run(finder, storage, 1, 1)
+
+
+def test_a_candidate_that_fails_the_own_layout_checks_is_infeasible(tmp_path):
+    from layouts import input_row
+
+    clean = input_row(tmp_path / "row.gds")
+    balanced = CASES / "symmetry_outp_larger_by_0.19.spice"
+    search.own_checks(clean, balanced)
+    with pytest.raises(search.Infeasible, match="check-symmetry: outp - outn = \\+0.210 fF"):
+        search.own_checks(clean, CASES / "symmetry_outp_larger_by_0.21.spice")
+    with pytest.raises(search.Infeasible, match="check-layout: no dummy gate"):
+        search.own_checks(input_row(tmp_path / "bare.gds", left=None), balanced)
+    with pytest.raises(search.Infeasible, match="check-layout: .*no such file"):
+        search.own_checks(tmp_path / "missing.gds", balanced)

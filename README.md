@@ -109,7 +109,7 @@ The fit bench draws 100 training samples and 50 fresh ones for each corner and s
 
 Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 ns. The sizings in `tests/cases/sizing_range_*.toml` are the corners of this range, and each passes DRC and LVS with `make candidate CANDIDATE=FILE CHECKS=drc,lvs`.
 
-A trial writes its candidate into a run folder of its own under `build/search/`, which holds the sizing file, a small configuration with the read bench, and links to the generator, benches and package. There it runs the Magic generator, `signoff run --only drc,lvs` and `signoff extract`, so that the trial sees the netlist that sign-off simulates. It takes the area from the bounding box of the generator's GDS. It then runs the read bench with `signoff sim` at ss and ff at −40 C and 125 C, and fits a and b to 50 wide Monte Carlo samples at ss, −40 C and ss, 125 C, at Vpc of VDD and 0.7 VDD. A candidate that the sizing file refuses, that the generator cannot draw, that has a DRC error or an LVS mismatch, or whose simulation fails ends as an infeasible trial with its reason, and the study goes on.
+A trial writes its candidate into a run folder of its own under `build/search/`, which holds the sizing file, a small configuration with the read bench, and links to the generator, benches and package. There it runs the Magic generator, `signoff run --only drc,lvs` and `signoff extract`, so that the trial sees the netlist that sign-off simulates, and then the project's own layout and symmetry checks. It takes the area from the bounding box of the generator's GDS. It then runs the read bench with `signoff sim` at ss and ff at −40 C and 125 C, and fits a and b to 50 wide Monte Carlo samples at ss, −40 C and ss, 125 C, at Vpc of VDD and 0.7 VDD. A candidate that the sizing file refuses, that the generator cannot draw, that has a DRC error or an LVS mismatch, that fails an own layout check, or whose simulation fails ends as an infeasible trial with its reason, and the study goes on.
 
 | Constraint | Met when |
 |---|---|
