@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit candidate compare size signoff test clean
+.PHONY: all sizing netlist layout extract check-layout fit candidate range compare size signoff test clean
 
 all: signoff
 
@@ -77,6 +77,19 @@ candidate:
 	cd $(CANDIDATE_DIR) && $(PYTHON_SYSTEM) xschem/ltsa_sch.py sizing/ltsa.toml xschem/ltsa.sch
 	$(MAKE) -C $(CANDIDATE_DIR) --no-print-directory layout netlist sizing extract
 	cd $(CANDIDATE_DIR) && ln -s $(CURDIR)/.venv .venv && signoff run signoff/ltsa.toml --only $(CHECKS)
+
+# the corners of the search's range and the sizings on which the search found the generator wanting
+RANGE_CASES = $(wildcard tests/cases/sizing_range_*.toml) tests/cases/sizing_blb_clk_short.toml \
+	tests/cases/sizing_m1_spacing.toml
+range: $(VENV)/installed
+	@failed=0; for case in $(RANGE_CASES); do \
+		stem=$$(basename $$case .toml); dir=build/candidates/$$stem; \
+		if $(MAKE) --no-print-directory candidate CANDIDATE=$$case CHECKS=drc,lvs >build/$$stem.log 2>&1 \
+			&& $(VENV)/bin/python -m citsam check-layout $$dir/build/ltsa/ltsa.gds >>build/$$stem.log 2>&1 \
+			&& $(VENV)/bin/python -m citsam check-symmetry $$dir/build/extracted/ltsa.spice >>build/$$stem.log 2>&1; \
+		then echo "range: $$stem passes"; \
+		else echo "range: $$stem FAILS: $$(grep -h -E 'FAIL' build/$$stem.log | head -1)"; failed=1; fi; \
+	done; exit $$failed
 
 # the block's own offset row must have run, as make test runs it
 PELGROM := build/candidates/sizing_pelgrom_only

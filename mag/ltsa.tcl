@@ -102,6 +102,32 @@ proc row_length {gates} {
     return [expr {$length + [region_length $previous 0]}]
 }
 
+# the contact sits beside the narrower gate, or beside the only one
+proc contact_x {x length left right} {
+    set offset [expr {$::rule(contact_gate) + $::rule(contact) / 2.0}]
+    if {$left == 0 || ($right != 0 && $left > $right)} {
+        return [expr {$x + $length - $offset}]
+    } elseif {$right == 0 || $left < $right} {
+        return [expr {$x + $offset}]
+    }
+    return [expr {$x + $length / 2.0}]
+}
+
+# contact centres of a row that fet_row would draw from x0, without drawing it
+proc row_contacts {x0 gates} {
+    set x $x0
+    set previous 0
+    set centres {}
+    foreach gate [concat $gates [list {0 0}]] {
+        lassign $gate gate_length width
+        set length [region_length $previous $width]
+        lappend centres [contact_x $x $length $previous $width]
+        set x [expr {$x + $length + $gate_length}]
+        set previous $width
+    }
+    return $centres
+}
+
 # One diffusion with its gates, centred on yc. Gates are {length width} pairs. Draws a contact
 # with its li strip in every region, and returns the gate edges, the contact centres and the end.
 proc fet_row {fet diff contact x0 yc gates} {
@@ -125,15 +151,7 @@ proc fet_row {fet diff contact x0 yc gates} {
             }
         }
 
-        # the contact sits beside the narrower gate, or beside the only one
-        set offset [expr {$::rule(contact_gate) + $::rule(contact) / 2.0}]
-        if {$i == 0 || ($i < $count && $left > $right)} {
-            set cx [expr {$x + $length - $offset}]
-        } elseif {$i == $count || $left < $right} {
-            set cx [expr {$x + $offset}]
-        } else {
-            set cx [expr {$x + $length / 2.0}]
-        }
+        set cx [contact_x $x $length $left $right]
         set half [expr {$narrow / 2.0 - $::rule(diff_contact)}]
         draw $contact [expr {$cx - 0.085}] [expr {$yc - $half}] [expr {$cx + 0.085}] [expr {$yc + $half}]
         strip $cx [expr {$yc - $half - $::rule(li_contact)}] [expr {$yc + $half + $::rule(li_contact)}]
@@ -374,6 +392,44 @@ if {$foot_x - $nring_right < $implant_reach} {
         set foot_x [expr {$nring_right + $implant_reach}]
     }
 }
+
+# The clk and en pins rise on metal2 from the last N3 and N4 contacts to the top edge. Where the
+# foot row sits below the n+ ring they cross the pmos row, so the row moves right until both pins
+# keep metal2 spacing past the blb column. A pin left between the outn riser and blb would short
+# to either, or load outn alone.
+set pmos_right_contacts [row_contacts [expr {$pmos_x + $left_length + $rule(diff_space)}] $right_gates]
+set outn_riser_x [lindex $pmos_right_contacts $sizing(P2.fingers)]
+set pitch [expr {0.26 + $rule(metal_space)}]
+set band_left [snap [expr {$outn_riser_x - $pitch}]]
+set band_right [snap [expr {[lindex $pmos_right_contacts end] + $pitch}]]
+set foot_contacts [row_contacts $foot_x $foot_gates]
+set pin_offsets [list \
+        [expr {[lindex $foot_contacts [expr {$sizing(N3.fingers) - 1}]] - $foot_x}] \
+        [expr {[lindex $foot_contacts end-1] - $foot_x}]]
+
+# The outn bus below the input pair runs out to the outn riser. Where the foot bus comes down
+# within metal1 spacing of its via there, the foot bus starts past that via.
+set bus_offset [expr {[lindex $foot_contacts 0] - 0.145 - $foot_x}]
+set bus_gap [expr {abs([contact_level $foot_bottom -1 $rule(pc_ndiff)] - $n_bottom_level) - $rule(bus_half) - 0.13}]
+set via_right [snap [expr {$outn_riser_x + 0.16 + $rule(metal_space)}]]
+
+set moved 1
+while {$moved} {
+    set moved 0
+    foreach offset $pin_offsets {
+        set x [snap [expr {$foot_x + $offset}]]
+        if {$x > $band_left && $x < $band_right} {
+            set foot_x [expr {$foot_x + $band_right - $x}]
+            set moved 1
+        }
+    }
+    set x [snap [expr {$foot_x + $bus_offset}]]
+    if {$bus_gap < $rule(metal_space) && $x < $via_right} {
+        set foot_x [expr {$foot_x + $via_right - $x}]
+        set moved 1
+    }
+}
+
 set foot_top [expr {$foot_bottom + $foot_width}]
 set foot_y [expr {($foot_bottom + $foot_top) / 2.0}]
 lassign [fet_row nfetlvt ndiff ndc $foot_x $foot_y $foot_gates] foot_edges foot_contacts foot_end
@@ -532,6 +588,14 @@ foreach x [list $x_bl $x_blb] {
 # the clock pin rises over N3, well away from the outn riser
 set clk_pin_x [lindex $clk_pcs end]
 set clk_join_x [snap [expr {($well_x1 + [lindex $clk_pcs 0]) / 2.0}]]
+
+# Where the clk pin's via pad or the bar over N3 comes within metal1 spacing of the blb clock via,
+# the bar runs on over that via, so that the clock line has no notch between the two.
+set clk_edge [expr {min($clk_pin_x - 0.16, [lindex $clk_pcs 0] - 0.185)}]
+if {$clk_edge > $x_blb - 0.16 && $clk_edge < $x_blb + 0.16 + $rule(metal_space)} {
+    set clk_join_x [expr {min($clk_join_x, $x_blb)}]
+}
+
 wire metal1 [expr {$x_bl - 0.16}] $clk_y $clk_join_x $clk_y $rule(bus_half)
 draw metal1 [expr {$clk_join_x - 0.16}] [expr {$clk_y - 0.13}] \
     [expr {[lindex $clk_pcs end] + 0.185}] [expr {max($clk_y, $foot_level) + 0.13}]

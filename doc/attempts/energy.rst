@@ -1,0 +1,162 @@
+Energy and decision time
+========================
+
+The energy row allows 80 fJ a decision and the decision_time row 400 ps, both
+on the extracted block at every corner. The starting sizing reads 125 to
+149 fJ and 276 to 488 ps on the read bench, with its worst energy at ff,
+125 C and its worst decision time at ss, 125 C. This record gives what was
+tried to meet the two rows, what each lever did, and why the levers ran out.
+
+Every figure below comes from the read bench that ``signoff sim`` runs on the
+netlist that ``signoff extract`` wrote for the candidate, at ss and ff at
+−40 C and 125 C, and from the search's short Monte Carlo. Energy is the worse
+of the two measured cycles. The sigma is the model's, from the fitted a and b
+and the kit's mismatch constants.
+
+One lever at a time
+-------------------
+
+Each sizing in ``doc/attempts/sizings/`` changes one group of devices of the
+starting sizing, with the CLK-low time at the range's longest of 10 ns so that
+no reset check hides a figure. Each was run with
+``citsam trial doc/attempts/sizings/NAME.toml --out build/attempts/NAME
+--cores 2`` at commit cd1e65d, with the sizing files as committed in c50137f
+and the generator of that commit. The bitline term is the energy that the
+precharge drivers deliver at ff, 125 C. A dash marks a decision that did not
+reach 90 % of the swing while CLK was high at one of the ss corners, so that
+the bench timed nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizing
+     - Change
+     - tdec, ss 125 C (ps)
+     - Energy, ff 125 C (fJ)
+     - Bitline term (fJ)
+     - Sigma (mV)
+     - Area (um²)
+   * - starting
+     - none, CLK low for 7.5 ns
+     - 487.5
+     - 149.0
+     - 84.3
+     - 7.02
+     - 73.01
+   * - pair_l015
+     - N1, N2 at 0.15 um, same gate area
+     - 467.0
+     - 158.0
+     - 90.5
+     - 7.15
+     - 75.45
+   * - pair_l030
+     - N1, N2 at 0.3 um, same gate area
+     - 607.8
+     - 146.9
+     - 78.9
+     - 6.73
+     - 74.43
+   * - pair_l050
+     - N1, N2 at 0.5 um, same gate area
+     - 956.6
+     - 146.4
+     - 74.4
+     - 6.81
+     - 82.25
+   * - load_least
+     - P1, P2 at 2 × 0.42/0.35
+     - 871.5
+     - 130.7
+     - 77.7
+     - 7.02
+     - 66.31
+   * - load_half
+     - P1, P2 at 2 × 0.63/0.35
+     - 643.7
+     - 136.1
+     - 79.5
+     - 6.97
+     - 66.62
+   * - load_double
+     - P1, P2 at 4 × 1.25/0.35
+     - 438.4
+     - 178.2
+     - 93.7
+     - 6.81
+     - 89.82
+   * - foot_least
+     - N3, N4 at 2 × 0.42/0.15
+     - −
+     - 117.0
+     - 71.5
+     - −
+     - 66.50
+   * - foot_half
+     - N3 at 2 × 1.25, N4 at 2 × 2.0
+     - 607.7
+     - 137.2
+     - 80.8
+     - 6.77
+     - 66.93
+   * - foot_double
+     - N3 at 4 × 2.5, N4 at 4 × 3.0
+     - 453.5
+     - 171.4
+     - 91.1
+     - 6.95
+     - 79.10
+   * - pass_least
+     - P3, P4 at 0.42/0.35
+     - reset failed
+     - 147.2
+     - 83.1
+     - −
+     - 73.01
+   * - all_least
+     - pair_l015 with every other device least
+     - −
+     - 105.7
+     - 70.4
+     - −
+     - 60.57
+   * - fast
+     - pair_l015, load_double and foot_double together
+     - 347.3
+     - 209.5
+     - 106.6
+     - 7.29
+     - 102.7
+
+The starting row is the block as signed off before the search, in the run of
+``signoff run`` that the notes of its landing record. pass_least fails the
+reset check at ss, 125 C by 2.0 mV even with 10 ns of CLK-low time, so its
+ss, 125 C decision was not timed.
+
+Each lever trades the two rows against each other. A shorter input pair, a
+larger P1/P2 pair or a wider foot speeds the decision and costs energy, and
+the reverse saves energy and slows it. No single lever moves both figures
+the right way. The fastest sizing, with all three levers towards speed, meets
+the decision time with 347 ps but needs 102.7 um², over the area row, and
+takes 209.5 fJ.
+
+Why the energy row is out of reach
+----------------------------------
+
+The bitline term alone is 70 fJ or more in every attempt, 88 % of the 80 fJ
+row. It is the charge that returns the low output from ground to the
+precharge level through P3 or P4, and it scales with the capacitance of that
+output. The output carries the 20 fF load of the row's conditions, the gate
+of the opposite input device, which the offset target fixes at about
+1.2 um² (near 10 fF), the gate of the opposite load device, the drains, and
+the wiring. In all_least, where every other device is at the least size of
+the range, the term is still 70.4 fJ, the CLK term 10.2 fJ and the vdd term
+24.5 fJ, 105.7 fJ in all at ff, 125 C, and the decision then does not
+complete while CLK is high at three of the four corners.
+
+The wiring of the generator is the fourth lever. Its extracted capacitance is
+about 4.6 fF on each output and 3.7 fF on CLK in the starting block. Taking all
+of it away would save at most 4.6 fF × (1.2 V)² = 6.6 fJ on the low output
+and 3.7 fF × (1.2 V)² = 5.3 fJ on CLK, 12 fJ in all, against a gap of more
+than 25 fJ at the least-energy corner of the range. It was therefore not
+redrawn.
