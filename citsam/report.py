@@ -729,6 +729,9 @@ def write_search_report(study, found, failed, chosen, allowed, path, argv, elaps
         "",
         f"This report was written by ``{run.command}`` at {source}. Do not edit it. Run the command again.",
         "",
+        f"The study was started by ``{study.user_attrs.get('command', 'an unrecorded command')}`` at "
+        f"{study.user_attrs.get('commit', 'an unrecorded commit')}.",
+        "",
         f"The study {study.study_name} holds {total} trials, sampled by Optuna's TPE sampler with seed "
         f"{study.user_attrs.get('seed')}. Its trials ran from the first start to the last end in {span:.0f} s "
         f"on {study.user_attrs.get('cores', 'an unrecorded number of')} cores. Each trial drew its candidate with "

@@ -594,12 +594,20 @@ class Search:
         return outcome.area_um2 if outcome.area_um2 is not None else AREA_UNDRAWN_UM2
 
 
+def search_commit():
+    from citsam import report
+
+    return report.commit()
+
+
 def run(search, storage, trials, workers, start=None):
     study = open_study(search.name, storage, search.seed, create=True)
     if "seed" not in study.user_attrs:
         study.set_user_attr("seed", search.seed)
         study.set_user_attr("cores", workers * search.cores)
         study.set_user_attr("allowed", list(search.allowed))
+        study.set_user_attr("command", " ".join(["citsam", *sys.argv[1:]]))
+        study.set_user_attr("commit", search_commit())
         if start is not None and not study.trials:
             study.enqueue_trial(parameters_of(start))
     elif study.user_attrs["seed"] != search.seed:
