@@ -676,7 +676,7 @@ def corner_rows(record):
                f"{entry.get('kick_mv', math.nan):.1f}", f"{entry.get('reset_gap_mv', math.nan):.2f}")
 
 
-def plot_front(found, front, chosen, bars, path, made_by):
+def plot_front(found, front, chosen, bars, path, made_by, held=()):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -687,6 +687,9 @@ def plot_front(found, front, chosen, bars, path, made_by):
                  [record.worst["energy"] for record in measured], s=12, color="0.6", label="trials")
     axes.plot([record.worst["decision_time"] for record in front], [record.worst["energy"] for record in front],
               "o-", color="tab:blue", label="Pareto front")
+    if held:
+        axes.plot([record.worst["decision_time"] for record in held], [record.worst["energy"] for record in held],
+                  "s-", color="tab:purple", label="front of trials that meet every other constraint")
     if chosen is not None:
         axes.plot([chosen.worst["decision_time"]], [chosen.worst["energy"]], "*", markersize=14, color="tab:red",
                   label=f"chosen, trial {chosen.number}")
@@ -718,8 +721,10 @@ def write_search_report(study, found, failed, chosen, allowed, path, argv, elaps
     path, pictures, source, made_by = report_start(run, path)
     bars = search.limits(search.corners.load())
     front = search.pareto(found)
+    rows = ("energy", "decision_time")
+    held = search.pareto([record for record in found if record.reason is None and not search.misses(record, rows)])
     picture = pictures / "front.png"
-    plot_front(found, front, chosen, bars, picture, made_by)
+    plot_front(found, front, chosen, bars, picture, made_by, held)
     total = len(study.trials)
     counts = outcome_counts(found, failed)
     span = trial_span(study)
@@ -779,6 +784,10 @@ def write_search_report(study, found, failed, chosen, allowed, path, argv, elaps
               "A trial is on the front when no other trial has both less energy and a shorter decision time. "
               "Both figures are the worst over the read bench's corners.", "",
               *rst_table([FRONT_COLUMNS, *front_rows(front)]), "",
+              "The second front holds only the trials that meet every constraint other than energy and decision "
+              "time, the sigma and mean of the offset target and the row 6 margin among them.", "",
+              *(rst_table([FRONT_COLUMNS, *front_rows(held)]) if held else ["No trial meets every other constraint."]),
+              "",
               f".. figure:: {pictures.name}/{picture.name}", "",
               f"   Worst energy against worst decision time of every simulated trial, {made_by}.", "",
               f"The command took {elapsed:.0f} s.", ""]
