@@ -97,7 +97,7 @@ compare: $(VENV)/installed $(EXTRACTED)
 	$(MAKE) --no-print-directory candidate CANDIDATE=tests/cases/sizing_pelgrom_only.toml
 	$(VENV)/bin/python -m citsam compare sizing/ltsa.toml $(EXTRACTED) \
 		tests/cases/sizing_pelgrom_only.toml $(PELGROM)/build/extracted/ltsa.spice \
-		--names 'the starting sizing,the Pelgrom-only sizing' --corners tt,ss_hot,ff_hot --samples 400 \
+		--names 'the searched sizing,the Pelgrom-only sizing' --corners tt,ss_hot,ff_hot --samples 400 \
 		--offset-runs build/signoff/ltsa/spec/offset $(PELGROM)/build/signoff/ltsa/spec/offset \
 		--report doc/compare.rst
 

@@ -621,7 +621,10 @@ def run(search, storage, trials, workers, start=None):
     waiting = optuna.trial.TrialState.WAITING
     remaining = trials - sum(trial.state != waiting for trial in study.trials)
     if remaining > 0:
-        study.optimize(search.objective, n_trials=remaining, n_jobs=max(1, workers), catch=())
+        # other processes may share the study, so each stops once the study holds the count
+        states = tuple(state for state in optuna.trial.TrialState if state != waiting)
+        stop = optuna.study.MaxTrialsCallback(trials, states=states)
+        study.optimize(search.objective, n_trials=remaining, n_jobs=max(1, workers), catch=(), callbacks=[stop])
     return study
 
 
@@ -659,11 +662,15 @@ def search_record(study, record, allowed):
 def write_choice(study, record, path, allowed):
     chosen = candidate(record.params)
     count = len(study.trials)
-    comment = (f"Written by citsam size from trial {record.number} of the study {study.study_name}, "
-               f"seed {study.user_attrs.get('seed')},\nthe least-area trial of {count} that meets every constraint")
+    head = (f"Written by citsam size from trial {record.number} of the study {study.study_name}, "
+            f"seed {study.user_attrs.get('seed')}.\n")
     missed = sorted(misses(record, ()))
-    if missed:
-        comment += f" but {', '.join(missed)}.\nNo trial met {', '.join(missed)}: this one misses it least."
+    if allowed:
+        named = " and ".join(allowed)
+        comment = (head + f"No trial of {count} meets every constraint. Among those that meet all but {named},\n"
+                   f"this one misses {named} least, by the sum of each miss as a fraction of its limit.")
+        if missed:
+            comment += f"\nIt misses {' and '.join(missed)}."
     else:
-        comment += "."
+        comment = head + f"It is the least-area trial of {count} that meets every constraint."
     Path(path).write_text(sizing_text(chosen, comment, search_record(study, record, allowed)))

@@ -79,8 +79,10 @@ not built yet, and the entry names the issue that builds them.
        block, in the run of the commit that added the bench, the worst were
        −4.3 % for sigma_model and −3.0 % for sigma_ratio, both at ss, 125 C
        and 0.7 VDD, where the model left an rms error of 2.5 mV in
-       ``doc/fit.rst``. The row 6 margin of the sizing search is not built
-       yet, and issue 13 builds it.
+       ``doc/fit.rst``. The sizing search holds row 6 with a margin of 5 %,
+       half the limit, on the fit of 50 samples at ss at −40 C and 125 C and
+       at VDD and 0.7 VDD, and ranges P3 and P4 freely from 0.42/0.35 to
+       1.5/0.7.
    * - 5\. CI would run past 60 minutes
      - high
      - A 100-copy wide deck of extracted copies took 59 s of CPU, 52 s of it
@@ -141,9 +143,10 @@ not built yet, and the entry names the issue that builds them.
        ``citsam check-layout`` shows that this layout holds the row of
        finding 7, with a dummy of the same length 0.280 um beyond each end
        and an unbroken p+ tap ring around it. The layout draws P1 and P2 in
-       two fingers each so that the n-well fits its share. The sizing search,
-       which takes its area from the layout generator, is not built yet, and
-       issue 13 builds it.
+       two fingers each so that the n-well fits its share. The sizing search
+       takes each trial's area from the bounding box of the generator's GDS,
+       and ``citsam check-search`` in ``make test`` fails when the chosen
+       trial's area differs from the one that ``signoff run`` reports.
    * - 9\. sigma_ratio on 50 fresh samples scatters too much
      - medium
      - At 0.7 VDD, with 50 training and 50 fresh samples, the fresh
@@ -213,11 +216,22 @@ not built yet, and the entry names the issue that builds them.
        first exception.
      - Finger width of 0.42 um or more, N1 and N2 in multiples of four, and
        every failure an infeasible trial with its reason.
-     - Partly covered. With N1 at half the width of N2, as the
-       n1_half_width fault draws it, the generator's layout passed
-       ``signoff run --only drc,lvs`` in a scratch copy of the project. The
-       search and the layouts at the corners of its range are not built yet,
-       and issue 13 builds them.
+     - Covered. The search samples finger widths from 0.42 um, N1 and N2 in
+       4 or 8 fingers, and P1 and P2, N3 and N4 in even counts. A candidate
+       that the sizing file refuses, that the generator cannot draw, that
+       fails DRC, LVS or an own layout check, or whose read bench fails ends
+       as an infeasible trial with its reason, and ``tests/test_search.py``
+       runs a study whose first two candidates have fingers of 0.3 and
+       0.41 um, both of which end so while the study goes on. The four
+       corners of the range in ``tests/cases/sizing_range_*.toml`` failed DRC
+       or LVS on the first generator, and pass ``make range`` on the mended
+       one. The search found two more sizings inside the range that the
+       generator drew wrong, blb shorted to clk and a metal1 spacing error,
+       kept as ``tests/cases/sizing_blb_clk_short.toml`` and
+       ``sizing_m1_spacing.toml``. Both now pass DRC and LVS but fail the
+       symmetry check by 0.30 and 0.25 fF, because the foot row then sits
+       under the pmos row. Such a candidate ends as infeasible at the
+       symmetry check.
    * - 15\. Trials on their own extraction are not the signed-off figures
      - medium
      - Other extractions differ from ``signoff extract`` by more than 5 %,
@@ -226,8 +240,13 @@ not built yet, and the entry names the issue that builds them.
      - Each trial runs ``signoff run --only drc`` and ``signoff extract`` in
        its own run folder, and a DRC error or LVS mismatch is an infeasible
        trial.
-     - Not built yet. Issue 13 builds the search and its check against the
-       read bench on the signed-off netlist.
+     - Covered. Each trial runs ``signoff run --only drc,lvs`` and
+       ``signoff extract`` in a run folder of its own and simulates the read
+       bench with ``signoff sim`` on that netlist. ``citsam check-search`` in
+       ``make test`` compares the chosen trial's recorded tdec and energy with
+       the worse cycle that ``signoff run`` simulated at each corner, within
+       1 %, and ``tests/test_agreement.py`` holds cases just past 1 % either
+       way.
 
 Cases from a second reading of the plan
 =======================================

@@ -6,7 +6,7 @@ import pytest
 from citsam import agreement, cli, search, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-PARAMETERS = search.parameters_of(sizing.load(ROOT / "sizing" / "ltsa.toml"))
+PARAMETERS = search.parameters_of(sizing.load(ROOT / "tests" / "cases" / "sizing_starting.toml"))
 RECORD = {"ss_hot": {"tdec_ps": 487.4656, "energy_fj": 139.2072}, "ff_hot": {"tdec_ps": 389.3, "energy_fj": 149.0101}}
 WHERE = "cbl=50f cload=20f dvin=0.05 pc=1.0"
 

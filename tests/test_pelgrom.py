@@ -9,7 +9,7 @@ from citsam import pelgrom, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-START = sizing.load(ROOT / "sizing" / "ltsa.toml")
+START = sizing.load(CASES / "sizing_starting.toml")
 PELGROM = sizing.load(CASES / "sizing_pelgrom_only.toml")
 
 

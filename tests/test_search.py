@@ -9,7 +9,7 @@ from citsam import cli, corners, search, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
-START = sizing.load(ROOT / "sizing" / "ltsa.toml")
+START = sizing.load(CASES / "sizing_starting.toml")
 PARAMETERS = search.parameters_of(START)
 READ = {corner: {"tdec_ps": 350.0, "energy_fj": 75.0, "kick_mv": 10.0, "reset_gap_mv": 0.2, "input_error_mv": 0.01}
         for corner in search.READ_CORNERS}

@@ -1,6 +1,6 @@
 # The starting sizing with N1 and N2 widened by the area rule alone, to a sigma of Diff(Vtn) of
 # 7.0 mV: 2 x (5.456 mV um)^2 / (7.0 mV)^2 / 0.2 um = 6.075 um, 6.08 um on the 5 nm finger grid.
-# Everything else is as in sizing/ltsa.toml. Widths are totals over all fingers, in um.
+# Everything else is as in tests/cases/sizing_starting.toml. Widths are totals over all fingers, in um.
 
 [N1]
 model = "nfet_01v8_lvt"
