@@ -601,7 +601,13 @@ def search_commit():
 
 
 def run(search, storage, trials, workers, start=None):
+    import optuna
+
     study = open_study(search.name, storage, search.seed, create=True)
+    waiting = optuna.trial.TrialState.WAITING
+    remaining = trials - sum(trial.state != waiting for trial in study.trials)
+    if remaining <= 0:
+        return study
     if "seed" not in study.user_attrs:
         study.set_user_attr("seed", search.seed)
         study.set_user_attr("cores", workers * search.cores)
@@ -616,15 +622,10 @@ def run(search, storage, trials, workers, start=None):
     elif study.user_attrs.get("allowed", []) != list(search.allowed):
         raise SearchError(f"the study {search.name!r} was started allowing misses of "
                           f"{study.user_attrs.get('allowed') or 'no row'}, not {list(search.allowed) or 'no row'}")
-    import optuna
-
-    waiting = optuna.trial.TrialState.WAITING
-    remaining = trials - sum(trial.state != waiting for trial in study.trials)
-    if remaining > 0:
-        # other processes may share the study, so each stops once the study holds the count
-        states = tuple(state for state in optuna.trial.TrialState if state != waiting)
-        stop = optuna.study.MaxTrialsCallback(trials, states=states)
-        study.optimize(search.objective, n_trials=remaining, n_jobs=max(1, workers), catch=(), callbacks=[stop])
+    # other processes may share the study, so each stops once the study holds the count
+    states = tuple(state for state in optuna.trial.TrialState if state != waiting)
+    stop = optuna.study.MaxTrialsCallback(trials, states=states)
+    study.optimize(search.objective, n_trials=remaining, n_jobs=max(1, workers), catch=(), callbacks=[stop])
     return study
 
 
