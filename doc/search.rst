@@ -1,7 +1,7 @@
 Sizing search
 =============
 
-This report was written by ``citsam size --trials 0 --report doc/search.rst`` at commit 23874bd. Do not edit it. Run the command again.
+This report was written by ``citsam size --trials 160 --workers 2 --cores 4 --report doc/search.rst --allow-miss energy,decision_time`` at commit 42298c2. Do not edit it. Run the command again.
 
 The study was started by ``citsam size --trials 160 --workers 2 --cores 4`` at commit cd1e65d with uncommitted changes to the README and the Makefile.
 
@@ -42,7 +42,18 @@ area          65.78 um2   -17.8 %           126
 Chosen trial
 ------------
 
-No trial meets every constraint, so the command wrote no sizing file.
+Trial 157 was written to the sizing file, with 70.984 um² of area. Its sizes are N1N2 4x1.45/0.19, P1P2 2x1.12/0.37, P3P4 1x0.66/0.37, N3 2x2.73/0.15, N4 4x2.04/0.15, with a CLK-low time of 8.5 ns.
+
+No trial meets every constraint. The chosen trial meets all but decision_time, energy, and among such trials it misses them least.
+
+======= ========= =========== ============= ==========
+Corner  tdec (ps) Energy (fJ) Kickback (mV) Reset (mV)
+======= ========= =========== ============= ==========
+ss_cold 385.6     124.3       9.1           0.03
+ss_hot  501.3     137.9       15.2          0.07
+ff_cold 289.9     129.9       14.3          0.01
+ff_hot  402.2     147.1       19.6          0.00
+======= ========= =========== ============= ==========
 
 Pareto front
 ------------
@@ -63,8 +74,19 @@ Trial Energy (fJ) tdec (ps) Kickback (mV) Sigma (mV) Area (um2) Misses          
 103   153.4       394.5     26.3          8.32       73.91      energy, sigma                N1N2 4x1.28/0.15, P1P2 2x1.56/0.35, P3P4 1x0.84/0.41, N3 2x2.79/0.16, N4 4x2.19/0.15
 ===== =========== ========= ============= ========== ========== ============================ ====================================================================================
 
+The second front holds only the trials that meet every constraint other than energy and decision time, the sigma and mean of the offset target and the row 6 margin among them.
+
+===== =========== ========= ============= ========== ========== ===================== ====================================================================================
+Trial Energy (fJ) tdec (ps) Kickback (mV) Sigma (mV) Area (um2) Misses                Sizes, fingers x finger width / length (um)
+===== =========== ========= ============= ========== ========== ===================== ====================================================================================
+157   147.1       501.3     19.6          6.87       70.98      decision_time, energy N1N2 4x1.45/0.19, P1P2 2x1.12/0.37, P3P4 1x0.66/0.37, N3 2x2.73/0.15, N4 4x2.04/0.15
+64    157.2       499.9     23.1          6.83       76.67      decision_time, energy N1N2 4x1.55/0.2, P1P2 2x1.43/0.38, P3P4 1x0.71/0.43, N3 2x2.36/0.17, N4 4x2.42/0.15
+52    162.5       495.0     24.8          6.76       77.02      decision_time, energy N1N2 4x1.48/0.2, P1P2 2x1.52/0.39, P3P4 1x0.79/0.41, N3 2x2.79/0.18, N4 4x1.97/0.15
+47    163.5       469.5     22.6          6.67       77.29      decision_time, energy N1N2 4x1.76/0.19, P1P2 2x1.43/0.36, P3P4 1x0.79/0.36, N3 2x2.7/0.16, N4 4x2.41/0.15
+===== =========== ========= ============= ========== ========== ===================== ====================================================================================
+
 .. figure:: search/front.png
 
-   Worst energy against worst decision time of every simulated trial, made by citsam size --trials 0 --report doc/search.rst at commit 23874bd.
+   Worst energy against worst decision time of every simulated trial, made by citsam size --trials 160 --workers 2 --cores 4 --report doc/search.rst --allow-miss energy,decision_time at commit 42298c2.
 
 The command took 1 s.
