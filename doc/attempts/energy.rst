@@ -160,3 +160,68 @@ of it away would save at most 4.6 fF × (1.2 V)² = 6.6 fJ on the low output
 and 3.7 fF × (1.2 V)² = 5.3 fJ on CLK, 12 fJ in all, against a gap of more
 than 25 fJ at the least-energy corner of the range. It was therefore not
 redrawn.
+
+The two studies
+---------------
+
+Two Optuna studies then moved every size at once over the search's range.
+``doc/search.rst`` reports the first and ``doc/attempts/search_energy.rst``
+the second, each with its Pareto front of energy against decision time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Study
+     - Objective
+     - Trials
+     - Wall time on 8 cores
+     - Best energy (fJ)
+     - Best decision time (ps)
+   * - ltsa-least-area
+     - least area under every constraint
+     - 160
+     - 2685 s
+     - 131.3, trial 60
+     - 394.5, trial 103
+   * - ltsa-least-energy
+     - least energy under every other constraint
+     - 103, of which 2 were stopped
+     - 2584 s
+     - 141.9, trial 20
+     - 393.8, trial 96
+
+No trial of either study meets every constraint, and none meets every
+constraint but energy. The least energy of 131.3 fJ came with a decision time
+of 488.6 ps and a sigma of 11.8 mV. The decision time was met only by trials
+whose input pair was smaller than the offset target allows. Trial 103 reached
+394.5 ps with N1 and N2 at 4 × 1.28/0.15, 0.77 um² each, and a sigma of
+8.3 mV, and trial 96 reached 393.8 ps with a sigma of 7.9 mV and 80.5 um² of
+area. A sigma of 8.3 mV with a 0.9 mV mean fails the offset row's 30 samples
+with a probability of 0.13, against 0.006 at the 7.0 mV target, by the draw of
+``citsam.model.row_failure_probability``. Among the trials that meet every
+constraint other than energy and decision time, the fastest took 469.5 ps and
+163.5 fJ (trial 47 of ltsa-least-area), and the least energy was 147.1 fJ at
+501.3 ps (trial 157).
+
+Why the decision time is out of reach within the other rows
+-----------------------------------------------------------
+
+The offset target fixes about 1.2 um² of gate on each input device, and that
+gate loads the opposite output. The levers that speed the decision at ss,
+125 C, a wider foot and a larger P1/P2 pair, add area and energy, and the
+fast sizing above needed 102.7 um² to reach 347 ps. Inside the 80 um² of the
+area row, both studies found 400 ps only at a sigma of 7.9 mV or more. The
+decision_time row is therefore kept open with its best figure on the rebuilt
+block, rather than met by giving up the margin of the offset row.
+
+What was chosen
+---------------
+
+``make size SIZE_OPTIONS='--allow-miss energy,decision_time'`` wrote
+trial 157 of ltsa-least-area to ``sizing/ltsa.toml``. Among the trials that
+meet every other constraint, it misses the two rows least by the sum of each
+miss as a fraction of its limit. Against the starting sizing it meets the
+sigma target of 7.0 mV, which the starting sizing misses by 0.3 %, with 2.0 um²
+less area and 1.9 fJ less energy, and it takes 13.9 ps longer to decide at ss,
+125 C. Both rows stay in ``signoff/pending`` with the figures of the rebuilt
+block.

@@ -20,11 +20,13 @@ The port order is `bl blb outp outn clk en vdd vss`.
 
 | Device | W (um) | L (um) | Fingers |
 |---|---|---|---|
-| N1, N2 | 6 | 0.2 | 4 each |
-| P1, P2 | 2.5 | 0.35 | 2 each |
-| P3, P4 | 0.6 | 0.35 | 1 each |
-| N3 | 5 | 0.15 | 2 |
-| N4 | 8 | 0.15 | 4 |
+| N1, N2 | 5.8 | 0.19 | 4 each |
+| P1, P2 | 2.24 | 0.37 | 2 each |
+| P3, P4 | 0.66 | 0.37 | 1 each |
+| N3 | 5.46 | 0.15 | 2 |
+| N4 | 8.16 | 0.15 | 4 |
+
+These are the sizes of trial 157 of the least-area study that `doc/search.rst` reports. No trial met the energy and decision_time rows, and this one meets every other constraint of the search and misses those two least. The sizing that the block started from is kept in `tests/cases/sizing_starting.toml`.
 
 The input pair is one row of eight fingers in the order N1 N1 N2 N2 N2 N2 N1 N1, with a dummy finger at each end and a p+ guard ring around the row. Each dummy has its gate, drain and source on tail, so that LVS drops it as a shorted device. N3 and N4 share one diffusion beside the ring. P1 to P4 share one n-well with an n+ ring. The outp and outn buses lie on opposite sides of each row, and the clock line runs between a vss line and a vdd line so that it couples to neither bus.
 
@@ -73,7 +75,7 @@ The layout check finds the input pair from the layout itself. It connects diffus
 | `benches/read.sp` | decision_time, energy, kickback | Five cycles with input signs +, +, −, −, + on 50 fF bitlines, cycles 3 and 5 measured, printing `tdec_ps`, `energy_fj`, `kick_mv` and `reset_err_mv` |
 | `benches/standby.sp` | leakage | Operating point with EN and CLK low and the bitlines at VDD, printing `leak_na` |
 
-The read bench prints no figure, and its rows fail, when the bitline differential at a CLK rise is more than 0.5 mV from dvin, when the latch at a CLK rise after a decision of the other sign differs by more than 1 mV from the latch after one of the same sign, or when a decision goes the wrong way. Its CLK-low time comes from `sizing/ltsa.toml`, and 7.5 ns is the least on a 0.5 ns grid that passes that reset check at every corner.
+The read bench prints no figure, and its rows fail, when the bitline differential at a CLK rise is more than 0.5 mV from dvin, when the latch at a CLK rise after a decision of the other sign differs by more than 1 mV from the latch after one of the same sign, or when a decision goes the wrong way. Its CLK-low time comes from `sizing/ltsa.toml`, which holds the 8.5 ns of the trial that the sizing search chose.
 
 ## Sensitivity fit
 
@@ -159,5 +161,5 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | `lef/` | The committed LEF view |
 | `signoff/` | Configuration, locked limits copy, pending list |
 | `tests/` | pytest suites, `cases/` with the inputs written here, `fixtures/` with files taken from `signoff`'s runs, `faults/` with the planted faults |
-| `doc/` | Design review table, the fit report and study decks |
+| `doc/` | Design review table, the fit, comparison and search reports, study decks, and `attempts/` with the record of the energy and decision-time attempts |
 | `tests/layouts.py` | Draws the small layouts that the layout check's tests read, at test time |
