@@ -7,7 +7,7 @@ began, and findings 11 to 15 come from its review of the first drawn block and
 of the sizing search on extracted candidates. For
 each finding it gives the failing case, the fix that the plan took, and the
 test or run that covers it in this repository. Most of those tests and runs are
-not built yet, and the entry names the issue that builds them.
+not built yet, and the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -29,11 +29,16 @@ not built yet, and the entry names the issue that builds them.
        starting sizing sits at the edge of both rows, and the sizing search
        holds energy at ff, 125 C and decision time at ss, 125 C as hard
        constraints and reports the Pareto front when no trial meets both.
-     - Partly covered. The read bench measures energy and decision_time at
-       seven corners in ``signoff run``, and ``doc/benches.rst`` gives its
-       figures on the starting block, 125 to 149 fJ and 276 to 488 ps. Both
-       rows fail and stay in ``signoff/pending``. The sizing search and its
-       Pareto front are not built yet, and issue 13 builds them.
+     - Covered, and both rows are out of reach. The read bench measures
+       energy and decision_time at seven corners in ``signoff run``. The
+       sizing search held both as constraints in a study of 160 trials, and
+       a second study of 103 trials minimized energy under every other
+       constraint. No trial met either row together with the offset target
+       and the area row. ``doc/search.rst`` and
+       ``doc/attempts/search_energy.rst`` give the Pareto fronts, and
+       ``doc/attempts/energy.rst`` records the levers tried one at a time and
+       why they ran out. The rebuilt block reads 124 to 147 fJ and 290 to
+       501 ps, and both rows stay in ``signoff/pending``.
    * - 2\. Output reset through P3/P4 lets the cycle length fake rows 2 and 3
      - high
      - The low output recharges through P3 or P4 in 4.1 to 5.3 ns. With a
@@ -185,8 +190,9 @@ not built yet, and the entry names the issue that builds them.
        359 to 363 ps at tt and 487.5 ps at ss, 125 C, and 125 to 149 fJ, so both rows
        fail and stay in ``signoff/pending``. The energy is higher than the
        review's, and its vdd term of 32 fJ at tt is more than twice the
-       review's 14 fJ. That difference was not traced. The sizing search is
-       not built yet, and issue 13 builds it.
+       review's 14 fJ. That difference was not traced. The sizing search
+       found no sizing that meets either row with the offset target and the
+       area row, as finding 1 records.
    * - 12\. CLK energy was defined two ways
      - high
      - On one run, VDD times the charge that CLK delivers gave 19 fJ and the

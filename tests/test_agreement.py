@@ -23,7 +23,7 @@ def run_folder(folder, values=None, area=73.014, extra=""):
     (run / "spec").mkdir(parents=True)
     values = values or {("decision_time", "ss_hot"): (483.0, 487.4656), ("energy", "ss_hot"): (138.96, 139.2072),
                         ("decision_time", "ff_hot"): (386.38, 389.3), ("energy", "ff_hot"): (148.69, 149.0101)}
-    lines = ["row,where,value,unit,netlist", f"offset,tt pc=1.0,-22.7,mV,layout"]
+    lines = ["row,where,value,unit,netlist", "offset,tt pc=1.0,-22.7,mV,layout"]
     for (row, corner), pair in values.items():
         lines += [f"{row},{corner} {WHERE},{value},x,layout" for value in pair]
     (run / "spec" / "values.csv").write_text("\n".join(lines) + "\n" + extra)
