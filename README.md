@@ -109,7 +109,7 @@ The fit bench draws 100 training samples and 50 fresh ones for each corner and s
 | N3 | 2 or 4 | 0.42 to 3.0 | 0.15 to 0.3 |
 | N4 | 2, 4 or 6 | 0.42 to 3.0 | 0.15 to 0.3 |
 
-Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 ns. The sizings in `tests/cases/sizing_range_*.toml` are the corners of this range, and each passes DRC and LVS with `make candidate CANDIDATE=FILE CHECKS=drc,lvs`.
+Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 ns. The sizings in `tests/cases/sizing_range_*.toml` are the corners of this range. `make range` builds each of them with `make candidate CANDIDATE=FILE CHECKS=drc,lvs` and runs the own layout checks on it, together with `tests/cases/sizing_blb_clk_short.toml` and `sizing_m1_spacing.toml`, two sizings inside the range that the first generator drew with a short and a spacing error. The four corners pass. The two others pass DRC and LVS but fail the symmetry check, because their foot row sits under the pmos row, and a trial like them ends as infeasible.
 
 A trial writes its candidate into a run folder of its own under `build/search/`, which holds the sizing file, a small configuration with the read bench, and links to the generator, benches and package. There it runs the Magic generator, `signoff run --only drc,lvs` and `signoff extract`, so that the trial sees the netlist that sign-off simulates, and then the project's own layout and symmetry checks. It takes the area from the bounding box of the generator's GDS. It then runs the read bench with `signoff sim` at ss and ff at −40 C and 125 C, and fits a and b to 50 wide Monte Carlo samples at ss, −40 C and ss, 125 C, at Vpc of VDD and 0.7 VDD. A candidate that the sizing file refuses, that the generator cannot draw, that has a DRC error or an LVS mismatch, that fails an own layout check, or whose simulation fails ends as an infeasible trial with its reason, and the study goes on.
 
@@ -122,7 +122,7 @@ A trial writes its candidate into a run folder of its own under `build/search/`,
 | reset, input | The read bench's reset and input checks pass at every read corner |
 | area | The generator's bounding box meets the area row |
 
-The search keeps the trial with the least area that meets every constraint, and writes it to `sizing/ltsa.toml` with a `[search]` table that records the study, its seed, the trial, its area and its read figures at each corner. With `--allow-miss ROWS` it keeps, among the trials that meet every other constraint, the one that misses the named rows least. When no trial qualifies, it names the rows with their best figures and writes nothing.
+The search keeps the trial with the least area that meets every constraint, and writes it to `sizing/ltsa.toml` with a `[search]` table that records the study, its seed, the trial, its area and its read figures at each corner. With `--allow-miss ROWS` it keeps, among the trials that meet every other constraint, the one whose misses of the named rows, each as a fraction of its limit, have the least sum, and records the misses in the `[search]` table. A study run with misses allowed also steers the sampler to that sum under the other constraints. When no trial qualifies, the command names the constraints with their best figures and writes nothing.
 
 | Command | Does |
 |---|---|
@@ -130,9 +130,11 @@ The search keeps the trial with the least area that meets every constraint, and 
 | `citsam size --trials 0 --report FILE` | Reads the study as it is and writes a report with its Pareto front of energy against decision time |
 | `citsam trial FILE` | Draws, judges and simulates one sizing file as the search does, and prints its figures |
 | `citsam check-search FILE RUN` | Compares the `[search]` record of a sizing file with a `signoff run` folder. It fails when a recorded tdec or energy differs by more than 1 % from the worse cycle that sign-off simulated at that corner, or when the recorded area differs from sign-off's |
-| `make size` | Runs the command that wrote `doc/search.rst` |
+| `make size SIZE_OPTIONS='--allow-miss energy,decision_time'` | Runs the command that wrote `doc/search.rst` and `sizing/ltsa.toml` |
 
 With more than one worker, trials finish in an order that depends on their run times, so the sampler's choices are not repeated exactly from the seed.
+
+The least-area study of 160 trials found no trial that meets every constraint, and a second study of 103 trials, which minimized energy under every other constraint, found none that meets all but energy. `doc/search.rst` and `doc/attempts/search_energy.rst` report them, and `doc/attempts/energy.rst` records why the energy and decision_time rows are out of reach. The block is built at trial 157 of the first study, which meets every other constraint and misses those two rows least.
 
 ## Sign-off configuration
 
