@@ -114,8 +114,14 @@ not built yet, and the entry says so.
      - The sizing aims at a true sigma of 7.0 mV or less and a mean of 2 mV
        or less at every corner, about 1.2 um² per input device, which fails
        with a probability below 0.01.
-     - Not built yet. Issue 13 builds the sizing search and its confirming
-       Monte Carlo, which reports that probability.
+     - Covered. The sizing search holds a model sigma of 7.0 mV or less and
+       a \|c\| of 2 mV or less at VDD at ss at −40 C and 125 C. The
+       confirming Monte Carlo of the chosen sizing is the 200-sample fit at
+       every corner in ``doc/fit.rst``, which gives 6.35 to 6.66 mV and means
+       within 0.71 mV at VDD, and a probability of 0.0009 or less that the
+       offset row's 30 samples fail. ``tests/test_fit.py`` checks that draw
+       against the review's 0.29 and 0.09. It gives 0.011 for 7.0 mV with a
+       2 mV mean, slightly above the plan's "below 0.01".
    * - 7\. The planned input-pair order gives a systematic offset
      - high
      - In the row "dummy, N1, N2, N2, N1, dummy", outp owns both end drains

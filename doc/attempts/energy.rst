@@ -225,3 +225,11 @@ sigma target of 7.0 mV, which the starting sizing misses by 0.3 %, with 2.0 um²
 less area and 1.9 fJ less energy, and it takes 13.9 ps longer to decide at ss,
 125 C. Both rows stay in ``signoff/pending`` with the figures of the rebuilt
 block.
+
+The stretch row offset_pc07 read 29.6 mV at tt, 125 C on the starting block and
+reads 41.2 mV there on the rebuilt one, so it is now missed. Neither figure is
+the sizing's true one. The search holds no constraint on that stretch row, and
+its 20 fixed samples scatter widely. The 200-sample fit puts the sigma at
+0.7 VDD and tt, 125 C at 11.46 mV for the searched sizing in ``doc/fit.rst``,
+against 11.86 mV for the starting sizing in the fit report of commit fb1ddae,
+so both sizings miss that row in expectation by a similar margin.
