@@ -104,8 +104,10 @@ not built yet, and the entry says so.
        each corner and seed simulated six decks of 25 copies and read the
        other eighteen from the cache, for 98 to 224 core-seconds, and the
        fit bench took 32 core-minutes in all. The vtp_sign fault read every
-       deck from the cache. The benches of rows 1 to 4 are not built yet, so
-       the budget is not yet measured whole.
+       deck from the cache. With every bench built, ``.ci/run`` on a clean
+       clone of commit c08430f took 673 s for ``make test`` on 8 cores, of
+       which the spec group of ``signoff run`` took 521 s and the faults
+       108 s.
    * - 6\. Sizing to the mean sigma ignores the 30-sample figure
      - high
      - The offset row judges \|mean\| + 3 sigma of 30 fixed samples, whose

@@ -24,7 +24,8 @@ no reset check hides a figure. Each was run with
 and the generator of that commit. The bitline term is the energy that the
 precharge drivers deliver at ff, 125 C. A dash marks a decision that did not
 reach 90 % of the swing while CLK was high at one of the ss corners, so that
-the bench timed nothing.
+the bench timed nothing. Such a sizing got no Monte Carlo, so its sigma is a
+dash too.
 
 .. list-table::
    :header-rows: 1
@@ -128,8 +129,9 @@ the bench timed nothing.
      - 7.29
      - 102.7
 
-The starting row is the block as signed off before the search, in the run of
-``signoff run`` that the notes of its landing record. pass_least fails the
+The starting row is the block as built before the search, with the figures
+of trial 0 of the study ltsa-least-area, which simulated it with its CLK-low
+time of 7.5 ns. pass_least fails the
 reset check at ss, 125 C by 2.0 mV even with 10 ns of CLK-low time, so its
 ss, 125 C decision was not timed.
 
@@ -148,7 +150,7 @@ row. It is the charge that returns the low output from ground to the
 precharge level through P3 or P4, and it scales with the capacitance of that
 output. The output carries the 20 fF load of the row's conditions, the gate
 of the opposite input device, which the offset target fixes at about
-1.2 um² (near 10 fF), the gate of the opposite load device, the drains, and
+1.2 um² (near 10 fF by a hand estimate), the gate of the opposite load device, the drains, and
 the wiring. In all_least, where every other device is at the least size of
 the range, the term is still 70.4 fJ, the CLK term 10.2 fJ and the vdd term
 24.5 fJ, 105.7 fJ in all at ff, 125 C, and the decision then does not
@@ -157,9 +159,8 @@ complete while CLK is high at three of the four corners.
 The wiring of the generator is the fourth lever. Its extracted capacitance is
 about 4.6 fF on each output and 3.7 fF on CLK in the starting block. Taking all
 of it away would save at most 4.6 fF × (1.2 V)² = 6.6 fJ on the low output
-and 3.7 fF × (1.2 V)² = 5.3 fJ on CLK, 12 fJ in all, against a gap of more
-than 25 fJ at the least-energy corner of the range. It was therefore not
-redrawn.
+and 3.7 fF × (1.2 V)² = 5.3 fJ on CLK, 12 fJ in all, against the 25.7 fJ by
+which even all_least misses the row. The wiring was therefore not redrawn.
 
 The two studies
 ---------------
