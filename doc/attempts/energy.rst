@@ -167,7 +167,11 @@ The two studies
 
 Two Optuna studies then moved every size at once over the search's range.
 ``doc/search.rst`` reports the first and ``doc/attempts/search_energy.rst``
-the second, each with its Pareto front of energy against decision time.
+the second, each with its Pareto front of energy against decision time. The
+second ran in one process of 4 cores beside the first, and in two once the
+first had ended. Its two stopped trials were running when both processes were
+stopped at 101 finished trials, because each process then counted its own
+trials rather than the study's.
 
 .. list-table::
    :header-rows: 1
@@ -175,19 +179,19 @@ the second, each with its Pareto front of energy against decision time.
    * - Study
      - Objective
      - Trials
-     - Wall time on 8 cores
+     - Wall time
      - Best energy (fJ)
      - Best decision time (ps)
    * - ltsa-least-area
      - least area under every constraint
      - 160
-     - 2685 s
+     - 2685 s on 8 cores
      - 131.3, trial 60
      - 394.5, trial 103
    * - ltsa-least-energy
      - least energy under every other constraint
      - 103, of which 2 were stopped
-     - 2584 s
+     - 2584 s on 4 to 8 cores
      - 141.9, trial 20
      - 393.8, trial 96
 
