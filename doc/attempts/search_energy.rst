@@ -1,11 +1,11 @@
 Sizing search
 =============
 
-This report was written by ``citsam size --study ltsa-least-energy --storage build/search/energy.db --trials 0 --report doc/attempts/search_energy.rst`` at commit e118557. Do not edit it. Run the command again.
+This report was written by ``citsam size --study ltsa-least-energy --storage build/search/energy.db --trials 0 --report doc/attempts/search_energy.rst`` at commit 4d026fa. Do not edit it. Run the command again.
 
-The study was started by ``citsam size --study ltsa-least-energy --allow-miss energy --trials 100 --workers 1 --cores 4 --storage build/search/energy.db, in two processes that shared the study from a clone of the repository`` at commit be379c0 with the generator of commit 8bb177b.
+The study was started by ``citsam size --study ltsa-least-energy --allow-miss energy --trials 100 --workers 1 --cores 4 --storage build/search/energy.db`` at commit be379c0 with the generator of commit 8bb177b, in two processes that shared the study from a clone.
 
-The study ltsa-least-energy holds 103 trials, sampled by Optuna's TPE sampler with seed 1. Its trials ran from the first start to the last end in 2584 s on 8 cores. Each trial drew its candidate with the Magic generator, ran ``signoff run --only drc,lvs`` and ``signoff extract`` in its own run folder, simulated the read bench at ss_cold, ss_hot, ff_cold, ff_hot on that extracted netlist, and fitted a and b from 50 wide Monte Carlo samples at ss_cold, ss_hot and Vpc of 1, 0.7 VDD.
+The study ltsa-least-energy holds 103 trials, sampled by Optuna's TPE sampler with seed 1. Its trials ran from the first start to the last end in 2584 s on 4 to 8 cores. Each trial drew its candidate with the Magic generator, ran ``signoff run --only drc,lvs`` and ``signoff extract`` in its own run folder, simulated the read bench at ss_cold, ss_hot, ff_cold, ff_hot on that extracted netlist, and fitted a and b from 50 wide Monte Carlo samples at ss_cold, ss_hot and Vpc of 1, 0.7 VDD.
 
 Outcomes
 --------
@@ -76,6 +76,6 @@ Trial Energy (fJ) tdec (ps) Kickback (mV) Sigma (mV) Area (um2) Misses          
 
 .. figure:: search_energy/front.png
 
-   Worst energy against worst decision time of every simulated trial, made by citsam size --study ltsa-least-energy --storage build/search/energy.db --trials 0 --report doc/attempts/search_energy.rst at commit e118557.
+   Worst energy against worst decision time of every simulated trial, made by citsam size --study ltsa-least-energy --storage build/search/energy.db --trials 0 --report doc/attempts/search_energy.rst at commit 4d026fa.
 
 The command took 1 s.
