@@ -112,25 +112,7 @@ def main(argv=None):
     bench.add_argument("--cache", type=Path, default=Path("build/cache"))
 
     arguments = parser.parse_args(argv)
-    if arguments.command == "fit":
-        return _fit(arguments)
-    if arguments.command == "bench-fit":
-        return _bench_fit(arguments)
-    if arguments.command == "compare":
-        return _compare(arguments)
-    if arguments.command == "sizing":
-        return _sizing(arguments)
-    if arguments.command == "size":
-        return _size(arguments)
-    if arguments.command == "trial":
-        return _trial(arguments)
-    if arguments.command == "check-search":
-        return _check_search(arguments)
-    if arguments.command == "check-layout":
-        return _check_layout(arguments)
-    if arguments.command == "check-symmetry":
-        return _check_symmetry(arguments)
-    return 2
+    return COMMANDS[arguments.command](arguments)
 
 
 def _sizing(arguments):
@@ -500,14 +482,14 @@ def _size(arguments):
     if chosen is None:
         what = f"every constraint but {', '.join(allowed)}" if allowed else "every constraint"
         print(f"size: no trial of {len(study.trials)} meets {what}; {arguments.sizing} is left as it is")
-        for name_, (value, record) in search.best_figures(found).items():
+        for row, (value, record) in search.best_figures(found).items():
             if value > 0:
-                print(f"size: best {search.describe(name_, value, record.worst)}, trial {record.number}")
+                print(f"size: best {search.describe(row, value, record.worst)}, trial {record.number}")
         return 1
     search.write_choice(study, chosen, arguments.sizing, allowed)
     print(f"size: wrote trial {chosen.number} to {arguments.sizing}, {chosen.area_um2:.3f} um2")
-    for name_, value in search.misses(chosen).items():
-        print(f"size: the chosen trial misses {search.describe(name_, value, chosen.worst)}")
+    for row, value in search.misses(chosen).items():
+        print(f"size: the chosen trial misses {search.describe(row, value, chosen.worst)}")
     return 0
 
 
@@ -550,3 +532,16 @@ def _check_search(arguments):
         print(line)
     print("check-search: pass")
     return 0
+
+
+COMMANDS = {
+    "sizing": _sizing,
+    "check-layout": _check_layout,
+    "check-symmetry": _check_symmetry,
+    "fit": _fit,
+    "compare": _compare,
+    "size": _size,
+    "trial": _trial,
+    "check-search": _check_search,
+    "bench-fit": _bench_fit,
+}

@@ -593,14 +593,10 @@ class Search:
         return outcome.area_um2 if outcome.area_um2 is not None else AREA_UNDRAWN_UM2
 
 
-def search_commit():
-    from citsam import report
-
-    return report.commit()
-
-
 def run(search, storage, trials, workers, start=None):
     import optuna
+
+    from citsam import report
 
     study = open_study(search.name, storage, search.seed, create=True)
     waiting = optuna.trial.TrialState.WAITING
@@ -612,7 +608,7 @@ def run(search, storage, trials, workers, start=None):
         study.set_user_attr("cores", workers * search.cores)
         study.set_user_attr("allowed", list(search.allowed))
         study.set_user_attr("command", " ".join(["citsam", *sys.argv[1:]]))
-        study.set_user_attr("commit", search_commit())
+        study.set_user_attr("commit", report.commit())
         if start is not None and not study.trials:
             study.enqueue_trial(parameters_of(start))
     elif study.user_attrs["seed"] != search.seed:
@@ -648,7 +644,7 @@ def describe(name, value, worst):
     return f"{name} not measured"
 
 
-def search_record(study, record, allowed):
+def search_record(study, record):
     read = {corner: {"tdec_ps": entry["tdec_ps"], "energy_fj": entry["energy_fj"]}
             for corner, entry in record.read.items()}
     table = {"study": study.study_name, "seed": study.user_attrs.get("seed"), "trial": record.number,
@@ -673,4 +669,4 @@ def write_choice(study, record, path, allowed):
             comment += f"\nIt misses {' and '.join(missed)}."
     else:
         comment = head + f"It is the least-area trial of {count} that meets every constraint."
-    Path(path).write_text(sizing_text(chosen, comment, search_record(study, record, allowed)))
+    Path(path).write_text(sizing_text(chosen, comment, search_record(study, record)))
