@@ -37,8 +37,9 @@ not built yet, and the entry says so.
        and the area row. ``doc/search.rst`` and
        ``doc/attempts/search_energy.rst`` give the Pareto fronts, and
        ``doc/attempts/energy.rst`` records the levers tried one at a time and
-       why they ran out. The rebuilt block reads 124 to 147 fJ and 290 to
-       501 ps, and both rows stay in ``signoff/pending``.
+       why they ran out. In ``.ci/run`` on a clean clone of commit a96f4bc,
+       the rebuilt block reads 124 to 147 fJ and 290 to 501 ps, and both rows
+       stay in ``signoff/pending``.
    * - 2\. Output reset through P3/P4 lets the cycle length fake rows 2 and 3
      - high
      - The low output recharges through P3 or P4 in 4.1 to 5.3 ns. With a
@@ -238,12 +239,12 @@ not built yet, and the entry says so.
        runs a study whose first two candidates have fingers of 0.3 and
        0.41 um, both of which end so while the study goes on. The four
        corners of the range in ``tests/cases/sizing_range_*.toml`` failed DRC
-       or LVS on the first generator, and pass ``make range`` on the mended
-       one. The search found two more sizings inside the range that the
+       or LVS on the first generator, and pass on the mended one in a run of
+       ``make range`` at commit 63f32f9. The search found two more sizings inside the range that the
        generator drew wrong, blb shorted to clk and a metal1 spacing error,
        kept as ``tests/cases/sizing_blb_clk_short.toml`` and
-       ``sizing_m1_spacing.toml``. Both now pass DRC and LVS but fail the
-       symmetry check by 0.30 and 0.25 fF, because the foot row then sits
+       ``sizing_m1_spacing.toml``. In that run both pass DRC and LVS but
+       fail the symmetry check by 0.30 and 0.25 fF, because the foot row then sits
        under the pmos row. Such a candidate ends as infeasible at the
        symmetry check.
    * - 15\. Trials on their own extraction are not the signed-off figures

@@ -109,7 +109,7 @@ The fit bench draws 100 training samples and 50 fresh ones for each corner and s
 | N3 | 2 or 4 | 0.42 to 3.0 | 0.15 to 0.3 |
 | N4 | 2, 4 or 6 | 0.42 to 3.0 | 0.15 to 0.3 |
 
-Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 ns. The sizings in `tests/cases/sizing_range_*.toml` are the corners of this range. `make range` builds each of them with `make candidate CANDIDATE=FILE CHECKS=drc,lvs` and runs the own layout checks on it, together with `tests/cases/sizing_blb_clk_short.toml` and `sizing_m1_spacing.toml`, two sizings inside the range that the first generator drew with a short and a spacing error. The four corners pass. The two others pass DRC and LVS but fail the symmetry check, because their foot row sits under the pmos row, and a trial like them ends as infeasible.
+Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 ns. The sizings in `tests/cases/sizing_range_*.toml` are the corners of this range. `make range` builds each of them with `make candidate CANDIDATE=FILE CHECKS=drc,lvs` and runs the own layout checks on it, together with `tests/cases/sizing_blb_clk_short.toml` and `sizing_m1_spacing.toml`, two sizings inside the range that the first generator drew with a short and a spacing error. In a run of `make range` at commit 63f32f9, the four corners pass, and the two others pass DRC and LVS but fail the symmetry check, because their foot row sits under the pmos row, and a trial like them ends as infeasible.
 
 A trial writes its candidate into a run folder of its own under `build/search/`, which holds the sizing file, a small configuration with the read bench, and links to the generator, benches and package. There it runs the Magic generator, `signoff run --only drc,lvs` and `signoff extract`, so that the trial sees the netlist that sign-off simulates, and then the project's own layout and symmetry checks. It takes the area from the bounding box of the generator's GDS. It then runs the read bench with `signoff sim` at ss and ff at −40 C and 125 C, and fits a and b to 50 wide Monte Carlo samples at ss, −40 C and ss, 125 C, at Vpc of VDD and 0.7 VDD. A candidate that the sizing file refuses, that the generator cannot draw, that has a DRC error or an LVS mismatch, that fails an own layout check, or whose simulation fails ends as an infeasible trial with its reason, and the study goes on.
 
