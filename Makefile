@@ -103,9 +103,14 @@ compare: $(VENV)/installed $(EXTRACTED)
 
 # The study is kept in build/search/study.db, so a second run with the same count only reads it.
 # A chosen trial is written over sizing/ltsa.toml, and the schematic must then be typed again.
+# The study tries the block and the nearest trials of the two earlier studies first.
+STUDY = ltsa-offset-bound
 TRIALS = 160
+STARTS = sizing/ltsa.toml sizing/starts/least_area_103.toml sizing/starts/least_energy_96.toml \
+	sizing/starts/least_energy_99.toml
 size: $(VENV)/installed
-	$(VENV)/bin/python -m citsam size --trials $(TRIALS) --workers 2 --cores 4 --report doc/search.rst $(SIZE_OPTIONS)
+	$(VENV)/bin/python -m citsam size --study $(STUDY) --trials $(TRIALS) --workers 2 --cores 4 \
+		$(foreach start,$(STARTS),--start $(start)) --report doc/search_offset_bound.rst $(SIZE_OPTIONS)
 
 signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
 	signoff run signoff/ltsa.toml

@@ -84,10 +84,9 @@ def main(argv=None):
     size.add_argument("--out", type=Path, default=None, help="run folders, by default build/search")
     size.add_argument("--sizing", type=Path, default=Path("sizing/ltsa.toml"),
                       help="the sizing file that a new study starts from and the choice is written to")
-    size.add_argument("--allow-miss", default="",
-                      help="constraints, separated by commas, that the chosen trial may miss; the sampler then "
-                           "minimizes how far they are missed under the others, and the trial that misses them "
-                           "least is taken")
+    size.add_argument("--start", type=Path, action="append", default=None,
+                      help="a sizing file that a new study tries first; may be given more than once, and by "
+                           "default the file of --sizing")
     size.add_argument("--limits", type=Path, default=corners.LIMITS)
     size.add_argument("--report", type=Path, help="write a report in reStructuredText with its plot beside it")
 
@@ -452,43 +451,45 @@ def _size(arguments):
     seed = search.SEED if arguments.seed is None else arguments.seed
     out = arguments.out or search.FOLDER
     storage = arguments.storage or search.STORAGE
-    allowed = tuple(row.strip() for row in arguments.allow_miss.split(",") if row.strip())
     try:
-        unknown = [row for row in allowed if row not in search.CONSTRAINTS]
-        if unknown:
-            raise search.SearchError(f"--allow-miss names {unknown[0]!r}, which is not one of "
-                                     f"{', '.join(search.CONSTRAINTS)}")
         if arguments.trials < 0 or arguments.workers < 1 or arguments.cores < 1:
             raise search.SearchError("the trial count cannot be negative, and workers and cores must be at least 1")
         specification = corners.load(arguments.limits)
-        start = sizing.load(arguments.sizing) if arguments.sizing.exists() else None
-        finder = search.Search(name, seed, Path.cwd(), out, specification, arguments.cores, allowed)
+        bars = search.limits(specification)
+        rows = search.constrained_rows(specification)
+        starts = arguments.start if arguments.start is not None else (
+            [arguments.sizing] if arguments.sizing.exists() else [])
+        starts = [sizing.load(path) for path in starts]
+        finder = search.Search(name, seed, Path.cwd(), out, specification, arguments.cores)
         if arguments.trials:
-            study = search.run(finder, storage, arguments.trials, arguments.workers, start)
+            study = search.run(finder, storage, arguments.trials, arguments.workers, starts, report.commit())
         else:
             study = search.open_study(name, storage, seed, create=False)
-        found, failed = search.records(study)
+        found, failed = search.records(study, bars)
     except (search.SearchError, sizing.SizingError, corners.SpecificationError, kit.KitError) as error:
         print(f"size: FAIL: {error}", file=sys.stderr)
         return 1
 
     for line in report.search_lines(study, found, failed):
         print(line)
-    chosen = search.choose(found, allowed)
+    chosen = search.choose(found, rows)
     if arguments.report:
-        report.write_search_report(study, found, failed, chosen, allowed, arguments.report, sys.argv,
+        report.write_search_report(study, found, failed, chosen, rows, arguments.report, sys.argv,
                                    time.monotonic() - started)
         print(f"size: wrote {arguments.report}")
     if chosen is None:
-        what = f"every constraint but {', '.join(allowed)}" if allowed else "every constraint"
-        print(f"size: no trial of {len(study.trials)} meets {what}; {arguments.sizing} is left as it is")
+        print(f"size: no trial of {len(study.trials)} passes every filter; {arguments.sizing} is left as it is")
         for row, (value, record) in search.best_figures(found).items():
             if value > 0:
                 print(f"size: best {search.describe(row, value, record.worst)}, trial {record.number}")
         return 1
-    search.write_choice(study, chosen, arguments.sizing, allowed)
+    search.write_choice(study, chosen, arguments.sizing, rows)
     print(f"size: wrote trial {chosen.number} to {arguments.sizing}, {chosen.area_um2:.3f} um2")
-    for row, value in search.misses(chosen).items():
+    missed = chosen.missed(rows)
+    if missed:
+        print(f"size: no trial passes every filter and meets {', '.join(rows)}; the chosen trial misses the "
+              "fewest rows, and misses them least")
+    for row, value in chosen.missed(search.ROWS).items():
         print(f"size: the chosen trial misses {search.describe(row, value, chosen.worst)}")
     return 0
 

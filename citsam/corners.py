@@ -27,6 +27,7 @@ class Row:
     corners: tuple
     at: dict = field(default_factory=dict)
     stretch: bool = False
+    out_of_reach: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -84,8 +85,12 @@ def parse(table, path):
     for entry in table.get("spec", []):
         try:
             name = str(entry["name"])
+            records = entry.get("out_of_reach", [])
+            if not isinstance(records, list) or not all(isinstance(record, str) and record for record in records):
+                raise SpecificationError(f"{path}: row {name} must list its out_of_reach records as file names")
             row = Row(name, str(entry["figure"]), entry.get("min"), entry.get("max"), entry.get("samples"),
-                      tuple(entry.get("corners", corners)), dict(entry.get("at", {})), bool(entry.get("stretch")))
+                      tuple(entry.get("corners", corners)), dict(entry.get("at", {})), bool(entry.get("stretch")),
+                      tuple(records))
         except KeyError as error:
             raise SpecificationError(f"{path}: a row lacks its {error}") from None
         unknown = [corner for corner in row.corners if corner not in corners]

@@ -6,6 +6,8 @@ import textwrap
 from dataclasses import dataclass
 from pathlib import Path
 
+from citsam import search
+
 
 @dataclass
 class FitRun:
@@ -629,8 +631,6 @@ def outcome_counts(found, failed):
 
 
 def search_lines(study, found, failed):
-    from citsam import search
-
     total = len(study.trials)
     lines = [f"size: study {study.study_name}, {total} trials, {trial_span(study):.0f} s from first start to last end"]
     for outcome, count in outcome_counts(found, failed).items():
@@ -641,8 +641,6 @@ def search_lines(study, found, failed):
 
 
 def sizes_cell(record):
-    from citsam import search
-
     chosen = search.candidate(record.params)
     parts = []
     for span in search.RANGE:
@@ -656,8 +654,6 @@ FRONT_COLUMNS = ("Trial", "Energy (fJ)", "tdec (ps)", "Kickback (mV)", "Sigma (m
 
 
 def front_rows(front):
-    from citsam import search
-
     for record in front:
         worst = record.worst
         missed = ", ".join(sorted(search.misses(record))) or "none"
@@ -714,20 +710,33 @@ class SearchRun:
         return "citsam " + " ".join(shlex.quote(part) for part in self.argv[1:])
 
 
-def write_search_report(study, found, failed, chosen, allowed, path, argv, elapsed):
-    from citsam import search
+def confirmation_rows(study, names):
+    """Each candidate that the choice tried in a scratch copy, with the offset row's figure and the
+    confirming run's at every corner."""
+    for number, entry in sorted(study.user_attrs.get("confirmations", {}).items(), key=lambda item: int(item[0])):
+        row = entry.get("offset_row_mv", {})
+        confirmed = entry.get("confirm", {})
+        for corner in [name for name in names if name in row or name in confirmed]:
+            figures = confirmed.get(corner, {})
+            yield (number, corner, f"{row[corner]:.2f}" if corner in row else "-",
+                   f"{figures['bound_mv']:.2f}" if "bound_mv" in figures else "-",
+                   f"{figures['probability']:.3f}" if "probability" in figures else "-")
+        yield (number, "verdict", "", "", entry.get("verdict", "not recorded"))
 
+
+def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed):
     run = SearchRun(argv)
     path, pictures, source, made_by = report_start(run, path)
-    bars = search.limits(search.corners.load())
+    specification = search.corners.load()
+    bars = search.limits(specification)
     front = search.pareto(found)
-    rows = ("energy", "decision_time")
-    held = search.pareto([record for record in found if record.reason is None and not search.misses(record, rows)])
+    held = search.pareto([record for record in found if record.filtered and not record.missed(rows)])
     picture = pictures / "front.png"
     plot_front(found, front, chosen, bars, picture, made_by, held)
     total = len(study.trials)
     counts = outcome_counts(found, failed)
     span = trial_span(study)
+    reach = [row for row in search.ROWS if row not in rows]
     lines = [
         "Sizing search",
         "=============",
@@ -744,6 +753,28 @@ def write_search_report(study, found, failed, chosen, allowed, path, argv, elaps
         f"simulated the read bench at {', '.join(search.READ_CORNERS)} on that extracted netlist, and fitted a and b "
         f"from {search.MONTE_CARLO_SAMPLES} wide Monte Carlo samples at {', '.join(search.MONTE_CARLO_CORNERS)} and "
         f"Vpc of {', '.join(f'{level:g}' for level in search.MONTE_CARLO_LEVELS)} VDD.",
+        "",
+    ]
+    starts = study.user_attrs.get("starts", [])
+    if starts:
+        lines += [f"The sampler tried {', '.join(f'``{start}``' for start in starts)} first, in that order.", ""]
+
+    lines += [
+        "Filters and constraints",
+        "-----------------------",
+        "",
+        "A trial that misses a filter is never chosen, whatever its rows. The constrained rows steer the sampler "
+        "and decide the choice.",
+        "",
+        *rst_table([("Name", "Kind", "Bound"),
+                    ("sigma", "filter", f"{bars.sigma_mv:g} mV of model sigma at Vpc = VDD"),
+                    ("mean", "filter", f"{bars.mean_mv:g} mV of \\|c\\| at Vpc = VDD"),
+                    ("row6", "filter", f"{bars.row6_pct:g} % of sigma error at each level"),
+                    ("reset", "filter", f"{bars.reset_mv:g} mV"),
+                    ("input", "filter", f"{bars.input_mv:g} mV"),
+                    *[(row, "row", f"{getattr(bars, FIELDS[row]):g} {search.UNITS[row]}") for row in rows],
+                    *[(row, "out of reach, reported only", f"{getattr(bars, FIELDS[row]):g} {search.UNITS[row]}")
+                      for row in reach]]),
         "",
         "Outcomes",
         "--------",
@@ -766,29 +797,58 @@ def write_search_report(study, found, failed, chosen, allowed, path, argv, elaps
                           *[(name, f"{record.worst[name]:.4g} {search.UNITS[name]}", f"{100 * value:+.1f} %",
                              str(record.number)) for name, (value, record) in search.best_figures(found).items()]]),
               ""]
+    for row in reach:
+        if row != "energy":
+            continue
+        least = search.least_energy(found, rows)
+        if least is None:
+            lines += ["No trial passes every filter and meets every constrained row, so the energy row has no best "
+                      "figure from this study.", ""]
+        else:
+            lines += [f"The least energy of a trial that passes every filter and meets every constrained row is "
+                      f"{least.worst['energy']:.1f} fJ, from trial {least.number}. This is the best figure of the "
+                      "energy row, which the specification marks out of reach.", ""]
 
     lines += ["Chosen trial", "------------", ""]
     if chosen is None:
-        what = f"every constraint but {', '.join(allowed)}" if allowed else "every constraint"
-        lines += [f"No trial meets {what}, so the command wrote no sizing file.", ""]
+        lines += ["No trial passes every filter, so the command wrote no sizing file.", ""]
     else:
-        missed = sorted(search.misses(chosen))
         lines += [f"Trial {chosen.number} was written to the sizing file, with {chosen.area_um2:.3f} um² of area. "
                   f"Its sizes are {sizes_cell(chosen)}, with a CLK-low time of {chosen.clock_low_ns:g} ns."]
+        missed = chosen.missed(rows)
         if missed:
-            lines += ["", f"No trial meets every constraint. The chosen trial meets all but {', '.join(missed)}, "
-                          "and among such trials it misses them least."]
+            lines += ["", f"No trial passes every filter and meets {', '.join(rows)}. Among the trials that pass "
+                          f"the filters, the chosen one misses the fewest rows ({', '.join(sorted(missed))}), and "
+                          "misses them least."]
+        others = sorted(set(chosen.missed(search.ROWS)) - set(missed))
+        if others:
+            lines += ["", f"It also misses {', '.join(others)}, which the specification marks out of reach."]
         lines += ["", *rst_table([CORNER_COLUMNS, *corner_rows(chosen)]), ""]
+
+    confirmed = list(confirmation_rows(study, list(specification.corners)))
+    lines += ["Candidates tried in a scratch copy", "----------------------------------", ""]
+    if confirmed:
+        lines += ["Each candidate was drawn and extracted in a scratch copy and run through "
+                  "``signoff run --only spec:offset`` on the offset row's 30 samples, and then through the "
+                  "confirming Monte Carlo. Both figures are \\|mean\\| + 3 sigma in mV, the second with the upper "
+                  "95 % bound of sigma. The last column gives the confirming run's probability of failing a fresh "
+                  "draw of 30 samples.", "",
+                  *rst_table([("Trial", "Corner", "Offset row (mV)", "Confirming (mV)", "Probability"),
+                              *confirmed]), ""]
+    else:
+        lines += ["No candidate was tried in a scratch copy.", ""]
 
     lines += ["Pareto front", "------------", "",
               "A trial is on the front when no other trial has both less energy and a shorter decision time. "
               "Both figures are the worst over the read bench's corners.", "",
               *rst_table([FRONT_COLUMNS, *front_rows(front)]), "",
-              "The second front holds only the trials that meet every constraint other than energy and decision "
-              "time, the sigma and mean of the offset target and the row 6 margin among them.", "",
-              *(rst_table([FRONT_COLUMNS, *front_rows(held)]) if held else ["No trial meets every other constraint."]),
+              f"The second front holds only the trials that pass every filter and meet {', '.join(rows)}.", "",
+              *(rst_table([FRONT_COLUMNS, *front_rows(held)]) if held else ["No trial passes them all."]),
               "",
               f".. figure:: {pictures.name}/{picture.name}", "",
               f"   Worst energy against worst decision time of every simulated trial, {made_by}.", "",
               f"The command took {elapsed:.0f} s.", ""]
     path.write_text("\n".join(lines))
+
+
+FIELDS = {"energy": "energy_fj", "decision_time": "decision_ps", "kickback": "kick_mv", "area": "area_um2"}

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import shutil
@@ -43,8 +44,10 @@ MONTE_CARLO_LEVELS = (1.0, 0.7)
 MONTE_CARLO_SAMPLES = 50
 MONTE_CARLO_SEED = 1
 
-SIGMA_TARGET_MV = 7.0
-MEAN_TARGET_MV = 2.0
+# The offset row judges 30 fixed samples, so the model sigma is bounded where a fresh draw of 30
+# still passes with good odds, not at the 30 mV limit divided by three.
+SIGMA_BOUND_MV = 8.0
+MEAN_BOUND_MV = 2.0
 ROW6_MARGIN_PCT = 5.0
 RESET_LIMIT_MV = 1.0
 INPUT_LIMIT_MV = 0.5
@@ -52,7 +55,10 @@ INPUT_LIMIT_MV = 0.5
 # a figure that a trial could not measure counts as missed by this fraction of its limit
 UNMEASURED = 1.0
 
-CONSTRAINTS = ("sigma", "mean", "row6", "energy", "decision_time", "kickback", "reset", "input", "area")
+# no row of the specification buys back a filter
+FILTERS = ("sigma", "mean", "row6", "reset", "input")
+ROWS = ("energy", "decision_time", "kickback", "area")
+CONSTRAINTS = FILTERS + ROWS
 UNITS = {"sigma": "mV", "mean": "mV", "row6": "%", "energy": "fJ", "decision_time": "ps", "kickback": "mV",
          "reset": "mV", "input": "mV", "area": "um2"}
 
@@ -91,8 +97,14 @@ def limits(specification):
     row6 = min(abs(float(specification.row("sigma_ratio").min)), float(specification.row("sigma_ratio").max))
     if ROW6_MARGIN_PCT >= row6:
         raise SearchError(f"the row 6 margin of {ROW6_MARGIN_PCT:g} % leaves nothing of the ±{row6:g} % limit")
-    return Limits(SIGMA_TARGET_MV, MEAN_TARGET_MV, ROW6_MARGIN_PCT, bar("energy"), bar("decision_time"),
+    return Limits(SIGMA_BOUND_MV, MEAN_BOUND_MV, ROW6_MARGIN_PCT, bar("energy"), bar("decision_time"),
                   bar("kickback"), RESET_LIMIT_MV, INPUT_LIMIT_MV, bar("area"))
+
+
+def constrained_rows(specification):
+    """The rows that constrain the sampler and the choice: every row of the search but those that the
+    specification marks out of reach, which are measured and reported only."""
+    return tuple(row for row in ROWS if row == "area" or not specification.row(row).out_of_reach)
 
 
 def grid(value, step):
@@ -448,25 +460,42 @@ class Record:
     read: dict
     clock_low_ns: float
 
+    def missed(self, names=CONSTRAINTS):
+        return {name: self.violations[name] for name in names if self.violations[name] > 0}
+
+    @property
+    def filtered(self):
+        """Simulated, and within every hard filter."""
+        return self.reason is None and not self.missed(FILTERS)
+
     @property
     def feasible(self):
-        return self.reason is None and all(value <= 0 for value in self.violations.values())
+        return self.reason is None and not self.missed()
 
 
-def misses(record, allowed=()):
-    return {name: value for name, value in record.violations.items() if value > 0 and name not in allowed}
+def misses(record, names=CONSTRAINTS):
+    return record.missed(names)
 
 
-def choose(records, allowed=()):
-    """The least-area trial that meets every constraint but the allowed misses. With misses allowed,
-    the trial that misses them least is taken first, and area decides between equals."""
-    eligible = [record for record in records if record.reason is None and not misses(record, allowed)]
-    if not eligible:
-        return None
-    if allowed:
-        return min(eligible, key=lambda record: (sum(max(0.0, record.violations[name]) for name in allowed),
-                                                 record.area_um2, record.number))
-    return min(eligible, key=lambda record: (record.area_um2, record.clock_low_ns, record.number))
+def order(records, rows):
+    """Trials in the order that the choice takes them. First come those that pass every filter and meet
+    every constrained row, least area first. Behind them come the other trials that pass the filters, by
+    the fewest rows missed and then the least summed miss, each miss as a fraction of its limit."""
+    eligible = [record for record in records if record.filtered]
+    passing = [record for record in eligible if not record.missed(rows)]
+    rest = [record for record in eligible if record.missed(rows)]
+    passing.sort(key=lambda record: (record.area_um2, record.clock_low_ns, record.number))
+    rest.sort(key=lambda record: (len(record.missed(rows)), sum(record.missed(rows).values()), record.area_um2,
+                                  record.number))
+    return passing + rest
+
+
+def choose(records, rows, rejected=()):
+    """The first trial in the order of the choice that no confirming run has rejected."""
+    for record in order(records, rows):
+        if record.number not in rejected:
+            return record
+    return None
 
 
 def pareto(records):
@@ -494,24 +523,39 @@ def best_figures(records):
     return best
 
 
-def record_of(trial):
+def least_energy(records, rows):
+    """The least worst-corner energy of any trial that passes every filter and meets every other
+    constrained row, which is the best figure of an energy row out of reach."""
+    passing = [record for record in records if record.filtered and not record.missed(rows)
+               and "energy" in record.worst]
+    return min(passing, key=lambda record: (record.worst["energy"], record.number), default=None)
+
+
+def record_of(trial, bars):
     attributes = trial.user_attrs
     try:
         worst = dict(attributes["worst"])
-        values = dict(attributes["violations"])
         reason = attributes["reason"]
         read = dict(attributes["read"])
         area = attributes["area_um2"]
     except (KeyError, TypeError, ValueError):
         raise SearchError(f"trial {trial.number} of the study lacks the records that citsam size writes") from None
-    if sorted(values) != sorted(CONSTRAINTS):
-        raise SearchError(f"trial {trial.number} of the study holds constraints {sorted(values)}, "
-                          f"not {sorted(CONSTRAINTS)}")
+    unknown = sorted(set(worst) - set(CONSTRAINTS))
+    if unknown:
+        raise SearchError(f"trial {trial.number} of the study holds a figure {unknown[0]!r} that citsam size "
+                          "does not write")
+    for name, value in worst.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SearchError(f"trial {trial.number} of the study holds {value!r} as its {name} figure")
+    if reason is not None and not isinstance(reason, str):
+        raise SearchError(f"trial {trial.number} of the study holds {reason!r} as its reason")
     try:
         chosen = candidate(trial.params)
     except KeyError as error:
         raise SearchError(f"trial {trial.number} of the study lacks the parameter {error}") from None
-    return Record(trial.number, dict(trial.params), area, worst, values, reason, read, chosen["clock_low_ns"])
+    # the violations are formed again from the figures, so a study is read against today's bounds
+    return Record(trial.number, dict(trial.params), area, worst, violations(worst, bars), reason, read,
+                  chosen["clock_low_ns"])
 
 
 # the study
@@ -529,9 +573,9 @@ def storage_url(storage):
     return f"sqlite:///{text}"
 
 
-def constraints(values, reason, allowed=()):
+def constraints(values, reason, rows):
     """The violations that the sampler ranks trials by; a stopped trial misses every constraint."""
-    kept = [name for name in CONSTRAINTS if name not in allowed]
+    kept = FILTERS + tuple(rows)
     if reason:
         return {name: max(values[name], UNMEASURED) for name in kept}
     return {name: values[name] for name in kept}
@@ -563,7 +607,10 @@ class Search:
     out: Path
     specification: object
     cores: int
-    allowed: tuple = ()
+
+    @property
+    def rows(self):
+        return constrained_rows(self.specification)
 
     def objective(self, trial):
         chosen = suggest(trial)
@@ -575,7 +622,7 @@ class Search:
     def store(self, trial, outcome):
         worst = figures(outcome)
         values = violations(worst, limits(self.specification))
-        for name, value in constraints(values, outcome.reason, self.allowed).items():
+        for name, value in constraints(values, outcome.reason, self.rows).items():
             trial.set_constraint(name, value)
         trial.set_user_attr("worst", worst)
         trial.set_user_attr("violations", values)
@@ -585,18 +632,11 @@ class Search:
                             if outcome.montecarlo else {})
         trial.set_user_attr("area_um2", outcome.area_um2)
         trial.set_user_attr("seconds", outcome.seconds)
-        # with misses allowed, the sampler minimizes how far the trial misses them
-        if self.allowed:
-            if outcome.reason:
-                return UNMEASURED * len(self.allowed)
-            return sum(values[name] for name in self.allowed)
         return outcome.area_um2 if outcome.area_um2 is not None else AREA_UNDRAWN_UM2
 
 
-def run(search, storage, trials, workers, start=None):
+def run(search, storage, trials, workers, starts=(), source="an unrecorded commit"):
     import optuna
-
-    from citsam import report
 
     study = open_study(search.name, storage, search.seed, create=True)
     waiting = optuna.trial.TrialState.WAITING
@@ -606,17 +646,21 @@ def run(search, storage, trials, workers, start=None):
     if "seed" not in study.user_attrs:
         study.set_user_attr("seed", search.seed)
         study.set_user_attr("cores", workers * search.cores)
-        study.set_user_attr("allowed", list(search.allowed))
+        study.set_user_attr("rows", list(search.rows))
+        study.set_user_attr("sigma_bound_mv", SIGMA_BOUND_MV)
         study.set_user_attr("command", " ".join(["citsam", *sys.argv[1:]]))
-        study.set_user_attr("commit", report.commit())
-        if start is not None and not study.trials:
-            study.enqueue_trial(parameters_of(start))
+        study.set_user_attr("commit", source)
+        if not study.trials:
+            for start in starts:
+                study.enqueue_trial(parameters_of(start))
+            study.set_user_attr("starts", [str(start.path) for start in starts])
     elif study.user_attrs["seed"] != search.seed:
         raise SearchError(f"the study {search.name!r} was started with seed {study.user_attrs.get('seed')}, "
                           f"not {search.seed}")
-    elif study.user_attrs.get("allowed", []) != list(search.allowed):
-        raise SearchError(f"the study {search.name!r} was started allowing misses of "
-                          f"{study.user_attrs.get('allowed') or 'no row'}, not {list(search.allowed) or 'no row'}")
+    elif study.user_attrs.get("rows") != list(search.rows):
+        raise SearchError(f"the study {search.name!r} was started constraining the rows "
+                          f"{', '.join(study.user_attrs.get('rows') or ['(none recorded)'])}, not "
+                          f"{', '.join(search.rows)}")
     # other processes may share the study, so each stops once the study holds the count
     states = tuple(state for state in optuna.trial.TrialState if state != waiting)
     stop = optuna.study.MaxTrialsCallback(trials, states=states)
@@ -624,14 +668,14 @@ def run(search, storage, trials, workers, start=None):
     return study
 
 
-def records(study):
+def records(study, bars):
     import optuna
 
     found = []
     failed = []
     for trial in study.trials:
         if trial.state == optuna.trial.TrialState.COMPLETE:
-            found.append(record_of(trial))
+            found.append(record_of(trial, bars))
         elif trial.state.is_finished():
             failed.append((trial.number, trial.system_attrs.get("fail_reason", trial.state.name.lower())))
     return found, failed
@@ -649,24 +693,25 @@ def search_record(study, record):
             for corner, entry in record.read.items()}
     table = {"study": study.study_name, "seed": study.user_attrs.get("seed"), "trial": record.number,
              "area_um2": record.area_um2, "read": read}
-    missed = sorted(misses(record, ()))
+    missed = sorted(record.missed(ROWS))
     if missed:
         table["misses"] = missed
     return table
 
 
-def write_choice(study, record, path, allowed):
+def write_choice(study, record, path, rows):
     chosen = candidate(record.params)
     count = len(study.trials)
-    head = (f"Written by citsam size from trial {record.number} of the study {study.study_name}, "
-            f"seed {study.user_attrs.get('seed')}.\n")
-    missed = sorted(misses(record, ()))
-    if allowed:
-        named = " and ".join(allowed)
-        comment = (head + f"No trial of {count} meets every constraint. Among those that meet all but {named},\n"
-                   f"this one misses {named} least, by the sum of each miss as a fraction of its limit.")
-        if missed:
-            comment += f"\nIt misses {' and '.join(missed)}."
+    comment = (f"Written by citsam size from trial {record.number} of the study {study.study_name}, "
+               f"seed {study.user_attrs.get('seed')}.\n")
+    constrained = record.missed(rows)
+    if constrained:
+        comment += (f"No trial of {count} passes every filter and meets {', '.join(rows)}. Among those that pass\n"
+                    "the filters, this one misses the fewest rows, and misses them least.")
     else:
-        comment = head + f"It is the least-area trial of {count} that meets every constraint."
+        comment += (f"It is the least-area trial of {count} that passes every filter and meets "
+                    f"{', '.join(rows)}.")
+    others = sorted(set(record.missed(ROWS)) - set(constrained))
+    if others:
+        comment += f"\nIt also misses {' and '.join(others)}, which the specification marks out of reach."
     Path(path).write_text(sizing_text(chosen, comment, search_record(study, record)))

@@ -15,6 +15,9 @@ READ = {corner: {"tdec_ps": 350.0, "energy_fj": 75.0, "kick_mv": 10.0, "reset_ga
         for corner in search.READ_CORNERS}
 
 
+ROWS = ("decision_time", "kickback", "area")
+
+
 def met(**changes):
     values = {name: -0.5 for name in search.CONSTRAINTS}
     values.update(changes)
@@ -28,35 +31,84 @@ def record(number, area, violations=None, reason=None, energy=75.0, delay=350.0)
 
 def test_the_least_area_wins_in_either_order():
     small, large = record(1, 60.0), record(2, 70.0)
-    assert search.choose([small, large]).number == 1
-    assert search.choose([large, small]).number == 1
+    assert search.choose([small, large], ROWS).number == 1
+    assert search.choose([large, small], ROWS).number == 1
 
 
-def test_a_smaller_trial_that_misses_by_a_hair_is_passed_over():
-    hair = record(1, 50.0, met(energy=1e-9))
+def test_a_smaller_trial_that_misses_a_row_by_a_hair_is_passed_over():
+    hair = record(1, 50.0, met(decision_time=1e-9))
     larger = record(2, 70.0)
-    assert search.choose([hair, larger]).number == 2
-    assert search.choose([larger, hair]).number == 2
+    assert search.choose([hair, larger], ROWS).number == 2
+    assert search.choose([larger, hair], ROWS).number == 2
+
+
+@pytest.mark.parametrize("name", search.FILTERS)
+def test_a_smaller_trial_that_fails_a_filter_by_a_hair_is_never_chosen(name):
+    hair = record(1, 50.0, met(**{name: 1e-9}))
+    larger = record(2, 70.0, met(decision_time=0.2))
+    assert search.choose([hair, larger], ROWS).number == 2
+    assert search.choose([larger, hair], ROWS).number == 2
+    assert search.choose([hair], ROWS) is None
+
+
+def test_a_lower_energy_does_not_change_the_choice():
+    small = record(1, 60.0, met(energy=0.9), energy=152.0)
+    frugal = record(2, 61.0, met(energy=0.4), energy=112.0)
+    assert search.choose([small, frugal], ROWS).number == 1
+    assert search.choose([frugal, small], ROWS).number == 1
+
+
+def test_energy_constrains_the_choice_only_where_it_is_not_out_of_reach():
+    small = record(1, 60.0, met(energy=0.9))
+    larger = record(2, 70.0)
+    assert search.choose([small, larger], ROWS + ("energy",)).number == 2
+    assert search.choose([small, larger], ROWS).number == 1
 
 
 def test_an_infeasible_trial_is_never_chosen_even_with_met_figures():
     undrawn = record(1, 40.0, reason="lvs: nets differ")
-    assert search.choose([undrawn]) is None
-    assert search.choose([undrawn, record(2, 70.0)]).number == 2
+    assert search.choose([undrawn], ROWS) is None
+    assert search.choose([undrawn, record(2, 70.0)], ROWS).number == 2
 
 
-def test_an_empty_feasible_set_gives_no_choice():
-    assert search.choose([]) is None
-    assert search.choose([record(1, 60.0, met(energy=0.8)), record(2, 50.0, met(decision_time=0.1))]) is None
+def test_an_empty_study_gives_no_choice():
+    assert search.choose([], ROWS) is None
 
 
-def test_an_allowed_miss_takes_the_least_miss_before_area():
-    closer = record(1, 75.0, met(energy=0.40))
-    farther = record(2, 55.0, met(energy=0.60))
-    assert search.choose([closer, farther], ("energy",)).number == 1
-    assert search.choose([farther, closer], ("energy",)).number == 1
-    other = record(3, 50.0, met(energy=0.30, decision_time=0.01))
-    assert search.choose([closer, other], ("energy",)).number == 1
+def test_the_fallback_takes_the_fewest_rows_missed_and_then_the_least_summed_miss():
+    one_far = record(1, 70.0, met(decision_time=0.30))
+    two_near = record(2, 50.0, met(decision_time=0.01, kickback=0.01))
+    one_near = record(3, 75.0, met(decision_time=0.02))
+    for trials in ([one_far, two_near, one_near], [one_near, two_near, one_far]):
+        assert [entry.number for entry in search.order(trials, ROWS)] == [3, 1, 2]
+        assert search.choose(trials, ROWS).number == 3
+
+
+def test_the_fallback_is_taken_only_when_no_trial_passes():
+    missing = record(1, 50.0, met(decision_time=0.01))
+    passing = record(2, 79.0)
+    assert [entry.number for entry in search.order([missing, passing], ROWS)] == [2, 1]
+
+
+def test_a_rejected_candidate_gives_way_to_the_next_in_the_same_order():
+    small, middle, large = record(1, 60.0), record(2, 65.0), record(3, 70.0)
+    assert search.choose([large, small, middle], ROWS, rejected={1}).number == 2
+    assert search.choose([large, small, middle], ROWS, rejected={1, 2, 3}) is None
+
+
+def test_the_least_energy_comes_only_from_trials_that_pass_everything_else():
+    fast = record(1, 60.0, met(energy=0.9), energy=152.0)
+    frugal = record(2, 61.0, met(energy=0.4), energy=112.0)
+    cheaper = record(3, 62.0, met(energy=0.2, sigma=0.01), energy=96.0)
+    for trials in ([fast, frugal, cheaper], [cheaper, frugal, fast]):
+        assert search.least_energy(trials, ROWS).number == 2
+    assert search.least_energy([cheaper], ROWS) is None
+
+
+def test_only_the_rows_out_of_reach_are_left_unconstrained():
+    specification = corners.load(ROOT / corners.LIMITS)
+    assert specification.row("energy").out_of_reach
+    assert search.constrained_rows(specification) == ROWS
 
 
 def test_the_pareto_front_drops_dominated_trials():
@@ -69,10 +121,12 @@ def test_the_pareto_front_drops_dominated_trials():
 
 def test_violations_are_fractions_of_the_limits_and_unmeasured_ones_miss():
     bars = search.limits(corners.load(ROOT / corners.LIMITS))
-    values = search.violations({"energy": 80.8, "decision_time": 396.0}, bars)
+    values = search.violations({"energy": 80.8, "decision_time": 396.0, "sigma": 8.01, "mean": 1.99}, bars)
     assert values["energy"] == pytest.approx(0.01)
     assert values["decision_time"] == pytest.approx(-0.01)
-    assert values["sigma"] == search.UNMEASURED
+    assert values["sigma"] == pytest.approx(0.00125)
+    assert values["mean"] == pytest.approx(-0.005)
+    assert values["row6"] == search.UNMEASURED
 
 
 def test_the_sigma_and_row6_figures_take_the_worst_corner_in_either_order():
@@ -139,7 +193,7 @@ def test_the_range_cases_are_corners_of_the_search_range(case):
             assert any(math.isclose(entry["l"], end) for end in span.length_um)
 
 
-def fake_study(tmp_path, outcomes):
+def fake_study(tmp_path, outcomes, delay=350.0):
     storage = f"sqlite:///{tmp_path / 'study.db'}"
     study = search.open_study("test", storage, 1, create=True)
     study.set_user_attr("seed", 1)
@@ -147,10 +201,10 @@ def fake_study(tmp_path, outcomes):
     for area, reason, energy in outcomes:
         trial = study.ask()
         search.suggest(trial)
-        worst = {"energy": energy, "decision_time": 350.0, "kickback": 10.0, "reset": 0.2, "input": 0.01,
+        worst = {"energy": energy, "decision_time": delay, "kickback": 10.0, "reset": 0.2, "input": 0.01,
                  "sigma": 6.5, "mean": 1.0, "row6": 3.0, "area": area}
         values = search.violations(worst, bars)
-        for name, value in search.constraints(values, reason).items():
+        for name, value in search.constraints(values, reason, ROWS).items():
             trial.set_constraint(name, value)
         trial.set_user_attr("worst", worst)
         trial.set_user_attr("violations", values)
@@ -170,34 +224,34 @@ def size(tmp_path, storage, *extra):
     return cli.main(arguments), target
 
 
-def test_a_study_with_no_feasible_trial_writes_nothing(tmp_path, capsys):
-    storage = fake_study(tmp_path, [(60.0, None, 95.0), (50.0, "drc: li.5", 70.0)])
+def test_a_study_with_no_trial_through_the_filters_writes_nothing(tmp_path, capsys):
+    storage = fake_study(tmp_path, [(60.0, "drc: li.5", 70.0), (50.0, "lvs: nets differ", 70.0)])
     before = (ROOT / "sizing" / "ltsa.toml").read_text()
     status, target = size(tmp_path, storage)
     assert status == 1
     assert target.read_text() == before
-    out = capsys.readouterr().out
-    assert "no trial of 2 meets every constraint" in out
-    assert "best energy 95 fJ" in out
+    assert "no trial of 2 passes every filter" in capsys.readouterr().out
 
 
-def test_the_least_area_feasible_trial_is_written(tmp_path):
-    storage = fake_study(tmp_path, [(70.0, None, 75.0), (60.0, None, 78.0), (50.0, None, 81.0)])
+def test_the_least_area_passing_trial_is_written_whatever_its_energy(tmp_path):
+    storage = fake_study(tmp_path, [(70.0, None, 75.0), (60.0, None, 150.0), (50.0, "drc: li.5", 70.0)])
     status, target = size(tmp_path, storage)
     assert status == 0
     written = sizing.load(target)
     assert written.search["trial"] == 1
     assert written.search["study"] == "test" and written.search["seed"] == 1
     assert written.search["area_um2"] == 60.0
-
-
-def test_an_allowed_miss_is_written_with_the_miss_named(tmp_path):
-    storage = fake_study(tmp_path, [(70.0, None, 95.0), (60.0, None, 99.0)])
-    status, target = size(tmp_path, storage, "--allow-miss", "energy")
-    assert status == 0
-    written = sizing.load(target)
-    assert written.search["trial"] == 0
     assert written.search["misses"] == ["energy"]
+    assert "marks out of reach" in target.read_text()
+
+
+def test_a_fallback_choice_says_so(tmp_path, capsys):
+    storage = fake_study(tmp_path, [(70.0, None, 75.0), (79.5, None, 75.0)], delay=420.0)
+    status, target = size(tmp_path, storage)
+    assert status == 0
+    assert sizing.load(target).search["trial"] == 0
+    assert "misses the fewest rows" in capsys.readouterr().out
+    assert "misses the fewest rows" in target.read_text()
 
 
 def test_a_garbled_study_fails_clearly(tmp_path, capsys):
@@ -217,6 +271,21 @@ def test_a_study_trial_without_records_fails_clearly(tmp_path, capsys):
     status, _ = size(tmp_path, storage)
     assert status == 1
     assert "lacks the records" in capsys.readouterr().err
+
+
+def test_a_study_trial_with_a_garbled_figure_fails_clearly(tmp_path, capsys):
+    storage = fake_study(tmp_path, [(60.0, None, 75.0)])
+    study = search.open_study("test", storage, 1, create=True)
+    trial = study.ask()
+    search.suggest(trial)
+    trial.set_user_attr("worst", {"energy": "lots", "area": 50.0})
+    trial.set_user_attr("reason", None)
+    trial.set_user_attr("read", READ)
+    trial.set_user_attr("area_um2", 50.0)
+    study.tell(trial, 50.0)
+    status, _ = size(tmp_path, storage)
+    assert status == 1
+    assert "holds 'lots' as its energy figure" in capsys.readouterr().err
 
 
 def test_a_missing_study_fails_clearly(tmp_path, capsys):
@@ -242,7 +311,7 @@ def test_an_undrawable_candidate_is_infeasible_and_the_study_goes_on(tmp_path):
     for name, width in (("N1N2_finger_um", 0.3), ("P3P4_finger_um", 0.41)):
         study.enqueue_trial(dict(PARAMETERS, **{name: width}))
     study = search.run(finder, storage, 2, 1)
-    found, failed = search.records(study)
+    found, failed = search.records(study, search.limits(specification))
     assert not failed
     assert [entry.number for entry in found] == [0, 1]
     for entry in found:
@@ -250,36 +319,35 @@ def test_an_undrawable_candidate_is_infeasible_and_the_study_goes_on(tmp_path):
         assert not entry.feasible
         assert entry.area_um2 is None
     assert all(trial.state == optuna.trial.TrialState.COMPLETE for trial in study.trials)
-    assert search.choose(found) is None
+    assert search.choose(found, ROWS) is None
 
 
-def test_with_a_miss_allowed_the_sampler_minimizes_it_under_the_other_constraints(tmp_path):
+def test_the_sampler_minimizes_area_and_leaves_an_out_of_reach_row_unconstrained(tmp_path):
     specification = corners.load(ROOT / corners.LIMITS)
     study = search.open_study("test", f"sqlite:///{tmp_path / 'study.db'}", 1, create=True)
-    outcome = search.Outcome(70.0, {corner: dict(READ[corner], energy_fj=96.0 if corner == "ff_hot" else 90.0)
-                                    for corner in READ},
-                             {name: {"levels": {1.0: {"sigma_mv": 6.5, "c_mv": 1.0, "row6_pct": 1.0},
+    outcome = search.Outcome(70.0, {corner: dict(READ[corner], energy_fj=150.0) for corner in READ},
+                             {name: {"levels": {1.0: {"sigma_mv": 7.9, "c_mv": 1.0, "row6_pct": 1.0},
                                                 0.7: {"sigma_mv": 9.0, "c_mv": 1.0, "row6_pct": 2.0}}}
                               for name in search.MONTE_CARLO_CORNERS})
-    for allowed, expected in (((), 70.0), (("energy",), 0.2)):
-        trial = study.ask()
-        search.suggest(trial)
-        finder = search.Search("test", 1, ROOT, tmp_path, specification, 1, allowed)
-        assert finder.store(trial, outcome) == pytest.approx(expected)
-        study.tell(trial, expected)
-    first, second = study.trials
-    assert first.constraints["energy"] == pytest.approx(0.2)
-    assert "energy" not in second.constraints and second.constraints["sigma"] < 0
+    trial = study.ask()
+    search.suggest(trial)
+    finder = search.Search("test", 1, ROOT, tmp_path, specification, 1)
+    assert finder.store(trial, outcome) == pytest.approx(70.0)
+    study.tell(trial, 70.0)
+    stored = study.trials[0]
+    assert "energy" not in stored.constraints
+    assert set(stored.constraints) == set(search.FILTERS + ROWS)
+    assert stored.constraints["sigma"] == pytest.approx(7.9 / 8.0 - 1)
 
 
-def test_a_study_resumed_with_other_allowed_misses_fails(tmp_path):
+def test_a_study_resumed_under_other_rows_fails(tmp_path):
     specification = corners.load(ROOT / corners.LIMITS)
     storage = f"sqlite:///{tmp_path / 'study.db'}"
     study = search.open_study("test", storage, 1, create=True)
     study.set_user_attr("seed", 1)
-    study.set_user_attr("allowed", [])
-    finder = search.Search("test", 1, ROOT, tmp_path, specification, 1, ("energy",))
-    with pytest.raises(search.SearchError, match="allowing misses"):
+    study.set_user_attr("rows", ["energy", "decision_time", "kickback", "area"])
+    finder = search.Search("test", 1, ROOT, tmp_path, specification, 1)
+    with pytest.raises(search.SearchError, match="constraining the rows"):
         search.run(finder, storage, 1, 1)
 
 
