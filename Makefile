@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit candidate range compare size signoff test clean
+.PHONY: all sizing netlist layout extract check-layout fit confirm candidate range compare size signoff test clean
 
 all: signoff
 
@@ -64,6 +64,10 @@ check-layout: $(VENV)/installed $(BUILD)/ltsa.gds $(EXTRACTED)
 fit: $(VENV)/installed $(BUILD)/ltsa.spice $(EXTRACTED)
 	$(VENV)/bin/python -m citsam fit --corners all --samples 200 --checks --report doc/fit.rst
 
+# the offset row of the last signoff run is printed beside the confirming figure
+confirm: $(VENV)/installed $(EXTRACTED)
+	$(VENV)/bin/python -m citsam confirm --offset-run build/signoff/ltsa --report doc/confirm.rst
+
 # Another sizing file is drawn, extracted and simulated in a copy of the sources, so that the
 # block's own build stays as it is. The copy's rows run without its faults.
 CHECKS = drc,lvs,spec
@@ -106,11 +110,12 @@ compare: $(VENV)/installed $(EXTRACTED)
 # The study tries the block and the nearest trials of the two earlier studies first.
 STUDY = ltsa-offset-bound
 TRIALS = 160
+CONFIRM = 5
 STARTS = sizing/ltsa.toml sizing/starts/least_area_103.toml sizing/starts/least_energy_96.toml \
 	sizing/starts/least_energy_99.toml
 size: $(VENV)/installed
 	$(VENV)/bin/python -m citsam size --study $(STUDY) --trials $(TRIALS) --workers 2 --cores 4 \
-		$(foreach start,$(STARTS),--start $(start)) --report doc/search_offset_bound.rst $(SIZE_OPTIONS)
+		$(foreach start,$(STARTS),--start $(start)) --confirm $(CONFIRM) --report doc/search_offset_bound.rst $(SIZE_OPTIONS)
 
 signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
 	signoff run signoff/ltsa.toml
@@ -120,6 +125,7 @@ test: $(VENV)/installed $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spi
 	$(MAKE) --no-print-directory check-layout
 	signoff run signoff/ltsa.toml
 	$(VENV)/bin/python -m citsam check-search sizing/ltsa.toml build/signoff/ltsa
+	$(VENV)/bin/python -m citsam confirm --offset-run build/signoff/ltsa
 
 clean:
 	rm -rf build

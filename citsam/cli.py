@@ -89,6 +89,28 @@ def main(argv=None):
                            "default the file of --sizing")
     size.add_argument("--limits", type=Path, default=corners.LIMITS)
     size.add_argument("--report", type=Path, help="write a report in reStructuredText with its plot beside it")
+    size.add_argument("--confirm", type=int, default=0, metavar="COUNT",
+                      help="try at most this many trials, in the order of the choice, through the offset row in a "
+                           "scratch copy and the confirming Monte Carlo, and choose the first that stands")
+    size.add_argument("--confirm-seed", type=int, default=7, help="the confirming run's seed")
+    size.add_argument("--confirm-workers", type=int, default=os.cpu_count() or 1)
+
+    confirming = commands.add_parser("confirm", help="the confirming wide Monte Carlo of the offset at Vpc = VDD "
+                                                     "at every corner")
+    confirming.add_argument("--netlist", type=Path, default=Path("build/extracted/ltsa.spice"))
+    confirming.add_argument("--cell", default="ltsa")
+    confirming.add_argument("--limits", type=Path, default=corners.LIMITS)
+    confirming.add_argument("--corners", default="all", help="corner names separated by commas, or all")
+    confirming.add_argument("--samples", type=int, default=400)
+    confirming.add_argument("--seed", type=int, default=7,
+                            help="the decks take seeds from 1000 times this, apart from the fit's")
+    confirming.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    confirming.add_argument("--out", type=Path, default=Path("build/confirm"))
+    confirming.add_argument("--from", dest="stored", type=Path,
+                            help="judge the samples of this file, which an earlier run wrote, instead of simulating")
+    confirming.add_argument("--offset-run", type=Path,
+                            help="a signoff run folder whose offset row is judged and printed beside")
+    confirming.add_argument("--report", type=Path, help="write a report in reStructuredText")
 
     single = commands.add_parser("trial", help="draw, judge and simulate one sizing file as a trial of the search")
     single.add_argument("file", type=Path)
@@ -470,9 +492,13 @@ def _size(arguments):
         print(f"size: FAIL: {error}", file=sys.stderr)
         return 1
 
-    for line in report.search_lines(study, found, failed):
+    for line in report.search_lines(study, found, failed, rows):
         print(line)
-    chosen = search.choose(found, rows)
+    if arguments.confirm:
+        chosen = search.confirmed_choice(study, found, rows, out, Path.cwd(), specification,
+                                         arguments.confirm_workers, arguments.confirm_seed, arguments.confirm)
+    else:
+        chosen = search.choose(found, rows, search.rejected(study))
     if arguments.report:
         report.write_search_report(study, found, failed, chosen, rows, arguments.report, sys.argv,
                                    time.monotonic() - started)
@@ -491,6 +517,53 @@ def _size(arguments):
               "fewest rows, and misses them least")
     for row, value in chosen.missed(search.ROWS).items():
         print(f"size: the chosen trial misses {search.describe(row, value, chosen.worst)}")
+    return 0
+
+
+def _confirm(arguments):
+    from citsam import confirm, report
+
+    started = time.monotonic()
+    seconds = None
+    try:
+        specification = corners.load(arguments.limits)
+        names = [corner.name for corner in _corners(arguments, specification)]
+        row = specification.row("offset")
+        limit = float(row.max)
+        if arguments.stored:
+            offsets = confirm.read_samples(arguments.stored)
+            missing = [name for name in names if name not in offsets]
+            if missing:
+                raise confirm.ConfirmError(f"{arguments.stored}: no samples at {', '.join(missing)}")
+        else:
+            if arguments.samples < 2:
+                raise confirm.ConfirmError("the confirming run needs at least two samples")
+            cell = netlist.read(arguments.netlist, arguments.cell)
+            offsets, seconds = confirm.simulate(cell, specification, names, arguments.samples, arguments.seed,
+                                                arguments.workers, arguments.out)
+            confirm.write_samples(arguments.out / "samples.csv", offsets)
+        results = [confirm.figures(name, offsets[name], limit, int(row.samples)) for name in names]
+        rows = confirm.offset_row(arguments.offset_run, names) if arguments.offset_run else {}
+    except (confirm.ConfirmError, *_failures()) as error:
+        print(f"confirm: FAIL: {error}")
+        return 1
+
+    for line in report.confirm_table(results, rows):
+        print(line)
+    found = [f"{name}: offset row {value:.2f} mV, over {limit:g} mV" for name, value in rows.items() if value > limit]
+    found += confirm.failures(results, limit)
+    if arguments.report:
+        report.write_confirm_report(results, rows, arguments, found, seconds, time.monotonic() - started,
+                                    arguments.report)
+        print(f"confirm: wrote {arguments.report}")
+    for key, words in (("bound_mv", "figure"), ("probability", "probability")):
+        entry = confirm.worst(results, key)
+        print(f"confirm: worst {words} at {entry.corner}: {getattr(entry, key):.4g}")
+    if found:
+        more = f" ({len(found) - 1} more)" if len(found) > 1 else ""
+        print(f"confirm: FAIL: {found[0]}{more}")
+        return 1
+    print("confirm: pass")
     return 0
 
 
@@ -542,6 +615,7 @@ COMMANDS = {
     "fit": _fit,
     "compare": _compare,
     "size": _size,
+    "confirm": _confirm,
     "trial": _trial,
     "check-search": _check_search,
     "bench-fit": _bench_fit,

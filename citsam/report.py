@@ -2,6 +2,7 @@ import csv
 import math
 import shlex
 import subprocess
+import sys
 import textwrap
 from dataclasses import dataclass
 from pathlib import Path
@@ -614,26 +615,29 @@ def trial_span(study):
     return (max(ends) - min(starts)).total_seconds()
 
 
-def outcome_counts(found, failed):
-    """Trials by their outcome: feasible, missing constraints, or stopped at a stage."""
-    counts = {"feasible": 0}
+def outcome_counts(found, failed, rows):
+    """Trials by their outcome: through every filter and constrained row, short of a row or a filter, or
+    stopped at a stage."""
+    counts = {"passed everything but the rows out of reach": 0}
     for record in found:
         if record.reason:
-            stage = record.reason.split(":")[0]
-            counts[f"stopped at {stage}"] = counts.get(f"stopped at {stage}", 0) + 1
-        elif record.feasible:
-            counts["feasible"] += 1
+            outcome = f"stopped at {record.reason.split(':')[0]}"
+        elif not record.filtered:
+            outcome = "missed a filter"
+        elif record.missed(rows):
+            outcome = "passed the filters, missed a row"
         else:
-            counts["missed a constraint"] = counts.get("missed a constraint", 0) + 1
+            outcome = "passed everything but the rows out of reach"
+        counts[outcome] = counts.get(outcome, 0) + 1
     if failed:
         counts["failed in Optuna"] = len(failed)
     return counts
 
 
-def search_lines(study, found, failed):
+def search_lines(study, found, failed, rows):
     total = len(study.trials)
     lines = [f"size: study {study.study_name}, {total} trials, {trial_span(study):.0f} s from first start to last end"]
-    for outcome, count in outcome_counts(found, failed).items():
+    for outcome, count in outcome_counts(found, failed, rows).items():
         lines.append(f"size: {count} {outcome}")
     for name, (value, record) in search.best_figures(found).items():
         lines.append(f"size: best {search.describe(name, value, record.worst)}, trial {record.number}")
@@ -734,7 +738,7 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed)
     picture = pictures / "front.png"
     plot_front(found, front, chosen, bars, picture, made_by, held)
     total = len(study.trials)
-    counts = outcome_counts(found, failed)
+    counts = outcome_counts(found, failed, rows)
     span = trial_span(study)
     reach = [row for row in search.ROWS if row not in rows]
     lines = [
@@ -852,3 +856,63 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed)
 
 
 FIELDS = {"energy": "energy_fj", "decision_time": "decision_ps", "kickback": "kick_mv", "area": "area_um2"}
+
+
+CONFIRM_COLUMNS = ("Corner", "Samples", "Mean (mV)", "Sigma (mV)", "Upper sigma (mV)", "Figure (mV)",
+                   "Probability", "Offset row (mV)")
+
+
+def confirm_rows(results, rows):
+    for entry in results:
+        yield (entry.corner, str(entry.count), f"{entry.mean_mv:+.2f}", f"{entry.sigma_mv:.2f}",
+               f"{entry.sigma_upper_mv:.2f}", f"{entry.bound_mv:.2f}", f"{entry.probability:.4f}",
+               f"{rows[entry.corner]:.2f}" if entry.corner in rows else "-")
+
+
+def confirm_table(results, rows):
+    table = [CONFIRM_COLUMNS, *confirm_rows(results, rows)]
+    widths = [max(len(row[column]) for row in table) for column in range(len(CONFIRM_COLUMNS))]
+    return ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in table]
+
+
+def write_confirm_report(results, rows, arguments, found, seconds, elapsed, path):
+    from citsam import confirm
+
+    run = SearchRun(sys.argv)
+    path = Path(path)
+    source = commit()
+    count = results[0].count
+    factor = confirm.upper_factor(count)
+    if arguments.stored:
+        origin = f"It judged the samples that an earlier run wrote to ``{arguments.stored}``."
+    else:
+        origin = (f"It simulated {arguments.samples} samples at each corner on ``{arguments.netlist}``, in wide Monte "
+                  f"Carlo decks with seeds from {1000 * arguments.seed}, at Vpc = VDD, which took "
+                  f"{seconds:.0f} core-seconds.")
+    lines = [
+        "Confirming Monte Carlo",
+        "======================",
+        "",
+        f"This report was written by ``{run.command}`` at {source}. Do not edit it. Run the command again.",
+        "",
+        origin,
+        "",
+        f"The figure is \\|mean\\| + 3 times the upper 95 % bound of sigma, which is {factor:.4f} times the "
+        f"sample sigma for {count} samples. The probability is the chance that \\|mean\\| + 3 sigma of a fresh "
+        "draw of the offset row's samples from a normal law with this mean and sample sigma exceeds the row's "
+        "limit.",
+    ]
+    if rows:
+        lines += ["", f"The offset row's own figure, \\|mean\\| + 3 sigma of its fixed samples, comes from the run "
+                      f"folder ``{arguments.offset_run}``."]
+    lines += ["", *rst_table([CONFIRM_COLUMNS, *confirm_rows(results, rows)]), ""]
+    worst_figure = confirm.worst(results, "bound_mv")
+    worst_probability = confirm.worst(results, "probability")
+    lines += [f"The worst figure is {worst_figure.bound_mv:.2f} mV at {worst_figure.corner}, and the greatest "
+              f"probability is {worst_probability.probability:.4f} at {worst_probability.corner}."]
+    if found:
+        lines += ["", "The block is not confirmed:", ""] + [f"- {line}" for line in found]
+    else:
+        lines += ["", "The block is confirmed at every corner."]
+    lines += ["", f"The command took {elapsed:.0f} s.", ""]
+    path.write_text("\n".join(lines))

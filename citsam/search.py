@@ -715,3 +715,70 @@ def write_choice(study, record, path, rows):
     if others:
         comment += f"\nIt also misses {' and '.join(others)}, which the specification marks out of reach."
     Path(path).write_text(sizing_text(chosen, comment, search_record(study, record)))
+
+
+# confirming a choice
+
+def confirmations(study):
+    return {int(number): entry for number, entry in study.user_attrs.get("confirmations", {}).items()}
+
+
+def rejected(study):
+    return {number for number, entry in confirmations(study).items() if not entry.get("passed")}
+
+
+def confirm_candidate(record, out, root, specification, workers, seed):
+    """Draw and extract one trial in a scratch copy, run the offset row there with signoff, and then the
+    confirming Monte Carlo on the same netlist. The entry says whether the trial stands."""
+    from citsam import confirm
+
+    names = list(specification.corners)
+    row = specification.row("offset")
+    limit = float(row.max)
+    folder = Path(out) / "confirm"
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = f"trial_{record.number:04d}"
+    path = folder / f"{stem}.toml"
+    path.write_text(sizing_text(candidate(record.params), f"Trial {record.number}, for a run of the offset row "
+                                                          "in a scratch copy."))
+    entry = {"offset_row_mv": {}, "confirm": {}, "passed": False}
+    code, text = command(["make", "--no-print-directory", "candidate", f"CANDIDATE={path.resolve()}",
+                          "CHECKS=spec:offset"], root, "candidate", folder / f"{stem}.out")
+    scratch = Path(root) / "build" / "candidates" / stem
+    try:
+        entry["offset_row_mv"] = confirm.offset_row(scratch / "build" / "signoff" / "ltsa", names)
+        cell = netlist.read(scratch / "build" / "extracted" / "ltsa.spice", "ltsa")
+        offsets, _ = confirm.simulate(cell, specification, names, confirm.SAMPLES, seed, workers, folder / stem)
+        confirm.write_samples(folder / stem / "samples.csv", offsets)
+        results = [confirm.figures(name, offsets[name], limit, int(row.samples)) for name in names]
+    except (confirm.ConfirmError, netlist.NetlistError) as error:
+        entry["verdict"] = f"not confirmed: {error} ({last_lines(text, 1)})" if code else f"not confirmed: {error}"
+        return entry
+    except Exception as error:  # noqa: BLE001 - a failed simulation rejects the candidate, never the study
+        entry["verdict"] = f"not confirmed: {type(error).__name__}: {error}"
+        return entry
+    entry["confirm"] = {result.corner: {"mean_mv": result.mean_mv, "sigma_mv": result.sigma_mv,
+                                        "bound_mv": result.bound_mv, "probability": result.probability}
+                        for result in results}
+    found = [f"{name}: offset row {value:.2f} mV, over {limit:g} mV"
+             for name, value in entry["offset_row_mv"].items() if value > limit]
+    found += confirm.failures(results, limit)
+    entry["passed"] = not found
+    entry["verdict"] = "pass" if not found else found[0]
+    return entry
+
+
+def confirmed_choice(study, found, rows, out, root, specification, workers, seed, count):
+    """Take trials in the order of the choice and confirm each in turn, at most count of them, until one
+    stands. Each candidate's entry is kept in the study."""
+    for _ in range(count):
+        chosen = choose(found, rows, rejected(study))
+        if chosen is None or chosen.number in confirmations(study):
+            return chosen
+        entry = confirm_candidate(chosen, out, root, specification, workers, seed)
+        kept = study.user_attrs.get("confirmations", {})
+        kept[str(chosen.number)] = entry
+        study.set_user_attr("confirmations", kept)
+        print(f"size: trial {chosen.number} in a scratch copy: {entry['verdict']}", file=sys.stderr)
+    chosen = choose(found, rows, rejected(study))
+    return chosen if chosen is not None and chosen.number in confirmations(study) else None

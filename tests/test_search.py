@@ -363,3 +363,50 @@ def test_a_candidate_that_fails_the_own_layout_checks_is_infeasible(tmp_path):
         search.own_checks(input_row(tmp_path / "bare.gds", left=None), balanced)
     with pytest.raises(search.Infeasible, match="check-layout: .*no such file"):
         search.own_checks(tmp_path / "missing.gds", balanced)
+
+
+def confirmation(passed, row=24.0, bound=27.0, probability=0.05):
+    corners_of = list(corners.load(ROOT / corners.LIMITS).corners)
+    return {"offset_row_mv": {name: row for name in corners_of},
+            "confirm": {name: {"mean_mv": 0.5, "sigma_mv": 8.0, "bound_mv": bound, "probability": probability}
+                        for name in corners_of},
+            "passed": passed, "verdict": "pass" if passed else f"tt: offset row {row:.2f} mV, over 30 mV"}
+
+
+def test_the_confirming_loop_takes_the_next_trial_in_the_same_order(tmp_path, monkeypatch):
+    storage = fake_study(tmp_path, [(70.0, None, 75.0), (60.0, None, 150.0), (65.0, None, 90.0)])
+    study = search.open_study("test", storage, 1, create=True)
+    found, _ = search.records(study, search.limits(corners.load(ROOT / corners.LIMITS)))
+    tried = []
+
+    def judged(record, *_):
+        tried.append(record.number)
+        return confirmation(record.number != 1, row=31.2 if record.number == 1 else 26.0)
+
+    monkeypatch.setattr(search, "confirm_candidate", judged)
+    chosen = search.confirmed_choice(study, found, ROWS, tmp_path, ROOT, None, 1, 7, 5)
+    assert chosen.number == 2 and tried == [1, 2]
+    assert search.rejected(study) == {1}
+    again = search.confirmed_choice(study, found, ROWS, tmp_path, ROOT, None, 1, 7, 5)
+    assert again.number == 2 and tried == [1, 2]
+
+
+def test_the_confirming_loop_stops_at_its_count(tmp_path, monkeypatch):
+    storage = fake_study(tmp_path, [(70.0, None, 75.0), (60.0, None, 150.0)])
+    study = search.open_study("test", storage, 1, create=True)
+    found, _ = search.records(study, search.limits(corners.load(ROOT / corners.LIMITS)))
+    monkeypatch.setattr(search, "confirm_candidate", lambda *_: confirmation(False))
+    assert search.confirmed_choice(study, found, ROWS, tmp_path, ROOT, None, 1, 7, 1) is None
+    assert search.rejected(study) == {1}
+
+
+def test_a_rejected_trial_is_passed_over_and_the_report_lists_both_figures(tmp_path):
+    storage = fake_study(tmp_path, [(70.0, None, 75.0), (60.0, None, 150.0)])
+    study = search.open_study("test", storage, 1, create=True)
+    study.set_user_attr("confirmations", {"1": confirmation(False, row=31.2)})
+    status, target = size(tmp_path, storage, "--report", str(tmp_path / "search.rst"))
+    assert status == 0
+    assert sizing.load(target).search["trial"] == 0
+    text = (tmp_path / "search.rst").read_text()
+    assert "Candidates tried in a scratch copy" in text
+    assert "31.20" in text and "27.00" in text and "over 30 mV" in text

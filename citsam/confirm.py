@@ -1,0 +1,194 @@
+import csv
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+SAMPLES = 400
+CONFIDENCE = 0.95
+PROBABILITY_BOUND = 0.15
+LEVEL = 1.0
+COLUMNS = ("corner", "sample", "offset_mv")
+
+
+class ConfirmError(ValueError):
+    pass
+
+
+def upper_factor(count, confidence=CONFIDENCE):
+    """The factor on a sample sigma of count samples that gives the upper one-sided bound on the true
+    sigma at this confidence, from the chi-square distribution of the sample variance."""
+    from scipy import stats
+
+    if count < 2 or not 0 < confidence < 1:
+        raise ConfirmError("an upper bound of sigma needs at least two samples and a confidence between 0 and 1")
+    return math.sqrt((count - 1) / stats.chi2.ppf(1 - confidence, count - 1))
+
+
+def failure_probability(mean, sigma, samples, limit):
+    """The probability that |mean| + 3 s of a fresh draw of samples from N(mean, sigma) exceeds the
+    limit. The sample mean and sample sigma of a normal draw are independent, so the probability of
+    passing is the integral over the chi-square law of (n - 1) s² / sigma² of the chance that the
+    sample mean lies within limit - 3 s of zero."""
+    from scipy import integrate, stats
+
+    if not sigma > 0 or samples < 2 or not limit > 0:
+        raise ConfirmError("the sigma, the limit and the count of samples must be positive")
+    degrees = samples - 1
+    spread = sigma / math.sqrt(samples)
+    # beyond this chi-square value the sample sigma alone exceeds limit / 3
+    top = degrees * (limit / (3 * sigma)) ** 2
+
+    def passing(x):
+        room = limit - 3 * sigma * math.sqrt(x / degrees)
+        inside = stats.norm.cdf((room - mean) / spread) - stats.norm.cdf((-room - mean) / spread)
+        return stats.chi2.pdf(x, degrees) * inside
+
+    # the chi-square density is narrow for many samples, so its bulk is handed to quad as break points
+    low, high = stats.chi2.ppf([1e-12, 1 - 1e-12], degrees)
+    points = [value for value in np.linspace(low, high, 9) if 0 < value < top]
+    value, _ = integrate.quad(passing, 0, top, points=points or None, limit=200, epsabs=1e-12)
+    return min(1.0, max(0.0, 1 - value))
+
+
+@dataclass(frozen=True)
+class Figures:
+    corner: str
+    count: int
+    mean_mv: float
+    sigma_mv: float
+    sigma_upper_mv: float
+    bound_mv: float
+    probability: float
+
+
+def figures(corner, offsets_mv, limit_mv, row_samples, confidence=CONFIDENCE):
+    offsets = np.asarray(offsets_mv, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2:
+        raise ConfirmError(f"{corner}: at least two samples are needed, not {offsets.size}")
+    if not np.all(np.isfinite(offsets)):
+        raise ConfirmError(f"{corner}: a sample is not a finite number")
+    mean = float(np.mean(offsets))
+    sigma = float(np.std(offsets, ddof=1))
+    if sigma <= 0:
+        raise ConfirmError(f"{corner}: the samples have no spread")
+    upper = sigma * upper_factor(offsets.size, confidence)
+    return Figures(corner, int(offsets.size), mean, sigma, upper, abs(mean) + 3 * upper,
+                   failure_probability(mean, sigma, row_samples, limit_mv))
+
+
+def failures(results, limit_mv, probability_bound=PROBABILITY_BOUND):
+    """Each corner whose bound figure or failure probability is past its limit, in words."""
+    found = []
+    for entry in results:
+        if entry.bound_mv > limit_mv:
+            found.append(f"{entry.corner}: |mean| + 3 x upper sigma = {entry.bound_mv:.2f} mV, over {limit_mv:g} mV")
+        if entry.probability > probability_bound:
+            found.append(f"{entry.corner}: probability {entry.probability:.3f} of failing a fresh draw, over "
+                         f"{probability_bound:g}")
+    return found
+
+
+def worst(results, key):
+    """The corner with the greatest value of key; the first such corner where two are equal."""
+    if not results:
+        raise ConfirmError("no corner to take the worst of")
+    return max(results, key=lambda entry: getattr(entry, key))
+
+
+def write_samples(path, offsets):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        writer = csv.writer(stream)
+        writer.writerow(COLUMNS)
+        for corner, values in offsets.items():
+            for index, value in enumerate(values):
+                writer.writerow([corner, index, f"{value:.6f}"])
+
+
+def read_samples(path):
+    """Offsets in mV for each corner, from a file that write_samples wrote."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as stream:
+            rows = list(csv.reader(stream))
+    except OSError as error:
+        raise ConfirmError(f"{path}: cannot read the samples ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise ConfirmError(f"{path}: the sample file is not text") from None
+    if not rows or tuple(rows[0]) != COLUMNS:
+        raise ConfirmError(f"{path}: the first line must be {','.join(COLUMNS)}")
+    offsets = {}
+    for line, row in enumerate(rows[1:], 2):
+        if len(row) != len(COLUMNS):
+            raise ConfirmError(f"{path}:{line}: {len(row)} fields where {len(COLUMNS)} belong")
+        corner, sample, value = row
+        try:
+            index = int(sample)
+            number = float(value)
+        except ValueError:
+            raise ConfirmError(f"{path}:{line}: cannot read the sample {sample!r} or the offset {value!r}") from None
+        if not corner or not math.isfinite(number):
+            raise ConfirmError(f"{path}:{line}: the corner is empty or the offset is not finite")
+        values = offsets.setdefault(corner, [])
+        if index != len(values):
+            raise ConfirmError(f"{path}:{line}: sample {index} of {corner} is out of order")
+        values.append(number)
+    if not offsets:
+        raise ConfirmError(f"{path}: no samples")
+    return offsets
+
+
+def simulate(cell, specification, names, samples, seed, workers, folder):
+    """Offsets in mV at Vpc = VDD for each corner, from wide Monte Carlo decks of consecutive seeds."""
+    from citsam import kit, montecarlo
+
+    copies = montecarlo.COPIES["extracted" if cell.extracted else "schematic"]
+    offsets = {}
+    seconds = 0.0
+    for name in names:
+        corner = specification.corner(name)
+        header = tuple(kit.corner_lines(corner.process, corner.temp, corner.vdd, specification.kit))
+        bench = montecarlo.Bench(cell, header, corner.vdd, (LEVEL,))
+        chunks = montecarlo.plan(samples, copies, 1000 * seed)
+        result = montecarlo.run(bench, chunks, Path(folder) / name, workers)
+        offsets[name] = [float(value) * 1e3 for value in result.offset[LEVEL]]
+        seconds += result.seconds
+    return offsets, seconds
+
+
+def offset_row(run, names):
+    """The offset row's figure at each corner, |mean| + 3 sigma in mV, from the spec/values.csv of a
+    signoff run folder. signoff writes the two ends of the band, mean - 3 sigma and mean + 3 sigma, and
+    the larger magnitude of the two is the figure."""
+    path = Path(run) / "spec" / "values.csv"
+    try:
+        with open(path, newline="") as stream:
+            table = list(csv.DictReader(stream))
+    except OSError:
+        raise ConfirmError(f"{path}: no values of the rows; the offset row has not run") from None
+    if not table or not {"row", "where", "value"} <= set(table[0]):
+        raise ConfirmError(f"{path}: not a table of row, where and value")
+    ends = {}
+    for line, entry in enumerate(table, 2):
+        if entry["row"] != "offset":
+            continue
+        where = entry["where"] or ""
+        if "3sigma of" not in where:
+            raise ConfirmError(f"{path}:{line}: the offset row's value is not a 3 sigma band ({where!r})")
+        try:
+            value = float(entry["value"])
+        except (TypeError, ValueError):
+            raise ConfirmError(f"{path}:{line}: cannot read the value {entry['value']!r}") from None
+        if not math.isfinite(value):
+            raise ConfirmError(f"{path}:{line}: the value is not finite")
+        ends.setdefault(where.split()[0], []).append(value)
+    missing = [name for name in names if name not in ends]
+    if missing:
+        raise ConfirmError(f"{path}: the offset row has no figure at {', '.join(missing)}")
+    uneven = [name for name in names if len(ends[name]) != 2]
+    if uneven:
+        raise ConfirmError(f"{path}: the offset row has {len(ends[uneven[0]])} band ends at {uneven[0]}, not 2")
+    return {name: max(abs(value) for value in ends[name]) for name in names}

@@ -38,7 +38,8 @@ The project needs `signoff`, the sign-off command of this machine, and the kit's
 |---|---|
 | `make` | Builds the schematic netlist and the layout from source and runs `signoff run signoff/ltsa.toml` |
 | `make check-layout` | Runs the project's own layout checks on the built block |
-| `make test` | Sets up `.venv`, runs the tests with pytest, builds the block, runs `make check-layout`, then `signoff run signoff/ltsa.toml` whole, and then `citsam check-search` on its run folder |
+| `make test` | Sets up `.venv`, runs the tests with pytest, builds the block, runs `make check-layout`, then `signoff run signoff/ltsa.toml` whole, then `citsam check-search` on its run folder, and then the confirming Monte Carlo with `citsam confirm` |
+| `make confirm` | Runs the confirming Monte Carlo of the built block and writes `doc/confirm.rst` |
 
 Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, the best verdict is SIGNOFF OPEN, and no release is cut.
 
@@ -113,24 +114,35 @@ Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 
 
 A trial writes its candidate into a run folder of its own under `build/search/`, which holds the sizing file, a small configuration with the read bench, and links to the generator, benches and package. There it runs the Magic generator, `signoff run --only drc,lvs` and `signoff extract`, so that the trial sees the netlist that sign-off simulates, and then the project's own layout and symmetry checks. It takes the area from the bounding box of the generator's GDS. It then runs the read bench with `signoff sim` at ss and ff at −40 C and 125 C, and fits a and b to 50 wide Monte Carlo samples at ss, −40 C and ss, 125 C, at Vpc of VDD and 0.7 VDD. A candidate that the sizing file refuses, that the generator cannot draw, that has a DRC error or an LVS mismatch, that fails an own layout check, or whose simulation fails ends as an infeasible trial with its reason, and the study goes on.
 
-| Constraint | Met when |
-|---|---|
-| sigma | sqrt((a·sigma(Diff(Vtn)))² + (b·sigma(Diff(Vtp)))²) at Vpc = VDD is 7.0 mV or less at both Monte Carlo corners, with both sigmas from the kit's constants and the device areas |
-| mean | \|c\| at Vpc = VDD is 2 mV or less at both Monte Carlo corners |
-| row6 | The sigma of the fit's predictions is within 5 % of the Monte Carlo sigma at both levels and corners |
-| energy, decision_time, kickback | The worst of the two measured cycles at each read corner meets the row's limit |
-| reset, input | The read bench's reset and input checks pass at every read corner |
-| area | The generator's bounding box meets the area row |
+Each figure below is either a filter or a row. A trial that misses a filter is never chosen, whatever its rows, and no row buys one back. The rows steer the sampler and decide the choice, except a row that the locked specification marks `out_of_reach`. Energy is such a row, so the search measures and reports it, but it neither constrains the sampler nor decides the choice.
 
-The search keeps the trial with the least area that meets every constraint, and writes it to `sizing/ltsa.toml` with a `[search]` table that records the study, its seed, the trial, its area and its read figures at each corner. With `--allow-miss ROWS` it keeps, among the trials that meet every other constraint, the one whose misses of the named rows, each as a fraction of its limit, have the least sum, and records the misses in the `[search]` table. A study run with misses allowed also steers the sampler to that sum under the other constraints. When no trial qualifies, the command names the constraints with their best figures and writes nothing.
+| Name | Kind | Met when |
+|---|---|---|
+| sigma | filter | sqrt((a·sigma(Diff(Vtn)))² + (b·sigma(Diff(Vtp)))²) at Vpc = VDD is 8.0 mV or less at both Monte Carlo corners, with both sigmas from the kit's constants and the device areas |
+| mean | filter | \|c\| at Vpc = VDD is 2 mV or less at both Monte Carlo corners |
+| row6 | filter | The sigma of the fit's predictions is within 5 % of the Monte Carlo sigma at both levels and corners |
+| reset, input | filter | The read bench's reset and input checks pass at every read corner |
+| decision_time, kickback | row | The worse of the two measured cycles at each read corner meets the row's limit |
+| area | row | The generator's bounding box meets the area row |
+| energy | reported | The row is out of reach, and the report gives its best figure |
+
+The 8.0 mV bound comes from the offset row itself. The row judges 30 fixed samples, and at a true sigma of 8.0 mV a fresh draw of 30 fails it with a probability of about 0.08 at a 1 mV mean and 0.12 at 2 mV.
+
+The choice takes the trials in one order. First come the trials that pass every filter and meet every row, least area first. Behind them come the other trials that pass the filters, by the fewest rows missed and then the least sum of the misses, each as a fraction of its limit. When the first trial in that order misses a row, the command says so and the sizing file's comment names the rows. The chosen trial is written to `sizing/ltsa.toml` with a `[search]` table that records the study, its seed, the trial, its area, its read figures at each corner and the rows it misses.
+
+The offset row's 30 samples need not agree with the wide Monte Carlo of the search. They follow the device order of the extracted netlist, and on the block of trial 157 they read a sigma 1.21 times the wide Monte Carlo's. With `--confirm COUNT` the command therefore tries the trials in the order of the choice, at most COUNT of them, until one stands. Each candidate is drawn and extracted in a scratch copy with `make candidate CHECKS=spec:offset`, which runs the offset row there with `signoff`, and its extracted netlist then goes through the confirming Monte Carlo of `citsam confirm`. A candidate stands when its offset row is 30 mV or less at every corner and the confirming run passes. Each candidate's figures are kept in the study, and the report lists them. A candidate that fails is never chosen again from that study.
+
+The confirming run draws 400 wide Monte Carlo samples at Vpc = VDD at every corner, with seeds apart from the fit's. At each corner it prints the mean, the sample sigma, the upper 95 % bound of sigma from the chi-square law of the sample variance, and \|mean\| + 3 times that bound, which must be 30 mV or less. Beside them it prints the probability that a fresh draw of 30 samples from a normal law of that mean and sample sigma fails the offset row, which must be 0.15 or less. This probability is an integral over the chi-square law of the sample sigma, and `tests/test_confirm.py` compares it with a direct draw. The confirming figure is the block's offset for the datasheet.
 
 | Command | Does |
 |---|---|
-| `citsam size --trials N` | Runs trials until the study in `build/search/study.db` holds N, then chooses; `--storage URL` lets several machines share one study, `--workers` runs trials side by side |
+| `citsam size --trials N` | Runs trials until the study in `build/search/study.db` holds N, then chooses; `--storage URL` lets several machines share one study, `--workers` runs trials side by side, and `--start FILE` names a sizing file that a new study tries first |
 | `citsam size --trials 0 --report FILE` | Reads the study as it is and writes a report with its Pareto front of energy against decision time |
+| `citsam size --trials 0 --confirm COUNT` | Tries candidates in the order of the choice through the offset row in a scratch copy and the confirming run, and writes the first that stands |
+| `citsam confirm` | Runs the confirming Monte Carlo on `build/extracted/ltsa.spice`, or with `--from FILE` judges the samples that an earlier run wrote; `--offset-run DIR` prints the offset row of a `signoff run` folder beside it |
 | `citsam trial FILE` | Draws, judges and simulates one sizing file as the search does, and prints its figures |
 | `citsam check-search FILE RUN` | Compares the `[search]` record of a sizing file with a `signoff run` folder. It fails when a recorded tdec or energy differs by more than 1 % from the worse cycle that sign-off simulated at that corner, or when the recorded area differs from sign-off's |
-| `make size SIZE_OPTIONS='--allow-miss energy,decision_time'` | Runs the command that wrote `doc/search.rst` and `sizing/ltsa.toml` |
+| `make size` | Runs the study of `doc/search_offset_bound.rst` |
 
 With more than one worker, trials finish in an order that depends on their run times, so the sampler's choices are not repeated exactly from the seed.
 
