@@ -494,11 +494,15 @@ def _size(arguments):
 
     for line in report.search_lines(study, found, failed, rows):
         print(line)
-    if arguments.confirm:
-        chosen = search.confirmed_choice(study, found, rows, out, Path.cwd(), specification,
-                                         arguments.confirm_workers, arguments.confirm_seed, arguments.confirm)
-    else:
-        chosen = search.choose(found, rows, search.rejected(study))
+    try:
+        if arguments.confirm:
+            chosen = search.confirmed_choice(study, found, rows, out, Path.cwd(), specification,
+                                             arguments.confirm_workers, arguments.confirm_seed, arguments.confirm)
+        else:
+            chosen = search.choose(found, rows, search.rejected(study))
+    except search.SearchError as error:
+        print(f"size: FAIL: {error}", file=sys.stderr)
+        return 1
     if arguments.report:
         report.write_search_report(study, found, failed, chosen, rows, arguments.report, sys.argv,
                                    time.monotonic() - started)

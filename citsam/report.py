@@ -761,7 +761,8 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed)
     ]
     starts = study.user_attrs.get("starts", [])
     if starts:
-        lines += [f"The sampler tried {', '.join(f'``{start}``' for start in starts)} first, in that order.", ""]
+        lines += [f"The sampler first tried the sizing files {', '.join(f'``{start}``' for start in starts)}, in "
+                  "that order, as they stood at the commit that started the study.", ""]
 
     lines += [
         "Filters and constraints",
@@ -832,11 +833,11 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed)
     confirmed = list(confirmation_rows(study, list(specification.corners)))
     lines += ["Candidates tried in a scratch copy", "----------------------------------", ""]
     if confirmed:
-        lines += ["Each candidate was drawn and extracted in a scratch copy and run through "
-                  "``signoff run --only spec:offset`` on the offset row's 30 samples, and then through the "
-                  "confirming Monte Carlo. Both figures are \\|mean\\| + 3 sigma in mV, the second with the upper "
-                  "95 % bound of sigma. The last column gives the confirming run's probability of failing a fresh "
-                  "draw of 30 samples.", "",
+        lines += ["Each candidate was drawn and extracted in a scratch copy with ``make candidate``. There "
+                  "``signoff sim`` ran the offset bench on the offset row's fixed samples at its precharge level, "
+                  "and the confirming Monte Carlo ran on the same netlist. Both figures are \\|mean\\| + 3 sigma "
+                  "in mV, the second with the upper 95 % bound of sigma. The last column gives the confirming "
+                  "run's probability of failing a fresh draw of the offset row's samples.", "",
                   *rst_table([("Trial", "Corner", "Offset row (mV)", "Confirming (mV)", "Probability"),
                               *confirmed]), ""]
     else:

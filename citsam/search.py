@@ -729,39 +729,44 @@ def rejected(study):
 
 def confirm_candidate(record, out, root, specification, workers, seed):
     """Draw and extract one trial in a scratch copy, run the offset row there with signoff, and then the
-    confirming Monte Carlo on the same netlist. The entry says whether the trial stands."""
+    confirming Monte Carlo on the same netlist. The entry says whether the trial stands. A scratch copy
+    that cannot be built or simulated stops the choice, and no verdict is kept for the trial."""
     from citsam import confirm
 
     names = list(specification.corners)
     row = specification.row("offset")
     limit = float(row.max)
-    folder = Path(out) / "confirm"
+    folder = Path(out).resolve() / "confirm"
     folder.mkdir(parents=True, exist_ok=True)
     stem = f"trial_{record.number:04d}"
     path = folder / f"{stem}.toml"
     path.write_text(sizing_text(candidate(record.params), f"Trial {record.number}, for a run of the offset row "
                                                           "in a scratch copy."))
-    entry = {"offset_row_mv": {}, "confirm": {}, "passed": False}
-    code, text = command(["make", "--no-print-directory", "candidate", f"CANDIDATE={path.resolve()}",
-                          "CHECKS=spec:offset"], root, "candidate", folder / f"{stem}.out")
+    code, text = command(["make", "--no-print-directory", "candidate", f"CANDIDATE={path}", "CHECKS=drc,lvs"],
+                         root, "candidate", folder / f"{stem}.out")
+    if code:
+        raise SearchError(f"trial {record.number} could not be built in a scratch copy ({last_lines(text, 1)})")
+
+    # signoff's --only takes whole groups, so the offset bench runs alone under signoff sim, with the
+    # row's samples and precharge level
     scratch = Path(root) / "build" / "candidates" / stem
+    code, text = command(["signoff", "sim", "signoff/ltsa.toml", "offset", "--samples", str(row.samples),
+                          "--at", f"pc={row.at['pc']}", "-j", str(workers), "--out", "build/offset_row"],
+                         scratch, "offset", folder / f"{stem}_offset.out")
     try:
-        entry["offset_row_mv"] = confirm.offset_row(scratch / "build" / "signoff" / "ltsa", names)
+        rows = confirm.offset_row(scratch / "build" / "offset_row", names)
         cell = netlist.read(scratch / "build" / "extracted" / "ltsa.spice", "ltsa")
         offsets, _ = confirm.simulate(cell, specification, names, confirm.SAMPLES, seed, workers, folder / stem)
         confirm.write_samples(folder / stem / "samples.csv", offsets)
         results = [confirm.figures(name, offsets[name], limit, int(row.samples)) for name in names]
-    except (confirm.ConfirmError, netlist.NetlistError) as error:
-        entry["verdict"] = f"not confirmed: {error} ({last_lines(text, 1)})" if code else f"not confirmed: {error}"
-        return entry
-    except Exception as error:  # noqa: BLE001 - a failed simulation rejects the candidate, never the study
-        entry["verdict"] = f"not confirmed: {type(error).__name__}: {error}"
-        return entry
-    entry["confirm"] = {result.corner: {"mean_mv": result.mean_mv, "sigma_mv": result.sigma_mv,
-                                        "bound_mv": result.bound_mv, "probability": result.probability}
-                        for result in results}
-    found = [f"{name}: offset row {value:.2f} mV, over {limit:g} mV"
-             for name, value in entry["offset_row_mv"].items() if value > limit]
+    except Exception as error:  # noqa: BLE001 - the choice stops on any failure to judge the candidate
+        raise SearchError(f"trial {record.number} could not be judged in a scratch copy: {error} "
+                          f"({last_lines(text, 1)})") from None
+    entry = {"offset_row_mv": rows, "passed": False,
+             "confirm": {result.corner: {"mean_mv": result.mean_mv, "sigma_mv": result.sigma_mv,
+                                         "bound_mv": result.bound_mv, "probability": result.probability}
+                         for result in results}}
+    found = [f"{name}: offset row {value:.2f} mV, over {limit:g} mV" for name, value in rows.items() if value > limit]
     found += confirm.failures(results, limit)
     entry["passed"] = not found
     entry["verdict"] = "pass" if not found else found[0]

@@ -160,10 +160,10 @@ and the reset difference reached 78.6 mV at tt. From 5.0 ns up, the largest diff
      - none
 
 The starting sizing therefore held 7.5 ns, the least time on a 0.5 ns grid
-that passes at every corner. The sizing that the search chose holds 8.5 ns,
+that passes at every corner. The sizing that the search chose holds 9 ns,
 the CLK-low time of its trial, which passed the reset check at the search's
 four read corners. The least time that passes for that sizing was not looked
-for again, so 8.5 ns is not yet known to be the minimum that the datasheet is
+for again, so 9 ns is not yet known to be the minimum that the datasheet is
 to publish. The difference falls with the whole CLK-low time and hardly with
 how it is split between precharge and hold, so the low output's recharge is
 not the only slow part. A split with a 1.5 ns or 2 ns hold gave the same

@@ -1,13 +1,14 @@
 Design review findings
 ======================
 
-The table below lists the fifteen findings of *Design review of the sense
+The table below lists the twenty-one findings of *Design review of the sense
 amplifier plan*. Findings 1 to 10 examined the plan before any design work
-began, and findings 11 to 15 come from its review of the first drawn block and
-of the sizing search on extracted candidates. For
-each finding it gives the failing case, the fix that the plan took, and the
-test or run that covers it in this repository. Most of those tests and runs are
-not built yet, and the entry says so.
+began, findings 11 to 15 come from its review of the first drawn block and of
+the sizing search on extracted candidates, and findings 16 to 21 from its
+review of the offset bound, the energy floor, the hand-over views and the
+closing studies. For each finding it gives the failing case, the fix that the
+plan took, and the test or run that covers it in this repository. Where that
+test or run is not built yet, the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -29,17 +30,18 @@ not built yet, and the entry says so.
        starting sizing sits at the edge of both rows, and the sizing search
        holds energy at ff, 125 C and decision time at ss, 125 C as hard
        constraints and reports the Pareto front when no trial meets both.
-     - Covered, and both rows are out of reach. The read bench measures
-       energy and decision_time at seven corners in ``signoff run``. The
-       sizing search held both as constraints in a study of 160 trials, and
-       a second study of 103 trials minimized energy under every other
-       constraint. No trial met either row together with the offset target
-       and the area row. ``doc/search.rst`` and
-       ``doc/attempts/search_energy.rst`` give the Pareto fronts, and
-       ``doc/attempts/energy.rst`` records the levers tried one at a time and
-       why they ran out. In ``.ci/run`` on a clean clone of commit a96f4bc,
-       the rebuilt block reads 124 to 147 fJ and 290 to 501 ps, and both rows
-       stay in ``signoff/pending``.
+     - Covered. The read bench measures energy and decision_time at seven
+       corners in ``signoff run``. Two studies under a model sigma of 7.0 mV,
+       in ``doc/search.rst`` and ``doc/attempts/search_energy.rst``, met
+       neither row together with the offset target and the area row, and
+       ``doc/attempts/energy.rst`` records the levers tried one at a time.
+       The locked specification marks the energy row out of reach. Under the
+       revised offset bound of 8.0 mV, the study in
+       ``doc/search_offset_bound.rst`` found four trials that meet
+       decision_time with every other row but energy. The block is rebuilt at
+       the least-area one, and in the ``make test`` run of the commit that
+       rebuilt it, it reads 214.7 to 381.1 ps and 136.2 to 168.6 fJ over the
+       seven corners. The energy row stays in ``signoff/pending``.
    * - 2\. Output reset through P3/P4 lets the cycle length fake rows 2 and 3
      - high
      - The low output recharges through P3 or P4 in 4.1 to 5.3 ns. With a
@@ -117,14 +119,16 @@ not built yet, and the entry says so.
      - The sizing aims at a true sigma of 7.0 mV or less and a mean of 2 mV
        or less at every corner, about 1.2 um² per input device, which fails
        with a probability below 0.01.
-     - Covered. The sizing search holds a model sigma of 7.0 mV or less and
-       a \|c\| of 2 mV or less at VDD at ss at −40 C and 125 C. The
-       confirming Monte Carlo of the chosen sizing is the 200-sample fit at
-       every corner in ``doc/fit.rst``, which gives 6.35 to 6.66 mV and means
-       within 0.71 mV at VDD, and a probability of 0.0009 or less that the
-       offset row's 30 samples fail. ``tests/test_fit.py`` checks that draw
-       against the review's 0.29 and 0.09. It gives 0.011 for 7.0 mV with a
-       2 mV mean, slightly above the plan's "below 0.01".
+     - Covered, under the revised bound of findings 17 and 21. The sizing
+       aimed first at a model sigma of 7.0 mV, and that margin held the
+       decision_time row out. The search now holds a model sigma of 8.0 mV
+       or less and a \|c\| of 2 mV or less at VDD at ss at −40 C and 125 C
+       as hard filters, and ``citsam confirm`` draws 400 samples at every
+       corner and prints the probability that the offset row's 30 samples
+       fail. ``tests/test_fit.py`` checks the draw of
+       ``model.row_failure_probability`` against the review's 0.29 and 0.09.
+       It gives 0.011 for 7.0 mV with a 2 mV mean, slightly above the plan's
+       "below 0.01".
    * - 7\. The planned input-pair order gives a systematic offset
      - high
      - In the row "dummy, N1, N2, N2, N1, dummy", outp owns both end drains
@@ -195,13 +199,13 @@ not built yet, and the entry says so.
        120 fJ at all seven corners.
      - The plan states the measured table and names both rows as failing at
        the starting sizing. No limit or measure is eased.
-     - Covered for the measure. In ``signoff run`` the read bench gives
-       359 to 363 ps at tt and 487.5 ps at ss, 125 C, and 125 to 149 fJ, so both rows
-       fail and stay in ``signoff/pending``. The energy is higher than the
-       review's, and its vdd term of 32 fJ at tt is more than twice the
-       review's 14 fJ. That difference was not traced. The sizing search
-       found no sizing that meets either row with the offset target and the
-       area row, as finding 1 records.
+     - Covered for the measure. On the starting block the read bench gave
+       359 to 363 ps at tt and 487.5 ps at ss, 125 C, and 125 to 149 fJ. The
+       energy is higher than the review's, and its vdd term of 32 fJ at tt
+       is more than twice the review's 14 fJ. That difference was not traced.
+       The decision_time row is met on the block rebuilt under the offset
+       bound of finding 21, as finding 1 records, and the energy row stays
+       out of reach.
    * - 12\. CLK energy was defined two ways
      - high
      - On one run, VDD times the charge that CLK delivers gave 19 fJ and the
@@ -262,6 +266,89 @@ not built yet, and the entry says so.
        the worse cycle that ``signoff run`` simulated at each corner, within
        1 %, and ``tests/test_agreement.py`` holds cases just past 1 % either
        way.
+   * - 16\. A met row could be moved into the pending list
+     - high
+     - The locked list held ``ltsa:*``. After a layout change redrew the
+       offset row's 30 samples, a pending row for that met row passed
+       ``signoff lock``, the verdict stayed SIGNOFF OPEN, and CI passed with
+       a met row missed.
+     - The locked list names only the items that are not met, and a layout
+       change runs the offset row in a scratch copy before it lands.
+     - Covered. ``signoff/pending`` holds only rows of the locked list, and
+       the lock check of every ``signoff run`` compares them. The block of
+       trial 158 ran the offset row in a scratch copy under
+       ``citsam size --confirm`` before it was committed, and read 26.40 mV
+       at its worst corner, ff_cold, as ``doc/search_offset_bound.rst``
+       records.
+   * - 17\. The confirming run did not confirm the odds that the plan quoted
+     - high
+     - \|mean\| + 3 × 1.062 × s ≤ 30 mV admits a sample sigma up to 8.6 mV
+       at a 2 mV mean. A block at 8.8 mV and zero mean passed that check with
+       a probability of 0.94 and fails a fresh 30-sample draw with 0.24.
+     - The confirming run prints the block's own probability of failing a
+       fresh 30-sample draw, and the choice stands only where it is 0.15 or
+       less at every corner.
+     - Covered. ``citsam confirm`` runs 400 wide Monte Carlo samples at
+       Vpc = VDD at every corner and fails when the bound figure exceeds
+       30 mV or the probability exceeds 0.15. The probability is an integral
+       over the chi-square law of the sample sigma, and
+       ``tests/test_confirm.py`` compares it with a direct draw (0.116
+       against 0.117 at a 2 mV mean and 8.0 mV), and the factor 1.062 with
+       a chi-square quantile. It also holds cases just past 30 mV and just
+       past 0.15, corners in both orders for the worst, and missing and
+       garbled sample files. ``make test`` runs the command on the block,
+       and ``doc/confirm.rst`` reports it.
+   * - 18\. The choice rule never used area, and could trade away the offset bound
+     - medium
+     - With energy out of reach every trial missed a row, so the summed miss
+       always decided and area never did. The offset bound and row 6 were
+       constraints like the rows, so a trial at a model sigma of 8.3 mV could
+       be chosen for a lower energy.
+     - The offset bound, the reset and input checks and row 6 with margin are
+       hard filters. A row marked ``out_of_reach`` is measured and reported
+       only. The least-area trial that passes everything is chosen, and the
+       fallback by fewest rows missed applies only when none does.
+     - Covered. ``citsam size`` reads ``out_of_reach`` from the limits and
+       leaves energy out of the sampler's constraints and the choice.
+       ``tests/test_search.py`` holds unequal areas in both orders, a smaller
+       trial that fails each filter by a hair, a lower energy that must not
+       change the choice, the fallback in both orders, and a garbled study.
+       In the study of ``doc/search_offset_bound.rst`` four trials passed
+       everything but energy, and the least-area one was chosen.
+   * - 19\. The capacitance crossings could not fail
+     - medium
+     - The kit's capacitance corners reach only its own capacitor models, so
+       a plain 10 fF capacitor gave the same delay at high and low
+       capacitance, and the crossings repeated their plain corners.
+     - The passive crossing runs copies of the extracted netlist with every
+       wiring capacitor scaled by 0.8 and 1.2, at ss −40 C, ss 125 C and
+       ff 125 C.
+     - Not built yet. The crossing study is listed as ``citsam:crossings``
+       in ``signoff/pending``.
+   * - 20\. The flipped-sign test of the Verilog model missed small offsets
+     - low
+     - At the trip point ± 1 mV, a sample with a 0.3 mV offset decides both
+       ways in the flipped model too, so the flipped model passed.
+     - The test uses the sample of largest offset magnitude among the offset
+       row's 30 at tt, which must exceed 2 mV.
+     - Not built yet. The Verilog model is listed as ``citsam:handover`` in
+       ``signoff/pending``.
+   * - 21\. The offset bound ignored how the row's own samples read
+     - high
+     - On the block of trial 157, the offset row's 30 samples read a sigma
+       1.21 times that of 200 wide samples, so a trial at the model-sigma
+       bound of 8.0 mV with a 2 mV mean would read about 31 mV in CI.
+     - Before the confirming run, the candidate is drawn, extracted and run
+       through the offset row in a scratch copy, and the next trial is taken
+       when any corner reads above 30 mV.
+     - Covered. ``citsam size --confirm`` takes the trials in the order of
+       the choice through ``make candidate`` and the offset bench under
+       ``signoff sim`` in a scratch copy, and then ``citsam confirm``, and
+       keeps both figures of every candidate in the study.
+       ``doc/search_offset_bound.rst`` lists them. ``tests/test_search.py``
+       covers a rejected candidate giving way to the next, the count of
+       candidates, and a scratch copy that cannot be built, which stops the
+       choice and rejects nothing.
 
 Cases from a second reading of the plan
 =======================================

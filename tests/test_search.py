@@ -410,3 +410,14 @@ def test_a_rejected_trial_is_passed_over_and_the_report_lists_both_figures(tmp_p
     text = (tmp_path / "search.rst").read_text()
     assert "Candidates tried in a scratch copy" in text
     assert "31.20" in text and "27.00" in text and "over 30 mV" in text
+
+
+def test_a_scratch_copy_that_cannot_be_built_stops_the_choice_and_rejects_nothing(tmp_path, monkeypatch):
+    storage = fake_study(tmp_path, [(70.0, None, 75.0)])
+    study = search.open_study("test", storage, 1, create=True)
+    specification = corners.load(ROOT / corners.LIMITS)
+    found, _ = search.records(study, search.limits(specification))
+    monkeypatch.setattr(search, "command", lambda *_: (2, "SIGNOFF ERROR: --only takes project, lock"))
+    with pytest.raises(search.SearchError, match="could not be built in a scratch copy"):
+        search.confirmed_choice(study, found, ROWS, tmp_path, tmp_path, specification, 1, 7, 3)
+    assert search.confirmations(study) == {}

@@ -45,8 +45,8 @@ N 200 60 260 60 {lab=vss}
 N 120 180 160 180 {lab=en}
 N 200 180 260 180 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -160 -180 0 0 {name=P3
-W=0.66
-L=0.37
+W=0.96
+L=0.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -59,8 +59,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -240 0 0 {name=P1
-W=2.24
-L=0.37
+W=3.8
+L=0.35
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -73,8 +73,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -60 0 0 {name=N1
-W=5.8
-L=0.19
+W=6.12
+L=0.15
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -87,8 +87,8 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 -180 0 1 {name=P4
-W=0.66
-L=0.37
+W=0.96
+L=0.36
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -101,8 +101,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -240 0 1 {name=P2
-W=2.24
-L=0.37
+W=3.8
+L=0.35
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -115,8 +115,8 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -60 0 1 {name=N2
-W=5.8
-L=0.19
+W=6.12
+L=0.15
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
@@ -129,7 +129,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 60 0 0 {name=N3
-W=5.46
+W=5.86
 L=0.15
 nf=2
 mult=1
@@ -143,7 +143,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 180 0 0 {name=N4
-W=8.16
+W=8.88
 L=0.15
 nf=4
 mult=1

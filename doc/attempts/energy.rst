@@ -238,3 +238,17 @@ its 20 fixed samples scatter widely. The 200-sample fit puts the sigma at
 0.7 VDD and tt, 125 C at 11.46 mV for the searched sizing in ``doc/fit.rst``,
 against 11.86 mV for the starting sizing in the fit report of commit fb1ddae,
 so both sizings miss that row in expectation by a similar margin.
+
+Under the revised offset bound
+------------------------------
+
+The sections above describe the studies under a model sigma of 7.0 mV. The
+offset bound was then taken from the offset row itself, a model sigma of
+8.0 mV with a confirming Monte Carlo, and the energy row was marked out of
+reach in the locked specification. The study in
+``doc/search_offset_bound.rst`` then met decision_time with every other row
+but energy, and the block was rebuilt at its trial 158. The decision_time row
+is met on that block, so the reasoning of the section on why the decision time
+is out of reach holds only for the 7.0 mV target. The energy row stays open,
+and the least energy of a trial of that study that meets every other row and
+filter is 165.3 fJ.

@@ -20,13 +20,13 @@ The port order is `bl blb outp outn clk en vdd vss`.
 
 | Device | W (um) | L (um) | Fingers |
 |---|---|---|---|
-| N1, N2 | 5.8 | 0.19 | 4 each |
-| P1, P2 | 2.24 | 0.37 | 2 each |
-| P3, P4 | 0.66 | 0.37 | 1 each |
-| N3 | 5.46 | 0.15 | 2 |
-| N4 | 8.16 | 0.15 | 4 |
+| N1, N2 | 6.12 | 0.15 | 4 each |
+| P1, P2 | 3.8 | 0.35 | 2 each |
+| P3, P4 | 0.96 | 0.36 | 1 each |
+| N3 | 5.86 | 0.15 | 2 |
+| N4 | 8.88 | 0.15 | 4 |
 
-These are the sizes of trial 157 of the least-area study that `doc/search.rst` reports. No trial met the energy and decision_time rows, and this one meets every other constraint of the search and misses those two least. The sizing that the block started from is kept in `tests/cases/sizing_starting.toml`.
+These are the sizes of trial 158 of the study that `doc/search_offset_bound.rst` reports, the least-area trial that passes every filter of the search and meets the decision_time, kickback and area rows. The sizing that the block started from is kept in `tests/cases/sizing_starting.toml`.
 
 The input pair is one row of eight fingers in the order N1 N1 N2 N2 N2 N2 N1 N1, with a dummy finger at each end and a p+ guard ring around the row. Each dummy has its gate, drain and source on tail, so that LVS drops it as a shorted device. N3 and N4 share one diffusion beside the ring. P1 to P4 share one n-well with an n+ ring. The outp and outn buses lie on opposite sides of each row, and the clock line runs between a vss line and a vdd line so that it couples to neither bus.
 
@@ -76,7 +76,7 @@ The layout check finds the input pair from the layout itself. It connects diffus
 | `benches/read.sp` | decision_time, energy, kickback | Five cycles with input signs +, +, −, −, + on 50 fF bitlines, cycles 3 and 5 measured, printing `tdec_ps`, `energy_fj`, `kick_mv` and `reset_err_mv` |
 | `benches/standby.sp` | leakage | Operating point with EN and CLK low and the bitlines at VDD, printing `leak_na` |
 
-The read bench prints no figure, and its rows fail, when the bitline differential at a CLK rise is more than 0.5 mV from dvin, when the latch at a CLK rise after a decision of the other sign differs by more than 1 mV from the latch after one of the same sign, or when a decision goes the wrong way. Its CLK-low time comes from `sizing/ltsa.toml`, which holds the 8.5 ns of the trial that the sizing search chose.
+The read bench prints no figure, and its rows fail, when the bitline differential at a CLK rise is more than 0.5 mV from dvin, when the latch at a CLK rise after a decision of the other sign differs by more than 1 mV from the latch after one of the same sign, or when a decision goes the wrong way. Its CLK-low time comes from `sizing/ltsa.toml`, which holds the 9 ns of the trial that the sizing search chose.
 
 ## Sensitivity fit
 
@@ -130,7 +130,7 @@ The 8.0 mV bound comes from the offset row itself. The row judges 30 fixed sampl
 
 The choice takes the trials in one order. First come the trials that pass every filter and meet every row, least area first. Behind them come the other trials that pass the filters, by the fewest rows missed and then the least sum of the misses, each as a fraction of its limit. When the first trial in that order misses a row, the command says so and the sizing file's comment names the rows. The chosen trial is written to `sizing/ltsa.toml` with a `[search]` table that records the study, its seed, the trial, its area, its read figures at each corner and the rows it misses.
 
-The offset row's 30 samples need not agree with the wide Monte Carlo of the search. They follow the device order of the extracted netlist, and on the block of trial 157 they read a sigma 1.21 times the wide Monte Carlo's. With `--confirm COUNT` the command therefore tries the trials in the order of the choice, at most COUNT of them, until one stands. Each candidate is drawn and extracted in a scratch copy with `make candidate CHECKS=spec:offset`, which runs the offset row there with `signoff`, and its extracted netlist then goes through the confirming Monte Carlo of `citsam confirm`. A candidate stands when its offset row is 30 mV or less at every corner and the confirming run passes. Each candidate's figures are kept in the study, and the report lists them. A candidate that fails is never chosen again from that study.
+The offset row's 30 samples need not agree with the wide Monte Carlo of the search. They follow the device order of the extracted netlist, and on the block of trial 157 they read a sigma 1.21 times the wide Monte Carlo's. With `--confirm COUNT` the command therefore tries the trials in the order of the choice, at most COUNT of them, until one stands. Each candidate is drawn and extracted in a scratch copy with `make candidate CHECKS=drc,lvs`. There `signoff sim signoff/ltsa.toml offset --samples 30 --at pc=1.0` runs the offset bench on the row's fixed samples, because `signoff run --only` takes whole groups and the spec group would also run the fit bench. On the block of trial 157 that command gave the same 14 band ends as the offset row of `signoff run`. The extracted netlist then goes through the confirming Monte Carlo of `citsam confirm`. A candidate stands when its offset row is 30 mV or less at every corner and the confirming run passes. Each candidate's figures are kept in the study, and the report lists them. A candidate that fails is never chosen again from that study.
 
 The confirming run draws 400 wide Monte Carlo samples at Vpc = VDD at every corner, with seeds apart from the fit's. At each corner it prints the mean, the sample sigma, the upper 95 % bound of sigma from the chi-square law of the sample variance, and \|mean\| + 3 times that bound, which must be 30 mV or less. Beside them it prints the probability that a fresh draw of 30 samples from a normal law of that mean and sample sigma fails the offset row, which must be 0.15 or less. This probability is an integral over the chi-square law of the sample sigma, and `tests/test_confirm.py` compares it with a direct draw. The confirming figure is the block's offset for the datasheet.
 
@@ -146,7 +146,9 @@ The confirming run draws 400 wide Monte Carlo samples at Vpc = VDD at every corn
 
 With more than one worker, trials finish in an order that depends on their run times, so the sampler's choices are not repeated exactly from the seed.
 
-The least-area study of 160 trials found no trial that meets every constraint, and a second study of 103 trials, which minimized energy under every other constraint, found none that meets all but energy. `doc/search.rst` and `doc/attempts/search_energy.rst` report them, and `doc/attempts/energy.rst` records why the energy and decision_time rows are out of reach. The block is built at trial 157 of the first study, which meets every other constraint and misses those two rows least.
+The first least-area study of 160 trials held the model sigma to 7.0 mV, and found no trial that meets every constraint. A second study of 103 trials minimized energy under every other constraint and found none that meets all but energy. `doc/search.rst` and `doc/attempts/search_energy.rst` report them, and `doc/attempts/energy.rst` records why the energy row is out of reach.
+
+The study ltsa-offset-bound of `doc/search_offset_bound.rst` ran 160 trials under the filters above, starting from the block of that time and the three trials nearest 400 ps of the earlier studies, whose sizes `sizing/starts/` holds. Four trials passed every filter and met decision_time, kickback and area. The least-area one, trial 158, passed its offset row in a scratch copy and the confirming run, and the block is built at it. In the run of `make test` at the commit that rebuilt the block, its worst decision time is 381.1 ps at ss_hot, and `doc/confirm.rst` gives its confirming figures.
 
 ## Sign-off configuration
 
@@ -168,12 +170,12 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | Folder | Holds |
 |---|---|
 | `citsam/` | The Python package |
-| `sizing/` | The chosen sizing |
+| `sizing/` | The chosen sizing, and in `starts/` the sizings that the last study tried first |
 | `xschem/` | Schematic, symbol and the script that types the schematic |
 | `mag/` | The Magic layout generator |
 | `benches/` | The ngspice decks that `signoff` runs |
 | `lef/` | The committed LEF view |
 | `signoff/` | Configuration, locked limits copy, pending list |
 | `tests/` | pytest suites, `cases/` with the inputs written here, `fixtures/` with files taken from `signoff`'s runs, `faults/` with the planted faults |
-| `doc/` | Design review table, the fit, comparison and search reports, study decks, and `attempts/` with the record of the energy and decision-time attempts |
+| `doc/` | Design review table, the fit, comparison, search and confirming reports, study decks, and `attempts/` with the record of the energy and decision-time attempts |
 | `tests/layouts.py` | Draws the small layouts that the layout check's tests read, at test time |
