@@ -1,13 +1,13 @@
 Sizing search
 =============
 
-This report was written by ``citsam size --study ltsa-offset-bound --trials 160 --workers 2 --cores 4 --start sizing/ltsa.toml --start sizing/starts/least_area_103.toml --start sizing/starts/least_energy_96.toml --start sizing/starts/least_energy_99.toml --confirm 5 --report doc/search_offset_bound.rst`` at commit ff4a9ad with uncommitted changes. Do not edit it. Run the command again.
+This report was written by ``citsam size --study ltsa-offset-bound --trials 160 --workers 2 --cores 4 --start sizing/ltsa.toml --start sizing/starts/least_area_103.toml --start sizing/starts/least_energy_96.toml --start sizing/starts/least_energy_99.toml --confirm 5 --report doc/search_offset_bound.rst`` at commit a765fa0. Do not edit it. Run the command again.
 
 The study was started by ``citsam size --study ltsa-offset-bound --trials 160 --workers 2 --cores 4 --start sizing/ltsa.toml --start sizing/starts/least_area_103.toml --start sizing/starts/least_energy_96.toml --start sizing/starts/least_energy_99.toml --report doc/search_offset_bound.rst`` at commit 11d3cdc.
 
 The study ltsa-offset-bound holds 160 trials, sampled by Optuna's TPE sampler with seed 1. Its trials ran from the first start to the last end in 2929 s on 8 cores. Each trial drew its candidate with the Magic generator, ran ``signoff run --only drc,lvs`` and ``signoff extract`` in its own run folder, simulated the read bench at ss_cold, ss_hot, ff_cold, ff_hot on that extracted netlist, and fitted a and b from 50 wide Monte Carlo samples at ss_cold, ss_hot and Vpc of 1, 0.7 VDD.
 
-The sampler tried ``sizing/ltsa.toml``, ``sizing/starts/least_area_103.toml``, ``sizing/starts/least_energy_96.toml``, ``sizing/starts/least_energy_99.toml`` first, in that order.
+The sampler first tried the sizing files ``sizing/ltsa.toml``, ``sizing/starts/least_area_103.toml``, ``sizing/starts/least_energy_96.toml``, ``sizing/starts/least_energy_99.toml``, in that order, as they stood at the commit that started the study.
 
 Filters and constraints
 -----------------------
@@ -82,7 +82,7 @@ ff_hot  306.4     168.6       27.0          0.00
 Candidates tried in a scratch copy
 ----------------------------------
 
-Each candidate was drawn and extracted in a scratch copy and run through ``signoff run --only spec:offset`` on the offset row's 30 samples, and then through the confirming Monte Carlo. Both figures are \|mean\| + 3 sigma in mV, the second with the upper 95 % bound of sigma. The last column gives the confirming run's probability of failing a fresh draw of 30 samples.
+Each candidate was drawn and extracted in a scratch copy with ``make candidate``. There ``signoff sim`` ran the offset bench on the offset row's fixed samples at its precharge level, and the confirming Monte Carlo ran on the same netlist. Both figures are \|mean\| + 3 sigma in mV, the second with the upper 95 % bound of sigma. The last column gives the confirming run's probability of failing a fresh draw of the offset row's samples.
 
 ===== ======= =============== =============== ===========
 Trial Corner  Offset row (mV) Confirming (mV) Probability
@@ -131,6 +131,6 @@ Trial Energy (fJ) tdec (ps) Kickback (mV) Sigma (mV) Area (um2) Misses Sizes, fi
 
 .. figure:: search_offset_bound/front.png
 
-   Worst energy against worst decision time of every simulated trial, made by citsam size --study ltsa-offset-bound --trials 160 --workers 2 --cores 4 --start sizing/ltsa.toml --start sizing/starts/least_area_103.toml --start sizing/starts/least_energy_96.toml --start sizing/starts/least_energy_99.toml --confirm 5 --report doc/search_offset_bound.rst at commit ff4a9ad with uncommitted changes.
+   Worst energy against worst decision time of every simulated trial, made by citsam size --study ltsa-offset-bound --trials 160 --workers 2 --cores 4 --start sizing/ltsa.toml --start sizing/starts/least_area_103.toml --start sizing/starts/least_energy_96.toml --start sizing/starts/least_energy_99.toml --confirm 5 --report doc/search_offset_bound.rst at commit a765fa0.
 
-The command took 117 s.
+The command took 1 s.
