@@ -111,7 +111,7 @@ compare: $(VENV)/installed $(EXTRACTED)
 STUDY = ltsa-offset-bound
 TRIALS = 160
 CONFIRM = 5
-STARTS = sizing/ltsa.toml sizing/starts/least_area_103.toml sizing/starts/least_energy_96.toml \
+STARTS = sizing/starts/least_area_157.toml sizing/starts/least_area_103.toml sizing/starts/least_energy_96.toml \
 	sizing/starts/least_energy_99.toml
 size: $(VENV)/installed
 	$(VENV)/bin/python -m citsam size --study $(STUDY) --trials $(TRIALS) --workers 2 --cores 4 \

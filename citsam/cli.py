@@ -85,7 +85,7 @@ def main(argv=None):
     size.add_argument("--sizing", type=Path, default=Path("sizing/ltsa.toml"),
                       help="the sizing file that a new study starts from and the choice is written to")
     size.add_argument("--start", type=Path, action="append", default=None,
-                      help="a sizing file that a new study tries first; may be given more than once, and by "
+                      help="a sizing file that a new study tries first, given once for each file, by "
                            "default the file of --sizing")
     size.add_argument("--limits", type=Path, default=corners.LIMITS)
     size.add_argument("--report", type=Path, help="write a report in reStructuredText with its plot beside it")
@@ -107,7 +107,8 @@ def main(argv=None):
     confirming.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     confirming.add_argument("--out", type=Path, default=Path("build/confirm"))
     confirming.add_argument("--from", dest="stored", type=Path,
-                            help="judge the samples of this file, which an earlier run wrote, instead of simulating")
+                            help="judge the samples of this file, which an earlier run wrote, instead of simulating, "
+                                 "with the count of --samples at each corner")
     confirming.add_argument("--offset-run", type=Path,
                             help="a signoff run folder whose offset row is judged and printed beside")
     confirming.add_argument("--report", type=Path, help="write a report in reStructuredText")
@@ -505,16 +506,24 @@ def _size(arguments):
         return 1
     if arguments.report:
         report.write_search_report(study, found, failed, chosen, rows, arguments.report, sys.argv,
-                                   time.monotonic() - started)
+                                   time.monotonic() - started, specification)
         print(f"size: wrote {arguments.report}")
     if chosen is None:
-        print(f"size: no trial of {len(study.trials)} passes every filter; {arguments.sizing} is left as it is")
+        turned = len(search.rejected(study))
+        print(f"size: no trial of {len(study.trials)} passes every filter"
+              + (f" and stands its confirmation ({turned} failed it)" if turned else "")
+              + (", or the count of candidates to confirm ran out" if arguments.confirm else "")
+              + f", so {arguments.sizing} is left as it is")
         for row, (value, record) in search.best_figures(found).items():
             if value > 0:
                 print(f"size: best {search.describe(row, value, record.worst)}, trial {record.number}")
         return 1
-    search.write_choice(study, chosen, arguments.sizing, rows)
+    confirmed = chosen.number in search.confirmations(study)
+    search.write_choice(study, chosen, arguments.sizing, rows, confirmed)
     print(f"size: wrote trial {chosen.number} to {arguments.sizing}, {chosen.area_um2:.3f} um2")
+    if not confirmed:
+        print(f"size: trial {chosen.number} has not been through the offset row in a scratch copy and the "
+              "confirming Monte Carlo; run with --confirm")
     missed = chosen.missed(rows)
     if missed:
         print(f"size: no trial passes every filter and meets {', '.join(rows)}; the chosen trial misses the "
@@ -534,14 +543,14 @@ def _confirm(arguments):
         names = [corner.name for corner in _corners(arguments, specification)]
         row = specification.row("offset")
         limit = float(row.max)
+        if arguments.samples < 2:
+            raise confirm.ConfirmError("the confirming run needs at least two samples")
         if arguments.stored:
             offsets = confirm.read_samples(arguments.stored)
-            missing = [name for name in names if name not in offsets]
-            if missing:
-                raise confirm.ConfirmError(f"{arguments.stored}: no samples at {', '.join(missing)}")
+            confirm.require_counts(offsets, names, arguments.samples, arguments.stored)
         else:
-            if arguments.samples < 2:
-                raise confirm.ConfirmError("the confirming run needs at least two samples")
+            if arguments.offset_run:
+                confirm.same_netlist(arguments.offset_run, arguments.netlist, arguments.cell)
             cell = netlist.read(arguments.netlist, arguments.cell)
             offsets, seconds = confirm.simulate(cell, specification, names, arguments.samples, arguments.seed,
                                                 arguments.workers, arguments.out)
@@ -554,8 +563,7 @@ def _confirm(arguments):
 
     for line in report.confirm_table(results, rows):
         print(line)
-    found = [f"{name}: offset row {value:.2f} mV, over {limit:g} mV" for name, value in rows.items() if value > limit]
-    found += confirm.failures(results, limit)
+    found = confirm.verdict(rows, results, limit)
     if arguments.report:
         report.write_confirm_report(results, rows, arguments, found, seconds, time.monotonic() - started,
                                     arguments.report)

@@ -78,6 +78,14 @@ def figures(corner, offsets_mv, limit_mv, row_samples, confidence=CONFIDENCE):
                    failure_probability(mean, sigma, row_samples, limit_mv))
 
 
+def verdict(rows, results, limit_mv, probability_bound=PROBABILITY_BOUND):
+    """Every reason, in words, why a block does not stand: an offset row over its limit at a corner, or a
+    confirming figure or probability past its bound."""
+    found = [f"{name}: offset row {value:.2f} mV, over {limit_mv:g} mV" for name, value in rows.items()
+             if value > limit_mv]
+    return found + failures(results, limit_mv, probability_bound)
+
+
 def failures(results, limit_mv, probability_bound=PROBABILITY_BOUND):
     """Each corner whose bound figure or failure probability is past its limit, in words."""
     found = []
@@ -91,7 +99,7 @@ def failures(results, limit_mv, probability_bound=PROBABILITY_BOUND):
 
 
 def worst(results, key):
-    """The corner with the greatest value of key; the first such corner where two are equal."""
+    """The corner with the greatest value of key, and the first of them where two are equal."""
     if not results:
         raise ConfirmError("no corner to take the worst of")
     return max(results, key=lambda entry: getattr(entry, key))
@@ -139,6 +147,31 @@ def read_samples(path):
     if not offsets:
         raise ConfirmError(f"{path}: no samples")
     return offsets
+
+
+def require_counts(offsets, names, count, where):
+    """Every corner asked for must hold exactly count samples, so that a cut file is never judged."""
+    for name in names:
+        if name not in offsets:
+            raise ConfirmError(f"{where}: no samples at {name}")
+        if len(offsets[name]) != count:
+            raise ConfirmError(f"{where}: {len(offsets[name])} samples at {name} where {count} belong")
+
+
+def same_netlist(run, netlist_path, cell):
+    """A signoff run folder's offset row belongs to a netlist only when the run simulated that very text."""
+    simulated = Path(run) / "netlists" / f"{cell}.spice"
+    try:
+        text = simulated.read_text()
+    except OSError:
+        raise ConfirmError(f"{simulated}: the run folder holds no netlist of {cell}") from None
+    try:
+        own = Path(netlist_path).read_text()
+    except OSError as error:
+        raise ConfirmError(f"{netlist_path}: cannot read the netlist ({error.strerror})") from None
+    if text != own:
+        raise ConfirmError(f"{simulated} differs from {netlist_path}, so the offset row is of another netlist; "
+                           "run signoff again")
 
 
 def simulate(cell, specification, names, samples, seed, workers, folder):
@@ -190,5 +223,5 @@ def offset_row(run, names):
         raise ConfirmError(f"{path}: the offset row has no figure at {', '.join(missing)}")
     uneven = [name for name in names if len(ends[name]) != 2]
     if uneven:
-        raise ConfirmError(f"{path}: the offset row has {len(ends[uneven[0]])} band ends at {uneven[0]}, not 2")
+        raise ConfirmError(f"{path}: the offset row has {len(ends[uneven[0]])} band ends at {uneven[0]} where 2 belong")
     return {name: max(abs(value) for value in ends[name]) for name in names}

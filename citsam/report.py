@@ -728,10 +728,9 @@ def confirmation_rows(study, names):
         yield (number, "verdict", "", "", entry.get("verdict", "not recorded"))
 
 
-def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed):
+def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed, specification):
     run = SearchRun(argv)
     path, pictures, source, made_by = report_start(run, path)
-    specification = search.corners.load()
     bars = search.limits(specification)
     front = search.pareto(found)
     held = search.pareto([record for record in found if record.filtered and not record.missed(rows)])
@@ -815,16 +814,26 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed)
                       "energy row, which the specification marks out of reach.", ""]
 
     lines += ["Chosen trial", "------------", ""]
+    turned = search.rejected(study)
     if chosen is None:
-        lines += ["No trial passes every filter, so the command wrote no sizing file.", ""]
+        lines += ["No trial passes every filter" + (f" and stands its confirmation ({len(turned)} failed it)"
+                                                     if turned else "") + ", so the command wrote no sizing file.",
+                  ""]
     else:
         lines += [f"Trial {chosen.number} was written to the sizing file, with {chosen.area_um2:.3f} um² of area. "
                   f"Its sizes are {sizes_cell(chosen)}, with a CLK-low time of {chosen.clock_low_ns:g} ns."]
+        if turned:
+            lines += ["", f"The order of the choice left aside trials {', '.join(str(number) for number in sorted(turned))}, "
+                          "which failed the offset row in a scratch copy or the confirming Monte Carlo."]
+        if chosen.number not in search.confirmations(study):
+            lines += ["", "The chosen trial has not been through the offset row in a scratch copy and the "
+                          "confirming Monte Carlo."]
         missed = chosen.missed(rows)
         if missed:
-            lines += ["", f"No trial passes every filter and meets {', '.join(rows)}. Among the trials that pass "
-                          f"the filters, the chosen one misses the fewest rows ({', '.join(sorted(missed))}), and "
-                          "misses them least."]
+            lines += ["", f"No trial passes every filter and meets {', '.join(rows)}"
+                          + (" without failing its confirmation" if turned else "")
+                          + ". Among the trials that pass the filters, the chosen one misses the fewest rows "
+                          f"({', '.join(sorted(missed))}), and misses them least."]
         others = sorted(set(chosen.missed(search.ROWS)) - set(missed))
         if others:
             lines += ["", f"It also misses {', '.join(others)}, which the specification marks out of reach."]

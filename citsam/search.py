@@ -102,9 +102,9 @@ def limits(specification):
 
 
 def constrained_rows(specification):
-    """The rows that constrain the sampler and the choice: every row of the search but those that the
-    specification marks out of reach, which are measured and reported only."""
-    return tuple(row for row in ROWS if row == "area" or not specification.row(row).out_of_reach)
+    """The rows of the search that constrain the sampler and the choice. A row that the specification
+    marks out of reach is measured and reported only."""
+    return tuple(row for row in ROWS if not specification.row(row).out_of_reach)
 
 
 def grid(value, step):
@@ -699,21 +699,29 @@ def search_record(study, record):
     return table
 
 
-def write_choice(study, record, path, rows):
+def write_choice(study, record, path, rows, confirmed):
     chosen = candidate(record.params)
     count = len(study.trials)
     comment = (f"Written by citsam size from trial {record.number} of the study {study.study_name}, "
                f"seed {study.user_attrs.get('seed')}.\n")
     constrained = record.missed(rows)
+    turned = len(rejected(study))
+    aside = (f"Leaving aside {turned} {'trial' if turned == 1 else 'trials'} that failed the offset row in a "
+             "scratch copy or the confirming Monte Carlo, ") if turned else ""
     if constrained:
-        comment += (f"No trial of {count} passes every filter and meets {', '.join(rows)}. Among those that pass\n"
-                    "the filters, this one misses the fewest rows, and misses them least.")
+        comment += (f"{aside}{'n' if aside else 'N'}o trial of {count} passes every filter and meets "
+                    f"{', '.join(rows)}.\nAmong those that pass the filters, this one misses the fewest rows, "
+                    "and misses them least.")
     else:
-        comment += (f"It is the least-area trial of {count} that passes every filter and meets "
-                    f"{', '.join(rows)}.")
+        comment += (f"{aside}{'i' if aside else 'I'}t is the least-area trial of {count} that passes every filter "
+                    f"and meets {', '.join(rows)}.")
     others = sorted(set(record.missed(ROWS)) - set(constrained))
     if others:
         comment += f"\nIt also misses {' and '.join(others)}, which the specification marks out of reach."
+    if confirmed:
+        comment += "\nIts offset row in a scratch copy and the confirming Monte Carlo passed."
+    else:
+        comment += "\nIt has not been through the offset row in a scratch copy and the confirming Monte Carlo."
     Path(path).write_text(sizing_text(chosen, comment, search_record(study, record)))
 
 
@@ -753,6 +761,8 @@ def confirm_candidate(record, out, root, specification, workers, seed):
     code, text = command(["signoff", "sim", "signoff/ltsa.toml", "offset", "--samples", str(row.samples),
                           "--at", f"pc={row.at['pc']}", "-j", str(workers), "--out", "build/offset_row"],
                          scratch, "offset", folder / f"{stem}_offset.out")
+    # signoff sim exits non-zero when a row misses, and the row's figures are judged below, so only a run
+    # that wrote no figures stops the choice
     try:
         rows = confirm.offset_row(scratch / "build" / "offset_row", names)
         cell = netlist.read(scratch / "build" / "extracted" / "ltsa.spice", "ltsa")
@@ -766,8 +776,7 @@ def confirm_candidate(record, out, root, specification, workers, seed):
              "confirm": {result.corner: {"mean_mv": result.mean_mv, "sigma_mv": result.sigma_mv,
                                          "bound_mv": result.bound_mv, "probability": result.probability}
                          for result in results}}
-    found = [f"{name}: offset row {value:.2f} mV, over {limit:g} mV" for name, value in rows.items() if value > limit]
-    found += confirm.failures(results, limit)
+    found = confirm.verdict(rows, results, limit)
     entry["passed"] = not found
     entry["verdict"] = "pass" if not found else found[0]
     return entry

@@ -39,8 +39,8 @@ test or run is not built yet, the entry says so.
        revised offset bound of 8.0 mV, the study in
        ``doc/search_offset_bound.rst`` found four trials that meet
        decision_time with every other row but energy. The block is rebuilt at
-       the least-area one, and in the ``make test`` run of the commit that
-       rebuilt it, it reads 214.7 to 381.1 ps and 136.2 to 168.6 fJ over the
+       the least-area one, and in the ``make test`` run of commit a765fa0,
+       which rebuilt it, it reads 214.7 to 381.1 ps and 136.2 to 168.6 fJ over the
        seven corners. The energy row stays in ``signoff/pending``.
    * - 2\. Output reset through P3/P4 lets the cycle length fake rows 2 and 3
      - high
@@ -277,9 +277,9 @@ test or run is not built yet, the entry says so.
      - Covered. ``signoff/pending`` holds only rows of the locked list, and
        the lock check of every ``signoff run`` compares them. The block of
        trial 158 ran the offset row in a scratch copy under
-       ``citsam size --confirm`` before it was committed, and read 26.40 mV
-       at its worst corner, ff_cold, as ``doc/search_offset_bound.rst``
-       records.
+       ``citsam size --confirm`` before it was committed at a765fa0, and read
+       26.40 mV at its worst corner, ff_cold, as
+       ``doc/search_offset_bound.rst`` records.
    * - 17\. The confirming run did not confirm the odds that the plan quoted
      - high
      - \|mean\| + 3 × 1.062 × s ≤ 30 mV admits a sample sigma up to 8.6 mV
@@ -292,8 +292,8 @@ test or run is not built yet, the entry says so.
        Vpc = VDD at every corner and fails when the bound figure exceeds
        30 mV or the probability exceeds 0.15. The probability is an integral
        over the chi-square law of the sample sigma, and
-       ``tests/test_confirm.py`` compares it with a direct draw (0.116
-       against 0.117 at a 2 mV mean and 8.0 mV), and the factor 1.062 with
+       ``tests/test_confirm.py`` compares it with a direct draw of 200,000
+       sets (0.1160 against 0.1165 at a 2 mV mean and 8.0 mV), and the factor 1.062 with
        a chi-square quantile. It also holds cases just past 30 mV and just
        past 0.15, corners in both orders for the worst, and missing and
        garbled sample files. ``make test`` runs the command on the block,
@@ -336,7 +336,8 @@ test or run is not built yet, the entry says so.
    * - 21\. The offset bound ignored how the row's own samples read
      - high
      - On the block of trial 157, the offset row's 30 samples read a sigma
-       1.21 times that of 200 wide samples, so a trial at the model-sigma
+       1.21 times that of 200 wide samples in the fit report of commit
+       5b2ee6c, so a trial at the model-sigma
        bound of 8.0 mV with a 2 mV mean would read about 31 mV in CI.
      - Before the confirming run, the candidate is drawn, extracted and run
        through the offset row in a scratch copy, and the next trial is taken

@@ -18,7 +18,7 @@ def shaped(mean, sigma, count=400, seed=3):
     return mean + sigma * values
 
 
-def test_the_upper_factor_for_400_samples_is_the_plans_and_a_chi_square_quantiles():
+def test_the_upper_factor_for_400_samples_matches_a_chi_square_quantile():
     factor = confirm.upper_factor(400)
     assert factor == pytest.approx(1.062, abs=5e-4)
     # Wilson and Hilferty's cube-root approximation of the 5 % quantile of chi-square with 399 degrees
@@ -136,6 +136,23 @@ def test_the_command_fails_on_a_corner_without_samples(tmp_path, capsys):
     assert f"no samples at {NAMES[-1]}" in capsys.readouterr().out
 
 
+def test_the_command_fails_on_a_cut_sample_file(tmp_path, capsys):
+    offsets = {name: list(shaped(0.5, 6.5, seed=index)) for index, name in enumerate(NAMES)}
+    offsets["ss_cold"] = offsets["ss_cold"][:12]
+    assert run_confirm(tmp_path, offsets) == 1
+    assert "12 samples at ss_cold where 400 belong" in capsys.readouterr().out
+
+
+def test_the_command_writes_its_report(tmp_path, capsys):
+    offsets = {name: list(shaped(0.5, 6.5, seed=index)) for index, name in enumerate(NAMES)}
+    report = tmp_path / "confirm.rst"
+    assert run_confirm(tmp_path, offsets, "--report", str(report)) == 0
+    text = report.read_text()
+    assert "1.0621 times the sample sigma for 400 samples" in text
+    assert "The block is confirmed at every corner." in text
+    assert all(name in text for name in NAMES)
+
+
 def test_the_command_fails_on_a_garbled_sample_file(tmp_path, capsys):
     write(tmp_path / "samples.csv", "corner,sample,offset_mv\ntt,0,nan\n")
     assert cli.main(["confirm", "--from", str(tmp_path / "samples.csv"), "--corners", "tt"]) == 1
@@ -152,9 +169,9 @@ def run_folder(folder, ends, where="pc=1.0, 3sigma of 30 samples"):
 
 
 def test_the_offset_row_figure_is_the_larger_end_of_its_band_in_either_order(tmp_path):
-    ends = {"tt": (-23.9, 22.1), "ff_hot": (20.5, -26.5)}
-    figures = confirm.offset_row(run_folder(tmp_path, ends), ["tt", "ff_hot"])
-    assert figures == {"tt": 23.9, "ff_hot": 26.5}
+    ends = {"tt": (-23.9, 22.1), "ff_hot": (20.5, -26.5), "ss_hot": (-20.0, 25.0), "ss_cold": (25.0, -20.0)}
+    figures = confirm.offset_row(run_folder(tmp_path, ends), list(ends))
+    assert figures == {"tt": 23.9, "ff_hot": 26.5, "ss_hot": 25.0, "ss_cold": 25.0}
 
 
 def test_an_offset_row_just_past_30_mv_fails_the_command(tmp_path, capsys):
@@ -180,3 +197,24 @@ def test_a_garbled_offset_row_fails(tmp_path, ends, where, words):
 def test_a_missing_offset_row_fails(tmp_path):
     with pytest.raises(confirm.ConfirmError, match="has not run"):
         confirm.offset_row(tmp_path, ["tt"])
+
+
+def test_the_verdict_takes_the_offset_row_just_past_30_mv_and_a_probability_just_past_the_bound():
+    passing = confirm.figures("tt", shaped(0.5, 6.5), 30.0, 30)
+    assert confirm.verdict({"tt": 29.99}, [passing], 30.0) == []
+    assert confirm.verdict({"tt": 30.01}, [passing], 30.0) == ["tt: offset row 30.01 mV, over 30 mV"]
+    edge = optimize.brentq(lambda sigma: confirm.failure_probability(0.5, sigma, 30, 30.0) - 0.15, 6.0, 12.0)
+    past = confirm.figures("tt", shaped(0.5, edge * 1.002), 30.0, 30)
+    assert confirm.verdict({"tt": 29.99}, [past], 30.0)[0].startswith("tt: probability")
+
+
+def test_the_offset_row_must_be_of_the_netlist_simulated(tmp_path):
+    (tmp_path / "run" / "netlists").mkdir(parents=True)
+    (tmp_path / "run" / "netlists" / "ltsa.spice").write_text(".subckt ltsa a b\n.ends\n")
+    (tmp_path / "same.spice").write_text(".subckt ltsa a b\n.ends\n")
+    (tmp_path / "other.spice").write_text(".subckt ltsa a b c\n.ends\n")
+    confirm.same_netlist(tmp_path / "run", tmp_path / "same.spice", "ltsa")
+    with pytest.raises(confirm.ConfirmError, match="offset row is of another netlist"):
+        confirm.same_netlist(tmp_path / "run", tmp_path / "other.spice", "ltsa")
+    with pytest.raises(confirm.ConfirmError, match="holds no netlist"):
+        confirm.same_netlist(tmp_path, tmp_path / "same.spice", "ltsa")

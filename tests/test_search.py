@@ -129,6 +129,25 @@ def test_violations_are_fractions_of_the_limits_and_unmeasured_ones_miss():
     assert values["row6"] == search.UNMEASURED
 
 
+@pytest.mark.parametrize("name, limit", [("sigma", 8.0), ("mean", 2.0), ("row6", 5.0), ("reset", 1.0),
+                                         ("input", 0.5), ("decision_time", 400.0), ("kickback", 30.0),
+                                         ("area", 80.0), ("energy", 80.0)])
+def test_each_bound_is_missed_just_past_it_and_met_just_inside(name, limit):
+    bars = search.limits(corners.load(ROOT / corners.LIMITS))
+    assert search.violations({name: limit * 1.01}, bars)[name] == pytest.approx(0.01)
+    assert search.violations({name: limit * 0.99}, bars)[name] == pytest.approx(-0.01)
+
+
+def test_a_garbled_out_of_reach_list_fails_the_specification(tmp_path):
+    text = (ROOT / corners.LIMITS).read_text().replace(
+        'out_of_reach = ["doc/attempts/energy.rst", "doc/search.rst", "doc/attempts/search_energy.rst"]',
+        'out_of_reach = "doc/attempts/energy.rst"')
+    assert "out_of_reach = \"doc" in text
+    (tmp_path / "limits.toml").write_text(text)
+    with pytest.raises(corners.SpecificationError, match="out_of_reach records"):
+        corners.load(tmp_path / "limits.toml")
+
+
 def test_the_sigma_and_row6_figures_take_the_worst_corner_in_either_order():
     def outcome(first, second):
         levels = lambda sigma, row6: {1.0: {"sigma_mv": sigma, "c_mv": -1.0, "row6_pct": -1.0},  # noqa: E731
@@ -233,10 +252,12 @@ def test_a_study_with_no_trial_through_the_filters_writes_nothing(tmp_path, caps
     assert "no trial of 2 passes every filter" in capsys.readouterr().out
 
 
-def test_the_least_area_passing_trial_is_written_whatever_its_energy(tmp_path):
+def test_the_least_area_passing_trial_is_written_whatever_its_energy(tmp_path, capsys):
     storage = fake_study(tmp_path, [(70.0, None, 75.0), (60.0, None, 150.0), (50.0, "drc: li.5", 70.0)])
     status, target = size(tmp_path, storage)
     assert status == 0
+    assert "has not been through the offset row" in capsys.readouterr().out
+    assert "It has not been through the offset row" in target.read_text()
     written = sizing.load(target)
     assert written.search["trial"] == 1
     assert written.search["study"] == "test" and written.search["seed"] == 1
@@ -407,7 +428,9 @@ def test_a_rejected_trial_is_passed_over_and_the_report_lists_both_figures(tmp_p
     status, target = size(tmp_path, storage, "--report", str(tmp_path / "search.rst"))
     assert status == 0
     assert sizing.load(target).search["trial"] == 0
+    assert "Leaving aside 1 trial that failed the offset row" in target.read_text()
     text = (tmp_path / "search.rst").read_text()
+    assert "left aside trials 1" in text
     assert "Candidates tried in a scratch copy" in text
     assert "31.20" in text and "27.00" in text and "over 30 mV" in text
 

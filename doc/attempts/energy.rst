@@ -222,8 +222,8 @@ block, rather than met by giving up the margin of the offset row.
 What was chosen
 ---------------
 
-``make size SIZE_OPTIONS='--allow-miss energy,decision_time'`` wrote
-trial 157 of ltsa-least-area to ``sizing/ltsa.toml``. Among the trials that
+At commit 42298c2, ``make size SIZE_OPTIONS='--allow-miss energy,decision_time'``
+wrote trial 157 of ltsa-least-area to ``sizing/ltsa.toml``. Among the trials that
 meet every other constraint, it misses the two rows least by the sum of each
 miss as a fraction of its limit. Against the starting sizing it meets the
 sigma target of 7.0 mV, which the starting sizing misses by 0.3 %, with 2.0 um²
@@ -235,7 +235,8 @@ The stretch row offset_pc07 read 29.6 mV at tt, 125 C on the starting block and
 reads 41.2 mV there on the rebuilt one, so it is now missed. Neither figure is
 the sizing's true one. The search holds no constraint on that stretch row, and
 its 20 fixed samples scatter widely. The 200-sample fit puts the sigma at
-0.7 VDD and tt, 125 C at 11.46 mV for the searched sizing in ``doc/fit.rst``,
+0.7 VDD and tt, 125 C at 11.46 mV for the searched sizing in the fit report
+of commit 5b2ee6c,
 against 11.86 mV for the starting sizing in the fit report of commit fb1ddae,
 so both sizings miss that row in expectation by a similar margin.
 
@@ -251,4 +252,6 @@ but energy, and the block was rebuilt at its trial 158. The decision_time row
 is met on that block, so the reasoning of the section on why the decision time
 is out of reach holds only for the 7.0 mV target. The energy row stays open,
 and the least energy of a trial of that study that meets every other row and
-filter is 165.3 fJ.
+filter is 165.3 fJ. In the ``make test`` run of commit a765fa0, which rebuilt
+the block, the stretch row offset_pc07 reads 34.5 mV at tt, 125 C, so it stays
+missed.

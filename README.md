@@ -130,16 +130,16 @@ The 8.0 mV bound comes from the offset row itself. The row judges 30 fixed sampl
 
 The choice takes the trials in one order. First come the trials that pass every filter and meet every row, least area first. Behind them come the other trials that pass the filters, by the fewest rows missed and then the least sum of the misses, each as a fraction of its limit. When the first trial in that order misses a row, the command says so and the sizing file's comment names the rows. The chosen trial is written to `sizing/ltsa.toml` with a `[search]` table that records the study, its seed, the trial, its area, its read figures at each corner and the rows it misses.
 
-The offset row's 30 samples need not agree with the wide Monte Carlo of the search. They follow the device order of the extracted netlist, and on the block of trial 157 they read a sigma 1.21 times the wide Monte Carlo's. With `--confirm COUNT` the command therefore tries the trials in the order of the choice, at most COUNT of them, until one stands. Each candidate is drawn and extracted in a scratch copy with `make candidate CHECKS=drc,lvs`. There `signoff sim signoff/ltsa.toml offset --samples 30 --at pc=1.0` runs the offset bench on the row's fixed samples, because `signoff run --only` takes whole groups and the spec group would also run the fit bench. On the block of trial 157 that command gave the same 14 band ends as the offset row of `signoff run`. The extracted netlist then goes through the confirming Monte Carlo of `citsam confirm`. A candidate stands when its offset row is 30 mV or less at every corner and the confirming run passes. Each candidate's figures are kept in the study, and the report lists them. A candidate that fails is never chosen again from that study.
+The offset row's 30 samples need not agree with the wide Monte Carlo of the search. They follow the device order of the extracted netlist, and on the block of trial 157 of ltsa-least-area they read a sigma 1.21 times that of 200 wide samples, in the fit report of commit 5b2ee6c. With `--confirm COUNT` the command therefore tries the trials in the order of the choice, at most COUNT of them, until one stands. Each candidate is drawn and extracted in a scratch copy with `make candidate CHECKS=drc,lvs`. There `signoff sim signoff/ltsa.toml offset --samples 30 --at pc=1.0` runs the offset bench on the row's fixed samples, because `signoff run --only` takes whole groups and the spec group would also run the fit bench. On the block of trial 157, at commit ff4a9ad, that command gave the same 14 band ends as the offset row of the `signoff run` of `make test` at that commit. The extracted netlist then goes through the confirming Monte Carlo of `citsam confirm`. A candidate stands when its offset row is 30 mV or less at every corner and the confirming run passes. Each candidate's figures are kept in the study, and the report lists them. A candidate that fails is never chosen again from that study.
 
 The confirming run draws 400 wide Monte Carlo samples at Vpc = VDD at every corner, with seeds apart from the fit's. At each corner it prints the mean, the sample sigma, the upper 95 % bound of sigma from the chi-square law of the sample variance, and \|mean\| + 3 times that bound, which must be 30 mV or less. Beside them it prints the probability that a fresh draw of 30 samples from a normal law of that mean and sample sigma fails the offset row, which must be 0.15 or less. This probability is an integral over the chi-square law of the sample sigma, and `tests/test_confirm.py` compares it with a direct draw. The confirming figure is the block's offset for the datasheet.
 
 | Command | Does |
 |---|---|
-| `citsam size --trials N` | Runs trials until the study in `build/search/study.db` holds N, then chooses; `--storage URL` lets several machines share one study, `--workers` runs trials side by side, and `--start FILE` names a sizing file that a new study tries first |
+| `citsam size --trials N` | Runs trials until the study in `build/search/study.db` holds N, then chooses. `--storage URL` lets several machines share one study, `--workers` runs trials side by side, and `--start FILE` names a sizing file that a new study tries first |
 | `citsam size --trials 0 --report FILE` | Reads the study as it is and writes a report with its Pareto front of energy against decision time |
 | `citsam size --trials 0 --confirm COUNT` | Tries candidates in the order of the choice through the offset row in a scratch copy and the confirming run, and writes the first that stands |
-| `citsam confirm` | Runs the confirming Monte Carlo on `build/extracted/ltsa.spice`, or with `--from FILE` judges the samples that an earlier run wrote; `--offset-run DIR` prints the offset row of a `signoff run` folder beside it |
+| `citsam confirm` | Runs the confirming Monte Carlo on `build/extracted/ltsa.spice`, or with `--from FILE` judges the samples that an earlier run wrote. `--offset-run DIR` judges and prints beside it the offset row of a `signoff run` folder, which must have simulated the same netlist |
 | `citsam trial FILE` | Draws, judges and simulates one sizing file as the search does, and prints its figures |
 | `citsam check-search FILE RUN` | Compares the `[search]` record of a sizing file with a `signoff run` folder. It fails when a recorded tdec or energy differs by more than 1 % from the worse cycle that sign-off simulated at that corner, or when the recorded area differs from sign-off's |
 | `make size` | Runs the study of `doc/search_offset_bound.rst` |
@@ -148,7 +148,7 @@ With more than one worker, trials finish in an order that depends on their run t
 
 The first least-area study of 160 trials held the model sigma to 7.0 mV, and found no trial that meets every constraint. A second study of 103 trials minimized energy under every other constraint and found none that meets all but energy. `doc/search.rst` and `doc/attempts/search_energy.rst` report them, and `doc/attempts/energy.rst` records why the energy row is out of reach.
 
-The study ltsa-offset-bound of `doc/search_offset_bound.rst` ran 160 trials under the filters above, starting from the block of that time and the three trials nearest 400 ps of the earlier studies, whose sizes `sizing/starts/` holds. Four trials passed every filter and met decision_time, kickback and area. The least-area one, trial 158, passed its offset row in a scratch copy and the confirming run, and the block is built at it. In the run of `make test` at the commit that rebuilt the block, its worst decision time is 381.1 ps at ss_hot, and `doc/confirm.rst` gives its confirming figures.
+The study ltsa-offset-bound of `doc/search_offset_bound.rst` ran 160 trials under the filters above, starting from the block of that time and the three trials nearest 400 ps of the earlier studies, whose sizes `sizing/starts/` holds. Four trials passed every filter and met decision_time, kickback and area. The least-area one, trial 158, passed its offset row in a scratch copy and the confirming run, and the block is built at it. In the run of `make test` at commit a765fa0, which rebuilt the block, its worst decision time is 381.1 ps at ss_hot, and `doc/confirm.rst` gives its confirming figures.
 
 ## Sign-off configuration
 
