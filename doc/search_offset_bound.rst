@@ -1,7 +1,7 @@
 Sizing search
 =============
 
-This report was written by ``citsam size --study ltsa-offset-bound --trials 160 --workers 2 --cores 4 --start sizing/ltsa.toml --start sizing/starts/least_area_103.toml --start sizing/starts/least_energy_96.toml --start sizing/starts/least_energy_99.toml --confirm 5 --report doc/search_offset_bound.rst`` at commit a765fa0. Do not edit it. Run the command again.
+This report was written by ``citsam size --study ltsa-offset-bound --trials 160 --workers 2 --cores 4 --start sizing/starts/least_area_157.toml --start sizing/starts/least_area_103.toml --start sizing/starts/least_energy_96.toml --start sizing/starts/least_energy_99.toml --confirm 5 --report doc/search_offset_bound.rst`` at commit 05f7dca. Do not edit it. Run the command again.
 
 The study was started by ``citsam size --study ltsa-offset-bound --trials 160 --workers 2 --cores 4 --start sizing/ltsa.toml --start sizing/starts/least_area_103.toml --start sizing/starts/least_energy_96.toml --start sizing/starts/least_energy_99.toml --report doc/search_offset_bound.rst`` at commit 11d3cdc.
 
@@ -131,6 +131,6 @@ Trial Energy (fJ) tdec (ps) Kickback (mV) Sigma (mV) Area (um2) Misses Sizes, fi
 
 .. figure:: search_offset_bound/front.png
 
-   Worst energy against worst decision time of every simulated trial, made by citsam size --study ltsa-offset-bound --trials 160 --workers 2 --cores 4 --start sizing/ltsa.toml --start sizing/starts/least_area_103.toml --start sizing/starts/least_energy_96.toml --start sizing/starts/least_energy_99.toml --confirm 5 --report doc/search_offset_bound.rst at commit a765fa0.
+   Worst energy against worst decision time of every simulated trial, made by citsam size --study ltsa-offset-bound --trials 160 --workers 2 --cores 4 --start sizing/starts/least_area_157.toml --start sizing/starts/least_area_103.toml --start sizing/starts/least_energy_96.toml --start sizing/starts/least_energy_99.toml --confirm 5 --report doc/search_offset_bound.rst at commit 05f7dca.
 
 The command took 1 s.
