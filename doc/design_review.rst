@@ -297,7 +297,11 @@ test or run is not built yet, the entry says so.
        a chi-square quantile. It also holds cases just past 30 mV and just
        past 0.15, corners in both orders for the worst, and missing and
        garbled sample files. ``make test`` runs the command on the block,
-       and ``doc/confirm.rst`` reports it.
+       and ``doc/confirm.rst`` reports it. On the block of trial 158 the
+       greatest probability there is 0.105, at ff_cold. The 200 samples of
+       ``doc/fit.rst``, with other seeds, read a sigma 5.6 % higher at that
+       corner and a probability of 0.208, so the block sits close to the
+       0.15 bound.
    * - 18\. The choice rule never used area, and could trade away the offset bound
      - medium
      - With energy out of reach every trial missed a row, so the summed miss
