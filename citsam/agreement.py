@@ -14,10 +14,9 @@ class AgreementError(ValueError):
     pass
 
 
-def signed_off(run):
-    """The worst value of each read row at each corner, and the area, from a signoff run folder."""
-    run = Path(run)
-    path = run / "spec" / "values.csv"
+def values_table(run):
+    """The path of spec/values.csv in a signoff run folder, and its lines as row, where and value."""
+    path = Path(run) / "spec" / "values.csv"
     try:
         with open(path, newline="") as stream:
             table = list(csv.DictReader(stream))
@@ -25,6 +24,13 @@ def signed_off(run):
         raise AgreementError(f"{path}: no values of the rows; run signoff first") from None
     if not table or not {"row", "where", "value"} <= set(table[0]):
         raise AgreementError(f"{path}: not a table of row, where and value")
+    return path, table
+
+
+def signed_off(run):
+    """The worst value of each read row at each corner, and the area, from a signoff run folder."""
+    run = Path(run)
+    path, table = values_table(run)
     worst = {}
     for line, entry in enumerate(table, 2):
         if entry["row"] not in ROWS.values():

@@ -196,14 +196,12 @@ def offset_row(run, names):
     """The offset row's figure at each corner, |mean| + 3 sigma in mV, from the spec/values.csv of a
     signoff run folder. signoff writes the two ends of the band, mean - 3 sigma and mean + 3 sigma, and
     the larger magnitude of the two is the figure."""
-    path = Path(run) / "spec" / "values.csv"
+    from citsam import agreement
+
     try:
-        with open(path, newline="") as stream:
-            table = list(csv.DictReader(stream))
-    except OSError:
-        raise ConfirmError(f"{path}: no values of the rows; the offset row has not run") from None
-    if not table or not {"row", "where", "value"} <= set(table[0]):
-        raise ConfirmError(f"{path}: not a table of row, where and value")
+        path, table = agreement.values_table(run)
+    except agreement.AgreementError as error:
+        raise ConfirmError(str(error)) from None
     ends = {}
     for line, entry in enumerate(table, 2):
         if entry["row"] != "offset":

@@ -195,7 +195,7 @@ def test_a_garbled_offset_row_fails(tmp_path, ends, where, words):
 
 
 def test_a_missing_offset_row_fails(tmp_path):
-    with pytest.raises(confirm.ConfirmError, match="has not run"):
+    with pytest.raises(confirm.ConfirmError, match="run signoff first"):
         confirm.offset_row(tmp_path, ["tt"])
 
 
