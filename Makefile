@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit confirm candidate range compare size signoff test clean
+.PHONY: all sizing netlist layout extract check-layout fit confirm floor candidate range compare size signoff test clean
 
 all: signoff
 
@@ -67,6 +67,10 @@ fit: $(VENV)/installed $(BUILD)/ltsa.spice $(EXTRACTED)
 # the offset row of the last signoff run is printed beside the confirming figure
 confirm: $(VENV)/installed $(EXTRACTED)
 	$(VENV)/bin/python -m citsam confirm --offset-run build/signoff/ltsa --report doc/confirm.rst
+
+# the study's deck must repeat the read row of the last signoff run, as make test runs it
+floor: $(VENV)/installed $(EXTRACTED)
+	$(VENV)/bin/python -m citsam floor --report doc/attempts/energy_floor.rst
 
 # Another sizing file is drawn, extracted and simulated in a copy of the sources, so that the
 # block's own build stays as it is. The copy's rows run without its faults.
@@ -126,6 +130,7 @@ test: $(VENV)/installed $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spi
 	signoff run signoff/ltsa.toml
 	$(VENV)/bin/python -m citsam check-search sizing/ltsa.toml build/signoff/ltsa
 	$(VENV)/bin/python -m citsam confirm --offset-run build/signoff/ltsa
+	$(VENV)/bin/python -m citsam floor
 
 clean:
 	rm -rf build

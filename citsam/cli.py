@@ -1,5 +1,6 @@
 import argparse
 import os
+import shlex
 import sys
 import time
 from pathlib import Path
@@ -123,6 +124,19 @@ def main(argv=None):
                                                      "signoff run of the block")
     agree.add_argument("file", type=Path)
     agree.add_argument("run", type=Path, help="the run folder of signoff run, such as build/signoff/ltsa")
+
+    floor_study = commands.add_parser("floor", help="the energy floor of the topology and the buffered attempt, "
+                                                    "at schematic level on the read bench")
+    floor_study.add_argument("--limits", type=Path, default=corners.LIMITS)
+    floor_study.add_argument("--sizing", type=Path, default=Path("sizing/ltsa.toml"))
+    floor_study.add_argument("--cells", type=Path, default=Path("doc/studies/energy_floor.spice"))
+    floor_study.add_argument("--bench", type=Path, default=Path("benches/read.sp"))
+    floor_study.add_argument("--extracted", type=Path, default=Path("build/extracted/ltsa.spice"))
+    floor_study.add_argument("--run", type=Path, default=Path("build/signoff/ltsa"),
+                             help="the signoff run of the block, whose read figures the study's deck must repeat")
+    floor_study.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    floor_study.add_argument("--out", type=Path, default=Path("build/floor"))
+    floor_study.add_argument("--report", type=Path, help="write the study's report in reStructuredText")
 
     bench = commands.add_parser("bench-fit", help="the fit bench that signoff runs for row 6")
     bench.add_argument("--cell", default="ltsa")
@@ -620,6 +634,67 @@ def _check_search(arguments):
     return 0
 
 
+def _floor(arguments):
+    from citsam import agreement, floor, pelgrom, report
+
+    started = time.monotonic()
+    try:
+        specification = corners.load(arguments.limits)
+        chosen = sizing.load(arguments.sizing)
+        found = floor.cases(pelgrom.constants(specification.kit), chosen)
+        cells = floor.read_cells(arguments.cells)
+        floor.same_cells(found, cells, arguments.cells)
+        wires = floor.wiring(arguments.extracted)
+        cells[floor.EXTRACTED_CASE] = floor.extracted_cell(arguments.extracted, floor.EXTRACTED_CASE)
+        found.append(floor.Case(floor.EXTRACTED_CASE, floor.EXTRACTED_CASE, cells[floor.EXTRACTED_CASE], False,
+                                floor.BENCH_HIGH_NS, chosen.clock_low_ns, floor.block_devices(chosen),
+                                latch="block"))
+        try:
+            bench_text = arguments.bench.read_text()
+        except OSError as error:
+            raise floor.FloorError(f"{arguments.bench}: cannot read the read bench ({error.strerror})") from None
+        signed, _ = agreement.signed_off(arguments.run)
+        names = tuple(specification.row("decision_time").corners)
+        results = floor.run(found, cells, specification, bench_text, wires, arguments.out, arguments.workers)
+        for case in found:
+            if (case.sigma_mv is not None or case.leak_of) and not floor.complete(results, case.name, names):
+                missing = [result for result in results if result.case == case.name and result.failure]
+                detail = f"{missing[0].corner}: {missing[0].failure}" if missing else "a figure is missing"
+                raise floor.FloorError(f"{case.name} is not measured at every corner ({detail})")
+        floor.reproduces(results, signed, names, agreement.TOLERANCE)
+        study = floor.Study(found, results, wires, signed, names, specification, chosen,
+                            shlex.join(["citsam", *sys.argv[1:]]),
+                            report.commit(), 0.0, arguments.cells, arguments.extracted, arguments.run)
+        comparison = floor.hand_comparison(study)
+        floors = {case.name: floor.worst_bench_energy(results, case.name) for case in found
+                  if case.sigma_mv is not None}
+    except (floor.FloorError, agreement.AgreementError, *_failures()) as error:
+        print(f"floor: FAIL: {error}")
+        return 1
+
+    for case, _, hand, entry, ratio, agrees, _ in comparison:
+        print(f"floor: {case.sigma_mv:g} mV at tt: hand {hand:.1f} fJ, simulated {entry.figures['energy_fj']:.1f} fJ, "
+              f"ratio {ratio:.3f}")
+    for case in found:
+        if case.leak_of:
+            continue
+        corner, energy = floors.get(case.name) or floor.worst(results, case.name, "energy_fj")
+        tdec_corner, tdec = floor.worst(results, case.name, "tdec_ps")
+        print(f"floor: {case.name}: worst energy {floor.text_of(energy)} fJ at {corner}, "
+              f"worst tdec {floor.text_of(tdec)} ps at {tdec_corner}")
+    if arguments.report:
+        study.elapsed = time.monotonic() - started
+        floor.write_report(study, arguments.report)
+        print(f"floor: wrote {arguments.report}")
+    failing = [item for item in comparison if not item[5]]
+    if failing:
+        case, _, hand, entry, ratio, _, _ = failing[0]
+        print(f"floor: FAIL: at {case.sigma_mv:g} mV the simulated floor at tt is {ratio:.2f} times the hand figure, "
+              f"a factor of {floor.AGREEMENT_FACTOR:g} or more apart")
+        return 1
+    return 0
+
+
 COMMANDS = {
     "sizing": _sizing,
     "check-layout": _check_layout,
@@ -631,4 +706,5 @@ COMMANDS = {
     "trial": _trial,
     "check-search": _check_search,
     "bench-fit": _bench_fit,
+    "floor": _floor,
 }

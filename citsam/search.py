@@ -418,16 +418,24 @@ def evaluate(text, folder, root, specification, cores=4):
     return outcome
 
 
+def worst_corner(entries, key, magnitude=False):
+    """The corner whose figure is greatest, and that figure, over the corners that measured it."""
+    measured = [(corner, abs(figures[key]) if magnitude else figures[key])
+                for corner, figures in entries.items() if key in figures]
+    if not measured:
+        return None, None
+    return max(measured, key=lambda item: item[1])
+
+
 def figures(outcome):
     """The worst of each constrained figure over the corners that measured it."""
     worst = {}
-    read = outcome.read.values()
     for name, key, magnitude in (("energy", "energy_fj", False), ("decision_time", "tdec_ps", False),
                                  ("kickback", "kick_mv", True), ("reset", "reset_gap_mv", True),
                                  ("input", "input_error_mv", True)):
-        values = [entry[key] for entry in read if key in entry]
-        if values and len(values) == len(READ_CORNERS):
-            worst[name] = max(abs(value) for value in values) if magnitude else max(values)
+        count = sum(key in entry for entry in outcome.read.values())
+        if count and count == len(READ_CORNERS):
+            worst[name] = worst_corner(outcome.read, key, magnitude)[1]
     if outcome.montecarlo and len(outcome.montecarlo) == len(MONTE_CARLO_CORNERS):
         levels = [entry["levels"] for entry in outcome.montecarlo.values()]
         top = max(MONTE_CARLO_LEVELS)

@@ -38,7 +38,7 @@ The project needs `signoff`, the sign-off command of this machine, and the kit's
 |---|---|
 | `make` | Builds the schematic netlist and the layout from source and runs `signoff run signoff/ltsa.toml` |
 | `make check-layout` | Runs the project's own layout checks on the built block |
-| `make test` | Sets up `.venv`, runs the tests with pytest, builds the block, runs `make check-layout`, then `signoff run signoff/ltsa.toml` whole, then `citsam check-search` on its run folder, and then the confirming Monte Carlo with `citsam confirm` |
+| `make test` | Sets up `.venv`, runs the tests with pytest, builds the block, runs `make check-layout`, then `signoff run signoff/ltsa.toml` whole, then `citsam check-search` on its run folder, the confirming Monte Carlo with `citsam confirm`, and the energy floor study with `citsam floor` |
 | `make confirm` | Runs the confirming Monte Carlo of the built block and writes `doc/confirm.rst` |
 
 Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, the best verdict is SIGNOFF OPEN, and no release is cut.
@@ -151,6 +151,15 @@ With more than one worker, trials finish in an order that depends on their run t
 The first least-area study of 160 trials held the model sigma to 7.0 mV, and found no trial that meets every constraint. A second study of 103 trials minimized energy under every other constraint and found none that meets all but energy. `doc/search.rst` and `doc/attempts/search_energy.rst` report them, and `doc/attempts/energy.rst` records why the energy row is out of reach.
 
 The study ltsa-offset-bound of `doc/search_offset_bound.rst` ran 160 trials under the filters above, starting from the block of that time and the three trials nearest 400 ps of the earlier studies, whose sizes `sizing/starts/` holds. Four trials passed every filter and met decision_time, kickback and area. The least-area one, trial 158, passed its offset row in a scratch copy and the confirming run, and the block is built at it. In the run of `make test` at commit a765fa0, which rebuilt the block, its worst decision time is 381.1 ps at ss_hot, and `doc/confirm.rst` gives its confirming figures.
+
+## Energy floor study
+
+The energy row is out of reach together with the offset and decision_time rows, and `doc/attempts/energy.rst` gives the analysis. Its floor study runs the read bench at schematic level on the cells of `doc/studies/energy_floor.spice`, which `doc/studies/energy_floor.py` types from the kit's mismatch constants and `sizing/ltsa.toml`. The cells are the latch with every device at its least drawn size and the input pair at sigmas of 7, 8 and 9 mV, and the buffered attempt with a pair of output inverters.
+
+| Command | Does |
+|---|---|
+| `citsam floor` | Runs every cell of the study at the seven corners, one ngspice thread a deck, with the wiring of the buffered attempt estimated from `build/extracted/ltsa.spice`. It also runs its own deck on the extracted block and fails when that deck's decision time or energy differs by more than 1 % from the `signoff run` in `build/signoff/ltsa`, and it fails when the floor at tt and the hand calculation are a factor of 2 apart or when a committed cell is not what the script types now |
+| `make floor` | Runs the command that wrote `doc/attempts/energy_floor.rst` |
 
 ## Sign-off configuration
 
