@@ -255,3 +255,36 @@ and the least energy of a trial of that study that meets every other row and
 filter is 165.3 fJ. In the ``make test`` run of commit a765fa0, which rebuilt
 the block, the stretch row offset_pc07 reads 34.5 mV at tt, 125 C, so it stays
 missed.
+
+The floor of the topology
+-------------------------
+
+The floor study asks how little energy this topology can draw while it holds
+the offset bound, and whether buffering the outputs changes the answer. Its
+report follows. ``make floor`` wrote it at commit 79edd5d on the block of
+trial 158, and every figure in this section comes from that run.
+
+No sizing of this topology meets the offset, decision_time and energy rows
+together. With every device at its least drawn size, no wiring at all, and
+the input pair at the offset bound of 8.0 mV, the latch draws 70.8 to
+82.3 fJ with the bench's CLK-high time, over 80 fJ at ff, 125 C, and decides
+in 696 to 1472 ps, 1.7 to 3.7 times the 400 ps of the decision_time row.
+The hand calculation at tt gives 81.0 fJ against 74.8 fJ simulated, and
+shows where the floor comes from. The bitline terms take 58.5 fJ by hand and
+56.5 fJ simulated. Of these the 20 fF load alone is 28.8 fJ and the opposite
+latch gates, which the offset bound sizes, 19.0 fJ. The same latch with the
+generator's wiring estimate draws 100.6 fJ at ff, 125 C, with CLK high for
+3 ns and so with about 3 fJ of leakage that the bench's timing would not
+add. Only a smaller
+input pair brings the floor under 80 fJ at every corner (75.1 fJ at 9 mV),
+and that gives up the offset bound. Every lever that speeds the decision
+towards 400 ps adds energy, as the one-lever table shows, and the rebuilt
+block that meets the decision_time row draws 168.6 fJ. Output inverters move
+the load's charge from the bitline to vdd, but they add their own gates and
+crossover current and slow the decision. On the rebuilt block the fastest
+of the three sizes swept draws 178.6 fJ at ff, 125 C and takes 609.2 ps at
+ss, −40 C, against 155.7 fJ and 371.1 ps for the plain block under the same
+wiring estimate. On the floor latch every buffered size draws more than the
+plain one. The energy row therefore stays out of reach.
+
+.. include:: energy_floor.rst
