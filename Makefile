@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit confirm floor candidate range compare size signoff test clean
+.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet candidate range compare size signoff test clean
 
 all: signoff
 
@@ -67,6 +67,10 @@ fit: $(VENV)/installed $(BUILD)/ltsa.spice $(EXTRACTED)
 # the offset row of the last signoff run is printed beside the confirming figure
 confirm: $(VENV)/installed $(EXTRACTED)
 	$(VENV)/bin/python -m citsam confirm --offset-run build/signoff/ltsa --report doc/confirm.rst
+
+# from the run folder of the last signoff run, which must be a run of the files as they are
+datasheet: $(VENV)/installed
+	$(VENV)/bin/python -m citsam datasheet build/signoff/ltsa --out doc/datasheet.rst
 
 # the study's deck must repeat the read row of the last signoff run, as make test runs it
 floor: $(VENV)/installed $(EXTRACTED)
@@ -124,12 +128,15 @@ size: $(VENV)/installed
 signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
 	signoff run signoff/ltsa.toml
 
+# the tests marked signoff_run read the run folder, so they run after signoff
 test: $(VENV)/installed $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
-	$(VENV)/bin/python -m pytest -q
+	$(VENV)/bin/python -m pytest -q -m "not signoff_run"
 	$(MAKE) --no-print-directory check-layout
 	signoff run signoff/ltsa.toml
+	$(VENV)/bin/python -m pytest -q -m signoff_run
 	$(VENV)/bin/python -m citsam check-search sizing/ltsa.toml build/signoff/ltsa
-	$(VENV)/bin/python -m citsam confirm --offset-run build/signoff/ltsa
+	$(VENV)/bin/python -m citsam confirm --offset-run build/signoff/ltsa --report build/confirm.rst
+	$(VENV)/bin/python -m citsam datasheet build/signoff/ltsa --confirm build/confirm.rst --out build/datasheet.rst
 	$(VENV)/bin/python -m citsam floor
 
 clean:

@@ -138,6 +138,18 @@ def main(argv=None):
     floor_study.add_argument("--out", type=Path, default=Path("build/floor"))
     floor_study.add_argument("--report", type=Path, help="write the study's report in reStructuredText")
 
+    sheet = commands.add_parser("datasheet", help="write the datasheet from a signoff run, the fit report and the "
+                                                  "confirming report")
+    sheet.add_argument("run", type=Path, help="the run folder of signoff run, such as build/signoff/ltsa")
+    sheet.add_argument("--out", type=Path, required=True)
+    sheet.add_argument("--fit", type=Path, default=Path("doc/fit.rst"))
+    sheet.add_argument("--confirm", type=Path, default=Path("doc/confirm.rst"))
+    sheet.add_argument("--limits", type=Path, default=corners.LIMITS)
+    sheet.add_argument("--sizing", type=Path, default=Path("sizing/ltsa.toml"))
+    sheet.add_argument("--pending", type=Path, default=Path("signoff/pending"))
+    sheet.add_argument("--bench", type=Path, default=Path("benches/read.sp"))
+    sheet.add_argument("--model", type=Path, default=Path("verilog/ltsa.v"))
+
     bench = commands.add_parser("bench-fit", help="the fit bench that signoff runs for row 6")
     bench.add_argument("--cell", default="ltsa")
     bench.add_argument("--limits", type=Path, default=corners.LIMITS)
@@ -695,6 +707,21 @@ def _floor(arguments):
     return 0
 
 
+def _datasheet(arguments):
+    from citsam import agreement, datasheet
+
+    try:
+        worst = datasheet.generate(arguments)
+    except (datasheet.DatasheetError, agreement.AgreementError, *_failures()) as error:
+        print(f"datasheet: FAIL: {error}")
+        return 1
+    for entry in worst:
+        print(f"datasheet: {entry.row.name}: {entry.value.value:.4g} at {entry.value.where or '-'}, "
+              f"{datasheet.status_text(entry)}")
+    print(f"datasheet: wrote {arguments.out}")
+    return 0
+
+
 COMMANDS = {
     "sizing": _sizing,
     "check-layout": _check_layout,
@@ -707,4 +734,5 @@ COMMANDS = {
     "check-search": _check_search,
     "bench-fit": _bench_fit,
     "floor": _floor,
+    "datasheet": _datasheet,
 }

@@ -335,8 +335,12 @@ test or run is not built yet, the entry says so.
        ways in the flipped model too, so the flipped model passed.
      - The test uses the sample of largest offset magnitude among the offset
        row's 30 at tt, which must exceed 2 mV.
-     - Not built yet. The Verilog model is listed as ``citsam:handover`` in
-       ``signoff/pending``.
+     - Covered. ``tests/test_model.py`` takes the sample of largest offset
+       magnitude among the offset row's 30 at tt from the run folder of
+       ``make test``, which was sample 10 (seed 10) at −17.32 mV in the run
+       of commit 77e4403. Its own single-copy deck decides each way at its
+       trip point ± 1 mV, the model with that offset decides the same way,
+       and a copy of the model with the sign flipped must disagree.
    * - 21\. The offset bound ignored how the row's own samples read
      - high
      - On the block of trial 157, the offset row's 30 samples read a sigma

@@ -38,7 +38,7 @@ The project needs `signoff`, the sign-off command of this machine, and the kit's
 |---|---|
 | `make` | Builds the schematic netlist and the layout from source and runs `signoff run signoff/ltsa.toml` |
 | `make check-layout` | Runs the project's own layout checks on the built block |
-| `make test` | Sets up `.venv`, runs the tests with pytest, builds the block, runs `make check-layout`, then `signoff run signoff/ltsa.toml` whole, then `citsam check-search` on its run folder, the confirming Monte Carlo with `citsam confirm`, and the energy floor study with `citsam floor` |
+| `make test` | Sets up `.venv`, runs the tests with pytest, builds the block, runs `make check-layout`, then `signoff run signoff/ltsa.toml` whole, then the tests marked `signoff_run`, which read its run folder, `citsam check-search` on that folder, the confirming Monte Carlo with `citsam confirm`, `citsam datasheet` into `build/`, and the energy floor study with `citsam floor` |
 | `make confirm` | Runs the confirming Monte Carlo of the built block and writes `doc/confirm.rst` |
 
 Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, the best verdict is SIGNOFF OPEN, and no release is cut.
@@ -152,6 +152,17 @@ The first least-area study of 160 trials held the model sigma to 7.0 mV, and fou
 
 The study ltsa-offset-bound of `doc/search_offset_bound.rst` ran 160 trials under the filters above, starting from the block of that time and the three trials nearest 400 ps of the earlier studies, whose sizes `sizing/starts/` holds. Four trials passed every filter and met decision_time, kickback and area. The least-area one, trial 158, passed its offset row in a scratch copy and the confirming run, and the block is built at it. In the run of `make test` at commit a765fa0, which rebuilt the block, its worst decision time is 381.1 ps at ss_hot, and `doc/confirm.rst` gives its confirming figures.
 
+## Hand-over views
+
+The block is handed over as its schematic and symbol in `xschem/`, the LEF in `lef/`, the behavioural model `verilog/ltsa.v`, and the datasheet `doc/datasheet.rst` with its plot. The layout and the extracted netlist are built and not committed.
+
+The model is SystemVerilog for Icarus Verilog with `-g2012`. Its bitlines are real inputs in volts, and its power pins appear only with `USE_POWER_PINS` defined. At each rising edge of CLK with EN high it decides on (bl − blb) + OFFSET_MV / 1000 and drives the outputs TDEC_PS later. The datasheet lists the parameters and their defaults. `tests/test_model.py` runs it with iverilog and vvp. The tests marked `signoff_run` hold it against the transistor-level block in the run folder of `signoff run`. These are the read bench's five decisions at tt, and the offset row's sample with the largest offset at tt, which its own single-copy deck decides at its trip point ± 1 mV. A copy of the model with the sign of OFFSET_MV flipped must fail that second test.
+
+| Command | Does |
+|---|---|
+| `citsam datasheet RUN --out FILE` | Writes the datasheet and its plot from a `signoff run` folder, `doc/fit.rst` and `doc/confirm.rst`. It fails when the run's inputs have changed since, when a row is missing or unparsed in the run's spec table or report.json, when the worst decision time is not the one in the read bench's log, when the model's TDEC_PS is not that worst decision time, or when a report is missing |
+| `make datasheet` | Writes `doc/datasheet.rst` from the last run of `signoff run` |
+
 ## Energy floor study
 
 The energy row is out of reach together with the offset and decision_time rows, and `doc/attempts/energy.rst` gives the analysis. Its floor study runs the read bench at schematic level on the cells of `doc/studies/energy_floor.spice`, which `doc/studies/energy_floor.py` types from the kit's mismatch constants and `sizing/ltsa.toml`. The cells are the latch with every device at its least drawn size and the input pair at sigmas of 7, 8 and 9 mV, and the buffered attempt with a pair of output inverters.
@@ -188,5 +199,6 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | `lef/` | The committed LEF view |
 | `signoff/` | Configuration, locked limits copy, pending list |
 | `tests/` | pytest suites, `cases/` with the inputs written here, `fixtures/` with files taken from `signoff`'s runs, `faults/` with the planted faults |
-| `doc/` | Design review table, the fit, comparison, search and confirming reports, study decks, and `attempts/` with the record of the energy and decision-time attempts |
+| `verilog/` | The behavioural model |
+| `doc/` | Datasheet, design review table, the fit, comparison, search and confirming reports, study decks, and `attempts/` with the record of the energy and decision-time attempts |
 | `tests/layouts.py` | Draws the small layouts that the layout check's tests read, at test time |
