@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet candidate range compare size signoff test clean
+.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings candidate range compare size signoff test clean
 
 all: signoff
 
@@ -71,6 +71,11 @@ confirm: $(VENV)/installed $(EXTRACTED)
 # from the run folder of the last signoff run, which must be a run of the files as they are
 datasheet: $(VENV)/installed
 	$(VENV)/bin/python -m citsam datasheet build/signoff/ltsa --out doc/datasheet.rst
+
+# outside CI: the read and offset benches at the crossings, on the extracted block and on copies
+# of it with the wiring scaled
+crossings: $(VENV)/installed $(EXTRACTED)
+	$(VENV)/bin/python -m citsam crossings --report doc/crossings.rst
 
 # the study's deck must repeat the read row of the last signoff run, as make test runs it
 floor: $(VENV)/installed $(EXTRACTED)

@@ -150,6 +150,16 @@ def main(argv=None):
     sheet.add_argument("--bench", type=Path, default=Path("benches/read.sp"))
     sheet.add_argument("--model", type=Path, default=Path("verilog/ltsa.v"))
 
+    crossing = commands.add_parser("crossings", help="run the read and offset benches at the crossings and judge "
+                                                     "each case against the rows")
+    crossing.add_argument("--limits", type=Path, default=corners.LIMITS)
+    crossing.add_argument("--extracted", type=Path, default=Path("build/extracted/ltsa.spice"))
+    crossing.add_argument("--out", type=Path, default=Path("build/crossings"))
+    crossing.add_argument("--cores", type=int, default=os.cpu_count() or 1)
+    crossing.add_argument("--from-runs", action="store_true",
+                          help="judge the runs already in the output folder instead of simulating")
+    crossing.add_argument("--report", type=Path, help="write the study's report in reStructuredText")
+
     bench = commands.add_parser("bench-fit", help="the fit bench that signoff runs for row 6")
     bench.add_argument("--cell", default="ltsa")
     bench.add_argument("--limits", type=Path, default=corners.LIMITS)
@@ -722,6 +732,43 @@ def _datasheet(arguments):
     return 0
 
 
+def _crossings(arguments):
+    from citsam import agreement, crossings, datasheet, report
+
+    try:
+        specification = corners.load(arguments.limits)
+        found = crossings.cases()
+        corner_table = crossings.corner_table(specification)
+        unknown = sorted({case.corner for case in found} - set(corner_table))
+        if unknown:
+            raise crossings.CrossingError(f"{crossings.CONFIGURATION} defines no corner {', '.join(unknown)}")
+        elapsed = core_seconds = None
+        if not arguments.from_runs:
+            if not arguments.extracted.exists():
+                raise crossings.CrossingError(f"{arguments.extracted}: no extracted netlist; run make extract first")
+            elapsed, core_seconds = crossings.simulate(arguments.extracted, arguments.out, arguments.cores,
+                                                       specification)
+        judged = crossings.evaluate(arguments.out, found, specification)
+    except (crossings.CrossingError, datasheet.DatasheetError, agreement.AgreementError, *_failures()) as error:
+        print(f"crossings: FAIL: {error}")
+        return 1
+
+    for entry in judged:
+        figures = ", ".join(f"{name} {crossings.cell(entry.figures, name)}" for name in entry.case.rows)
+        verdict = "fails: " + "; ".join(entry.failures) if entry.failures else "holds"
+        print(f"crossings: {entry.case.name}: {figures}; {verdict}")
+    if arguments.report:
+        if elapsed is None:
+            print("crossings: FAIL: a report needs the runs of this command, not --from-runs")
+            return 1
+        crossings.write_report(arguments.report, judged, specification, corner_table,
+                               shlex.join(["citsam", *sys.argv[1:]]), report.commit(), elapsed, core_seconds)
+        print(f"crossings: wrote {arguments.report}")
+    for line in crossings.pending_lines(judged):
+        print(f"crossings: open item {line}")
+    return 0
+
+
 COMMANDS = {
     "sizing": _sizing,
     "check-layout": _check_layout,
@@ -735,4 +782,5 @@ COMMANDS = {
     "bench-fit": _bench_fit,
     "floor": _floor,
     "datasheet": _datasheet,
+    "crossings": _crossings,
 }

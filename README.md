@@ -172,6 +172,17 @@ The energy row is out of reach together with the offset and decision_time rows, 
 | `citsam floor` | Runs every cell of the study at the seven corners, one ngspice thread a deck, with the wiring of the buffered attempt estimated from `build/extracted/ltsa.spice`. It also runs its own deck on the extracted block and fails when that deck's decision time or energy differs by more than 1 % from the `signoff run` in `build/signoff/ltsa`, and it fails when the floor at tt and the hand calculation are a factor of 2 apart or when a committed cell is not what the script types now |
 | `make floor` | Runs the command that wrote `doc/attempts/energy_floor.rst` |
 
+## Crossing study
+
+Outside CI, `make crossings` runs the read and offset benches with `signoff sim` at the crossings of process, temperature, supply and wiring that the specification allows, and `doc/crossings.rst` reports each case against the rows. The configuration `signoff/crossings.toml` adds the crossing corners to those of the locked specification and is never the sign-off. Its `[vars]` entry `extracted` names the netlist, so that the two copies of the extracted block that `signoff/scale_wiring.py` writes, with every wiring capacitor scaled by 0.8 and 1.2, run in its place.
+
+| Command | Does |
+|---|---|
+| `citsam crossings` | Scales the wiring, runs the benches on the plain and the scaled netlists, and judges every case. It fails when a figure is missing without a failure printed by its bench, or when a scaled run repeats its plain corner. `--from-runs` judges the runs already in `build/crossings` |
+| `make crossings` | Runs the command that wrote `doc/crossings.rst` |
+
+A case fails where a row is missed or the block stops deciding, and each failing case is listed in `signoff/pending` as `citsam:crossings:CASE`. The energy row is out of reach at every corner, so a miss of that row alone fails no case.
+
 ## Sign-off configuration
 
 `signoff/ltsa.toml` includes `signoff/ltsa.limits.toml`, a byte-for-byte copy of the locked specification, and adds the library entry for the cell and the planted faults. `signoff/pending` lists every figure, cell and fault of the specification that is not met or not built yet, each with its reason.
