@@ -160,6 +160,21 @@ def main(argv=None):
                           help="judge the runs already in the output folder instead of simulating")
     crossing.add_argument("--report", type=Path, help="write the study's report in reStructuredText")
 
+    again = commands.add_parser("reseed", help="run the fit again on fresh seeds and check that b grows as the "
+                                               "precharge falls")
+    again.add_argument("--netlist", type=Path, default=Path("build/extracted/ltsa.spice"))
+    again.add_argument("--cell", default="ltsa")
+    again.add_argument("--limits", type=Path, default=corners.LIMITS)
+    again.add_argument("--samples", type=int, default=200)
+    again.add_argument("--seeds", default="1,11", help="the seed of the fit report, then the fresh seed")
+    again.add_argument("--fit-report", type=Path, default=Path("doc/fit.rst"),
+                       help="the report whose seeds the first set repeats")
+    again.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    again.add_argument("--out", type=Path, default=Path("build/reseed"))
+    again.add_argument("--from", dest="stored", nargs=2, type=Path, metavar=("FIRST", "FRESH"),
+                       help="judge two samples files that an earlier run wrote instead of simulating")
+    again.add_argument("--report", type=Path, help="write the report in reStructuredText with its plot beside it")
+
     bench = commands.add_parser("bench-fit", help="the fit bench that signoff runs for row 6")
     bench.add_argument("--cell", default="ltsa")
     bench.add_argument("--limits", type=Path, default=corners.LIMITS)
@@ -769,6 +784,65 @@ def _crossings(arguments):
     return 0
 
 
+def _reseed(arguments):
+    from citsam import datasheet, report, reseed
+
+    started = time.monotonic()
+    try:
+        specification = corners.load(arguments.limits)
+        names = list(specification.row("sigma_model").corners)
+        levels = specification.fit_levels()
+        try:
+            seeds = [int(seed) for seed in arguments.seeds.split(",")]
+        except ValueError:
+            raise reseed.ReseedError(f"cannot read the seeds {arguments.seeds!r}") from None
+        if len(seeds) != 2 or seeds[0] == seeds[1]:
+            raise reseed.ReseedError("name two different seeds, the fit report's and the fresh one")
+        sets, seconds = {}, 0.0
+        for seed, stored in zip(seeds, arguments.stored or (None, None)):
+            label = f"seed_{seed}"
+            if stored:
+                sets[label] = reseed.read_samples(stored, names, levels, arguments.samples)
+                continue
+            cell = netlist.read(arguments.netlist, arguments.cell)
+            found, spent = reseed.simulate(cell, specification, names, levels, arguments.samples, seed,
+                                           arguments.workers, arguments.out / label)
+            reseed.write_samples(arguments.out / label / "samples.csv", found)
+            sets[label] = reseed.read_samples(arguments.out / label / "samples.csv", names, levels,
+                                              arguments.samples)
+            seconds += spent
+        rows = datasheet.rst_table_rows(datasheet.report_text(arguments.fit_report, "fit report"),
+                                        datasheet.FIT_COLUMNS, arguments.fit_report)
+        reseed.same_as_report(sets[f"seed_{seeds[0]}"],
+                              [{**datasheet.numbers(row, datasheet.FIT_COLUMNS[1:], arguments.fit_report),
+                                "Corner": row["Corner"]} for row in rows])
+        fitted = {label: reseed.intervals(found) for label, found in sets.items()}
+        verdicts = {label: {name: reseed.growth({level: fitted[label][name][level][1] for level in levels})
+                            for name in names} for label in fitted}
+        fresh = f"seed_{seeds[1]}"
+        comparison = (reseed.normal_interval(*sets[fresh]["tt"][0.7]), fitted[fresh]["tt"][0.7])
+    except (reseed.ReseedError, datasheet.DatasheetError, *_failures()) as error:
+        print(f"reseed: FAIL: {error}")
+        return 1
+
+    for name in names:
+        b = "  ".join(f"{level:g}: " + ", ".join(f"{fitted[label][name][level][1].value:+.3f}" for label in fitted)
+                      for level in levels)
+        print(f"reseed: {name}: b {b}; fresh seeds {'hold' if not verdicts[fresh][name] else 'fail'}")
+    if arguments.report:
+        if arguments.stored:
+            print("reseed: FAIL: a report needs the runs of this command, not --from")
+            return 1
+        reseed.write_report(arguments.report, fitted, seeds, names, verdicts, comparison,
+                            shlex.join(["citsam", *sys.argv[1:]]), report.commit(), arguments.samples,
+                            (time.monotonic() - started, seconds))
+        print(f"reseed: wrote {arguments.report}")
+    for name in names:
+        if verdicts[fresh][name]:
+            print(f"reseed: open item citsam:fresh_seeds:{name} {'; '.join(verdicts[fresh][name])}")
+    return 0
+
+
 COMMANDS = {
     "sizing": _sizing,
     "check-layout": _check_layout,
@@ -783,4 +857,5 @@ COMMANDS = {
     "floor": _floor,
     "datasheet": _datasheet,
     "crossings": _crossings,
+    "reseed": _reseed,
 }
