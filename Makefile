@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings candidate range compare size signoff test clean
+.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean
 
 all: signoff
 
@@ -76,6 +76,10 @@ datasheet: $(VENV)/installed
 # of it with the wiring scaled
 crossings: $(VENV)/installed $(EXTRACTED)
 	$(VENV)/bin/python -m citsam crossings --report doc/crossings.rst
+
+# outside CI: every fit of doc/fit.rst again on seeds that no report used, beside the report's own
+fresh-seeds: $(VENV)/installed $(EXTRACTED)
+	$(VENV)/bin/python -m citsam reseed --report doc/fresh_seeds.rst
 
 # the study's deck must repeat the read row of the last signoff run, as make test runs it
 floor: $(VENV)/installed $(EXTRACTED)

@@ -327,8 +327,11 @@ test or run is not built yet, the entry says so.
      - The passive crossing runs copies of the extracted netlist with every
        wiring capacitor scaled by 0.8 and 1.2, at ss −40 C, ss 125 C and
        ff 125 C.
-     - Not built yet. The crossing study is listed as ``citsam:crossings``
-       in ``signoff/pending``.
+     - Covered. ``make crossings`` runs the scaled copies that
+       ``signoff/scale_wiring.py`` writes, and ``citsam crossings`` fails
+       when a scaled run repeats its plain corner. In ``doc/crossings.rst``
+       of commit f1ed764 the decision time at ss 125 C moves from 381.1 ps
+       to 372.8 ps at 0.8 and 389.3 ps at 1.2.
    * - 20\. The flipped-sign test of the Verilog model missed small offsets
      - low
      - At the trip point ± 1 mV, a sample with a 0.3 mV offset decides both

@@ -93,12 +93,16 @@ The samples come from a wide Monte Carlo deck. One ngspice process holds up to 2
 | `citsam compare` | Sets the Pelgrom area rule, the fitted model and the wide Monte Carlo side by side for two sizings, at each precharge level and corner asked for |
 | `make candidate CANDIDATE=FILE` | Draws, extracts and simulates another sizing file in a copy of the sources under `build/candidates/`, running DRC, LVS and every row there |
 | `make compare` | Builds the Pelgrom-only sizing of `tests/cases/sizing_pelgrom_only.toml` as a candidate and runs the command that wrote `doc/compare.rst`, after `make test` has run the block's own rows |
+| `citsam reseed` | Runs the fit twice, on the seeds of `doc/fit.rst` and on fresh ones, and checks that b grows as the precharge falls. `--from FIRST FRESH` judges two samples files that an earlier run wrote |
+| `make fresh-seeds` | Runs the command that wrote `doc/fresh_seeds.rst` |
 
 The fit bench draws 100 training samples and 50 fresh ones for each corner and seed, at all four precharge levels in one ngspice process for each deck. The training decks take seeds from 1000 times the seed that `signoff` gives, and the fresh decks from 500 above that. It prints `sigma_ratio_err_pct`, the sigma of the model's predictions on its training samples against their Monte Carlo sigma, and `sigma_err_pct`, the sigma that the model explains on the fresh samples, sqrt(max(0, var(sim) − var(sim − pred))), against theirs. Only the second sees the sign of b. It also prints a, b, c_mv, cc_n, cc_p, rms_error_mv and sigma_mc_mv.
 
 `doc/compare.rst` was written at commit 63f32f9 on the block of trial 157 of ltsa-least-area and has not been run again on the block of trial 158. Its Pelgrom-only sizing is sized for a sigma of 7.0 mV, not for the 8.0 mV bound of the search.
 
 `signoff` runs the bench once for each level, corner and seed, and may start the four levels of one corner and seed together. Each deck's thresholds and offsets are therefore stored under `build/cache/`, keyed by the SHA-256 of the deck text and `.spiceinit`, and a file lock on each key lets one run simulate a deck while the others go on to other decks or wait for it. Any change to the netlist, models, seed or control section gives a new key.
+
+The reference paper's claim, that b grows as the precharge falls, is tested again on fresh seeds outside CI. `citsam reseed` runs the wide Monte Carlo of the fit twice on the extracted block with the sample count of `doc/fit.rst`, once on that report's seeds and once on seeds that no committed report used. It fails when the first set does not repeat the report's a, b and c within their rounding. Each coefficient gets a 95 % percentile bootstrap interval. At a corner the check holds when b at 0.7 VDD lies wholly above b at 0.8 VDD and b at 0.8 VDD wholly above b at 0.9 VDD, and when b at 0.9 and 1.0 VDD overlap or b at 0.9 VDD lies wholly above. It is judged on the fresh seeds, and a corner that fails is listed in `signoff/pending` as `citsam:fresh_seeds:CORNER`.
 
 ## Sizing search
 
