@@ -270,8 +270,8 @@ the input pair at the offset bound of 8.0 mV, the latch draws 70.8 to
 82.3 fJ with the bench's CLK-high time, over 80 fJ at ff, 125 C, and decides
 in 696 to 1472 ps, 1.7 to 3.7 times the 400 ps of the decision_time row.
 The hand calculation at tt gives 81.0 fJ against 74.8 fJ simulated, and
-shows where the floor comes from. The bitline terms take 58.5 fJ by hand and
-56.5 fJ simulated. Of these the 20 fF load alone is 28.8 fJ and the opposite
+shows where the floor comes from. The bitline terms take 58.5 fJ in the hand
+calculation and 56.5 fJ in simulation. Of these the 20 fF load alone is 28.8 fJ and the opposite
 latch gates, which the offset bound sizes, 19.0 fJ. The same latch with the
 generator's wiring estimate draws 100.6 fJ at ff, 125 C, with CLK high for
 3 ns and so with about 3 fJ of leakage that the bench's timing would not
