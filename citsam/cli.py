@@ -761,8 +761,7 @@ def _crossings(arguments):
         if not arguments.from_runs:
             if not arguments.extracted.exists():
                 raise crossings.CrossingError(f"{arguments.extracted}: no extracted netlist; run make extract first")
-            elapsed, core_seconds = crossings.simulate(arguments.extracted, arguments.out, arguments.cores,
-                                                       specification)
+            elapsed, core_seconds = crossings.simulate(arguments.extracted, arguments.out, arguments.cores)
         judged = crossings.evaluate(arguments.out, found, specification)
     except (crossings.CrossingError, datasheet.DatasheetError, agreement.AgreementError, *_failures()) as error:
         print(f"crossings: FAIL: {error}")

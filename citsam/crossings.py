@@ -9,7 +9,6 @@ from citsam import datasheet
 
 CONFIGURATION = Path("signoff/crossings.toml")
 SCALER = Path("signoff/scale_wiring.py")
-FOLDER = Path("build/crossings")
 FACTORS = (0.8, 1.2)
 PASSIVE_CORNERS = ("ss_cold", "ss_hot", "ff_hot")
 ROWS = ("offset", "decision_time", "energy", "kickback")
@@ -184,7 +183,7 @@ def command(arguments, log, allowed=(0,)):
     return text
 
 
-def simulate(extracted, folder, cores, specification):
+def simulate(extracted, folder, cores):
     """Scale the wiring twice, then run both benches on the plain and the scaled netlists."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -44,7 +44,6 @@ INVERTER_LENGTH_UM = 0.15
 WIRED_NETS = ("bl", "blb", "outp", "outn", "clk", "en", "tail", "foot")
 
 CELLS = Path("doc/studies/energy_floor.spice")
-FOLDER = Path("build/floor")
 AGREEMENT_FACTOR = 2.0
 
 DEVICE_LINE = ("X{name} {nodes} sky130_fd_pr__{model} L={l:g} W={w:g} nf={nf} "
