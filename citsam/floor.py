@@ -426,27 +426,24 @@ def gate_f(device):
     return card.cox * device.w * device.l * 1e-12 + 2 * card.cgso * device.w * 1e-6
 
 
-def drain_f(device, volts):
-    """A drain's junction over a full swing: the area and the outer sidewall, and the edge along the gate."""
+def junction_f(device, volts, regions):
+    """The diffusions of one terminal over a swing: their area and outer sidewall, and the edge along
+    the gate."""
     card = CARDS[device.model]
-    drains = (device.fingers + 1) // 2
     finger = device.w / device.fingers
-    area = drains * finger * 0.29 * 1e-12
-    perimeter = 2 * drains * (finger + 0.29) * 1e-6
+    area = regions * finger * 0.29 * 1e-12
+    perimeter = 2 * regions * (finger + 0.29) * 1e-6
     edge = device.w * 1e-6
     return (card.cj * area * swing_factor(card.mj, card.pb, volts) + card.cjsw * (perimeter - edge)
             + card.cjswg * edge * swing_factor(card.mjswg, card.pbswg, volts))
+
+
+def drain_f(device, volts):
+    return junction_f(device, volts, (device.fingers + 1) // 2)
 
 
 def source_f(device, volts):
-    card = CARDS[device.model]
-    sources = (device.fingers + 2) // 2
-    finger = device.w / device.fingers
-    area = sources * finger * 0.29 * 1e-12
-    perimeter = 2 * sources * (finger + 0.29) * 1e-6
-    edge = device.w * 1e-6
-    return (card.cj * area * swing_factor(card.mj, card.pb, volts) + card.cjsw * (perimeter - edge)
-            + card.cjswg * edge * swing_factor(card.mjswg, card.pbswg, volts))
+    return junction_f(device, volts, (device.fingers + 2) // 2)
 
 
 @dataclass(frozen=True)
