@@ -29,6 +29,11 @@ def main(argv=None):
     symmetry.add_argument("netlist", type=Path)
     symmetry.add_argument("--cell", default="ltsa")
 
+    wires = commands.add_parser("resistance", help="the resistance from each net's root to its device terminals "
+                                                   "in an RC extracted netlist")
+    wires.add_argument("netlist", type=Path)
+    wires.add_argument("--cell", default="ltsa")
+
     fitting = commands.add_parser("fit", help="fit the offset to Diff(Vtn) and Diff(Vtp) by wide Monte Carlo")
     fitting.add_argument("--netlist", type=Path, default=Path("build/extracted/ltsa.spice"))
     fitting.add_argument("--cell", default="ltsa")
@@ -241,6 +246,23 @@ def _check_symmetry(arguments):
     print(f"check-symmetry: FAIL: outp and outn differ by {abs(difference):.3f} fF "
           f"(outp - outn = {difference:+.3f} fF), more than {limit:.3f} fF")
     return 1
+
+
+def _resistance(arguments):
+    from citsam import resistance
+
+    try:
+        cell = netlist.read(arguments.netlist, arguments.cell)
+        spreads = resistance.table(cell)
+    except (netlist.NetlistError, kit.KitError, resistance.ResistanceError) as error:
+        print(f"resistance: FAIL: {error}")
+        return 1
+    for entry in spreads:
+        pieces = "terminal piece" if entry.terminals == 1 else "terminal pieces"
+        print(f"{entry.net}: from the {entry.root}, {entry.terminals} {pieces}, {entry.least:.1f} to "
+              f"{entry.greatest:.1f} ohm, farthest {entry.farthest}")
+    print("resistance: pass")
+    return 0
 
 
 # the fit commands load NumPy, which the build steps do without
@@ -846,6 +868,7 @@ COMMANDS = {
     "sizing": _sizing,
     "check-layout": _check_layout,
     "check-symmetry": _check_symmetry,
+    "resistance": _resistance,
     "fit": _fit,
     "compare": _compare,
     "size": _size,

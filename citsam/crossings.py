@@ -270,7 +270,8 @@ def write_report(path, judged, specification, corners, command_text, commit, ela
         "which adds the crossing corners to those of the locked specification and is never the sign-off. The "
         "skewed corners sf and fs run at −40 C and 125 C, the supply runs 5 % low at ss −40 C and ff 125 C, and "
         "ff 125 C at 5 % high is held only against the energy and kickback rows. The passive crossing runs two "
-        "copies of the extracted netlist with every wiring capacitor scaled by 0.8 and 1.2, written by "
+        "copies of the extracted netlist with every wiring capacitor, and every wire resistor of an RC netlist, "
+        "scaled by 0.8 and 1.2, written by "
         "``signoff/scale_wiring.py``, at ss −40 C, ss 125 C and ff 125 C. The offset row takes its 30 fixed "
         "samples at Vpc = VDD at each corner, and the read rows the worse of the two measured cycles.",
         "",

@@ -214,8 +214,8 @@ def extracted_cell(path, name):
 
 
 def wiring(path):
-    """Each net's capacitance to every other net in an extracted netlist, in farads. Coupling to a
-    net that also switches is counted as if to ground."""
+    """Each net's capacitance to every other net in an extracted netlist, in farads, with the pieces
+    of an RC netlist's nets merged. Coupling to a net that also switches is counted as if to ground."""
     totals = {net: 0.0 for net in WIRED_NETS}
     count = 0
     for line in block_lines(path)[1:-1]:
@@ -230,8 +230,11 @@ def wiring(path):
             raise FloorError(f"{path}: {fields[0]} holds {fields[3]!r} where a capacitance belongs") from None
         if value < 0:
             raise FloorError(f"{path}: {fields[0]} is negative")
+        ends = {netlist.net_of(fields[1].lower()), netlist.net_of(fields[2].lower())}
+        if len(ends) == 1:
+            continue
         count += 1
-        for net in (fields[1].lower(), fields[2].lower()):
+        for net in ends:
             if net in totals:
                 totals[net] += value
     if not count:

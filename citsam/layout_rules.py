@@ -3,6 +3,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from citsam.netlist import net_of
+
 # sky130 GDS layers as (layer, datatype)
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -355,6 +357,9 @@ def check_symmetry(path, cell="ltsa"):
                 value = spice_value(value_text)
             except ValueError:
                 raise CheckError(f"{path}:{number}: cannot read the value {value_text!r} of {words[0]}") from None
+            # a capacitor on a piece of an RC net counts for the net, and one between two pieces of a
+            # net is no wiring to another net
+            first, second = net_of(first), net_of(second)
             nets.update((first, second))
             if first == second:
                 continue
@@ -363,7 +368,7 @@ def check_symmetry(path, cell="ltsa"):
                     totals[net] += value
                     counts[net] += 1
         else:
-            nets.update(words[1:])
+            nets.update(net_of(word) for word in words[1:])
     if not found:
         raise CheckError(f"{path}: the netlist has no .subckt {cell}")
     for net in ("outp", "outn"):

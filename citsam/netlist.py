@@ -1,3 +1,4 @@
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -5,6 +6,7 @@ from pathlib import Path
 from citsam import kit
 
 PORTS = ("bl", "blb", "outp", "outn", "clk", "en", "vdd", "vss")
+GROUND = "0"
 ROLES = ("N1", "N2", "P1", "P2")
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 TOKEN = re.compile(r"""(\S+?=(?:'[^']*'|"[^"]*"|\{[^}]*\}|\S+))|(\S+)""")
@@ -15,6 +17,11 @@ class NetlistError(ValueError):
     pass
 
 
+def net_of(node):
+    """The net that a node belongs to. An RC extraction splits a net into pieces named NET__*."""
+    return node.split("__", 1)[0]
+
+
 @dataclass(frozen=True)
 class Instance:
     name: str
@@ -23,6 +30,7 @@ class Instance:
     w: float
     l: float
     mult: float
+    pieces: tuple = ()
 
     @property
     def drain(self):
@@ -46,12 +54,21 @@ class Instance:
 
 
 @dataclass(frozen=True)
+class Resistor:
+    name: str
+    first: str
+    second: str
+    ohms: float
+
+
+@dataclass(frozen=True)
 class Cell:
     name: str
     ports: tuple
     instances: tuple
     text: str
     capacitors: int
+    resistors: tuple = ()
 
     @property
     def extracted(self):
@@ -114,18 +131,71 @@ def parse(text, cell, where="netlist"):
         raise NetlistError(f"{where}: .subckt {cell} has {len(ports)} ports where {len(PORTS)} "
                            f"({' '.join(PORTS)}) belong")
     instances = []
+    resistors = []
     capacitors = 0
+    nodes = set(ports)
     for line in lines[start + 1:]:
-        head = line.split()[0].lower()
+        fields = line.split()
+        head = fields[0].lower()
         if head == ".ends":
             break
         if head.startswith("c"):
             capacitors += 1
+            nodes.update(field.lower() for field in fields[1:3])
+        elif head.startswith("r"):
+            part = resistor(fields, where)
+            if part:
+                resistors.append(part)
         elif head.startswith("x"):
             instances.append(instance(line, where))
+            nodes.update(instances[-1].pieces)
     else:
         raise NetlistError(f"{where}: .subckt {cell} has no .ends")
-    return Cell(cell.lower(), ports, tuple(instances), text, capacitors)
+    for part in resistors:
+        nodes.update((part.first, part.second))
+    joined(nodes, resistors, where)
+    return Cell(cell.lower(), ports, tuple(instances), text, capacitors, tuple(resistors))
+
+
+def resistor(fields, where):
+    if len(fields) < 4:
+        raise NetlistError(f"{where}: cannot read the resistor {' '.join(fields)[:60]!r}")
+    name, first, second = (field.lower() for field in fields[:3])
+    try:
+        ohms = spice_number(fields[3])
+    except ValueError:
+        raise NetlistError(f"{where}: {name} holds {fields[3]!r} where a resistance belongs") from None
+    if not math.isfinite(ohms) or ohms <= 0:
+        raise NetlistError(f"{where}: {name} has a resistance of {fields[3]} that is not a positive number")
+    # signoff ties floating metal and an untied substrate to ground for ngspice's DC path, and
+    # such a card stays in the deck but is no wire of the cell
+    if GROUND in (first, second):
+        return None
+    if net_of(first) != net_of(second):
+        raise NetlistError(f"{where}: {name} joins two nets, {net_of(first)} and {net_of(second)}, where an "
+                           f"extracted wire joins pieces of one net")
+    return Resistor(name, first, second, ohms)
+
+
+def joined(nodes, resistors, where):
+    """Fails unless the resistors join the pieces of every split net into one."""
+    parent = {node: node for node in nodes}
+
+    def find(node):
+        while parent[node] != node:
+            parent[node] = parent[parent[node]]
+            node = parent[node]
+        return node
+
+    for part in resistors:
+        parent[find(part.first)] = find(part.second)
+    first = {}
+    for node in sorted(nodes):
+        net = net_of(node)
+        first.setdefault(net, node)
+        if find(node) != find(first[net]):
+            raise NetlistError(f"{where}: the net {net} is split into pieces that no resistor joins, "
+                               f"{node} among them")
 
 
 def instance(line, where):
@@ -138,9 +208,11 @@ def instance(line, where):
             parameters[key.lower()] = value
     if len(positional) < 3:
         raise NetlistError(f"{where}: cannot read the instance {line[:60]!r}")
-    name, nodes, model = positional[0].lower(), tuple(node.lower() for node in positional[1:-1]), positional[-1]
+    name, model = positional[0].lower(), positional[-1]
+    pieces = tuple(node.lower() for node in positional[1:-1])
+    nodes = tuple(net_of(node) for node in pieces)
     if not kit.short_model(model).startswith(("nfet", "pfet")):
-        return Instance(name, nodes, model.lower(), 0.0, 0.0, 1.0)
+        return Instance(name, nodes, model.lower(), 0.0, 0.0, 1.0, pieces)
     if len(nodes) != 4:
         raise NetlistError(f"{where}: {name} is a transistor with {len(nodes)} nodes")
     try:
@@ -151,7 +223,7 @@ def instance(line, where):
         raise NetlistError(f"{where}: {name} has no {error.args[0]}") from None
     except ValueError as error:
         raise NetlistError(f"{where}: {name} has a size {error} that is not a number") from None
-    return Instance(name, nodes, model.lower(), w, l, mult)
+    return Instance(name, nodes, model.lower(), w, l, mult, pieces)
 
 
 def input_devices(cell):

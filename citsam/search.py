@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -187,12 +188,45 @@ deck = "benches/read.sp"
 """
 
 LINKED = ("Makefile", "mag", "citsam", "benches")
+SIGNOFF_CONFIGURATION = Path("signoff/ltsa.toml")
+PARASITICS = ("c", "rc")
+
+
+def parasitics(root):
+    """The parasitics that the project's sign-off configuration extracts the cell with, "c" unless set."""
+    path = Path(root) / SIGNOFF_CONFIGURATION
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SearchError(f"{path}: cannot read the sign-off configuration ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SearchError(f"{path}: cannot read the sign-off configuration ({error})") from None
+    library = table.get("library", {})
+    entries = table.get("cell", [])
+    if not isinstance(library, dict) or not isinstance(entries, list) \
+            or not all(isinstance(entry, dict) for entry in entries):
+        raise SearchError(f"{path}: [library] must be a table and [[cell]] a list of tables")
+
+    # a [[cell]] entry of the cell overrides the library's setting
+    values = [entry["parasitics"] for entry in entries if entry.get("name") == "ltsa" and "parasitics" in entry]
+    if len(set(map(repr, values))) > 1:
+        raise SearchError(f"{path}: two [[cell]] entries of ltsa set parasitics")
+    value = values[0] if values else library.get("parasitics", "c")
+    if value not in PARASITICS:
+        raise SearchError(f'{path}: parasitics of ltsa is {value!r} where "c" or "rc" belongs')
+    return value
+
+
+def configuration(root):
+    """The trial's configuration, which extracts with the parasitics of the sign-off configuration."""
+    return CONFIGURATION + f'\n[[cell]]\nname = "ltsa"\nparasitics = "{parasitics(root)}"\n'
 
 
 def prepare(folder, root, text):
     """A run folder that holds one candidate as a project of its own, so that signoff's
     build/extracted and build/signoff stay apart from every other trial's."""
     folder = Path(folder)
+    trial_configuration = configuration(root)
     if folder.exists():
         shutil.rmtree(folder)
     for part in ("signoff", "sizing", "xschem"):
@@ -202,7 +236,7 @@ def prepare(folder, root, text):
     for name in ("ltsa.sym", "ltsa_sch.py"):
         (folder / "xschem" / name).symlink_to(root / "xschem" / name)
     shutil.copyfile(root / "signoff" / "ltsa.limits.toml", folder / "signoff" / "ltsa.limits.toml")
-    (folder / "signoff" / "ltsa.toml").write_text(CONFIGURATION)
+    (folder / "signoff" / "ltsa.toml").write_text(trial_configuration)
     (folder / "sizing" / "ltsa.toml").write_text(text)
     return folder
 
@@ -399,7 +433,10 @@ def evaluate(text, folder, root, specification, cores=4):
     started = time.monotonic()
     outcome = Outcome()
     try:
-        folder = prepare(folder, Path(root).resolve(), text)
+        try:
+            folder = prepare(folder, Path(root).resolve(), text)
+        except SearchError as error:
+            raise Infeasible("configuration", str(error)) from None
         try:
             chosen_sizing = sizing.load(folder / "sizing" / "ltsa.toml")
         except sizing.SizingError as error:
@@ -651,6 +688,8 @@ def run(search, storage, trials, workers, starts=(), source="an unrecorded commi
     remaining = trials - sum(trial.state != waiting for trial in study.trials)
     if remaining <= 0:
         return study
+    # a sign-off configuration that no trial can copy stops the search before its first trial
+    parasitics(search.root)
     if "seed" not in study.user_attrs:
         study.set_user_attr("seed", search.seed)
         study.set_user_attr("cores", workers * search.cores)

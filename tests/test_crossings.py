@@ -4,9 +4,11 @@ from pathlib import Path
 
 import pytest
 
-from citsam import corners, crossings
+from citsam import corners, crossings, netlist
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+RC_NETLIST = CASES / "ltsa_rc.spice"
 SPEC = corners.load(ROOT / "signoff" / "ltsa.limits.toml")
 SPEC_LOADER = importlib.util.spec_from_file_location("scale_wiring", ROOT / "signoff" / "scale_wiring.py")
 scale_wiring = importlib.util.module_from_spec(SPEC_LOADER)
@@ -26,8 +28,8 @@ cw2 clk vss 1.5f
 # the scaling script
 
 def test_every_capacitor_is_scaled_and_nothing_else_changes():
-    scaled, count = scale_wiring.scale(NETLIST, 1.2)
-    assert count == 3
+    scaled, capacitors, resistors = scale_wiring.scale(NETLIST, 1.2)
+    assert (capacitors, resistors) == (3, 0)
     before, after = NETLIST.splitlines(), scaled.splitlines()
     assert len(before) == len(after)
     for old, new in zip(before, after):
@@ -41,15 +43,40 @@ def test_every_capacitor_is_scaled_and_nothing_else_changes():
             assert new == old
 
 
+@pytest.mark.parametrize("factor", [0.8, 1.2])
+def test_every_resistor_of_an_rc_netlist_is_scaled_by_the_same_factor(factor):
+    text = RC_NETLIST.read_text()
+    scaled, capacitors, resistors = scale_wiring.scale(text, factor)
+    assert (capacitors, resistors) == (6, 21)
+    before, after = text.splitlines(), scaled.splitlines()
+    assert len(before) == len(after)
+    for old, new in zip(before, after):
+        if old[:1] in "cCrR":
+            name, a, b, value = old.split()
+            fields = new.split()
+            assert fields[:3] == [name, a, b]
+            assert float(fields[3]) == pytest.approx(netlist.spice_number(value) * factor, rel=1e-12)
+        else:
+            assert new == old
+    cell = netlist.parse(scaled, "ltsa")
+    assert cell.resistors[1].ohms == pytest.approx(200 * factor)
+
+
 def test_the_lower_factor_scales_down():
-    scaled, _ = scale_wiring.scale(NETLIST, 0.8)
+    scaled, _, _ = scale_wiring.scale(NETLIST, 0.8)
     assert "Cw1 outp outn 7.3108e-16" in scaled
 
 
 @pytest.mark.parametrize("card, message", [("Cw3 outp vss", "cannot read the capacitor card"),
                                            ("Cw3 outp vss 1f m=2", "cannot read the capacitor card"),
-                                           ("Cw3 outp vss one", "holds 'one'"),
-                                           ("Cw3 outp vss -1f", "is negative")])
+                                           ("Cw3 outp vss one", "holds 'one' where a capacitance belongs"),
+                                           ("Cw3 outp vss -1f", "is negative"),
+                                           ("Cw3 outp vss 1e999", "not a finite value"),
+                                           ("Rw3 outp outp__a", "cannot read the resistor card"),
+                                           ("Rw3 outp outp__a 20 tc1=0", "cannot read the resistor card"),
+                                           ("Rw3 outp outp__a 2x0", "holds '2x0' where a resistance belongs"),
+                                           ("Rw3 outp outp__a -20", "is negative"),
+                                           ("Rw3 outp outp__a 0", "is zero")])
 def test_a_garbled_card_fails(card, message):
     with pytest.raises(scale_wiring.ScaleError, match=message):
         scale_wiring.scale(NETLIST.replace(".ends", card + "\n.ends"), 1.2)
@@ -61,16 +88,34 @@ def test_a_netlist_without_capacitors_fails():
         scale_wiring.scale(text, 1.2)
 
 
-@pytest.mark.parametrize("factor", [0.0, -1.2, float("nan")])
+@pytest.mark.parametrize("factor", [0.0, -1.2, float("nan"), float("inf")])
 def test_a_factor_that_is_not_positive_fails(factor):
     with pytest.raises(scale_wiring.ScaleError, match="positive number"):
-        scale_wiring.scale(NETLIST, factor)
+        scale_wiring.scale(RC_NETLIST.read_text(), factor)
 
 
 def test_the_script_fails_on_a_missing_netlist(tmp_path, capsys):
     assert scale_wiring.main([str(tmp_path / "missing.spice"), "1.2", str(tmp_path / "out.spice")]) == 1
     assert "scale_wiring: FAIL:" in capsys.readouterr().out
     assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("factor", ["0", "-0.8"])
+def test_the_script_fails_on_a_factor_that_is_not_positive(tmp_path, capsys, factor):
+    assert scale_wiring.main([str(RC_NETLIST), factor, str(tmp_path / "out.spice")]) == 1
+    assert "must be a positive number" in capsys.readouterr().out
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_the_script_fails_on_a_garbled_resistor(tmp_path, capsys):
+    assert scale_wiring.main([str(CASES / "ltsa_rc_garbled_resistor.spice"), "1.2", str(tmp_path / "out.spice")]) == 1
+    assert "Rw5 holds '2x0' where a resistance belongs" in capsys.readouterr().out
+    assert not (tmp_path / "out.spice").exists()
+
+
+def test_the_script_says_what_it_scaled(tmp_path, capsys):
+    assert scale_wiring.main([str(RC_NETLIST), "1.2", str(tmp_path / "out.spice")]) == 0
+    assert "6 capacitors and 21 resistors" in capsys.readouterr().out
 
 
 # judging the cases

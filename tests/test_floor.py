@@ -136,6 +136,24 @@ def test_each_net_gets_every_capacitor_that_touches_it(tmp_path):
     assert wires["tail"] == 0.0
 
 
+def test_an_rc_netlist_is_summed_by_merged_net():
+    wires = floor.wiring(CASES / "ltsa_rc.spice")
+    assert wires["outp"] == pytest.approx(1.6e-15)
+    assert wires["outn"] == pytest.approx(1.6e-15)
+    assert wires["clk"] == pytest.approx(0.3e-15)
+    # the 0.5 fF between two pieces of tail is no wiring to another net
+    assert wires["tail"] == pytest.approx(0.25e-15)
+    assert wires["foot"] == 0.0
+
+
+def test_an_rc_netlist_with_capacitors_only_between_pieces_of_one_net_fails(tmp_path):
+    path = tmp_path / "ltsa.spice"
+    lines = (CASES / "ltsa_rc.spice").read_text().splitlines()
+    path.write_text("".join(line + "\n" for line in lines if not line.startswith("Cw") or line.startswith("Cw4 ")))
+    with pytest.raises(floor.FloorError, match="no wiring capacitor"):
+        floor.wiring(path)
+
+
 def test_a_garbled_capacitor_fails(tmp_path):
     path = tmp_path / "ltsa.spice"
     path.write_text(EXTRACTED.replace("2f", "two"))

@@ -168,6 +168,32 @@ def test_coupling_between_outputs_counts_on_both(tmp_path):
     assert result.totals["outn"] == pytest.approx(1.5e-15)
 
 
+@pytest.mark.parametrize("name, larger, passed", [
+    ("symmetry_rc_outp_larger_by_0.21.spice", "outp", False),
+    ("symmetry_rc_outn_larger_by_0.21.spice", "outn", False),
+    ("symmetry_rc_outp_larger_by_0.19.spice", "outp", True),
+    ("symmetry_rc_outn_larger_by_0.19.spice", "outn", True),
+])
+def test_an_rc_netlist_counts_every_piece_of_each_output(name, larger, passed):
+    result = symmetry_case(name)
+    assert result.passed == passed
+    assert round(abs(result.difference_ff), 6) == (0.19 if passed else 0.21)
+    assert (result.difference_ff > 0) == (larger == "outp")
+    assert result.counts == {"outp": 6, "outn": 5}
+
+
+def test_a_capacitor_between_two_pieces_of_one_output_is_skipped():
+    # counted, the 5 fF between two pieces of outp and the 3 fF between two of outn would part them by 2 fF
+    result = symmetry_case("symmetry_rc_outp_larger_by_0.19.spice")
+    assert result.totals["outp"] * 1e15 == pytest.approx(3.68)
+    assert result.totals["outn"] * 1e15 == pytest.approx(3.49)
+
+
+def test_an_output_with_capacitors_only_to_its_own_pieces_fails():
+    with pytest.raises(CheckError, match="no capacitor in ltsa touches outp"):
+        symmetry_case("symmetry_rc_outp_only_to_itself.spice")
+
+
 @pytest.mark.parametrize("name, message", [
     ("symmetry_empty.spice", "the netlist is empty"),
     ("symmetry_no_outp.spice", "the netlist has no net outp in ltsa"),

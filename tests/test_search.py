@@ -1,4 +1,6 @@
 import math
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -444,3 +446,73 @@ def test_a_scratch_copy_that_cannot_be_built_stops_the_choice_and_rejects_nothin
     with pytest.raises(search.SearchError, match="could not be built in a scratch copy"):
         search.confirmed_choice(study, found, ROWS, tmp_path, tmp_path, specification, 1, 7, 3)
     assert search.confirmations(study) == {}
+
+
+# the trial's configuration
+
+def project_root(tmp_path, configuration):
+    """A project root that holds only a sign-off configuration from the cases and the locked limits."""
+    root = tmp_path / "project"
+    (root / "signoff").mkdir(parents=True)
+    shutil.copyfile(CASES / configuration, root / "signoff" / "ltsa.toml")
+    shutil.copyfile(ROOT / "signoff" / "ltsa.limits.toml", root / "signoff" / "ltsa.limits.toml")
+    return root
+
+
+@pytest.mark.parametrize("configuration, expected", [
+    ("signoff_rc.toml", "rc"),
+    ("signoff_no_cell.toml", "c"),
+    ("signoff_library_rc.toml", "rc"),
+    ("signoff_other_cell_rc.toml", "c"),
+])
+def test_the_trial_extracts_with_the_parasitics_of_the_sign_off(tmp_path, configuration, expected):
+    root = project_root(tmp_path, configuration)
+    assert search.parasitics(root) == expected
+    folder = search.prepare(tmp_path / "trial", root, (CASES / "sizing_starting.toml").read_text())
+    written = tomllib.loads((folder / "signoff" / "ltsa.toml").read_text())
+    assert written["cell"] == [{"name": "ltsa", "parasitics": expected}]
+    assert written["library"]["cells"] == ["ltsa"]
+    assert [bench["name"] for bench in written["bench"]] == ["read"]
+
+
+def test_the_trial_configuration_is_valid_for_signoff(tmp_path):
+    assert shutil.which("signoff"), "signoff is not on the path"
+    folder = search.prepare(tmp_path / "trial", project_root(tmp_path, "signoff_rc.toml"),
+                            (CASES / "sizing_starting.toml").read_text())
+    result = subprocess.run(["signoff", "validate", "signoff/ltsa.toml"], cwd=folder, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "valid" in result.stdout
+
+
+@pytest.mark.parametrize("configuration, message", [
+    ("signoff_garbled.toml", "cannot read the sign-off configuration"),
+    ("signoff_parasitics_lc.toml", "parasitics of ltsa is 'lc' where \"c\" or \"rc\" belongs"),
+    ("signoff_two_parasitics.toml", "two \\[\\[cell\\]\\] entries of ltsa set parasitics"),
+])
+def test_an_unusable_sign_off_configuration_fails_the_trial_setup(tmp_path, configuration, message):
+    root = project_root(tmp_path, configuration)
+    with pytest.raises(search.SearchError, match=message):
+        search.prepare(tmp_path / "trial", root, (CASES / "sizing_starting.toml").read_text())
+    assert not (tmp_path / "trial").exists()
+    outcome = search.evaluate((CASES / "sizing_starting.toml").read_text(), tmp_path / "trial", root,
+                              corners.load(ROOT / corners.LIMITS))
+    assert outcome.reason.startswith("configuration: ")
+    assert str(root / "signoff" / "ltsa.toml") in outcome.reason
+
+
+def test_a_missing_sign_off_configuration_fails_the_trial_setup(tmp_path):
+    root = project_root(tmp_path, "signoff_rc.toml")
+    (root / "signoff" / "ltsa.toml").unlink()
+    with pytest.raises(search.SearchError, match="ltsa.toml: cannot read the sign-off configuration"):
+        search.prepare(tmp_path / "trial", root, (CASES / "sizing_starting.toml").read_text())
+
+
+def test_a_garbled_sign_off_configuration_stops_the_search_before_a_trial(tmp_path):
+    specification = corners.load(ROOT / corners.LIMITS)
+    root = project_root(tmp_path, "signoff_garbled.toml")
+    finder = search.Search("test", 1, root, tmp_path / "runs", specification, 1)
+    storage = f"sqlite:///{tmp_path / 'study.db'}"
+    with pytest.raises(search.SearchError, match="cannot read the sign-off configuration"):
+        search.run(finder, storage, 1, 1)
+    assert not search.open_study("test", storage, 1, create=True).trials
