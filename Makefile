@@ -124,15 +124,14 @@ compare: $(VENV)/installed $(EXTRACTED)
 
 # The study is kept in build/search/study.db, so a second run with the same count only reads it.
 # A chosen trial is written over sizing/ltsa.toml, and the schematic must then be typed again.
-# The study tries the block and the nearest trials of the two earlier studies first.
-STUDY = ltsa-offset-bound
-TRIALS = 160
+# The study tries the block of the mended layout and two of its sizings with a wider foot first.
+STUDY = ltsa-rc
+TRIALS = 100
 CONFIRM = 5
-STARTS = sizing/starts/least_area_157.toml sizing/starts/least_area_103.toml sizing/starts/least_energy_96.toml \
-	sizing/starts/least_energy_99.toml
+STARTS = sizing/starts_rc/mended_158.toml sizing/starts_rc/foot_9_10.toml sizing/starts_rc/foot_10_10.toml
 size: $(VENV)/installed
 	$(VENV)/bin/python -m citsam size --study $(STUDY) --trials $(TRIALS) --workers 2 --cores 4 \
-		$(foreach start,$(STARTS),--start $(start)) --confirm $(CONFIRM) --report doc/search_offset_bound.rst $(SIZE_OPTIONS)
+		$(foreach start,$(STARTS),--start $(start)) --confirm $(CONFIRM) --report doc/search_rc.rst $(SIZE_OPTIONS)
 
 signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
 	signoff run signoff/ltsa.toml

@@ -34,6 +34,7 @@ VIEWS = (
     ("Behavioural model", "verilog/ltsa.v", "SystemVerilog for Icarus Verilog with -g2012"),
     ("Datasheet", "doc/datasheet.rst", "this file, with its plot doc/datasheet.png"),
 )
+EXTRACTION = {"rc": "with its wire resistance and capacitance", "c": "with its wiring capacitance alone"}
 FIT_COLUMNS = ("Corner", "Vpc (VDD)", "a", "b", "c (mV)", "cc_n", "cc_p")
 CONFIRM_COLUMNS = ("Corner", "Mean (mV)", "Sigma (mV)", "Upper sigma (mV)", "Figure (mV)", "Probability")
 
@@ -327,7 +328,7 @@ class Sources:
     confirm: tuple
 
 
-def write(path, sources, specification, chosen, worst, figures, fit, confirmed, pending, clock, model):
+def write(path, sources, specification, chosen, worst, figures, fit, confirmed, pending, clock, model, parasitics):
     path = Path(path)
     names = list(specification.row("decision_time").corners)
     at = specification.row("decision_time").at
@@ -361,8 +362,8 @@ def write(path, sources, specification, chosen, worst, figures, fit, confirmed, 
         "P3 and P4 copy the bitlines onto the latch outputs. When CLK rises, the pass devices turn off, the foot "
         "device N3 turns on, and the cross-coupled input pair N1 and N2 with the loads P1 and P2 regenerates the "
         "difference into a full-swing decision. EN gates the second foot device N4. The input pair is sized for "
-        "the offset row by its measured mismatch sensitivity, and every row below holds on the extracted netlist "
-        f"of the layout. The sizes come from ``{chosen.path}``.",
+        "the offset row by its measured mismatch sensitivity, and every row below holds on the netlist extracted "
+        f"from the layout {EXTRACTION[parasitics]}. The sizes come from ``{chosen.path}``.",
         "",
     ]
     lines += rst([("Device", "Role", "Model", "W / L (um)", "Fingers")] +
@@ -372,7 +373,8 @@ def write(path, sources, specification, chosen, worst, figures, fit, confirmed, 
     lines += rst([("Port", "Direction", "Function")] + list(PORTS))
     lines += [
         "", "Operating conditions", "--------------------", "",
-        "Every row of the specification holds at each of these corners on the extracted netlist.", "",
+        "Every row of the specification holds at each of these corners on the netlist extracted "
+        f"{EXTRACTION[parasitics]}.", "",
     ]
     lines += rst([
         ("Condition", "Value"),
@@ -453,6 +455,10 @@ def write(path, sources, specification, chosen, worst, figures, fit, confirmed, 
 def generate(arguments):
     from citsam import corners, report, sizing
 
+    try:
+        parasitics = search.parasitics(Path.cwd())
+    except search.SearchError as error:
+        raise DatasheetError(str(error)) from None
     specification = corners.load(arguments.limits)
     chosen = sizing.load(arguments.sizing)
     run_report = read_report(arguments.run)
@@ -478,5 +484,5 @@ def generate(arguments):
     sources = Sources(arguments.run, report.commit(), shlex.join(["citsam", *sys.argv[1:]]), fit_source,
                       confirm_source)
     write(arguments.out, sources, specification, chosen, worst, figures, fit, confirmed,
-          pending_rows(arguments.pending), bench_clock(arguments.bench), model)
+          pending_rows(arguments.pending), bench_clock(arguments.bench), model, parasitics)
     return worst

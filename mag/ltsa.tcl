@@ -20,10 +20,7 @@ array set rule {
     ring_width      0.29
     ring_gap        0.3
     well_tap        0.18
-    well_ndiff      0.5
     diff_space      0.27
-    implant_diff    0.125
-    implant_space   0.38
     metal_space     0.14
     bus_half        0.115
     power_half      0.15
@@ -32,10 +29,6 @@ array set rule {
 # internal units of 5 nm
 proc grid {value} {
     return "[expr {round($value * 200)}]i"
-}
-
-proc snap {value} {
-    return [expr {round($value * 200) / 200.0}]
 }
 
 proc draw {layer x0 y0 x1 y1} {
@@ -113,24 +106,10 @@ proc contact_x {x length left right} {
     return [expr {$x + $length / 2.0}]
 }
 
-# contact centres of a row that fet_row would draw from x0, without drawing it
-proc row_contacts {x0 gates} {
-    set x $x0
-    set previous 0
-    set centres {}
-    foreach gate [concat $gates [list {0 0}]] {
-        lassign $gate gate_length width
-        set length [region_length $previous $width]
-        lappend centres [contact_x $x $length $previous $width]
-        set x [expr {$x + $length + $gate_length}]
-        set previous $width
-    }
-    return $centres
-}
-
 # One diffusion with its gates, centred on yc. Gates are {length width} pairs. Draws a contact
-# with its li strip in every region, and returns the gate edges, the contact centres and the end.
-proc fet_row {fet diff contact x0 yc gates} {
+# with its li strip in every region, half as tall in the regions listed in halved, and returns
+# the gate edges, the contact centres and the end.
+proc fet_row {fet diff contact x0 yc gates {halved {}}} {
     set count [llength $gates]
     set x $x0
     set edges {}
@@ -153,6 +132,9 @@ proc fet_row {fet diff contact x0 yc gates} {
 
         set cx [contact_x $x $length $left $right]
         set half [expr {$narrow / 2.0 - $::rule(diff_contact)}]
+        if {$i in $halved} {
+            set half [expr {max($::rule(contact) / 2.0, $half / 2.0)}]
+        }
         draw $contact [expr {$cx - 0.085}] [expr {$yc - $half}] [expr {$cx + 0.085}] [expr {$yc + $half}]
         strip $cx [expr {$yc - $half - $::rule(li_contact)}] [expr {$yc + $half + $::rule(li_contact)}]
         lappend centres $cx
@@ -241,6 +223,31 @@ proc finger {device} {
     return [list $sizing($device.l) [expr {double($sizing($device.w)) / $sizing($device.fingers)}]]
 }
 
+# metal1 over a region's li strip, with mcon cuts along the whole contact
+proc bar {x y0 y1} {
+    draw mcon [expr {$x - 0.085}] $y0 [expr {$x + 0.085}] $y1
+    draw metal1 [expr {$x - 0.115}] [expr {$y0 - 0.06}] [expr {$x + 0.115}] [expr {$y1 + 0.06}]
+}
+
+# half the contact height of region i of a row
+proc region_reach {gates i} {
+    set count [llength $gates]
+    set left [expr {$i > 0 ? [lindex [lindex $gates [expr {$i - 1}]] 1] : 0}]
+    set right [expr {$i < $count ? [lindex [lindex $gates $i] 1] : 0}]
+    set narrow [expr {$left == 0 ? $right : ($right == 0 ? $left : min($left, $right))}]
+    return [expr {$narrow / 2.0 - $::rule(diff_contact)}]
+}
+
+# least contact reach of the regions of one net in a row
+proc least_reach {regions net} {
+    set least inf
+    foreach region $regions {
+        lassign $region name x reach
+        if {$name eq $net} { set least [expr {min($least, $reach)}] }
+    }
+    return $least
+}
+
 drc off
 cellname rename (UNNAMED) ltsa
 
@@ -287,14 +294,12 @@ set pring_top [expr {$input_top + $n_zone + $rule(ring_width)}]
 # The clock runs between a vss line on the p+ ring and a vdd line on the n+ ring, so that it
 # couples to neither output bus. The gap leaves metal1 spacing around its via pads.
 set clk_y [expr {$pring_top + 0.24}]
-set well_bottom [expr {$pring_top + 0.3}]
-set pmos_bottom [expr {$well_bottom + $rule(well_tap) + $rule(ring_width) + $p_zone}]
-set pmos_top [expr {$pmos_bottom + $pmos_width}]
-set pmos_y [expr {($pmos_bottom + $pmos_top) / 2.0}]
-set well_top [expr {$pmos_top + $p_zone + $rule(ring_width) + $rule(well_tap)}]
 
-# input pair
-lassign [fet_row nfetlvt ndiff ndc $input_x $input_y $input_gates] in_edges in_contacts in_end
+# Input pair. The tail regions beside the dummies carry one finger's current, and every other
+# tail region two, so their contacts are half as tall to give each finger the same source
+# resistance.
+lassign [fet_row nfetlvt ndiff ndc $input_x $input_y $input_gates [list 1 [expr {[llength $input_gates] - 1}]]] \
+    in_edges in_contacts in_end
 set gate_count [llength $input_gates]
 set last_gate [expr {$gate_count - 1}]
 set n2_first [expr {1 + $half_n1}]
@@ -336,17 +341,23 @@ for {set i 0} {$i <= $gate_count} {incr i} {
 }
 
 # Each dummy's gate is tied to tail, its own drain and source, so that LVS drops it as a shorted
-# device. A gate on vss would leave a real gate capacitance between vss and tail.
-foreach {index neighbour level sign} [list \
-        0 1 $n_top_level 1 \
-        $last_gate [expr {$gate_count - 1}] $n_bottom_level -1] {
+# device. A gate on vss would leave a real gate capacitance between vss and tail. The outer region
+# of each dummy reaches tail only through the dummy's gate: Magic's resistance extraction joins
+# both sides of a shorted dummy, and a contact of its own there would feed the outermost finger's
+# source in parallel with its own contact, at one end of the row only.
+foreach {index inner outer level sign} [list \
+        0 1 0 $n_top_level 1 \
+        $last_gate [expr {$gate_count - 1}] $gate_count $n_bottom_level -1] {
     set x [gate_centre $in_edges $index]
-    set tail_x [lindex $in_contacts $neighbour]
-    gate_extension $in_edges $input_gates $input_y $index $level $sign
-    poly_contact $x $level
-    set far [expr {$tail_x + ($tail_x > $x ? 0.085 : -0.085)}]
-    draw li $x [expr {$level - 0.085}] $far [expr {$level + 0.085}]
-    strip $tail_x $input_y $level
+    set other [expr {$sign > 0 ? $n_bottom_level : $n_top_level}]
+    foreach {region tie side} [list $inner $level $sign $outer $other [expr {-$sign}]] {
+        set tail_x [lindex $in_contacts $region]
+        gate_extension $in_edges $input_gates $input_y $index $tie $side
+        poly_contact $x $tie
+        set far [expr {$tail_x + ($tail_x > $x ? 0.085 : -0.085)}]
+        draw li $x [expr {$tie - 0.085}] $far [expr {$tie + 0.085}]
+        strip $tail_x $input_y $tie
+    }
 }
 set ring_inner_top [expr {$input_top + $n_zone}]
 set ring_inner_bottom [expr {$input_bottom - $n_zone}]
@@ -356,120 +367,157 @@ set pring_x0 [expr {$input_x - $rule(ring_gap)}]
 set pring_x1 [expr {$in_end + $rule(ring_gap)}]
 ring psd psc $pring_x0 $ring_inner_bottom $pring_x1 $ring_inner_top
 
-# tail bus through the middle of the row
-for {set i 0} {$i <= $gate_count} {incr i} {
+# tail bus through the middle of the row, past the dummies' outer regions
+for {set i 1} {$i < $gate_count} {incr i} {
     if {[lindex $in_nets $i] eq "tail"} {
         mcon_at [lindex $in_contacts $i] $input_y
     }
 }
 
-# foot devices beside the ring: foot N3 tail N3 foot, then N4 between foot and vss
+# Foot row beside the ring and the well, tail N3 foot N4 vss N4 foot N3 tail for each pair of
+# pairs. Every foot region then lies between an N3 and an N4 finger, so that the decision current
+# crosses no foot wire. Spare N4 fingers stand round the first vss region and spare N3 fingers at
+# the right end, each pair with a foot region of its own.
+proc foot_order {n3 n4} {
+    set pairs [expr {min($n3, $n4)}]
+    set order [list tail]
+    for {set i 0} {$i < $pairs / 2} {incr i} {
+        lappend order N3 foot N4 vss N4 foot N3 tail
+    }
+    set spare [list]
+    for {set i 0} {$i < ($n4 - $pairs) / 2} {incr i} {
+        lappend spare N4 foot N4 vss
+    }
+    set first [lsearch $order vss]
+    set order [concat [lrange $order 0 $first] $spare [lrange $order [expr {$first + 1}] end]]
+    for {set i 0} {$i < ($n3 - $pairs) / 2} {incr i} {
+        lappend order N3 foot N3 tail
+    }
+    return $order
+}
+
+set foot_sequence [foot_order $sizing(N3.fingers) $sizing(N4.fingers)]
 set foot_gates {}
-for {set i 0} {$i < $sizing(N3.fingers)} {incr i} { lappend foot_gates [finger N3] }
-for {set i 0} {$i < $sizing(N4.fingers)} {incr i} { lappend foot_gates [finger N4] }
+set foot_nets {}
+set foot_kinds {}
+foreach {net kind} $foot_sequence {
+    lappend foot_nets $net
+    if {$kind ne ""} {
+        lappend foot_gates [finger $kind]
+        lappend foot_kinds $kind
+    }
+}
 set foot_width [expr {max([lindex [finger N3] 1], [lindex [finger N4] 1])}]
-set foot_x [expr {$pring_x1 + $rule(ring_width) + $rule(well_ndiff)}]
-set foot_floor [expr {$rule(ring_width) + $rule(pc_ndiff) + 0.35}]
-set foot_bottom [expr {max($foot_floor, $clk_y - $rule(pc_ndiff) - $rule(contact) / 2.0 - $foot_width)}]
-
-# The tail bus reaches the N3 drains on metal1 at input_y, under the foot bus, so a narrow foot
-# row comes down until the two buses keep their spacing. Its poly contacts then sit below the
-# clock line, and the clock bar over N3 stretches down to them.
-set foot_bottom [expr {min($foot_bottom, $input_y - $rule(power_half) - $rule(metal_space) - $rule(bus_half) + $rule(pc_ndiff) + $rule(contact) / 2.0)}]
-
-# Where the foot row's nsdm comes sideways within the implant spacing of the n+ ring's, the row
-# keeps that spacing below the ring, or beside it if it is too wide to fit below. Magic would
-# otherwise bridge the two nsdm corners round the p+ ring's psdm and leave a neck narrower than
-# nsdm.2 allows.
-set nring_right [expr {$pmos_x + $pmos_length + $ring_span}]
-set nring_bottom [expr {$well_bottom + $rule(well_tap)}]
-set implant_reach [expr {2 * $rule(implant_diff) + $rule(implant_space)}]
-if {$foot_x - $nring_right < $implant_reach} {
-    set below [expr {$nring_bottom - $implant_reach - $foot_width}]
-    if {$below >= $foot_floor} {
-        set foot_bottom [expr {min($foot_bottom, $below)}]
-    } else {
-        set foot_x [expr {$nring_right + $implant_reach}]
-    }
-}
-
-# The clk and en pins rise on metal2 from the last N3 and N4 contacts to the top edge. Where the
-# foot row sits below the n+ ring they cross the pmos row, so the row moves right until both pins
-# keep metal2 spacing past the blb column. A pin left between the outn riser and blb would short
-# to either, or load outn alone.
-set pmos_right_contacts [row_contacts [expr {$pmos_x + $left_length + $rule(diff_space)}] $right_gates]
-set outn_riser_x [lindex $pmos_right_contacts $sizing(P2.fingers)]
-set pitch [expr {0.26 + $rule(metal_space)}]
-set band_left [snap [expr {$outn_riser_x - $pitch}]]
-set band_right [snap [expr {[lindex $pmos_right_contacts end] + $pitch}]]
-set foot_contacts [row_contacts $foot_x $foot_gates]
-set pin_offsets [list \
-        [expr {[lindex $foot_contacts [expr {$sizing(N3.fingers) - 1}]] - $foot_x}] \
-        [expr {[lindex $foot_contacts end-1] - $foot_x}]]
-
-# The outn bus below the input pair runs out to the outn riser. Where the foot bus comes down
-# within metal1 spacing of its via there, the foot bus starts past that via.
-set bus_offset [expr {[lindex $foot_contacts 0] - 0.145 - $foot_x}]
-set bus_gap [expr {abs([contact_level $foot_bottom -1 $rule(pc_ndiff)] - $n_bottom_level) - $rule(bus_half) - 0.13}]
-set via_right [snap [expr {$outn_riser_x + 0.16 + $rule(metal_space)}]]
-
-set moved 1
-while {$moved} {
-    set moved 0
-    foreach offset $pin_offsets {
-        set x [snap [expr {$foot_x + $offset}]]
-        if {$x > $band_left && $x < $band_right} {
-            set foot_x [expr {$foot_x + $band_right - $x}]
-            set moved 1
-        }
-    }
-    set x [snap [expr {$foot_x + $bus_offset}]]
-    if {$bus_gap < $rule(metal_space) && $x < $via_right} {
-        set foot_x [expr {$foot_x + $via_right - $x}]
-        set moved 1
-    }
-}
-
+set well_x1 [expr {$pmos_x + $pmos_length + $rule(ring_gap) + $rule(ring_width) + $rule(well_tap)}]
+# the clock rises in the gap between the foot row and the rings, clear of the vss shield line
+set foot_gap [expr {max($pring_x1 + $rule(ring_width), $well_x1)}]
+set foot_x [expr {$foot_gap + 0.55}]
+set foot_bottom [expr {$rule(ring_width) + $rule(pc_ndiff) + 0.35}]
 set foot_top [expr {$foot_bottom + $foot_width}]
 set foot_y [expr {($foot_bottom + $foot_top) / 2.0}]
 lassign [fet_row nfetlvt ndiff ndc $foot_x $foot_y $foot_gates] foot_edges foot_contacts foot_end
-set n3_last [expr {$sizing(N3.fingers) - 1}]
-set n4_first [expr {$n3_last + 1}]
-set n4_last [expr {[llength $foot_gates] - 1}]
-set foot_level [contact_level $foot_top 1 $rule(pc_ndiff)]
-set foot_bus_level [contact_level $foot_bottom -1 $rule(pc_ndiff)]
-strap $foot_edges $foot_gates $foot_y 0 $n3_last $foot_top 1 $rule(pc_ndiff)
-strap $foot_edges $foot_gates $foot_y $n4_first $n4_last $foot_top 1 $rule(pc_ndiff)
-
-# foot regions: even regions are foot, odd ones tail under N3 and vss under N4
-set clk_pcs {}
-set en_pcs {}
-for {set i 0} {$i <= [llength $foot_gates]} {incr i} {
-    set x [lindex $foot_contacts $i]
-    if {$i % 2 == 0} {
-        strip $x $foot_bus_level $foot_y
-        mcon_at $x $foot_bus_level
-    } elseif {$i <= $n3_last} {
-        # drain strip out to the tail bus
-        strip $x $input_y $foot_y
-        mcon_at $x $input_y
-        poly_contact $x $foot_level
-        lappend clk_pcs $x
-    } else {
-        strip $x [expr {$rule(ring_width) / 2.0}] $foot_y
-        poly_contact $x $foot_level
-        lappend en_pcs $x
-    }
-}
-set foot_left [lindex $foot_contacts 0]
-set foot_right [lindex $foot_contacts end]
-wire metal1 [expr {$foot_left - 0.145}] $foot_bus_level [expr {$foot_right + 0.145}] $foot_bus_level $rule(bus_half)
 set cell_right [expr {$foot_end + 0.35}]
 
-# tail bus from the input row to the N3 drains
+# every region on metal; vss runs down to the rail
+set count [llength $foot_gates]
+set foot_regions {}
+for {set i 0} {$i <= $count} {incr i} {
+    set x [lindex $foot_contacts $i]
+    set reach [region_reach $foot_gates $i]
+    bar $x [expr {$foot_y - $reach}] [expr {$foot_y + $reach}]
+    if {[lindex $foot_nets $i] eq "vss"} {
+        strip $x [expr {$rule(ring_width) / 2.0}] $foot_y
+        draw metal1 [expr {$x - 0.115}] 0.03 [expr {$x + 0.115}] $foot_y
+    }
+    lappend foot_regions [list [lindex $foot_nets $i] $x $reach]
+}
+
+# The tail and foot regions join on metal2 across the row. The tail link runs at the height of
+# the tail bus where every tail bar reaches it, and the foot link 0.46 um above it, or below it
+# where that leaves the foot bars.
+set tail_reach [least_reach $foot_regions tail]
+set foot_reach [least_reach $foot_regions foot]
+set tail_link_y [expr {min(max($input_y, $foot_y - $tail_reach + 0.13), $foot_y + $tail_reach - 0.13)}]
+set foot_link_y [expr {$tail_link_y + 0.46}]
+if {$foot_link_y > $foot_y + $foot_reach - 0.07 && $tail_link_y - 0.46 > $foot_y - $foot_reach + 0.07} {
+    set foot_link_y [expr {$tail_link_y - 0.46}]
+}
+
+# N3 gates take their contacts just above their own diffusion, so that a short N3 beside a tall
+# N4 keeps a short poly run. The clock joins them on metal2 over the taller regions, clear of the
+# links and of the tail bus. N4 takes the enable on metal1 above every region.
+set foot_clk_level [expr {max([contact_level [expr {$foot_y + [lindex [finger N3] 1] / 2.0}] 1 $rule(pc_ndiff)], \
+    max($tail_link_y, $foot_link_y) + 0.46, $input_y + $rule(power_half) + $rule(metal_space) + 0.13)}]
+set foot_en_level [expr {max([contact_level $foot_top 1 $rule(pc_ndiff)], $foot_clk_level + 0.5)}]
+
+set clk_pcs {}
+set en_pcs {}
+set first 0
+for {set i 1} {$i <= $count} {incr i} {
+    if {$i < $count && [lindex $foot_kinds $i] eq [lindex $foot_kinds $first]} {
+        continue
+    }
+    set last [expr {$i - 1}]
+    if {[lindex $foot_kinds $first] eq "N3"} {
+        set level $foot_clk_level
+    } else {
+        set level $foot_en_level
+    }
+
+    # the contact sits on a region inside the group, or on the row's end beside a lone gate
+    if {$last > $first} {
+        set region [expr {$first + 1}]
+    } elseif {$first == 0} {
+        set region 0
+    } else {
+        set region $count
+    }
+    set x [lindex $foot_contacts $region]
+    set x0 [expr {min([lindex [lindex $foot_edges $first] 0], $x - 0.135)}]
+    set x1 [expr {max([lindex [lindex $foot_edges $last] 1], $x + 0.135)}]
+    draw poly $x0 [expr {$level - 0.165}] $x1 [expr {$level + 0.165}]
+    for {set gate $first} {$gate <= $last} {incr gate} {
+        gate_extension $foot_edges $foot_gates $foot_y $gate $level 1
+    }
+    poly_contact $x $level
+    if {$level == $foot_clk_level} {
+        lappend clk_pcs $x
+    } else {
+        lappend en_pcs $x
+    }
+    set first $i
+}
+
+foreach {net y} [list tail $tail_link_y foot $foot_link_y] {
+    set xs {}
+    foreach region $foot_regions {
+        lassign $region name x reach
+        if {$name eq $net} { lappend xs $x }
+    }
+    foreach x $xs {
+        draw metal1 [expr {$x - 0.115}] [expr {min($y, $foot_y)}] [expr {$x + 0.115}] [expr {max($y, $foot_y)}]
+        via_at $x $y
+    }
+    wire metal2 [expr {[lindex $xs 0] - 0.13}] $y [expr {[lindex $xs end] + 0.13}] $y 0.13
+}
+
+# tail bus from the input row to the first tail region, whose bar reaches down to it
 set tail_left [lindex $in_contacts 0]
-set tail_right [lindex $clk_pcs end]
-wire metal1 [expr {$tail_left - 0.145}] $input_y [expr {$tail_right + 0.145}] $input_y $rule(power_half)
+set tail_right [lindex $foot_contacts 0]
+wire metal1 [expr {$tail_left - 0.145}] $input_y $tail_right $input_y $rule(power_half)
+draw metal1 [expr {$tail_right - 0.16}] [expr {min($input_y - 0.15, $tail_link_y - 0.13)}] \
+    [expr {$tail_right + 0.16}] [expr {max($input_y + 0.15, $tail_link_y + 0.13)}]
+
+# The well sits just above the clock line, and higher where a tall foot row needs the room
+# under the vdd rail for its enable bar.
+set well_bottom [expr {$pring_top + 0.3}]
+set well_height [expr {2 * ($rule(well_tap) + $rule(ring_width) + $p_zone) + $pmos_width}]
+set rail_floor [expr {$foot_en_level + 0.13 + $rule(metal_space) + $rule(bus_half) + $rule(well_tap) + $rule(ring_width) / 2.0}]
+set well_bottom [expr {max($well_bottom, $rail_floor - $well_height)}]
+set pmos_bottom [expr {$well_bottom + $rule(well_tap) + $rule(ring_width) + $p_zone}]
+set pmos_top [expr {$pmos_bottom + $pmos_width}]
+set pmos_y [expr {($pmos_bottom + $pmos_top) / 2.0}]
+set well_top [expr {$pmos_top + $p_zone + $rule(ring_width) + $rule(well_tap)}]
 
 # pmos row
 lassign [fet_row pfetlvt pdiff pdc $pmos_x $pmos_y $left_gates] pl_edges pl_contacts pl_end
@@ -499,6 +547,8 @@ for {set i 1} {$i < [llength $pl_contacts]} {incr i} {
         poly_contact $x $p_bottom_level
         lappend pmos_outn $x
         strip $x $pmos_y [expr {$p_ring_inner_top + 0.1}]
+        set reach [region_reach $left_gates $i]
+        bar $x [expr {$pmos_y - $reach}] [expr {$pmos_y + $reach}]
         lappend vdd_strips $x
     }
 }
@@ -511,6 +561,8 @@ for {set i 0} {$i < [llength $pr_contacts] - 1} {incr i} {
         poly_contact $x $p_top_level
         lappend pmos_outp $x
         strip $x [expr {$p_ring_inner_bottom - 0.1}] $pmos_y
+        set reach [region_reach $right_gates $i]
+        bar $x [expr {$pmos_y - $reach}] [expr {$pmos_y + $reach}]
         lappend vdd_strips $x
     }
 }
@@ -585,25 +637,17 @@ foreach x [list $x_bl $x_blb] {
     wire metal2 $x $clk_y $x $clk_level 0.13
     via_at $x $clk_y
 }
-# the clock pin rises over N3, well away from the outn riser
-set clk_pin_x [lindex $clk_pcs end]
-set clk_join_x [snap [expr {($well_x1 + [lindex $clk_pcs 0]) / 2.0}]]
-
-# Where the clk pin's via pad or the bar over N3 comes within metal1 spacing of the blb clock via,
-# the bar runs on over that via, so that the clock line has no notch between the two.
-set clk_edge [expr {min($clk_pin_x - 0.16, [lindex $clk_pcs 0] - 0.185)}]
-if {$clk_edge > $x_blb - 0.16 && $clk_edge < $x_blb + 0.16 + $rule(metal_space)} {
-    set clk_join_x [expr {min($clk_join_x, $x_blb)}]
+# the clock line turns up between the well and the foot row to the bar over the N3 contacts
+set clk_turn_x [expr {$foot_gap + $rule(metal_space) + 0.13}]
+wire metal1 [expr {$x_bl - 0.16}] $clk_y [expr {$clk_turn_x + 0.115}] $clk_y $rule(bus_half)
+wire metal1 $clk_turn_x [expr {$clk_y - 0.115}] $clk_turn_x [expr {$foot_clk_level + 0.13}] $rule(bus_half)
+wire metal1 [expr {$clk_turn_x - 0.115}] $foot_clk_level [expr {[lindex $clk_pcs 0] + 0.16}] $foot_clk_level 0.13
+foreach x $clk_pcs {
+    mcon_at $x $foot_clk_level
+    via_at $x $foot_clk_level
 }
-
-wire metal1 [expr {$x_bl - 0.16}] $clk_y $clk_join_x $clk_y $rule(bus_half)
-draw metal1 [expr {$clk_join_x - 0.16}] [expr {$clk_y - 0.13}] \
-    [expr {[lindex $clk_pcs end] + 0.185}] [expr {max($clk_y, $foot_level) + 0.13}]
-# A lowered foot row takes the bar down over the N3 contacts alone. Dropped from the join, it
-# would run across the vss shield line where the pmos row is the narrower.
-draw metal1 [expr {[lindex $clk_pcs 0] - 0.185}] [expr {min($clk_y, $foot_level) - 0.13}] \
-    [expr {[lindex $clk_pcs end] + 0.185}] [expr {$clk_y + 0.13}]
-foreach x $clk_pcs { mcon_at $x $foot_level }
+wire metal2 [lindex $clk_pcs 0] $foot_clk_level [lindex $clk_pcs end] $foot_clk_level 0.13
+set clk_pin_x [lindex $clk_pcs end]
 
 # shield lines on the facing sides of the two rings
 set shield_vss [expr {$pring_top - $rule(ring_width) / 2.0}]
@@ -617,9 +661,10 @@ foreach {y x0 x1} [list \
     }
 }
 
-# enable bar over the N4 gates
-foreach x $en_pcs { pad $x $foot_level }
-wire metal1 [expr {[lindex $en_pcs 0] - 0.145}] $foot_level [expr {[lindex $en_pcs end] + 0.145}] $foot_level $rule(bus_half)
+# enable bar over the N4 contacts
+foreach x $en_pcs { mcon_at $x $foot_en_level }
+wire metal1 [expr {[lindex $en_pcs 0] - 0.145}] $foot_en_level [expr {[lindex $en_pcs end] + 0.145}] $foot_en_level \
+    $rule(bus_half)
 
 # substrate tap and vss rail along the bottom edge
 set bottom_x0 [expr {$pring_x0 - $rule(ring_width)}]
@@ -646,7 +691,7 @@ for {set x [expr {$nring_x0 - $rule(ring_width) / 2.0}]} {$x < $nring_x1 + $rule
 
 # inputs leave at the top edge on metal2
 set en_pin_x [lindex $en_pcs end]
-foreach {x y} [list $x_bl $p_top_level $x_blb $p_top_level $clk_pin_x $clk_y $en_pin_x $foot_level] {
+foreach {x y} [list $x_bl $p_top_level $x_blb $p_top_level $clk_pin_x $foot_clk_level $en_pin_x $foot_en_level] {
     via_at $x $y
     wire metal2 $x $y $x $well_top 0.13
 }

@@ -1,6 +1,7 @@
 import csv
 import hashlib
 import json
+import re
 import types
 from pathlib import Path
 
@@ -81,7 +82,7 @@ def make_run(folder, lines=None, figures=None, inputs=None):
 def arguments(tmp_path, run, **changes):
     (tmp_path / "fit.rst").write_text(FIT)
     (tmp_path / "confirm.rst").write_text(confirm_text())
-    model = (ROOT / "verilog" / "ltsa.v").read_text().replace("TDEC_PS = 381.1", "TDEC_PS = 300.0")
+    model = re.sub(r"TDEC_PS = [0-9.]+", "TDEC_PS = 300.0", (ROOT / "verilog" / "ltsa.v").read_text())
     (tmp_path / "ltsa.v").write_text(model)
     values = dict(run=run, out=tmp_path / "sheet" / "datasheet.rst", fit=tmp_path / "fit.rst",
                   confirm=tmp_path / "confirm.rst", limits=ROOT / "signoff" / "ltsa.limits.toml",

@@ -1,8 +1,10 @@
+import re
 from pathlib import Path
 
 import pytest
 
-from citsam import netlist, resistance
+from citsam import kit, netlist, resistance
+from citsam import sizing as sizing_file
 from citsam.cli import main
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -130,3 +132,41 @@ def test_the_command_fails_on_a_netlist_it_cannot_use(capsys, name, message):
     last = capsys.readouterr().out.splitlines()[-1]
     assert last.startswith("resistance: FAIL: ")
     assert message in last
+
+
+def magic_extraction_values():
+    """Per cut contact resistance and li sheet resistance, in ohms, from the kit's Magic extraction
+    rules. The first value of each belongs to the default variant, which signoff extracts with."""
+    text = (kit.root() / "libs.tech" / "magic" / "sky130A.tech").read_text()
+    rules = text[text.index("\nextract"):]
+    values = {}
+    for name, pattern in (("pdc", r"^\s*contact\s+pdc,\S*\s+(\d+)"), ("mcon", r"^\s*contact\s+mcon\s+(\d+)"),
+                          ("via", r"^\s*contact\s+m2c\s+(\d+)"), ("li", r"^\s*resist\s+\(allli\)/locali\s+(\d+)")):
+        match = re.search(pattern, rules, re.MULTILINE)
+        assert match, f"the kit's Magic extraction rules have no {name} resistance"
+        values[name] = int(match.group(1)) / 1000
+    return values
+
+
+@pytest.mark.signoff_run
+def test_the_bitline_resistance_agrees_with_a_hand_calculation():
+    cell = netlist.read(Path("build/extracted/ltsa.spice"))
+    assert cell.resistors, "build/extracted/ltsa.spice holds no resistor, so it is not an RC extraction"
+    chosen = sizing_file.load(Path("sizing/ltsa.toml"))
+    kit_ohms = magic_extraction_values()
+
+    # The generator's bl pad sits one poly contact zone above the widest pmos finger, and a li
+    # strip runs from it down over P3's source contact. The current spreads over the cuts, so the
+    # li counts to the middle of the contact.
+    p3 = chosen["P3"].finger_width
+    widest = max(chosen[name].finger_width for name in ("P1", "P2", "P3", "P4"))
+    contact = p3 - 2 * 0.06
+    cuts = int((contact + 0.17) // 0.34)
+    li_um = widest / 2 + 0.235 + 0.085
+    hand = kit_ohms["via"] + kit_ohms["mcon"] + kit_ohms["li"] * li_um / 0.17 + kit_ohms["pdc"] / cuts
+
+    sources = [piece for piece, device, role in resistance.terminals(cell, "bl") if role in ("source", "drain")]
+    assert len(sources) == 1
+    extracted = resistance.effective(cell, "bl", {"bl"}, sources)[sources[0]]
+    print(f"bl to P3: {extracted:.1f} ohm extracted, {hand:.1f} ohm by hand ({cuts} cuts, {li_um:.2f} um of li)")
+    assert 1 / 1.5 < hand / extracted < 1.5

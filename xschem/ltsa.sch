@@ -129,7 +129,7 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 60 0 0 {name=N3
-W=5.86
+W=10
 L=0.15
 nf=2
 mult=1
@@ -143,9 +143,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 180 0 0 {name=N4
-W=8.88
+W=10
 L=0.15
-nf=4
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -39,13 +39,13 @@ fingers = 1
 
 [N3]
 model = "nfet_01v8_lvt"
-w = 12
+w = 20
 l = 0.3
 fingers = 4
 
 [N4]
 model = "nfet_01v8_lvt"
-w = 18
+w = 30
 l = 0.3
 fingers = 6
 

@@ -39,13 +39,13 @@ fingers = 1
 
 [N3]
 model = "nfet_01v8_lvt"
-w = 6
+w = 10
 l = 0.15
 fingers = 2
 
 [N4]
 model = "nfet_01v8_lvt"
-w = 6
+w = 10
 l = 0.15
 fingers = 2
 
