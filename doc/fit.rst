@@ -1,49 +1,49 @@
 Sensitivity fit
 ===============
 
-This report was written by ``citsam fit --corners all --samples 200 --checks --report doc/fit.rst`` at commit 0425cad. Do not edit it. Run the command again.
+This report was written by ``citsam fit --corners all --samples 200 --checks --report doc/fit.rst`` at commit 4d632db. Do not edit it. Run the command again.
 
 The wide Monte Carlo ran 200 samples of cell ``ltsa`` from ``build/extracted/ltsa.spice``, in decks of up to 25 copies with seeds from 1000, at each corner and precharge level below. Each sample's offset was found by bisection on V(bl) − V(blb), and its thresholds were read at the operating point of the sampling state. The fit is offset = a·Diff(Vtn) + b·Diff(Vtp) + c on those samples.
 
 Fit
 ---
 
-======= ========= ===== ====== ====== ===== ===== ============== ==================== ====================
-Corner  Vpc (VDD) a     b      c (mV) cc_n  cc_p  rms error (mV) sigma predicted (mV) sigma simulated (mV)
-======= ========= ===== ====== ====== ===== ===== ============== ==================== ====================
-tt      0.7       0.699 0.431  -0.73  0.702 0.677 1.08           8.10                 8.17
-tt      0.8       0.925 0.087  -1.03  0.985 0.152 0.73           7.93                 7.96
-tt      0.9       0.989 0.001  -1.09  0.995 0.014 0.85           8.38                 8.42
-tt      1         0.981 -0.001 -1.06  0.995 0.011 0.82           8.31                 8.35
-tt_cold 0.7       0.894 0.155  -1.14  0.960 0.263 0.80           7.85                 7.89
-tt_cold 0.8       0.986 0.020  -1.24  0.993 0.044 0.93           8.36                 8.42
-tt_cold 0.9       0.993 0.009  -1.22  0.994 0.027 0.88           8.41                 8.46
-tt_cold 1         0.990 0.009  -1.18  0.995 0.027 0.85           8.39                 8.43
-tt_hot  0.7       0.560 0.684  -0.54  0.402 0.863 1.94           9.92                 10.11
-tt_hot  0.8       0.757 0.338  -0.80  0.814 0.563 0.39           7.76                 7.77
-tt_hot  0.9       0.928 0.088  -0.99  0.986 0.152 0.66           7.95                 7.98
-tt_hot  1         0.936 -0.006 -0.97  0.996 0.003 0.71           7.93                 7.96
-ss_cold 0.7       0.945 0.057  -1.28  0.987 0.106 1.05           8.05                 8.12
-ss_cold 0.8       0.981 0.013  -1.27  0.993 0.034 0.99           8.32                 8.38
-ss_cold 0.9       0.983 0.010  -1.24  0.994 0.029 0.89           8.33                 8.38
-ss_cold 1         0.982 0.010  -1.20  0.995 0.030 0.85           8.32                 8.37
-ss_hot  0.7       0.573 0.601  -0.57  0.485 0.833 1.79           9.17                 9.35
-ss_hot  0.8       0.813 0.211  -0.90  0.924 0.377 0.49           7.44                 7.45
-ss_hot  0.9       0.946 0.030  -1.03  0.994 0.062 0.78           8.03                 8.07
-ss_hot  1         0.937 -0.003 -0.99  0.995 0.009 0.77           7.94                 7.97
-ff_cold 0.7       0.776 0.351  -0.87  0.804 0.556 0.76           7.91                 7.95
-ff_cold 0.8       0.989 0.043  -1.17  0.993 0.075 0.81           8.40                 8.44
-ff_cold 0.9       1.021 -0.003 -1.20  0.995 0.008 0.85           8.65                 8.69
-ff_cold 1         1.012 -0.000 -1.16  0.995 0.013 0.83           8.58                 8.62
-ff_hot  0.7       0.695 0.662  -0.69  0.499 0.803 1.77           10.14                10.30
-ff_hot  0.8       0.825 0.390  -0.86  0.795 0.576 0.41           8.54                 8.55
-ff_hot  0.9       0.961 0.153  -1.00  0.968 0.238 0.52           8.38                 8.40
-ff_hot  1         0.972 -0.001 -0.98  0.997 0.013 0.65           8.24                 8.26
-======= ========= ===== ====== ====== ===== ===== ============== ==================== ====================
+======= ========= ===== ====== ====== ===== ====== ============== ==================== ====================
+Corner  Vpc (VDD) a     b      c (mV) cc_n  cc_p   rms error (mV) sigma predicted (mV) sigma simulated (mV)
+======= ========= ===== ====== ====== ===== ====== ============== ==================== ====================
+tt      0.7       0.677 0.439  -0.16  0.646 0.706  1.10           7.68                 7.76
+tt      0.8       0.911 0.086  0.05   0.983 0.133  0.74           7.31                 7.35
+tt      0.9       0.982 -0.004 0.06   0.993 -0.022 0.92           7.81                 7.87
+tt      1         0.978 -0.008 0.03   0.993 -0.028 0.89           7.78                 7.83
+tt_cold 0.7       0.875 0.152  -0.16  0.955 0.253  0.76           7.19                 7.23
+tt_cold 0.8       0.976 0.012  -0.07  0.992 0.005  0.99           7.76                 7.83
+tt_cold 0.9       0.987 0.001  -0.10  0.993 -0.012 0.95           7.85                 7.91
+tt_cold 1         0.988 0.002  -0.16  0.993 -0.012 0.91           7.85                 7.91
+tt_hot  0.7       0.533 0.703  -0.28  0.320 0.883  1.98           9.78                 9.98
+tt_hot  0.8       0.742 0.347  -0.10  0.776 0.588  0.38           7.30                 7.31
+tt_hot  0.9       0.918 0.089  -0.07  0.983 0.137  0.67           7.37                 7.40
+tt_hot  1         0.932 -0.009 -0.08  0.995 -0.032 0.76           7.41                 7.45
+ss_cold 0.7       0.924 0.048  -0.19  0.987 0.068  1.04           7.36                 7.43
+ss_cold 0.8       0.969 0.003  -0.06  0.991 -0.009 1.03           7.71                 7.78
+ss_cold 0.9       0.977 0.002  -0.05  0.992 -0.012 0.96           7.77                 7.83
+ss_cold 1         0.979 0.002  -0.08  0.993 -0.011 0.92           7.78                 7.84
+ss_hot  0.7       0.551 0.613  -0.24  0.415 0.853  1.86           8.94                 9.13
+ss_hot  0.8       0.801 0.212  0.05   0.911 0.380  0.46           6.89                 6.91
+ss_hot  0.9       0.938 0.026  0.13   0.993 0.030  0.81           7.46                 7.51
+ss_hot  1         0.934 -0.008 0.15   0.994 -0.029 0.82           7.43                 7.48
+ff_cold 0.7       0.752 0.361  -0.27  0.760 0.586  0.77           7.40                 7.44
+ff_cold 0.8       0.976 0.043  -0.22  0.991 0.051  0.85           7.77                 7.82
+ff_cold 0.9       1.017 -0.009 -0.30  0.993 -0.030 0.94           8.09                 8.14
+ff_cold 1         1.014 -0.007 -0.41  0.993 -0.027 0.93           8.06                 8.11
+ff_hot  0.7       0.669 0.684  -0.36  0.417 0.831  1.76           9.91                 10.07
+ff_hot  0.8       0.809 0.405  -0.28  0.749 0.606  0.40           8.09                 8.10
+ff_hot  0.9       0.952 0.160  -0.36  0.960 0.238  0.55           7.79                 7.81
+ff_hot  1         0.976 -0.002 -0.41  0.996 -0.018 0.70           7.76                 7.80
+======= ========= ===== ====== ====== ===== ====== ============== ==================== ====================
 
 The sigma predicted is the sigma of the model's predictions on the samples it was fitted to. The rms error is that of the offset against the model.
 
-b grows at every step as Vpc falls at tt, tt_hot, ss_hot, ff_hot. b does not grow at tt_cold from 1 to 0.9 VDD (b 0.009 then 0.009); at ss_cold from 1 to 0.9 VDD (b 0.010 then 0.010); at ff_cold from 1 to 0.9 VDD (b -0.000 then -0.003).
+b grows at every step as Vpc falls at tt, tt_hot, ss_hot, ff_hot. b does not grow at tt_cold from 1 to 0.9 VDD (b 0.002 then 0.001); at ss_cold from 1 to 0.9 VDD (b 0.002 then 0.002); at ff_cold from 1 to 0.9 VDD (b -0.007 then -0.009).
 
 Offset row
 ----------
@@ -53,13 +53,13 @@ The offset row judges \|mean\| + 3 sigma of 30 samples against 30 mV. Taking the
 ======= ========= ========== =================================
 Corner  Mean (mV) Sigma (mV) Probability of failing row offset
 ======= ========= ========== =================================
-tt      -0.96     8.35       0.1401
-tt_cold -1.09     8.43       0.1632
-tt_hot  -0.88     7.96       0.0687
-ss_cold -1.11     8.37       0.1485
-ss_hot  -0.90     7.97       0.0709
-ff_cold -1.06     8.62       0.2080
-ff_hot  -0.88     8.26       0.1184
+tt      -0.46     7.83       0.0466
+tt_cold -0.65     7.91       0.0578
+tt_hot  -0.55     7.45       0.0173
+ss_cold -0.57     7.84       0.0485
+ss_hot  -0.32     7.48       0.0177
+ff_cold -0.92     8.11       0.0936
+ff_hot  -0.90     7.80       0.0489
 ======= ========= ========== =================================
 
 Plots
@@ -67,11 +67,11 @@ Plots
 
 .. figure:: fit/scatter_tt.png
 
-   Offset against Diff(Vtn) and Diff(Vtp) at tt, made by citsam fit --corners all --samples 200 --checks --report doc/fit.rst at commit 0425cad.
+   Offset against Diff(Vtn) and Diff(Vtp) at tt, made by citsam fit --corners all --samples 200 --checks --report doc/fit.rst at commit 4d632db.
 
 .. figure:: fit/correlation.png
 
-   Correlation of the offset with each term against Vpc, made by citsam fit --corners all --samples 200 --checks --report doc/fit.rst at commit 0425cad.
+   Correlation of the offset with each term against Vpc, made by citsam fit --corners all --samples 200 --checks --report doc/fit.rst at commit 4d632db.
 
 Second simulations
 ------------------
@@ -81,28 +81,28 @@ These ran in the same command at tt. For the finite differences, one deck held t
 ========= ======== =============== ======== ===============
 Vpc (VDD) a fitted a by difference b fitted b by difference
 ========= ======== =============== ======== ===============
-0.7       0.699    0.678           0.431    0.407
-0.8       0.925    0.926           0.087    0.077
-0.9       0.989    0.992           0.001    -0.005
-1         0.981    0.981           -0.001   -0.006
+0.7       0.677    0.666           0.439    0.417
+0.8       0.911    0.917           0.086    0.083
+0.9       0.982    0.988           -0.004   -0.001
+1         0.978    0.981           -0.008   -0.005
 ========= ======== =============== ======== ===============
 
-The fitted a and the difference agree within 2.9 % at every level. Where the fitted b is 0.05 or more (0.7, 0.8 VDD), b agrees within 11.7 % with the same sign. Elsewhere b is too small for a relative comparison.
+The fitted a and the difference agree within 1.7 % at every level. Where the fitted b is 0.05 or more (0.7, 0.8 VDD), b agrees within 5.0 % with the same sign. Elsewhere b is too small for a relative comparison.
 
-signoff gives the samples of a row the seeds 1, 2 and on, and the offset row draws 30. citsam's single-copy decks with those 30 seeds at Vpc = 1 VDD gave a sigma of 7.02 mV and a mean of -4.44 mV. The wide Monte Carlo above gave 8.35 mV and -0.96 mV, so the two sigmas differ by 19 %. The offset row of ``signoff run``, read from ``build/signoff/ltsa/spec/offset``, gave 7.02 mV and -4.44 mV on its 30 samples, and its 30 samples of the same seeds differ from citsam's by 3.7e-09 mV at most.
+signoff gives the samples of a row the seeds 1, 2 and on, and the offset row draws 30. citsam's single-copy decks with those 30 seeds at Vpc = 1 VDD gave a sigma of 9.04 mV and a mean of -0.33 mV. The wide Monte Carlo above gave 7.83 mV and -0.46 mV, so the two sigmas differ by 13 %. The offset row of ``signoff run``, read from ``build/signoff/ltsa/spec/offset``, gave 9.04 mV and -0.33 mV on its 30 samples, and its 30 samples of the same seeds differ from citsam's by 3.8e-09 mV at most.
 
 For the speed figure, one wide deck at Vpc = 1 VDD was set against 2 samples whose 15 steps (the operating point, both ends of the bracket and every bisection step) each ran in an ngspice process of its own, on the same netlist and one after the other. Core-seconds are the processor time of the ngspice processes.
 
 ========= ====== ========================== =============================== =====
 Netlist   Copies Wide deck (samples/core-s) One run a step (samples/core-s) Ratio
 ========= ====== ========================== =============================== =====
-schematic 50     13.143                     0.330                           39.8
-extracted 25     4.030                      0.307                           13.1
+schematic 50     18.622                     0.400                           46.6
+extracted 25     1.915                      0.293                           6.5
 ========= ====== ========================== =============================== =====
 
-The wide deck's first copy and the first sample run a step at a time share a seed, and gave offsets of schematic +13.000 mV against +13.000 mV, and extracted +5.164 mV against +5.164 mV.
+The wide deck's first copy and the first sample run a step at a time share a seed, and gave offsets of schematic +13.000 mV against +13.000 mV, and extracted -21.350 mV against -21.277 mV.
 
 Run time
 --------
 
-The fit took 180 s of wall time and 1211 core-seconds of ngspice with 8 workers, or 1.16 samples per core-second, counting each sample once for all its levels.
+The fit took 413 s of wall time and 2877 core-seconds of ngspice with 8 workers, or 0.49 samples per core-second, counting each sample once for all its levels.
