@@ -1,9 +1,9 @@
 Confirming Monte Carlo
 ======================
 
-This report was written by ``citsam confirm --offset-run build/signoff/ltsa --report doc/confirm.rst`` at commit 09e67e7. Do not edit it. Run the command again.
+This report was written by ``citsam confirm --offset-run build/signoff/ltsa --report doc/confirm.rst`` at commit 9b71773. Do not edit it. Run the command again.
 
-It simulated 400 samples at each corner on ``build/extracted/ltsa.spice``, in wide Monte Carlo decks with seeds from 7000, at Vpc = VDD, which took 682 core-seconds.
+It simulated 400 samples at each corner on ``build/extracted/ltsa.spice``, in wide Monte Carlo decks with seeds from 7000, at Vpc = VDD, which took 1561 core-seconds.
 
 The figure is \|mean\| + 3 times the upper 95 % bound of sigma, which is 1.0621 times the sample sigma for 400 samples. The probability is the chance that \|mean\| + 3 sigma of a fresh draw of the offset row's samples from a normal law with this mean and sample sigma exceeds the row's limit.
 
@@ -12,17 +12,17 @@ The offset row's own figure, \|mean\| + 3 sigma of its fixed samples, comes from
 ======= ======= ========= ========== ================ =========== =========== ===============
 Corner  Samples Mean (mV) Sigma (mV) Upper sigma (mV) Figure (mV) Probability Offset row (mV)
 ======= ======= ========= ========== ================ =========== =========== ===============
-tt      400     -0.94     7.90       8.39             26.11       0.0621      25.49
-tt_cold 400     -1.07     7.97       8.47             26.47       0.0753      25.67
-tt_hot  400     -0.86     7.52       7.99             24.81       0.0240      24.38
-ss_cold 400     -1.09     7.91       8.40             26.28       0.0667      25.46
-ss_hot  400     -0.88     7.53       8.00             24.88       0.0251      24.34
-ff_cold 400     -1.03     8.16       8.66             27.02       0.1049      26.40
-ff_hot  400     -0.86     7.80       8.29             25.73       0.0491      25.27
+tt      400     -0.02     8.08       8.58             25.75       0.0756      27.45
+tt_cold 400     -0.22     8.13       8.64             26.13       0.0849      27.88
+tt_hot  400     -0.12     7.70       8.18             24.64       0.0320      26.26
+ss_cold 400     -0.12     8.06       8.56             25.81       0.0739      27.49
+ss_hot  400     +0.12     7.72       8.20             24.71       0.0337      26.05
+ff_cold 400     -0.47     8.35       8.87             27.09       0.1294      28.92
+ff_hot  400     -0.45     8.03       8.53             26.04       0.0719      27.73
 ======= ======= ========= ========== ================ =========== =========== ===============
 
-The worst figure is 27.02 mV at ff_cold, and the greatest probability is 0.1049 at ff_cold.
+The worst figure is 27.09 mV at ff_cold, and the greatest probability is 0.1294 at ff_cold.
 
 The block is confirmed at every corner.
 
-The command took 97 s.
+The command took 219 s.
