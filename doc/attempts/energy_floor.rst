@@ -1,7 +1,7 @@
 Energy floor study
 ==================
 
-This report was written by ``citsam floor --report doc/attempts/energy_floor.rst`` at commit 79edd5d. Do not edit it. Run the command again.
+This report was written by ``citsam floor --report doc/attempts/energy_floor.rst`` at commit 7db1c20. Do not edit it. Run the command again.
 
 Every deck is the read bench of ``benches/read.sp`` with 20 fF on each output, 50 fF bitlines, a 50 mV input and Vpc = 1 VDD, run by ngspice with one thread at the seven corners of the specification, without mismatch. The cells come from ``doc/studies/energy_floor.spice``, which ``doc/studies/energy_floor.py`` types. The floor and the buffered latches hold CLK high for 3 ns instead of the bench's 1 ns, so that their slow decisions complete. The floor holds CLK low for 10 ns and the block for 9 ns. Energy is the worse of the two measured cycles, split by the supply that delivered it.
 
@@ -84,12 +84,12 @@ Net  Capacitance (fF)
 ==== ================
 bl   0.54
 blb  0.54
-outp 4.73
-outn 4.76
-clk  3.79
-en   1.21
-tail 3.28
-foot 2.25
+outp 4.84
+outn 4.89
+clk  4.57
+en   0.92
+tail 6.20
+foot 4.04
 ==== ================
 
 The sweep takes inverter sizes of 1, 2 and 4 units on two latches: the rebuilt block of ``sizing/ltsa.toml`` and the floor at 8 mV. The plain latch of each, with the same wiring estimate, is listed first.
@@ -97,14 +97,14 @@ The sweep takes inverter sizes of 1, 2 and 4 units on two latches: the rebuilt b
 ====================== ===== ================== ================= ================= ==========
 Cell                   Latch Inverters (N/P um) Worst tdec (ps)   Worst energy (fJ) Unmeasured
 ====================== ===== ================== ================= ================= ==========
-ltsa_wired_block       block none               371.1 at ss_hot   155.7 at ff_hot   none
-ltsa_buffered_block_x1 block 0.5 / 1            1101.0 at tt_cold 160.0 at ff_hot   ss_cold
-ltsa_buffered_block_x2 block 1 / 2              925.7 at ss_cold  166.5 at ff_hot   none
-ltsa_buffered_block_x4 block 2 / 4              609.2 at ss_cold  178.6 at ff_hot   none
-ltsa_wired_floor       floor none               1657.5 at ss_hot  100.6 at ff_hot   none
-ltsa_buffered_floor_x1 floor 0.5 / 1            2013.7 at ss_cold 108.0 at ff_hot   none
-ltsa_buffered_floor_x2 floor 1 / 2              1430.6 at ss_cold 114.3 at ff_hot   none
-ltsa_buffered_floor_x4 floor 2 / 4              1155.7 at ss_cold 127.4 at ff_hot   none
+ltsa_wired_block       block none               345.1 at ss_hot   175.8 at ff_hot   none
+ltsa_buffered_block_x1 block 0.5 / 1            1084.0 at tt_cold 179.0 at ff_hot   ss_cold
+ltsa_buffered_block_x2 block 1 / 2              910.8 at ss_cold  185.6 at ff_hot   none
+ltsa_buffered_block_x4 block 2 / 4              592.5 at ss_cold  198.1 at ff_hot   none
+ltsa_wired_floor       floor none               1706.9 at ss_hot  104.7 at ff_hot   none
+ltsa_buffered_floor_x1 floor 0.5 / 1            2046.1 at ss_cold 112.2 at ff_hot   none
+ltsa_buffered_floor_x2 floor 1 / 2              1463.7 at ss_cold 118.5 at ff_hot   none
+ltsa_buffered_floor_x4 floor 2 / 4              1188.8 at ss_cold 131.7 at ff_hot   none
 ====================== ===== ================== ================= ================= ==========
 
 The sweep's choice on the rebuilt block is ltsa_buffered_block_x4, the least worst energy among the sizes that meet 400 ps at every corner, or the fastest when none does. Its figures at every corner stand beside the plain block's below, as tdec (ps) / energy (fJ). The signoff run column comes from ``build/signoff/ltsa``. The study deck on the extracted block must agree with it within 1 %, and it shows what the wiring estimate leaves out.
@@ -112,13 +112,13 @@ The sweep's choice on the rebuilt block is ltsa_buffered_block_x4, the least wor
 ======= ============= ===================== =============== ================================
 Corner  Signoff run   Study deck, extracted Plain, estimate Buffered, ltsa_buffered_block_x4
 ======= ============= ===================== =============== ================================
-tt      278.4 / 147.6 278.4 / 147.6         276.1 / 135.4   353.6 / 153.9
-tt_cold 243.0 / 140.3 243.0 / 140.3         241.4 / 128.8   449.7 / 146.4
-tt_hot  336.6 / 159.9 336.6 / 159.9         333.5 / 146.8   309.9 / 167.0
-ss_cold 282.5 / 136.2 282.5 / 136.2         274.1 / 124.7   609.2 / 142.2
-ss_hot  381.1 / 154.0 381.1 / 154.0         371.1 / 140.9   371.8 / 160.3
-ff_cold 214.7 / 144.8 214.7 / 144.8         217.1 / 133.3   336.1 / 150.8
-ff_hot  306.4 / 168.6 306.4 / 168.6         308.0 / 155.7   260.1 / 178.6
+tt      306.9 / 163.5 306.9 / 163.5         261.1 / 153.5   339.8 / 171.6
+tt_cold 275.1 / 155.7 275.1 / 155.7         229.1 / 146.0   436.4 / 163.2
+tt_hot  360.4 / 176.9 360.4 / 176.9         313.6 / 166.1   295.0 / 185.8
+ss_cold 310.4 / 150.8 310.4 / 150.8         258.2 / 141.3   592.5 / 158.6
+ss_hot  396.5 / 170.0 396.5 / 170.0         345.1 / 159.5   352.8 / 178.8
+ff_cold 250.4 / 160.9 250.4 / 160.9         209.2 / 151.4   326.6 / 168.3
+ff_hot  338.2 / 186.8 338.2 / 186.8         292.9 / 175.8   248.7 / 198.1
 ======= ============= ===================== =============== ================================
 
 Unmeasured figures
@@ -129,4 +129,4 @@ Unmeasured figures
 Cost
 ----
 
-The study ran 105 decks in 12 s of wall time and 1.5 core-minutes of ngspice.
+The study ran 105 decks in 14 s of wall time and 1.7 core-minutes of ngspice.
