@@ -1,14 +1,16 @@
 Design review findings
 ======================
 
-The table below lists the twenty-one findings of *Design review of the sense
+The table below lists findings 1 to 22 and 26 of *Design review of the sense
 amplifier plan*. Findings 1 to 10 examined the plan before any design work
 began, findings 11 to 15 come from its review of the first drawn block and of
-the sizing search on extracted candidates, and findings 16 to 21 from its
+the sizing search on extracted candidates, and findings 16 to 29 from its
 review of the offset bound, the energy floor, the hand-over views and the
-closing studies. For each finding it gives the failing case, the fix that the
-plan took, and the test or run that covers it in this repository. Where that
-test or run is not built yet, the entry says so.
+closing studies. Findings 23 to 25 and 27 to 29 concern the paired check of
+the fresh seeds, the wide deck's bracket and the current-latch variant, and
+are added with those parts. For each finding it gives the failing case, the
+fix that the plan took, and the test or run that covers it in this repository.
+Where that test or run is not built yet, the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -361,6 +363,40 @@ test or run is not built yet, the entry says so.
        covers a rejected candidate giving way to the next, the count of
        candidates, and a scratch copy that cannot be built, which stops the
        choice and rejects nothing.
+   * - 22\. Decision time was met only without wire resistance
+     - high
+     - ``signoff`` extracts capacitance alone unless a cell sets
+       ``parasitics = "rc"``. On the block of trial 158 the read bench at
+       ss 125 C read 381.1 ps on the capacitance-only netlist and 450.9 ps on
+       the RC netlist of the same layout.
+     - The block is signed off on the RC netlist, the layout is mended for
+       resistance, and the search judges its trials on RC netlists. Until the
+       switch lands with decision_time held, ``citsam:rc_extraction`` is
+       open.
+     - Covered. ``signoff/ltsa.toml`` sets ``parasitics = "rc"`` on the cell,
+       and ``signoff run`` in ``make test`` simulates every row on the RC
+       netlist. ``citsam/netlist.py`` reads such a netlist, and
+       ``tests/test_netlist.py`` holds an RC case with split nets, a net whose
+       pieces no resistor joins, a garbled resistor and a resistor between
+       two nets. ``doc/attempts/rc.rst`` records the mended layout and the
+       resistance of each net before and after it.
+   * - 26\. The RC switch had no stated route if the layout falls short
+     - high
+     - With every signal resistor removed the RC deck still read 401.9 ps, so
+       routing alone could not reach 400 ps, and each contact of the kit adds
+       a fixed resistance in any routing.
+     - The mended layout is measured first in a scratch copy, the search then
+       runs on RC candidates, and if three recorded attempts leave
+       decision_time above 400 ps the sign-off stays on the
+       capacitance-only netlist with the item open and the datasheet quoting
+       both figures.
+     - Covered. The mended layout read 418.0 ps at ss 125 C in a scratch copy
+       with the sizes of trial 158. The study ltsa-rc of
+       ``doc/search_rc.rst`` then judged 100 trials on their RC netlists, and
+       its trial 2 met decision_time, kickback and area, passed its offset
+       row in a scratch copy and the confirming run, and is the block that
+       ``make test`` signs off. No third attempt was needed, and
+       ``doc/attempts/rc.rst`` records both.
 
 Cases from a second reading of the plan
 =======================================

@@ -23,12 +23,14 @@ The port order is `bl blb outp outn clk en vdd vss`.
 | N1, N2 | 6.12 | 0.15 | 4 each |
 | P1, P2 | 3.8 | 0.35 | 2 each |
 | P3, P4 | 0.96 | 0.36 | 1 each |
-| N3 | 5.86 | 0.15 | 2 |
-| N4 | 8.88 | 0.15 | 4 |
+| N3 | 10 | 0.15 | 2 |
+| N4 | 10 | 0.15 | 2 |
 
-These are the sizes of trial 158 of the study that `doc/search_offset_bound.rst` reports, the least-area trial that passes every filter of the search and meets the decision_time, kickback and area rows. The sizing that the block started from is kept in `tests/cases/sizing_starting.toml`.
+These are the sizes of trial 2 of the study that `doc/search_rc.rst` reports, the least-area trial that passes every filter of the search and meets the decision_time, kickback and area rows on the netlist with wire resistance. The sizing that the block started from is kept in `tests/cases/sizing_starting.toml`.
 
-The input pair is one row of eight fingers in the order N1 N1 N2 N2 N2 N2 N1 N1, with a dummy finger at each end and a p+ guard ring around the row. Each dummy has its gate, drain and source on tail, so that LVS drops it as a shorted device. N3 and N4 share one diffusion beside the ring. P1 to P4 share one n-well with an n+ ring. The outp and outn buses lie on opposite sides of each row, and the clock line runs between a vss line and a vdd line so that it couples to neither bus.
+The input pair is one row of eight fingers in the order N1 N1 N2 N2 N2 N2 N1 N1, with a dummy finger at each end and a p+ guard ring around the row. Each dummy has its gate, drain and source on tail, so that LVS drops it as a shorted device. The outer region of each dummy reaches tail only through the dummy's gate, and the two tail regions beside the dummies, which carry one finger each, have contacts half as tall as the others, so that every finger of the pair sees the same source resistance. P1 to P4 share one n-well with an n+ ring. The outp and outn buses lie on opposite sides of each row, and the clock line runs between a vss line and a vdd line so that it couples to neither bus.
+
+N3 and N4 share one diffusion beside both the ring and the well, in the order tail N3 foot N4 vss N4 foot N3 tail, so that every foot region lies between an N3 and an N4 finger and the decision current crosses no foot wire. Each region of that row carries metal1 with a row of mcon cuts along its contact. The vss regions run down to the rail on metal1, the first tail region takes the tail bus from the input row, and the other tail and foot regions join on metal2. `doc/attempts/rc.rst` gives the resistance of each net before and after this layout.
 
 ## Building and signing off
 
@@ -51,7 +53,7 @@ The build writes into `build/`, which is never committed.
 | `build/ltsa/ltsa.spice` | xschem, from the schematic; LVS reads it |
 | `build/ltsa/ltsa.gds`, `build/ltsa/ltsa.lef` | Magic, from `mag/ltsa.tcl` |
 | `build/ltsa/clock.spice` | `citsam sizing`, the CLK-low time for the read bench |
-| `build/extracted/ltsa.spice` | `signoff extract signoff/ltsa.toml ltsa`, the netlist that sign-off simulates |
+| `build/extracted/ltsa.spice` | `signoff extract signoff/ltsa.toml ltsa`, the netlist that sign-off simulates, with wire resistance and capacitance |
 
 The committed LEF `lef/ltsa.lef` must equal the built one. After a change to the layout, copy the built LEF over it.
 
@@ -65,6 +67,10 @@ The project has two checks of its own for what `signoff` does not judge. Both pr
 | `citsam check-symmetry NETLIST` | The extracted netlist | The capacitors on outp and on outn, to ground and coupling, differ in total by more than 0.2 fF |
 
 The layout check finds the input pair from the layout itself. It connects diffusion, local interconnect and metal up to metal2 with their labels, and takes every n-channel gate with a diffusion on outp as a finger of N1 and one on outn as a finger of N2. The 0.28 um is the kit's least spacing of two gates with a diffusion contact between them, licon.1 and twice licon.11. The symmetry check counts only the capacitors of the netlist, so device junctions and gates, which the models hold, are not in its totals. A coupling capacitor between outp and outn counts on both.
+
+An RC netlist splits each net into pieces named `NET__*` that resistors join. `citsam/netlist.py` merges the pieces by name, finds the devices' roles on the merged nets, and fails with the net's name when some pieces of a net are joined to the rest by no resistor. Every deck that the project writes keeps the netlist whole, resistors and all. The symmetry check counts a capacitor on any piece of outp or outn for that net, and skips one between two pieces of the same net.
+
+`citsam resistance NETLIST` prints, for tail, foot, outp, outn, clk, vss and vdd, the least and greatest resistance from the net's root to a device terminal on it, by a nodal solve of the net's resistors. The root is the pin of a port net, and for tail and foot the terminals of the device that drives them, N3 and N4, taken as one node. Shorted dummies carry no current and are left out. It fails on a netlist without resistors or with a terminal that no resistor reaches. The test marked `signoff_run` in `tests/test_resistance.py` holds the figure from the bl pin to P3 against a hand calculation from the kit's Magic extraction rules, within a factor of 1.5 either way.
 
 ## Benches
 
@@ -98,7 +104,7 @@ The samples come from a wide Monte Carlo deck. One ngspice process holds up to 2
 
 The fit bench draws 100 training samples and 50 fresh ones for each corner and seed, at all four precharge levels in one ngspice process for each deck. The training decks take seeds from 1000 times the seed that `signoff` gives, and the fresh decks from 500 above that. It prints `sigma_ratio_err_pct`, the sigma of the model's predictions on its training samples against their Monte Carlo sigma, and `sigma_err_pct`, the sigma that the model explains on the fresh samples, sqrt(max(0, var(sim) − var(sim − pred))), against theirs. Only the second sees the sign of b. It also prints a, b, c_mv, cc_n, cc_p, rms_error_mv and sigma_mc_mv.
 
-`doc/compare.rst` was written at commit 63f32f9 on the block of trial 157 of ltsa-least-area and has not been run again on the block of trial 158. Its Pelgrom-only sizing is sized for a sigma of 7.0 mV, not for the 8.0 mV bound of the search.
+`doc/compare.rst` was written at commit 63f32f9 on the block of trial 157 of ltsa-least-area and has not been run again on the blocks of trial 158 of ltsa-offset-bound or trial 2 of ltsa-rc. Its Pelgrom-only sizing is sized for a sigma of 7.0 mV, not for the 8.0 mV bound of the search.
 
 `signoff` runs the bench once for each level, corner and seed, and may start the four levels of one corner and seed together. Each deck's thresholds and offsets are therefore stored under `build/cache/`, keyed by the SHA-256 of the deck text and `.spiceinit`, and a file lock on each key lets one run simulate a deck while the others go on to other decks or wait for it. Any change to the netlist, models, seed or control section gives a new key.
 
@@ -113,12 +119,12 @@ The reference paper's claim, that b grows as the precharge falls, is tested agai
 | N1, N2 | 4 or 8 | 0.42 to 3.0 | 0.15 to 0.5 |
 | P1, P2 | 2 or 4 | 0.42 to 2.5 | 0.35 to 0.7 |
 | P3, P4 | 1 | 0.42 to 1.5 | 0.35 to 0.7 |
-| N3 | 2 or 4 | 0.42 to 3.0 | 0.15 to 0.3 |
-| N4 | 2, 4 or 6 | 0.42 to 3.0 | 0.15 to 0.3 |
+| N3 | 2 or 4 | 0.42 to 5.0 | 0.15 to 0.3 |
+| N4 | 2, 4 or 6 | 0.42 to 5.0 | 0.15 to 0.3 |
 
-Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 ns. The sizings in `tests/cases/sizing_range_*.toml` are the corners of this range. `make range` builds each of them with `make candidate CANDIDATE=FILE CHECKS=drc,lvs` and runs the own layout checks on it, together with `tests/cases/sizing_blb_clk_short.toml` and `sizing_m1_spacing.toml`, two sizings inside the range that the first generator drew with a short and a spacing error. In a run of `make range` at commit 63f32f9, the four corners pass, and the two others pass DRC and LVS but fail the symmetry check, because their foot row sits under the pmos row, and a trial like them ends as infeasible.
+Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 ns. The sizings in `tests/cases/sizing_range_*.toml` are the corners of this range. `make range` builds each of them with `make candidate CANDIDATE=FILE CHECKS=drc,lvs` and runs the own layout checks on it, together with `tests/cases/sizing_blb_clk_short.toml` and `sizing_m1_spacing.toml`, two sizings inside the range that the first generator drew with a short and a spacing error. The foot row stands beside the rows, so N3 and N4 may take taller fingers than the input pair, and the well moves up where a foot row would reach the vdd rail. In a run of `make range` at commit 53e311d, all six pass DRC and LVS and the four corners pass the own checks, while the other two read 0.207 and 0.221 fF in the symmetry check against its 0.2 fF, and a trial like them ends as infeasible.
 
-A trial writes its candidate into a run folder of its own under `build/search/`, which holds the sizing file, a small configuration with the read bench, and links to the generator, benches and package. There it runs the Magic generator, `signoff run --only drc,lvs` and `signoff extract`, so that the trial sees the netlist that sign-off simulates, and then the project's own layout and symmetry checks. It takes the area from the bounding box of the generator's GDS. It then runs the read bench with `signoff sim` at ss and ff at −40 C and 125 C, and fits a and b to 50 wide Monte Carlo samples at ss, −40 C and ss, 125 C, at Vpc of VDD and 0.7 VDD. A candidate that the sizing file refuses, that the generator cannot draw, that has a DRC error or an LVS mismatch, that fails an own layout check, or whose simulation fails ends as an infeasible trial with its reason, and the study goes on.
+A trial writes its candidate into a run folder of its own under `build/search/`, which holds the sizing file, a small configuration with the read bench, and links to the generator, benches and package. There it runs the Magic generator, `signoff run --only drc,lvs` and `signoff extract` with the parasitics that `signoff/ltsa.toml` sets for the cell, so that the trial sees the netlist that sign-off simulates, and then the project's own layout and symmetry checks. It takes the area from the bounding box of the generator's GDS. It then runs the read bench with `signoff sim` at ss and ff at −40 C and 125 C, and fits a and b to 50 wide Monte Carlo samples at ss, −40 C and ss, 125 C, at Vpc of VDD and 0.7 VDD. A candidate that the sizing file refuses, that the generator cannot draw, that has a DRC error or an LVS mismatch, that fails an own layout check, or whose simulation fails ends as an infeasible trial with its reason, and the study goes on.
 
 Each figure below is either a filter or a row. A trial that misses a filter is never chosen, whatever its rows, and no row buys one back. The rows steer the sampler and decide the choice, except a row that the locked specification marks `out_of_reach`. Energy is such a row, so the search measures and reports it, but it neither constrains the sampler nor decides the choice.
 
@@ -148,13 +154,15 @@ The confirming run draws 400 wide Monte Carlo samples at Vpc = VDD at every corn
 | `citsam confirm` | Runs the confirming Monte Carlo on `build/extracted/ltsa.spice`, or with `--from FILE` judges the samples that an earlier run wrote. `--offset-run DIR` judges and prints beside it the offset row of a `signoff run` folder, which must have simulated the same netlist |
 | `citsam trial FILE` | Draws, judges and simulates one sizing file as the search does, and prints its figures |
 | `citsam check-search FILE RUN` | Compares the `[search]` record of a sizing file with a `signoff run` folder. It fails when a recorded tdec or energy differs by more than 1 % from the worse cycle that sign-off simulated at that corner, or when the recorded area differs from sign-off's |
-| `make size` | Runs the study of `doc/search_offset_bound.rst` |
+| `make size` | Runs the study of `doc/search_rc.rst` |
 
 With more than one worker, trials finish in an order that depends on their run times, so the sampler's choices are not repeated exactly from the seed.
 
 The first least-area study of 160 trials held the model sigma to 7.0 mV, and found no trial that meets every constraint. A second study of 103 trials minimized energy under every other constraint and found none that meets all but energy. `doc/search.rst` and `doc/attempts/search_energy.rst` report them, and `doc/attempts/energy.rst` records why the energy row is out of reach.
 
-The study ltsa-offset-bound of `doc/search_offset_bound.rst` ran 160 trials under the filters above, starting from the block of that time and the three trials nearest 400 ps of the earlier studies, whose sizes `sizing/starts/` holds. Four trials passed every filter and met decision_time, kickback and area. The least-area one, trial 158, passed its offset row in a scratch copy and the confirming run, and the block is built at it. In the run of `make test` at commit a765fa0, which rebuilt the block, its worst decision time is 381.1 ps at ss_hot, and `doc/confirm.rst` gives its confirming figures.
+The study ltsa-offset-bound of `doc/search_offset_bound.rst` ran 160 trials under the filters above on capacitance-only netlists, starting from the block of that time and the three trials nearest 400 ps of the earlier studies, whose sizes `sizing/starts/` holds. Its trial 158 met decision_time with 381.1 ps at ss_hot, but read 450.9 ps on the RC netlist of the same layout. The mended layout of `doc/attempts/rc.rst` brought that to 418.0 ps with the same sizes.
+
+The study ltsa-rc of `doc/search_rc.rst` then ran 100 trials under the same filters with every trial judged on its RC netlist, starting from the mended layout's sizing and two sizings with a wider foot, which `sizing/starts_rc/` holds. Two trials passed every filter and met decision_time, kickback and area. The least-area one, trial 2, passed its offset row in a scratch copy and the confirming run, and the block is built at it and signed off on its RC netlist. In the run of `make signoff` at commit 4d632db its worst decision time is 396.5 ps at ss_hot, and `doc/confirm.rst` gives its confirming figures.
 
 ## Hand-over views
 
@@ -178,7 +186,7 @@ The energy row is out of reach together with the offset and decision_time rows, 
 
 ## Crossing study
 
-Outside CI, `make crossings` runs the read and offset benches with `signoff sim` at the crossings of process, temperature, supply and wiring that the specification allows, and `doc/crossings.rst` reports each case against the rows. The configuration `signoff/crossings.toml` adds the crossing corners to those of the locked specification and is never the sign-off. Its `[vars]` entry `extracted` names the netlist, so that the two copies of the extracted block that `signoff/scale_wiring.py` writes, with every wiring capacitor scaled by 0.8 and 1.2, run in its place.
+Outside CI, `make crossings` runs the read and offset benches with `signoff sim` at the crossings of process, temperature, supply and wiring that the specification allows, and `doc/crossings.rst` reports each case against the rows. The configuration `signoff/crossings.toml` adds the crossing corners to those of the locked specification and is never the sign-off. Its `[vars]` entry `extracted` names the netlist, so that the two copies of the extracted block that `signoff/scale_wiring.py` writes, with every wiring capacitor and wire resistor scaled by 0.8 and 1.2, run in its place.
 
 | Command | Does |
 |---|---|
@@ -187,9 +195,11 @@ Outside CI, `make crossings` runs the read and offset benches with `signoff sim`
 
 A case fails where a row is missed or the block stops deciding, and each failing case is listed in `signoff/pending` as `citsam:crossings:CASE`. The energy row is out of reach at every corner, so a miss of that row alone fails no case.
 
+`doc/crossings.rst` and `doc/fresh_seeds.rst` were written on the block of trial 158 of ltsa-offset-bound and its capacitance-only netlist, and have not been run again on the block of trial 2 of ltsa-rc. That block meets decision_time with 0.9 % of margin at ss_hot, so the crossings of slow wiring and low supply may miss it.
+
 ## Sign-off configuration
 
-`signoff/ltsa.toml` includes `signoff/ltsa.limits.toml`, a byte-for-byte copy of the locked specification, and adds the library entry for the cell and the planted faults. `signoff/pending` lists every figure, cell and fault of the specification that is not met or not built yet, each with its reason.
+`signoff/ltsa.toml` includes `signoff/ltsa.limits.toml`, a byte-for-byte copy of the locked specification, and adds the library entry for the cell, `parasitics = "rc"` so that every row is simulated with wire resistance, and the planted faults. `signoff/pending` lists every figure, cell and fault of the specification that is not met or not built yet, each with its reason.
 
 A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy of the project.
 
@@ -207,7 +217,7 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | Folder | Holds |
 |---|---|
 | `citsam/` | The Python package |
-| `sizing/` | The chosen sizing, and in `starts/` the sizings that the last study tried first |
+| `sizing/` | The chosen sizing, and in `starts/` and `starts_rc/` the sizings that the studies ltsa-offset-bound and ltsa-rc tried first |
 | `xschem/` | Schematic, symbol and the script that types the schematic |
 | `mag/` | The Magic layout generator |
 | `benches/` | The ngspice decks that `signoff` runs |
