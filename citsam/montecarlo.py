@@ -13,6 +13,7 @@ from citsam import kit, netlist, spice
 COPIES = {"extracted": 25, "schematic": 50}
 BRACKET_V = 0.150
 STEPS = 12
+WIDENINGS = 2
 LOAD_F = 20e-15
 CLOCK_DELAY_S = 20e-12
 CLOCK_EDGE_S = 50e-12
@@ -20,6 +21,7 @@ WINDOW_S = 1.0e-9
 AVERAGE_S = 0.1e-9
 MAX_STEP_S = 40e-12
 RESULT = "result.txt"
+FIELDS = ("dvtn", "dvtp", "offset", "bracket")
 
 
 class MonteCarloError(RuntimeError):
@@ -40,6 +42,14 @@ class Bench:
     def devices(self):
         return netlist.input_devices(self.cell)
 
+    @property
+    def resolution_v(self):
+        return 2 * self.bracket_v / 2 ** self.steps
+
+    @property
+    def brackets_v(self):
+        return tuple(self.bracket_v * 2 ** doubling for doubling in range(WIDENINGS + 1))
+
 
 @dataclass
 class Samples:
@@ -47,6 +57,7 @@ class Samples:
     dvtn: dict = field(default_factory=dict)
     dvtp: dict = field(default_factory=dict)
     offset: dict = field(default_factory=dict)
+    bracket: dict = field(default_factory=dict)
     seconds: float = 0.0
     simulated: int = 0
     cached: int = 0
@@ -57,7 +68,7 @@ class Samples:
 
     def extend(self, other):
         for level in self.levels:
-            for name in ("dvtn", "dvtp", "offset"):
+            for name in FIELDS:
                 table = getattr(self, name)
                 table[level] = np.concatenate([table.get(level, np.empty(0)), getattr(other, name)[level]])
         self.seconds += other.seconds
@@ -134,6 +145,38 @@ def deck(bench, seed, copies, shifts=None):
         names = [vth_vector(copy, device) for role in netlist.ROLES for device in devices[role]]
         thresholds.append("print line " + " ".join(names) + f" >> {RESULT}")
 
+    step = [
+        "let d = (lo + hi) / 2",
+        *decide("dec"),
+        "let up = dec gt 0",
+        "let hi = up * d + (1 - up) * hi",
+        "let lo = up * lo + (1 - up) * d",
+    ]
+
+    # every copy runs in a widening transient, but only the copies whose ends agreed take its decisions
+    widen = []
+    for _ in range(WIDENINGS):
+        widen += [
+            "let same = ((declo ge 0) + (dechi le 0)) gt 0",
+            "if vecmax(same) gt 0",
+            "let bracket = bracket * (1 + same)",
+            "let lo = 0 - bracket",
+            "let hi = bracket",
+            "let d = lo",
+            *decide("widelo"),
+            "let d = hi",
+            *decide("widehi"),
+            "let declo = same * widelo + (1 - same) * declo",
+            "let dechi = same * widehi + (1 - same) * dechi",
+            "end",
+        ]
+
+    # the extra steps run only when some copy widened, and then for every copy, so that a deck
+    # with no widened copy runs the usual steps alone and gives the offsets of a deck without widening
+    extra = []
+    for doubling in range(1, WIDENINGS + 1):
+        extra += [f"if vecmax(bracket) gt {0.75 * bench.brackets_v[doubling]:g}", *step, "end"]
+
     levels = " ".join(f"{level:g}" for level in bench.levels)
     control = [
         ".control",
@@ -145,6 +188,8 @@ def deck(bench, seed, copies, shifts=None):
         f"let declo = {filled(0)}",
         f"let dechi = {filled(0)}",
         f"let dec = {filled(0)}",
+        f"let widelo = {filled(0)}",
+        f"let widehi = {filled(0)}",
         f"foreach level {levels}",
         f"echo \"level $level\" >> {RESULT}",
         f"let pc = $level * {vdd:g}",
@@ -153,20 +198,19 @@ def deck(bench, seed, copies, shifts=None):
         "op",
         *thresholds,
         "destroy all",
+        f"let bracket = {filled(bench.bracket_v)}",
         f"let lo = {filled(-bench.bracket_v)}",
         f"let hi = {filled(bench.bracket_v)}",
         "let d = lo",
         *decide("declo"),
         "let d = hi",
         *decide("dechi"),
+        *widen,
         f"repeat {bench.steps}",
-        "let d = (lo + hi) / 2",
-        *decide("dec"),
-        "let up = dec gt 0",
-        "let hi = up * d + (1 - up) * hi",
-        "let lo = up * lo + (1 - up) * d",
+        *step,
         "end",
-        f"print line declo dechi lo hi >> {RESULT}",
+        *extra,
+        f"print line declo dechi bracket lo hi >> {RESULT}",
         "end",
         f"echo \"end\" >> {RESULT}",
         "quit",
@@ -176,7 +220,7 @@ def deck(bench, seed, copies, shifts=None):
     return "\n".join(lines + control) + "\n"
 
 
-def parse(path, bench, copies):
+def parse(path, bench, copies, seed):
     records = spice.read_values(path)
     devices = bench.devices
     result = Samples(bench.levels)
@@ -188,6 +232,12 @@ def parse(path, bench, copies):
             raise MonteCarloError(f"{path}: the result file ends early")
         position += 1
         return records[position - 1]
+
+    def failed(index, level, what):
+        copy = index[0] + 1
+        others = f", {len(index)} copies in all" if len(index) > 1 else ""
+        return MonteCarloError(f"{path}: copy {copy} of {copies} (xc{copy}) in the deck of seed {seed} {what} "
+                               f"at Vpc = {level:g} VDD (a failed measure{others})")
 
     for level in bench.levels:
         name, values = take()
@@ -205,21 +255,40 @@ def parse(path, bench, copies):
             for role in netlist.ROLES:
                 roles[role][copy - 1] = totals[role] / sum(device.weight for device in devices[role])
         vectors = {}
-        for expected in ("declo", "dechi", "lo", "hi"):
+        for expected in ("declo", "dechi", "bracket", "lo", "hi"):
             name, values = take()
             if name != expected or len(values) != copies:
                 raise MonteCarloError(f"{path}: expected {copies} values of {expected}, found {name} "
                                       f"with {len(values)}")
             vectors[name] = np.array(values)
-        wrong = np.flatnonzero((vectors["declo"] >= 0) | (vectors["dechi"] <= 0))
-        if wrong.size:
-            copy = wrong[0] + 1
-            raise MonteCarloError(
-                f"{path}: copy {copy} at Vpc = {level:g} VDD decides the same way at both ends of the "
-                f"±{bench.bracket_v * 1e3:g} mV bracket (a failed measure, {wrong.size} copies in all)")
+
+        bracket = vectors["bracket"]
+        known = np.array(bench.brackets_v)
+        unknown = np.flatnonzero(np.min(np.abs(bracket[:, None] - known[None, :]), axis=1) > 1e-9)
+        if unknown.size:
+            allowed = ", ".join(f"{value * 1e3:g}" for value in known)
+            raise failed(unknown, level,
+                         f"holds a bracket of ±{bracket[unknown[0]] * 1e3:g} mV, not one of ±{allowed} mV")
+
+        same = np.flatnonzero((vectors["declo"] >= 0) | (vectors["dechi"] <= 0))
+        if same.size:
+            raise failed(same, level,
+                         f"decides the same way at both ends of the ±{bracket[same[0]] * 1e3:g} mV bracket")
+
+        low, high = vectors["lo"], vectors["hi"]
+        width = high - low
+        coarse = np.flatnonzero(~(width > 0) | (width > bench.resolution_v * (1 + 1e-6))
+                                | (low < -bracket) | (high > bracket))
+        if coarse.size:
+            index = coarse[0]
+            raise failed(coarse, level,
+                         f"ends between {low[index] * 1e3:g} and {high[index] * 1e3:g} mV, not within its "
+                         f"±{bracket[index] * 1e3:g} mV bracket to the {bench.resolution_v * 1e3:.4g} mV resolution")
+
         result.dvtn[level] = roles["N1"] - roles["N2"]
         result.dvtp[level] = roles["P2"] - roles["P1"]
-        result.offset[level] = -(vectors["lo"] + vectors["hi"]) / 2
+        result.offset[level] = -(low + high) / 2
+        result.bracket[level] = bracket
     name, _ = take()
     if name != "end":
         raise MonteCarloError(f"{path}: the result file holds more than its levels ({name})")
@@ -250,7 +319,7 @@ def simulate(bench, chunk, folder):
     result_path = Path(folder) / RESULT
     result_path.unlink(missing_ok=True)
     record = spice.run(text, folder)
-    result = parse(result_path, bench, chunk.copies)
+    result = parse(result_path, bench, chunk.copies, chunk.seed)
     result.seconds = record.core_seconds
     return result
 
@@ -262,7 +331,7 @@ def deck_key(bench, chunk):
 
 def store(result, path):
     table = {"levels": list(result.levels), "seconds": result.seconds}
-    for name in ("dvtn", "dvtp", "offset"):
+    for name in FIELDS:
         table[name] = {f"{level:g}": getattr(result, name)[level].tolist() for level in result.levels}
     temporary = path.with_suffix(".tmp")
     temporary.write_text(json.dumps(table))
@@ -272,7 +341,7 @@ def store(result, path):
 def restore(path, bench):
     table = json.loads(path.read_text())
     result = Samples(bench.levels)
-    for name in ("dvtn", "dvtp", "offset"):
+    for name in FIELDS:
         getattr(result, name).update({level: np.array(table[name][f"{level:g}"]) for level in bench.levels})
     return result
 
@@ -350,7 +419,7 @@ def finite_differences(bench, folder, shift_v=0.005):
     folder = Path(folder)
     (folder / RESULT).unlink(missing_ok=True)
     record = spice.run(text, folder)
-    result = parse(folder / RESULT, bench, 3)
+    result = parse(folder / RESULT, bench, 3, 1)
     slopes = {}
     for level in bench.levels:
         dvtn, dvtp, offset = result.dvtn[level], result.dvtp[level], result.offset[level]
@@ -397,11 +466,16 @@ def stepwise(bench, seed, level, folder):
                    "let dec = mean(v(op1) - v(on1))", f"print line dec >> {RESULT}"]
         return simulate_one(circuit(bench, seed, 1, title, sources), control, "step")["dec"][0]
 
-    low, high = -bench.bracket_v, bench.bracket_v
-    if decide(low) >= 0 or decide(high) <= 0:
-        raise MonteCarloError(f"seed {seed} at Vpc = {level:g} VDD decides the same way at both ends of "
-                              f"the ±{bench.bracket_v * 1e3:g} mV bracket")
-    for _ in range(bench.steps):
+    for doubling, bracket in enumerate(bench.brackets_v):
+        low, high = -bracket, bracket
+        ends = decide(low), decide(high)
+        if ends[0] < 0 < ends[1]:
+            break
+    else:
+        raise MonteCarloError(f"the single-copy deck of seed {seed} decides the same way at both ends of the "
+                              f"±{bracket * 1e3:g} mV bracket at Vpc = {level:g} VDD (a failed measure)")
+
+    for _ in range(bench.steps + doubling):
         middle = (low + high) / 2
         if decide(middle) > 0:
             high = middle
@@ -411,6 +485,7 @@ def stepwise(bench, seed, level, folder):
         "offset": -(low + high) / 2,
         "dvtn": totals["N1"] - totals["N2"],
         "dvtp": totals["P2"] - totals["P1"],
+        "bracket": bracket,
         "core_seconds": core,
         "runs": runs,
     }

@@ -1,4 +1,5 @@
 import os
+import re
 import threading
 
 import numpy as np
@@ -67,7 +68,7 @@ def test_spice_numbers_take_their_suffix():
 
 
 def test_a_result_is_combined_by_width_with_thresholds_keeping_their_sign():
-    result = montecarlo.parse(case("wide_result_fingers.txt"), fingers_bench(), 2)
+    result = montecarlo.parse(case("wide_result_fingers.txt"), fingers_bench(), 2, 1000)
     assert result.dvtn[1.0] * 1e3 == pytest.approx([4.0, -5.0])
     # copy 2 has negative PMOS thresholds; magnitudes would give -8 mV
     assert result.dvtp[1.0] * 1e3 == pytest.approx([-5.0, 8.0])
@@ -75,29 +76,53 @@ def test_a_result_is_combined_by_width_with_thresholds_keeping_their_sign():
     assert result.dvtn[0.7] * 1e3 == pytest.approx([4.0, -5.0])
     assert result.dvtp[0.7] * 1e3 == pytest.approx([-5.0, 8.0])
     assert result.offset[0.7] * 1e3 == pytest.approx([1.0, -7.0])
+    assert result.bracket[1.0] * 1e3 == pytest.approx([150.0, 150.0])
+
+
+def test_a_widened_copy_keeps_its_bracket_and_resolution():
+    bench = fingers_bench()
+    result = montecarlo.parse(case("wide_result_widened.txt"), bench, 2, 1000)
+    assert result.offset[1.0] * 1e3 == pytest.approx([-200.0, 450.0])
+    assert result.bracket[1.0] * 1e3 == pytest.approx([300.0, 600.0])
+    assert result.offset[0.7] * 1e3 == pytest.approx([1.0, 250.0])
+    assert result.bracket[0.7] * 1e3 == pytest.approx([150.0, 300.0])
+    assert bench.resolution_v * 1e3 == pytest.approx(0.0732, abs=1e-4)
+    assert bench.brackets_v == pytest.approx((0.15, 0.3, 0.6))
+
+
+def failed_copy(copy, what):
+    return re.escape(f"copy {copy} of 2 (xc{copy}) in the deck of seed 1000 {what}")
 
 
 @pytest.mark.parametrize("name, message", [
     ("wide_result_truncated.txt", "ends early"),
     ("wide_result_nan.txt", "nan where a number belongs"),
     ("wide_result_garbled.txt", "cut short"),
-    ("wide_result_bracket_copy1.txt", "copy 1 at Vpc = 1 VDD decides the same way"),
-    ("wide_result_bracket_copy2.txt", "copy 2 at Vpc = 1 VDD decides the same way"),
+    ("wide_result_no_bracket.txt", "expected 2 values of bracket, found lo"),
+    ("wide_result_bracket_copy1.txt",
+     failed_copy(1, "decides the same way at both ends of the ±600 mV bracket at Vpc = 1 VDD")),
+    ("wide_result_bracket_copy2.txt",
+     failed_copy(2, "decides the same way at both ends of the ±600 mV bracket at Vpc = 1 VDD")),
+    ("wide_result_bracket_200mv_copy1.txt", failed_copy(1, "holds a bracket of ±200 mV, not one of ±150, 300, 600")),
+    ("wide_result_bracket_1200mv_copy2.txt", failed_copy(2, "holds a bracket of ±1200 mV")),
+    ("wide_result_coarse_copy1.txt", failed_copy(1, "ends between -3.03665 and -2.96335 mV")),
+    ("wide_result_coarse_copy2.txt", failed_copy(2, "ends between -200.073 and -199.927 mV, not within its ±300 mV "
+                                                    "bracket to the 0.07324 mV resolution")),
     ("absent.txt", "wrote no result file"),
 ])
 def test_a_bad_result_fails(name, message):
     with pytest.raises((montecarlo.MonteCarloError, spice.SpiceError), match=message):
-        montecarlo.parse(case(name), fingers_bench(), 2)
+        montecarlo.parse(case(name), fingers_bench(), 2, 1000)
 
 
 def test_a_result_of_other_levels_fails():
     with pytest.raises(montecarlo.MonteCarloError, match="expected the results of Vpc = 0.9 VDD"):
-        montecarlo.parse(case("wide_result_fingers.txt"), fingers_bench((1.0, 0.9)), 2)
+        montecarlo.parse(case("wide_result_fingers.txt"), fingers_bench((1.0, 0.9)), 2, 1000)
 
 
 def test_a_result_for_fewer_copies_fails():
     with pytest.raises(montecarlo.MonteCarloError, match="expected 3 values of declo|expected @m.xc3"):
-        montecarlo.parse(case("wide_result_fingers.txt"), fingers_bench(), 3)
+        montecarlo.parse(case("wide_result_fingers.txt"), fingers_bench(), 3, 1000)
 
 
 def test_a_wide_deck_indexes_its_vectors_and_a_single_copy_deck_does_not():
@@ -112,6 +137,14 @@ def test_a_wide_deck_indexes_its_vectors_and_a_single_copy_deck_does_not():
     assert ".option seed=1001" in single
     assert "xc3 bl3 blb3 op3 on3 clk en vdd vss ltsa" in wide
     assert f"repeat {montecarlo.STEPS}" in wide
+    assert "let bracket = vector(3) * 0 + 0.15" in wide
+    assert "let bracket = 0.15\n" in single
+    assert "let const.widelo[2] = mean(v(op3) - v(on3))" in wide
+    assert "let const.widelo = mean(v(op1) - v(on1))" in single
+    for text in (wide, single):
+        assert text.count("if vecmax(same) gt 0\n") == montecarlo.WIDENINGS
+        assert "if vecmax(bracket) gt 0.225\n" in text and "if vecmax(bracket) gt 0.45\n" in text
+        assert "print line declo dechi bracket lo hi >> result.txt" in text
 
 
 def test_chunks_take_consecutive_seeds_and_the_remainder():
@@ -137,7 +170,7 @@ def test_the_cache_simulates_once_for_runs_started_together(tmp_path, monkeypatc
     def simulate(bench, chunk, folder):
         calls.append(chunk.seed)
         release.wait(5)
-        return montecarlo.parse(case("wide_result_fingers.txt"), bench, 2)
+        return montecarlo.parse(case("wide_result_widened.txt"), bench, 2, chunk.seed)
 
     monkeypatch.setattr(montecarlo, "simulate", simulate)
     bench = fingers_bench()
@@ -158,7 +191,8 @@ def test_the_cache_simulates_once_for_runs_started_together(tmp_path, monkeypatc
     assert all(result.count == 4 for result in results)
     again = montecarlo.run(bench, chunks, tmp_path / "third", 1, cache)
     assert (again.simulated, again.cached) == (0, 2)
-    assert again.offset[0.7] * 1e3 == pytest.approx([1.0, -7.0, 1.0, -7.0])
+    assert again.offset[0.7] * 1e3 == pytest.approx([1.0, 250.0, 1.0, 250.0])
+    assert again.bracket[1.0] * 1e3 == pytest.approx([300.0, 600.0, 300.0, 600.0])
 
 
 def test_the_header_drops_the_level_and_seed_and_keeps_the_models():
@@ -254,3 +288,102 @@ def test_finite_differences_move_both_thresholds_the_way_ngspice_reports_them(tm
     text = (tmp_path / "deck.sp").read_text()
     assert "alter @m.xc2.xn1.msky130_fd_pr__nfet_01v8_lvt[delvto] = shift + 0.005" in text
     assert "alter @m.xc3.xp2.msky130_fd_pr__pfet_01v8_lvt[delvto] = shift + 0.005" in text
+
+
+def nominal_bench(steps=montecarlo.STEPS):
+    cell = netlist.read(case("ltsa_schematic.spice"))
+    return montecarlo.Bench(cell, tuple(kit.corner_lines("tt", 27, 1.2, mismatch=False)), 1.2, (1.0,), steps=steps)
+
+
+def run_shifted(folder, bench, copies, shifts):
+    spice.run(montecarlo.deck(bench, 5, copies, shifts), folder)
+    return folder / montecarlo.RESULT
+
+
+def test_a_deck_with_no_widened_copy_runs_and_measures_as_a_deck_without_widening(tmp_path, monkeypatch):
+    cell = netlist.read(case("ltsa_schematic.spice"))
+    bench = montecarlo.Bench(cell, tuple(kit.corner_lines("tt", 27, 1.2)), 1.2, (1.0,), steps=4)
+    widening = montecarlo.run(bench, [montecarlo.Chunk(5, 3)], tmp_path / "widening")
+    monkeypatch.setattr(montecarlo, "WIDENINGS", 0)
+    plain = montecarlo.run(bench, [montecarlo.Chunk(5, 3)], tmp_path / "plain")
+    assert np.all(widening.bracket[1.0] == 0.15)
+    assert np.array_equal(widening.offset[1.0], plain.offset[1.0])
+    assert np.array_equal(widening.dvtn[1.0], plain.dvtn[1.0])
+    for name in ("widening", "plain"):
+        log = (tmp_path / name / "chunk0_seed5" / "deck.log").read_text()
+        assert log.count("Initial Transient Solution") == 2 + 4
+
+
+# a delvto shift of N1 moves the offset by nearly as much
+LIMIT_SHIFTS = (0.15, 0.155, 0.3, 0.31, -0.15, -0.16, -0.3, -0.32)
+LIMIT_BRACKETS = (0.15, 0.3, 0.3, 0.6, 0.15, 0.3, 0.3, 0.6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_copy_just_past_each_bracket_widens_once_more_and_every_copy_keeps_the_resolution(tmp_path, order):
+    bench = nominal_bench()
+    shifts, brackets = LIMIT_SHIFTS[::order], LIMIT_BRACKETS[::order]
+    path = run_shifted(tmp_path, bench, len(shifts), {copy: ("N1", volts) for copy, volts in enumerate(shifts, 1)})
+    result = montecarlo.parse(path, bench, len(shifts), 5)
+    assert result.bracket[1.0] == pytest.approx(brackets)
+    offsets = result.offset[1.0]
+    assert np.all(np.sign(offsets) == np.sign(shifts))
+    assert np.all(np.abs(offsets) < result.bracket[1.0])
+    widened = result.bracket[1.0] > 0.15
+    assert np.all(np.abs(offsets[widened]) > result.bracket[1.0][widened] / 2)
+
+    # two copies widened to 600 mV, so every copy took two extra steps
+    values = dict(spice.read_values(path))
+    widths = np.array(values["hi"]) - np.array(values["lo"])
+    assert widths == pytest.approx(2 * np.array(brackets) / 2 ** (montecarlo.STEPS + 2), rel=1e-6)
+
+
+@pytest.mark.parametrize("copy", [1, 2])
+def test_a_copy_that_decides_the_same_way_at_600_mv_fails_with_its_seed(tmp_path, copy):
+    bench = nominal_bench(steps=2)
+    # a delvto of -1 V holds N1 on, so outp falls whatever the input
+    path = run_shifted(tmp_path, bench, 2, {copy: ("N1", -1.0)})
+    message = (f"copy {copy} of 2 (xc{copy}) in the deck of seed 5 decides the same way at both ends of the "
+               "±600 mV bracket at Vpc = 1 VDD (a failed measure)")
+    with pytest.raises(montecarlo.MonteCarloError, match=re.escape(message)):
+        montecarlo.parse(path, bench, 2, 5)
+
+
+def large_offset_bench(name="ltsa_large_offset.spice", steps=montecarlo.STEPS):
+    cell = netlist.read(case(name))
+    return montecarlo.Bench(cell, tuple(kit.corner_lines("tt", 27, 1.2)), 1.2, (1.0,), steps=steps)
+
+
+def test_one_run_a_step_widens_as_the_single_copy_deck_does(tmp_path):
+    bench = large_offset_bench(steps=4)
+    # seed 23 draws a copy whose offset lies beyond -150 mV
+    single = montecarlo.run(bench, [montecarlo.Chunk(23, 1)], tmp_path / "single")
+    stepped = montecarlo.stepwise(bench, 23, 1.0, tmp_path / "steps")
+    assert single.bracket[1.0][0] == pytest.approx(0.3)
+    assert stepped["bracket"] == pytest.approx(0.3)
+    assert stepped["runs"] == 1 + 2 + 2 + 4 + 1
+    assert stepped["offset"] == pytest.approx(single.offset[1.0][0], abs=1e-9)
+    assert -0.3 < stepped["offset"] < -0.15
+
+
+def test_a_cell_that_decides_one_way_fails_in_a_wide_deck_and_in_one_run_a_step(tmp_path):
+    bench = large_offset_bench("ltsa_large_offset_outp_held_low.spice", steps=2)
+    message = "the single-copy deck of seed 5 decides the same way at both ends of the ±600 mV bracket at Vpc = 1 VDD"
+    with pytest.raises(montecarlo.MonteCarloError, match=re.escape(message)):
+        montecarlo.stepwise(bench, 5, 1.0, tmp_path / "steps")
+    message = ("copy 1 of 2 (xc1) in the deck of seed 5 decides the same way at both ends of the ±600 mV bracket "
+               "at Vpc = 1 VDD (a failed measure, 2 copies in all)")
+    with pytest.raises(montecarlo.MonteCarloError, match=re.escape(message)):
+        montecarlo.run(bench, montecarlo.plan(2, 2, 5), tmp_path / "wide")
+
+
+def test_the_large_offset_cell_is_measured_with_its_widened_copies(tmp_path):
+    bench = large_offset_bench()
+    result = montecarlo.run(bench, montecarlo.plan(100, 50, 1000), tmp_path, workers=2)
+    offsets, brackets = result.offset[1.0], result.bracket[1.0]
+    assert result.count == 100
+    assert [int(np.sum(np.isclose(brackets, value))) for value in (0.15, 0.3, 0.6)] == [95, 5, 0]
+    assert np.all(offsets[brackets > 0.15] < -0.15)
+    assert np.all(np.abs(offsets[brackets == 0.15]) < 0.15)
+    assert np.mean(offsets) * 1e3 == pytest.approx(-106.8, abs=0.1)
+    assert np.std(offsets, ddof=1) * 1e3 == pytest.approx(23.45, abs=0.05)
