@@ -68,7 +68,7 @@ def main(argv=None):
     compare.add_argument("--corners", default="tt", help="corner names separated by commas, or all")
     compare.add_argument("--levels", help="precharge levels as fractions of VDD, by default those of row sigma_model")
     compare.add_argument("--samples", type=int, default=200)
-    compare.add_argument("--target-mv", type=float, default=7.0,
+    compare.add_argument("--target-mv", type=float, default=8.0,
                          help="the sigma of offset that the area rule sizes for, in mV")
     compare.add_argument("--seed", type=int, default=1)
     compare.add_argument("--workers", type=int, default=os.cpu_count() or 1)
@@ -170,7 +170,8 @@ def main(argv=None):
     again.add_argument("--netlist", type=Path, default=Path("build/extracted/ltsa.spice"))
     again.add_argument("--cell", default="ltsa")
     again.add_argument("--limits", type=Path, default=corners.LIMITS)
-    again.add_argument("--samples", type=int, default=200)
+    again.add_argument("--samples", type=int, default=200, help="the samples at each corner above -40 C")
+    again.add_argument("--cold-samples", type=int, default=800, help="the samples at each corner at -40 C")
     again.add_argument("--seeds", default="1,11", help="the seed of the fit report, then the fresh seed")
     again.add_argument("--fit-report", type=Path, default=Path("doc/fit.rst"),
                        help="the report whose seeds the first set repeats")
@@ -806,7 +807,7 @@ def _crossings(arguments):
 
 
 def _reseed(arguments):
-    from citsam import datasheet, report, reseed
+    from citsam import datasheet, montecarlo, report, reseed
 
     started = time.monotonic()
     try:
@@ -819,27 +820,32 @@ def _reseed(arguments):
             raise reseed.ReseedError(f"cannot read the seeds {arguments.seeds!r}") from None
         if len(seeds) != 2 or seeds[0] == seeds[1]:
             raise reseed.ReseedError("name two different seeds, the fit report's and the fresh one")
-        sets, seconds = {}, 0.0
+        counts = reseed.sample_counts(specification, names, arguments.samples, arguments.cold_samples)
+        text = datasheet.report_text(arguments.fit_report, "fit report")
+        repeated = reseed.report_run(text, arguments.fit_report)
+        sets, seconds, copies = {}, 0.0, None
         for seed, stored in zip(seeds, arguments.stored or (None, None)):
             label = f"seed_{seed}"
             if stored:
-                sets[label] = reseed.read_samples(stored, names, levels, arguments.samples)
+                sets[label] = reseed.read_samples(stored, names, levels, counts)
                 continue
             cell = netlist.read(arguments.netlist, arguments.cell)
-            found, spent = reseed.simulate(cell, specification, names, levels, arguments.samples, seed,
-                                           arguments.workers, arguments.out / label)
+            copies = montecarlo.COPIES["extracted" if cell.extracted else "schematic"]
+            if label == f"seed_{seeds[0]}":
+                reseed.same_decks(repeated, seed, copies)
+            found, spent = reseed.simulate(cell, specification, names, levels, counts, seed, arguments.workers,
+                                           arguments.out / label)
             reseed.write_samples(arguments.out / label / "samples.csv", found)
-            sets[label] = reseed.read_samples(arguments.out / label / "samples.csv", names, levels,
-                                              arguments.samples)
+            sets[label] = reseed.read_samples(arguments.out / label / "samples.csv", names, levels, counts)
             seconds += spent
-        rows = datasheet.rst_table_rows(datasheet.report_text(arguments.fit_report, "fit report"),
-                                        datasheet.FIT_COLUMNS, arguments.fit_report)
-        reseed.same_as_report(sets[f"seed_{seeds[0]}"],
+        rows = datasheet.rst_table_rows(text, datasheet.FIT_COLUMNS, arguments.fit_report)
+        reseed.same_as_report(reseed.first_copies(sets[f"seed_{seeds[0]}"], repeated, seeds[0], copies),
                               [{**datasheet.numbers(row, datasheet.FIT_COLUMNS[1:], arguments.fit_report),
                                 "Corner": row["Corner"]} for row in rows])
         fitted = {label: reseed.intervals(found) for label, found in sets.items()}
-        verdicts = {label: {name: reseed.growth({level: fitted[label][name][level][1] for level in levels})
-                            for name in names} for label in fitted}
+        steps = {label: {name: reseed.paired(name, found[name]) for name in names}
+                 for label, found in sets.items()}
+        verdicts = {label: {name: reseed.growth(steps[label][name]) for name in names} for label in steps}
         fresh = f"seed_{seeds[1]}"
         comparison = (reseed.normal_interval(*sets[fresh]["tt"][0.7]), fitted[fresh]["tt"][0.7])
     except (reseed.ReseedError, datasheet.DatasheetError, *_failures()) as error:
@@ -847,20 +853,22 @@ def _reseed(arguments):
         return 1
 
     for name in names:
-        b = "  ".join(f"{level:g}: " + ", ".join(f"{fitted[label][name][level][1].value:+.3f}" for label in fitted)
-                      for level in levels)
-        print(f"reseed: {name}: b {b}; fresh seeds {'hold' if not verdicts[fresh][name] else 'fail'}")
+        for step in steps[fresh][name]:
+            print(f"reseed: {name}: {reseed.step_text(step)} is "
+                  f"{reseed.interval_text(step.difference, digits=4)} with a power of {step.power:.3f} on "
+                  f"{counts[name]} fresh samples")
+        print(f"reseed: {name} {'holds' if not verdicts[fresh][name] else 'fails'} on the fresh seeds")
     if arguments.report:
         if arguments.stored:
             print("reseed: FAIL: a report needs the runs of this command, not --from")
             return 1
-        reseed.write_report(arguments.report, fitted, seeds, names, verdicts, comparison,
-                            shlex.join(["citsam", *sys.argv[1:]]), report.commit(), arguments.samples,
+        reseed.write_report(arguments.report, fitted, steps, seeds, names, verdicts, comparison,
+                            shlex.join(["citsam", *sys.argv[1:]]), report.commit(), counts, repeated,
                             (time.monotonic() - started, seconds))
         print(f"reseed: wrote {arguments.report}")
     for name in names:
         if verdicts[fresh][name]:
-            print(f"reseed: open item citsam:fresh_seeds:{name} {'; '.join(verdicts[fresh][name])}")
+            print(f"reseed: open item citsam:fresh_seeds:{name} {reseed.failures_text(verdicts[fresh][name])}")
     return 0
 
 

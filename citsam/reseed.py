@@ -1,5 +1,6 @@
 import csv
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +11,8 @@ from citsam import fit as fitting, model
 RESAMPLES = 2000
 BOOTSTRAP_SEED = 1
 CONFIDENCE = 0.95
+COLD_C = -40.0
+CHECKED_LEVELS = (0.7, 0.8, 0.9, 1.0)
 COLUMNS = ("corner", "level", "sample", "dvtn_mv", "dvtp_mv", "offset_mv")
 
 
@@ -17,10 +20,33 @@ class ReseedError(ValueError):
     pass
 
 
-def read_samples(path, names, levels, count):
-    """Each corner's and level's samples in volts from a samples file of citsam fit, which must hold
-    exactly count samples at every named corner and level."""
+def sample_counts(specification, names, samples, cold_samples):
+    """The samples to draw at each corner, cold_samples at the corners at -40 C and samples at the others."""
+    return {name: cold_samples if specification.corner(name).temp <= COLD_C else samples for name in names}
+
+
+def same_copies(name, numbers):
+    """Fails unless every level of a corner holds the same copies, given as the sample numbers at each level."""
+    order = sorted(numbers)
+    for lower, upper in zip(order, order[1:]):
+        below, above = numbers[lower], numbers[upper]
+        if len(below) != len(above):
+            raise ReseedError(f"{name} holds {len(below)} samples at {lower:g} VDD and {len(above)} at {upper:g} "
+                              f"VDD, so the two levels are not the same copies")
+        apart = sorted(set(below) ^ set(above))
+        if apart:
+            where = upper if apart[0] in set(above) else lower
+            raise ReseedError(f"the copies at {name} differ between {lower:g} and {upper:g} VDD, as sample "
+                              f"{apart[0]} is only at {where:g} VDD ({len(apart)} samples in all)")
+
+
+def read_samples(path, names, levels, counts):
+    """Each corner's and level's samples in volts from a samples file of citsam fit, in the order of their
+    sample numbers. Every level of a corner must hold the same copies, numbered from 0, and as many as counts
+    gives for the corner, either one count for every corner or a mapping from corner to count."""
     path = Path(path)
+    if isinstance(counts, int):
+        counts = dict.fromkeys(names, counts)
     try:
         stream = open(path, newline="")
     except OSError as error:
@@ -36,21 +62,35 @@ def read_samples(path, names, levels, count):
                 raise ReseedError(f"{path}:{number}: {len(row)} fields where {len(COLUMNS)} belong")
             try:
                 level = float(row[1])
+                sample = int(row[2])
                 values = [float(field) * 1e-3 for field in row[3:]]
             except ValueError:
                 raise ReseedError(f"{path}:{number}: cannot read {row!r}") from None
             if not all(math.isfinite(value) for value in values):
                 raise ReseedError(f"{path}:{number}: a value is not finite")
-            found.setdefault(row[0], {}).setdefault(level, []).append(values)
+            rows = found.setdefault(row[0], {}).setdefault(level, {})
+            if sample in rows:
+                raise ReseedError(f"{path}:{number}: sample {sample} at {row[0]}, {level:g} VDD appears twice")
+            rows[sample] = values
     result = {}
     for name in names:
+        tables = {}
         for level in levels:
-            rows = found.get(name, {}).get(level)
-            if rows is None:
+            tables[level] = found.get(name, {}).get(level)
+            if tables[level] is None:
                 raise ReseedError(f"{path}: no samples at {name}, {level:g} VDD")
+        try:
+            same_copies(name, tables)
+        except ReseedError as error:
+            raise ReseedError(f"{path}: {error}") from None
+        count = counts[name]
+        for level, rows in tables.items():
             if len(rows) != count:
                 raise ReseedError(f"{path}: {len(rows)} samples at {name}, {level:g} VDD where {count} belong")
-            table = np.array(rows)
+            if sorted(rows) != list(range(count)):
+                raise ReseedError(f"{path}: the samples at {name} are numbered {min(rows)} to {max(rows)}, not "
+                                  f"0 to {count - 1}")
+            table = np.array([rows[sample] for sample in range(count)])
             result.setdefault(name, {})[level] = (table[:, 0], table[:, 1], table[:, 2])
     return result
 
@@ -73,31 +113,48 @@ class Interval:
     low: float
     high: float
 
-    def above(self, other):
-        """This interval lies wholly above the other one."""
-        return self.low > other.high
 
-    def overlaps(self, other):
-        return self.low <= other.high and other.low <= self.high
+@dataclass(frozen=True)
+class Step:
+    """b at the lower precharge level less b at the upper one, with the standard error of its bootstrap."""
+    lower: float
+    upper: float
+    difference: Interval
+    error: float
+    power: float
+
+
+def resample(count, resamples=RESAMPLES, seed=BOOTSTRAP_SEED):
+    """How many times each sample is drawn in each resample."""
+    picks = np.random.default_rng(seed).integers(0, count, size=(resamples, count))
+    rows = np.arange(resamples)[:, None] * count
+    drawn = np.bincount((picks + rows).ravel(), minlength=resamples * count).reshape(resamples, count)
+    return drawn.astype(float)
+
+
+def refit(dvtn, dvtp, offset, weights):
+    """a, b and c of the least-squares fit in each resample, for resamples given as the number of times each
+    sample is drawn."""
+    columns = np.column_stack([dvtn, dvtp, np.ones(len(offset))])
+    products = (columns[:, :, None] * columns[:, None, :]).reshape(len(offset), 9)
+    normal = (weights @ products).reshape(-1, 3, 3)
+    right = weights @ (columns * np.asarray(offset)[:, None])
+    try:
+        return np.linalg.solve(normal, right[..., None])[..., 0]
+    except np.linalg.LinAlgError:
+        raise model.ModelError("a resample of the bootstrap left the fit without independent terms") from None
+
+
+def percentiles(values):
+    tail = (1 - CONFIDENCE) / 2 * 100
+    return np.percentile(values, tail, axis=0), np.percentile(values, 100 - tail, axis=0)
 
 
 def bootstrap(dvtn, dvtp, offset, resamples=RESAMPLES, seed=BOOTSTRAP_SEED):
     """a, b and c of the least-squares fit, each with a percentile bootstrap interval."""
     result = fitting.fit(dvtn, dvtp, offset)
-    columns = np.column_stack([dvtn, dvtp, np.ones(len(offset))])
-    rng = np.random.default_rng(seed)
-    picks = rng.integers(0, len(offset), size=(resamples, len(offset)))
-    x = columns[picks]
-    y = np.asarray(offset)[picks]
-    normal = np.einsum("bni,bnj->bij", x, x)
-    right = np.einsum("bni,bn->bi", x, y)
-    try:
-        solutions = np.linalg.solve(normal, right[..., None])[..., 0]
-    except np.linalg.LinAlgError:
-        raise model.ModelError("a resample of the bootstrap left the fit without independent terms") from None
-    tail = (1 - CONFIDENCE) / 2 * 100
-    low = np.percentile(solutions, tail, axis=0)
-    high = np.percentile(solutions, 100 - tail, axis=0)
+    solutions = refit(dvtn, dvtp, offset, resample(len(offset), resamples, seed))
+    low, high = percentiles(solutions)
     values = (result.a, result.b, result.c)
     return tuple(Interval(value, float(lo), float(hi)) for value, lo, hi in zip(values, low, high))
 
@@ -116,21 +173,69 @@ def normal_interval(dvtn, dvtp, offset):
                  for value, error in zip(solution, errors))
 
 
-def growth(b):
-    """The steps at which b does not grow as Vpc falls, for b given as an interval at each level.
-    b at 0.7 must lie wholly above b at 0.8 and b at 0.8 wholly above b at 0.9, and b at 0.9 must
-    overlap b at 1.0 or lie wholly above it."""
-    levels = sorted(b)
-    if levels != [0.7, 0.8, 0.9, 1.0]:
-        raise ReseedError(f"the check needs b at 0.7, 0.8, 0.9 and 1.0 VDD, not at {levels}")
+def quantile():
+    """The standard normal quantile of the lower end of the interval, 1.96 at 95 %."""
+    from scipy import stats
+
+    return float(stats.norm.ppf(1 - (1 - CONFIDENCE) / 2))
+
+
+def power(difference, error):
+    """The chance that a pair's interval lies wholly above zero if its true difference were this one,
+    Phi(difference / error - 1.96), in the normal approximation of a one-sided test at the lower end of the
+    interval."""
+    from scipy import stats
+
+    if not (math.isfinite(difference) and math.isfinite(error)) or error < 0:
+        raise ReseedError(f"no power for a difference of {difference} with a standard error of {error}")
+    if error == 0:
+        return 1.0 if difference > 0 else 0.0
+    return float(stats.norm.cdf(difference / error - quantile()))
+
+
+def paired(name, levels, resamples=RESAMPLES, seed=BOOTSTRAP_SEED):
+    """b(lower) - b(upper) for each pair of adjacent precharge levels at one corner, with its percentile
+    interval from a paired bootstrap, the standard error of its resampled differences and its achieved power.
+    Each resample draws the same copies at every level, so the errors the levels share cancel."""
+    order = sorted(levels)
+    if len(order) < 2:
+        raise ReseedError(f"the paired check at {name} needs at least two precharge levels")
+    same_copies(name, {level: range(len(levels[level][2])) for level in order})
+    weights = resample(len(levels[order[0]][2]), resamples, seed)
+    b = {level: fitting.fit(*levels[level]).b for level in order}
+    drawn = {level: refit(*levels[level], weights)[:, 1] for level in order}
+    steps = []
+    for lower, upper in zip(order, order[1:]):
+        differences = drawn[lower] - drawn[upper]
+        low, high = percentiles(differences)
+        value = b[lower] - b[upper]
+        error = float(np.std(differences, ddof=1))
+        steps.append(Step(lower, upper, Interval(value, float(low), float(high)), error, power(value, error)))
+    return steps
+
+
+def step_text(step):
+    return f"b({step.lower:g} VDD) − b({step.upper:g} VDD)"
+
+
+def growth(steps):
+    """The pairs at which b does not grow as Vpc falls. The differences b(0.7) - b(0.8) and b(0.8) - b(0.9)
+    must lie wholly above zero, and the interval of b(0.9) - b(1.0) must reach above zero."""
+    found = {(step.lower, step.upper): step for step in steps}
+    expected = list(zip(CHECKED_LEVELS, CHECKED_LEVELS[1:]))
+    if sorted(found) != expected or len(steps) != len(expected):
+        levels = sorted({level for pair in found for level in pair})
+        raise ReseedError(f"the check needs b at 0.7, 0.8, 0.9 and 1.0 VDD in adjacent pairs, not at {levels}")
     failures = []
-    for low, high in ((0.7, 0.8), (0.8, 0.9)):
-        if not b[low].above(b[high]):
-            failures.append(f"b at {low:g} VDD ({b[low].low:.3f} to {b[low].high:.3f}) is not wholly above b at "
-                            f"{high:g} VDD ({b[high].low:.3f} to {b[high].high:.3f})")
-    if not (b[0.9].overlaps(b[1.0]) or b[0.9].above(b[1.0])):
-        failures.append(f"b at 1 VDD ({b[1.0].low:.3f} to {b[1.0].high:.3f}) lies wholly above b at 0.9 VDD "
-                        f"({b[0.9].low:.3f} to {b[0.9].high:.3f})")
+    for pair in expected[:-1]:
+        step = found[pair]
+        if not step.difference.low > 0:
+            failures.append(f"{step_text(step)} is {interval_text(step.difference, digits=4)}, not wholly above "
+                            f"zero")
+    step = found[expected[-1]]
+    if not step.difference.high > 0:
+        failures.append(f"{step_text(step)} is {interval_text(step.difference, digits=4)}, which does not reach "
+                        f"above zero")
     return failures
 
 
@@ -140,10 +245,57 @@ def intervals(samples):
             for name, levels in samples.items()}
 
 
+@dataclass(frozen=True)
+class Run:
+    """The sample count at each corner and level of a fit report, its deck size and the seed of its first deck."""
+    samples: int
+    copies: int
+    first_seed: int
+
+
+def report_run(text, path):
+    match = re.search(r"The wide Monte Carlo ran (\d+) samples of cell .+? in decks of up to (\d+) copies with "
+                      r"seeds from (\d+),", text, re.S)
+    if not match:
+        raise ReseedError(f"{path}: the fit report does not give its sample count, deck size and first seed")
+    return Run(*(int(group) for group in match.groups()))
+
+
+def same_decks(run, seed, copies=None):
+    """Fails unless decks seeded from 1000 times seed, of up to copies copies when given, repeat those of the
+    fit report."""
+    if 1000 * seed != run.first_seed:
+        raise ReseedError(f"the fit report's decks are seeded from {run.first_seed}, not from {1000 * seed}, "
+                          f"so seed {seed} does not repeat them")
+    if copies is not None and copies != run.copies:
+        raise ReseedError(f"the fit report ran decks of up to {run.copies} copies where this run takes {copies}, "
+                          f"so the same seeds give other copies")
+
+
+def first_copies(samples, run, seed, copies=None):
+    """The first samples of each corner and level, as many as the fit report ran, from a set whose decks
+    are seeded from 1000 times seed. Decks take consecutive seeds, so the first samples of a longer run are
+    the report's copies when the report ends on a whole deck."""
+    same_decks(run, seed, copies)
+    result = {}
+    for name, levels in samples.items():
+        for level, columns in levels.items():
+            count = len(columns[2])
+            if count < run.samples:
+                raise ReseedError(f"the first set holds {count} samples at {name}, {level:g} VDD, fewer than the "
+                                  f"{run.samples} of the fit report")
+            if count > run.samples and run.samples % run.copies:
+                raise ReseedError(f"the fit report's {run.samples} samples end inside a deck of {run.copies} "
+                                  f"copies, so the first {run.samples} of the {count} at {name} are not its copies")
+            result.setdefault(name, {})[level] = tuple(column[:run.samples] for column in columns)
+    return result
+
+
 # the study
 
-def simulate(cell, specification, names, levels, samples, seed, workers, folder):
-    """The wide Monte Carlo of citsam fit at each corner, with decks seeded from 1000 times seed."""
+def simulate(cell, specification, names, levels, counts, seed, workers, folder):
+    """The wide Monte Carlo of citsam fit with counts[name] samples at each corner, with decks seeded from
+    1000 times seed."""
     from citsam import kit, montecarlo
 
     copies = montecarlo.COPIES["extracted" if cell.extracted else "schematic"]
@@ -152,7 +304,8 @@ def simulate(cell, specification, names, levels, samples, seed, workers, folder)
         corner = specification.corner(name)
         header = tuple(kit.corner_lines(corner.process, corner.temp, corner.vdd, specification.kit))
         bench = montecarlo.Bench(cell, header, corner.vdd, levels)
-        found = montecarlo.run(bench, montecarlo.plan(samples, copies, 1000 * seed), Path(folder) / name, workers)
+        found = montecarlo.run(bench, montecarlo.plan(counts[name], copies, 1000 * seed), Path(folder) / name,
+                               workers)
         results[name] = {level: (found.dvtn[level], found.dvtp[level], found.offset[level]) for level in levels}
         seconds += found.seconds
     return results, seconds
@@ -160,17 +313,23 @@ def simulate(cell, specification, names, levels, samples, seed, workers, folder)
 
 def same_as_report(samples, rows, tolerance=(5e-4, 5e-4, 5e-3)):
     """The fits of one seed set against the rounded a, b and c of a fit report's table, which must agree
-    within the report's rounding."""
+    within the report's rounding at every corner and level of the set."""
+    unchecked = {(name, level) for name, levels in samples.items() for level in levels}
     for row in rows:
         name, level = row["Corner"], row["Vpc (VDD)"]
         if name not in samples or level not in samples[name]:
             continue
+        unchecked.discard((name, level))
         result = fitting.fit(*samples[name][level])
         for key, mine, limit in (("a", result.a, tolerance[0]), ("b", result.b, tolerance[1]),
                                  ("c (mV)", result.c * 1e3, tolerance[2])):
             if abs(mine - row[key]) > limit + 1e-12:
                 raise ReseedError(f"{key} at {name}, {level:g} VDD is {mine:.4f} where the fit report gives "
                                   f"{row[key]:.4f}, so these are not the report's samples")
+    if unchecked:
+        name, level = sorted(unchecked)[0]
+        raise ReseedError(f"the fit report has no row at {name}, {level:g} VDD, so the first set cannot be checked "
+                          f"against it there ({len(unchecked)} corners and levels in all)")
 
 
 def plot(sets, names, path, made_by):
@@ -202,7 +361,41 @@ def interval_text(entry, scale=1.0, digits=3):
             f"{entry.high * scale:.{digits}f})")
 
 
-def write_report(path, sets, seeds, names, verdicts, comparison, source, commit, samples, cost):
+def listed(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def counts_text(samples, names):
+    groups = {}
+    for name in names:
+        groups.setdefault(samples[name], []).append(name)
+    if len(groups) == 1:
+        return f"{samples[names[0]]} samples at each corner and precharge level"
+    (count, members), *others = sorted(groups.items(), reverse=True)
+    rest = listed([f"{other} at {listed(corners)}" for other, corners in others])
+    return f"{count} samples at each precharge level at {listed(members)}, and {rest}"
+
+
+def failures_text(failures):
+    return " ".join(f"{failure}." for failure in failures)
+
+
+def step_table(name, steps, verdicts, seeds, labels):
+    from citsam.report import rst_table
+
+    rows = [(f"Pair at {name}", *[heading for seed in seeds for heading in (f"seed {seed}", "Power")])]
+    for index, step in enumerate(steps[labels[0]][name]):
+        cells = [step_text(step)]
+        for label in labels:
+            found = steps[label][name][index]
+            cells += [interval_text(found.difference, digits=4), f"{found.power:.3f}"]
+        rows.append(tuple(cells))
+    rows.append(("Verdict", *[cell for label in labels
+                              for cell in ("holds" if not verdicts[label][name] else "fails", "")]))
+    return rst_table(rows)
+
+
+def write_report(path, sets, steps, seeds, names, verdicts, comparison, source, commit, samples, repeated, cost):
     from citsam.report import rst_table
 
     path = Path(path)
@@ -215,9 +408,6 @@ def write_report(path, sets, seeds, names, verdicts, comparison, source, commit,
                 a, b, c = sets[label][name][level]
                 cells += [interval_text(a), interval_text(b), interval_text(c, 1e3, 2)]
             rows.append(tuple(cells))
-    verdict_rows = [("Corner", *[f"seed {seed}" for seed in seeds])]
-    for name in names:
-        verdict_rows.append((name, *["holds" if not verdicts[label][name] else "fails" for label in labels]))
     fresh = labels[-1]
     failing = [name for name in names if verdicts[fresh][name]]
     normal, boot = comparison
@@ -227,15 +417,16 @@ def write_report(path, sets, seeds, names, verdicts, comparison, source, commit,
         "",
         f"This report was written by ``{source}`` at {commit}. Do not edit it. Run the command again.",
         "",
-        f"The wide Monte Carlo of ``citsam fit`` ran {samples} samples at each corner and precharge level twice on "
-        f"the same extracted block, in decks seeded from {1000 * seeds[0]} and from {1000 * seeds[1]}. The first "
-        f"set repeats the seeds of ``doc/fit.rst``, and its a, b and c agree with that report within its rounding. "
-        f"No committed report used the decks seeded from {1000 * seeds[1]}. The fit reports used seeds from 1000, "
-        "the confirming run seeds from 7000, the fit bench of row 6 seeds from 1000, 1500, 2000 and 2500, the "
-        "speed check of the fit report seeds from 9000, and the offset rows seeds 1 to 30.",
+        f"The wide Monte Carlo of ``citsam fit`` ran {counts_text(samples, names)}, twice on the same extracted "
+        f"block, in decks seeded from {1000 * seeds[0]} and from {1000 * seeds[1]}. The first set repeats the "
+        f"seeds of ``doc/fit.rst``, and the fits of its first {repeated.samples} samples at each corner agree with "
+        f"that report's a, b and c within its rounding. The decks take consecutive seeds, so those are the "
+        f"report's copies. No committed report used the decks seeded from {1000 * seeds[1]}. The fit reports used "
+        "seeds from 1000, the confirming run seeds from 7000, the fit bench of row 6 seeds from 1000, 1500, 2000 "
+        "and 2500, the speed check of the fit report seeds from 9000, and the offset rows seeds 1 to 30.",
         "",
         f"Each coefficient is given with its {CONFIDENCE:.0%} percentile bootstrap interval from {RESAMPLES} "
-        f"resamples of the samples, drawn with the fixed seed {BOOTSTRAP_SEED}.",
+        f"resamples of all the samples of its set, drawn with the fixed seed {BOOTSTRAP_SEED}.",
         "",
         *rst_table(rows),
         "",
@@ -245,18 +436,30 @@ def write_report(path, sets, seeds, names, verdicts, comparison, source, commit,
         "b grows as Vpc falls",
         "--------------------",
         "",
-        "The check holds at a corner when b at 0.7 VDD lies wholly above b at 0.8 VDD and b at 0.8 VDD wholly "
-        "above b at 0.9 VDD, interval against interval, and when b at 0.9 and 1.0 VDD overlap or b at 0.9 VDD lies "
-        "wholly above. It is judged on the fresh seeds, and shown for both sets.",
+        "Each copy of the wide deck keeps its mismatch at every precharge level, so the fits at two levels share "
+        "their samples and their errors, and the intervals of b above cannot be set against each other. The "
+        "check is made on the difference of b between adjacent levels instead, with a paired bootstrap. Each of "
+        f"{RESAMPLES} resamples, drawn with the fixed seed {BOOTSTRAP_SEED}, takes the same copies at every level, "
+        "and b is fitted at each level on those copies. The check holds at a corner when the "
+        f"{CONFIDENCE:.0%} percentile intervals of b(0.7 VDD) − b(0.8 VDD) and of b(0.8 VDD) − b(0.9 VDD) lie "
+        "wholly above zero, and when the interval of b(0.9 VDD) − b(1 VDD) reaches above zero. It is judged on "
+        "the fresh seeds, and shown for both sets.",
         "",
-        *rst_table(verdict_rows),
+        "The power beside each interval is the chance that the interval of that pair would lie wholly above zero "
+        "if the true difference were the measured one. With d the measured difference, SE the standard deviation "
+        f"of its resampled differences and Φ the standard normal distribution, it is Φ(d/SE − {quantile():.2f}), "
+        f"the normal approximation of a one-sided test at the lower end of the {CONFIDENCE:.0%} interval. The "
+        "check of b(0.9 VDD) − b(1 VDD) asks only that its interval reach above zero, so its power shows how "
+        "clearly b grows there and not how likely that check is to hold.",
         "",
     ]
+    for name in names:
+        lines += [*step_table(name, steps, verdicts, seeds, labels), ""]
     if failing:
         lines += ["These corners fail on the fresh seeds, and each is listed in ``signoff/pending`` under "
                   "``citsam:fresh_seeds:CORNER``.", ""]
         for name in failing:
-            lines.append(f"- {name}: {'; '.join(verdicts[fresh][name])}.")
+            lines.append(f"- {name}. {failures_text(verdicts[fresh][name])}")
     else:
         lines += ["Every corner holds on the fresh seeds."]
     lines += [
