@@ -23,17 +23,17 @@ def test_the_pelgrom_sigma_of_diff_vtn_against_a_hand_calculation():
 def test_the_area_ratio_of_equation_5_inverts_with_the_order():
     forward = pelgrom.area_ratio(PELGROM, START)
     backward = pelgrom.area_ratio(START, PELGROM)
-    assert pelgrom.pair_area(PELGROM) == pytest.approx(2 * 6.08 * 0.2)
-    assert forward == pytest.approx(math.sqrt(2.432 / 2.4))
+    assert pelgrom.pair_area(PELGROM) == pytest.approx(2 * 4.66 * 0.2)
+    assert forward == pytest.approx(math.sqrt(1.864 / 2.4))
     assert backward == pytest.approx(1 / forward)
-    assert forward > 1 > backward
+    assert backward > 1 > forward
 
 
 def test_the_pelgrom_case_holds_the_area_rule_and_nothing_else_changes():
     constant = pelgrom.constants()[pelgrom.NMOS]
     for name in ("N1", "N2"):
         device = PELGROM[name]
-        assert device.w == pelgrom.pair_width(constant, device.l, device.fingers, 7.0e-3)
+        assert device.w == pelgrom.pair_width(constant, device.l, device.fingers, 8.0e-3)
         assert (device.l, device.fingers) == (START[name].l, START[name].fingers)
     for name in sizing.DEVICES[2:]:
         assert PELGROM[name] == START[name]
@@ -42,11 +42,11 @@ def test_the_pelgrom_case_holds_the_area_rule_and_nothing_else_changes():
 
 def test_the_rule_rounds_up_to_the_finger_grid():
     constant = pelgrom.constants()[pelgrom.NMOS]
-    width = pelgrom.pair_width(constant, 0.2, 4, 7.0e-3)
-    assert width == pytest.approx(6.08)
-    assert constant * math.sqrt(2 / (width * 0.2)) <= 7.0e-3
+    width = pelgrom.pair_width(constant, 0.2, 4, 8.0e-3)
+    assert width == pytest.approx(4.66)
+    assert constant * math.sqrt(2 / (width * 0.2)) <= 8.0e-3
     narrower = width - 4 * pelgrom.GRID_UM
-    assert constant * math.sqrt(2 / (narrower * 0.2)) > 7.0e-3
+    assert constant * math.sqrt(2 / (narrower * 0.2)) > 8.0e-3
 
 
 def test_a_fit_without_one_level_fails():

@@ -1,16 +1,17 @@
-# The starting sizing with N1 and N2 widened by the area rule alone, to a sigma of Diff(Vtn) of
-# 7.0 mV: 2 x (5.456 mV um)^2 / (7.0 mV)^2 / 0.2 um = 6.075 um, 6.08 um on the 5 nm finger grid.
+# The starting sizing with N1 and N2 sized by the area rule alone, to a sigma of Diff(Vtn) of
+# 8.0 mV, the search's bound: 2 x (5.456 mV um)^2 / (8.0 mV)^2 / 0.2 um = 4.651 um, 4.66 um on the
+# 5 nm finger grid.
 # Everything else is as in tests/cases/sizing_starting.toml. Widths are totals over all fingers, in um.
 
 [N1]
 model = "nfet_01v8_lvt"
-w = 6.08
+w = 4.66
 l = 0.2
 fingers = 4
 
 [N2]
 model = "nfet_01v8_lvt"
-w = 6.08
+w = 4.66
 l = 0.2
 fingers = 4
 
