@@ -84,3 +84,15 @@ def check(sizing_path, run):
     if failures:
         raise AgreementError(f"{len(failures)} figures disagree: " + "; ".join(failures))
     return lines
+
+
+def check_search_command(arguments):
+    try:
+        lines = check(arguments.file, arguments.run)
+    except (AgreementError, sizing.SizingError) as error:
+        print(f"check-search: FAIL: {error}")
+        return 1
+    for line in lines:
+        print(line)
+    print("check-search: pass")
+    return 0

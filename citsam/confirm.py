@@ -1,9 +1,13 @@
 import csv
 import math
+import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+
+from citsam import corners, netlist, shared
 
 SAMPLES = 400
 CONFIDENCE = 0.95
@@ -223,3 +227,105 @@ def offset_row(run, names):
     if uneven:
         raise ConfirmError(f"{path}: the offset row has {len(ends[uneven[0]])} band ends at {uneven[0]} where 2 belong")
     return {name: max(abs(value) for value in ends[name]) for name in names}
+
+
+CONFIRM_COLUMNS = ("Corner", "Samples", "Mean (mV)", "Sigma (mV)", "Upper sigma (mV)", "Figure (mV)",
+                   "Probability", "Offset row (mV)")
+
+
+def confirm_rows(results, rows):
+    for entry in results:
+        yield (entry.corner, str(entry.count), f"{entry.mean_mv:+.2f}", f"{entry.sigma_mv:.2f}",
+               f"{entry.sigma_upper_mv:.2f}", f"{entry.bound_mv:.2f}", f"{entry.probability:.4f}",
+               f"{rows[entry.corner]:.2f}" if entry.corner in rows else "-")
+
+
+def confirm_table(results, rows):
+    table = [CONFIRM_COLUMNS, *confirm_rows(results, rows)]
+    widths = [max(len(row[column]) for row in table) for column in range(len(CONFIRM_COLUMNS))]
+    return ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in table]
+
+
+def write_confirm_report(results, rows, arguments, found, seconds, elapsed, path):
+    path = Path(path)
+    source = shared.commit()
+    count = results[0].count
+    factor = upper_factor(count)
+    if arguments.stored:
+        origin = f"It judged the samples that an earlier run wrote to ``{arguments.stored}``."
+    else:
+        origin = (f"It simulated {arguments.samples} samples at each corner on ``{arguments.netlist}``, in wide Monte "
+                  f"Carlo decks with seeds from {1000 * arguments.seed}, at Vpc = VDD, which took "
+                  f"{seconds:.0f} core-seconds.")
+    lines = [
+        "Confirming Monte Carlo",
+        "======================",
+        "",
+        f"This report was written by ``{shared.command_line(sys.argv)}`` at {source}. Do not edit it. Run the "
+        "command again.",
+        "",
+        origin,
+        "",
+        f"The figure is \\|mean\\| + 3 times the upper 95 % bound of sigma, which is {factor:.4f} times the "
+        f"sample sigma for {count} samples. The probability is the chance that \\|mean\\| + 3 sigma of a fresh "
+        "draw of the offset row's samples from a normal law with this mean and sample sigma exceeds the row's "
+        "limit.",
+    ]
+    if rows:
+        lines += ["", f"The offset row's own figure, \\|mean\\| + 3 sigma of its fixed samples, comes from the run "
+                      f"folder ``{arguments.offset_run}``."]
+    lines += ["", *shared.rst_table([CONFIRM_COLUMNS, *confirm_rows(results, rows)]), ""]
+    worst_figure = worst(results, "bound_mv")
+    worst_probability = worst(results, "probability")
+    lines += [f"The worst figure is {worst_figure.bound_mv:.2f} mV at {worst_figure.corner}, and the greatest "
+              f"probability is {worst_probability.probability:.4f} at {worst_probability.corner}."]
+    if found:
+        lines += ["", "The block is not confirmed:", ""] + [f"- {line}" for line in found]
+    else:
+        lines += ["", "The block is confirmed at every corner."]
+    lines += ["", f"The command took {elapsed:.0f} s.", ""]
+    path.write_text("\n".join(lines))
+
+
+def confirm_command(arguments):
+    started = time.monotonic()
+    seconds = None
+    try:
+        specification = corners.load(arguments.limits)
+        names = [corner.name for corner in shared.asked_corners(arguments, specification)]
+        row = specification.row("offset")
+        limit = float(row.max)
+        if arguments.samples < 2:
+            raise ConfirmError("the confirming run needs at least two samples")
+        if arguments.stored:
+            offsets = read_samples(arguments.stored)
+            require_counts(offsets, names, arguments.samples, arguments.stored)
+        else:
+            if arguments.offset_run:
+                same_netlist(arguments.offset_run, arguments.netlist, arguments.cell)
+            cell = netlist.read(arguments.netlist, arguments.cell)
+            offsets, seconds = simulate(cell, specification, names, arguments.samples, arguments.seed,
+                                        arguments.workers, arguments.out)
+            write_samples(arguments.out / "samples.csv", offsets)
+        results = [figures(name, offsets[name], limit, int(row.samples)) for name in names]
+        rows = offset_row(arguments.offset_run, names) if arguments.offset_run else {}
+    except (ConfirmError, *shared.failures()) as error:
+        print(f"confirm: FAIL: {error}")
+        return 1
+
+    for line in confirm_table(results, rows):
+        print(line)
+    found = verdict(rows, results, limit)
+    if arguments.report:
+        write_confirm_report(results, rows, arguments, found, seconds, time.monotonic() - started,
+                             arguments.report)
+        print(f"confirm: wrote {arguments.report}")
+    for key, words in (("bound_mv", "figure"), ("probability", "probability")):
+        entry = worst(results, key)
+        print(f"confirm: worst {words} at {entry.corner}: {getattr(entry, key):.4g}")
+    if found:
+        more = f" ({len(found) - 1} more)" if len(found) > 1 else ""
+        print(f"confirm: FAIL: {found[0]}{more}")
+        return 1
+    print("confirm: pass")
+    return 0

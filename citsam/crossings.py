@@ -1,11 +1,13 @@
 import resource
+import shlex
 import subprocess
 import sys
 import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from citsam import datasheet
+from citsam import corners, datasheet, datasheet_writer, shared
+from citsam.shared import rst_table
 
 CONFIGURATION = Path("signoff/crossings.toml")
 SCALER = Path("signoff/scale_wiring.py")
@@ -104,7 +106,8 @@ def judge(case, crossing, plain, specification):
         if figure.stopped:
             failures.append(f"{name}: {figure.stopped}")
         elif not figure.worst.met and not row.out_of_reach:
-            failures.append(f"{name} {figure.worst.value.value:.4g} against {datasheet.limit_text(row, '')}".rstrip())
+            limit = datasheet_writer.limit_text(row, "")
+            failures.append(f"{name} {figure.worst.value.value:.4g} against {limit}".rstrip())
     if case.run != "plain":
         compared = [name for name in ("decision_time", "energy") if name in crossing]
         if compared and all(crossing[name].worst and plain[name].worst
@@ -232,13 +235,11 @@ def item(entry):
 
 
 def pending_lines(judged):
-    return [f"{item(entry):<36} {'; '.join(entry.failures)}, in doc/crossings.rst" for entry in judged
+    return [f"{item(entry):<36} {shared.listed(entry.failures)}, in doc/crossings.rst" for entry in judged
             if entry.failures]
 
 
 def write_report(path, judged, specification, corners, command_text, commit, elapsed, core_seconds):
-    from citsam.report import rst_table
-
     rows = [("Case", "Conditions", *[title for _, title in COLUMNS], "Verdict")]
     for entry in judged:
         rows.append((entry.case.name, conditions(specification, entry.case, corners),
@@ -257,7 +258,7 @@ def write_report(path, judged, specification, corners, command_text, commit, ela
     for name, _ in COLUMNS:
         case, value = worst_case(judged, name, specification)
         row = specification.row(name)
-        worst_rows.append((name, datasheet.limit_text(row, UNITS[name]),
+        worst_rows.append((name, datasheet_writer.limit_text(row, UNITS[name]),
                            f"{value:.4g} {UNITS[name]}" if value is not None else "-", case or "-"))
     failing = [entry for entry in judged if entry.failures]
     lines = [
@@ -313,3 +314,40 @@ def write_report(path, judged, specification, corners, command_text, commit, ela
               f"The study took {elapsed:.0f} s of wall time and {core_seconds / 60:.1f} core-minutes, counting "
               "signoff and every ngspice run that it waited for."]
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def crossings_command(arguments):
+    from citsam import agreement
+
+    try:
+        specification = corners.load(arguments.limits)
+        found = cases()
+        table = corner_table(specification)
+        unknown = sorted({case.corner for case in found} - set(table))
+        if unknown:
+            raise CrossingError(f"{CONFIGURATION} defines no corner {', '.join(unknown)}")
+        elapsed = core_seconds = None
+        if not arguments.from_runs:
+            if not arguments.extracted.exists():
+                raise CrossingError(f"{arguments.extracted}: the extracted netlist is missing. Run make extract "
+                                    "first.")
+            elapsed, core_seconds = simulate(arguments.extracted, arguments.out, arguments.cores)
+        judged = evaluate(arguments.out, found, specification)
+    except (CrossingError, datasheet.DatasheetError, agreement.AgreementError, *shared.failures()) as error:
+        print(f"crossings: FAIL: {error}")
+        return 1
+
+    for entry in judged:
+        figures = ", ".join(f"{name} {cell(entry.figures, name)}" for name in entry.case.rows)
+        verdict = f"fails with {shared.listed(entry.failures)}" if entry.failures else "holds"
+        print(f"crossings: {entry.case.name}: {figures}. The case {verdict}.")
+    if arguments.report:
+        if elapsed is None:
+            print("crossings: FAIL: a report needs the runs of this command, not --from-runs")
+            return 1
+        write_report(arguments.report, judged, specification, table, shlex.join(["citsam", *sys.argv[1:]]),
+                     shared.commit(), elapsed, core_seconds)
+        print(f"crossings: wrote {arguments.report}")
+    for line in pending_lines(judged):
+        print(f"crossings: open item {line}")
+    return 0

@@ -7,34 +7,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from citsam import agreement, netlist, search
+from citsam import agreement, datasheet_writer, netlist, search_space, search_trial, shared
 
-PORTS = (
-    ("bl", "input", "Bitline. P3 passes it to outp while CLK is low."),
-    ("blb", "input", "Complementary bitline. P4 passes it to outn while CLK is low."),
-    ("outp", "output", "High after a decision for V(bl) above V(blb), low for the reverse. High while CLK is low."),
-    ("outn", "output", "The complement of outp after a decision. High while CLK is low."),
-    ("clk", "input", "Low samples the bitlines onto the outputs. The rising edge starts the decision."),
-    ("en", "input", "High enables the foot device N4. Low leaves the latch without its tail current."),
-    ("vdd", "supply", "Supply."),
-    ("vss", "supply", "Ground and substrate."),
-)
-ROLES = {
-    "N1": "input pair, drain on outp", "N2": "input pair, drain on outn",
-    "P1": "latch load on outp", "P2": "latch load on outn",
-    "P3": "pass device, bl to outp", "P4": "pass device, blb to outn",
-    "N3": "clocked foot", "N4": "enable foot",
-}
-VIEWS = (
-    ("Schematic", "xschem/ltsa.sch", "typed by xschem/ltsa_sch.py from the sizing file"),
-    ("Symbol", "xschem/ltsa.sym", "the xschem symbol, in the port order above"),
-    ("Layout", "build/ltsa/ltsa.gds", "make layout with mag/ltsa.tcl, not committed"),
-    ("Abstract", "lef/ltsa.lef", "written by Magic with the layout"),
-    ("Extracted netlist", "build/extracted/ltsa.spice", "signoff extract, not committed"),
-    ("Behavioural model", "verilog/ltsa.v", "SystemVerilog for Icarus Verilog with -g2012"),
-    ("Datasheet", "doc/datasheet.rst", "this file, with its plot doc/datasheet.png"),
-)
-EXTRACTION = {"rc": "with its wire resistance and capacitance", "c": "with its wiring capacitance alone"}
 FIT_COLUMNS = ("Corner", "Vpc (VDD)", "a", "b", "c (mV)", "cc_n", "cc_p")
 CONFIRM_COLUMNS = ("Corner", "Mean (mV)", "Sigma (mV)", "Upper sigma (mV)", "Figure (mV)", "Probability")
 
@@ -146,7 +120,7 @@ def logged_tdec(run, corner):
     runs = sorted((Path(run) / "spec" / "read").glob(f"{corner}_cbl_*"))
     if len(runs) != 1:
         raise DatasheetError(f"{run}: {len(runs)} runs of the read bench at {corner}, not 1")
-    values, failures = search.read_log(runs[0] / "run.log")
+    values, failures = search_trial.read_log(runs[0] / "run.log")
     if failures or len(values.get("tdec_ps", ())) != 2:
         raise DatasheetError(f"{runs[0]}/run.log: the read bench printed no two decision times")
     return values["tdec_ps"]
@@ -257,26 +231,6 @@ def model_defaults(path):
     return found
 
 
-# the datasheet
-
-def limit_text(row, unit):
-    if row.min is not None and row.max is not None:
-        if float(row.min) == -float(row.max):
-            return f"within ±{float(row.max):g} {unit}"
-        return f"{float(row.min):g} to {float(row.max):g} {unit}"
-    if row.max is not None:
-        return f"at most {float(row.max):g} {unit}"
-    return f"at least {float(row.min):g} {unit}"
-
-
-def status_text(worst):
-    if worst.met:
-        return "met, stretch" if worst.row.stretch else "met"
-    if worst.row.out_of_reach:
-        return "open, out of reach"
-    return "missed, stretch" if worst.row.stretch else "open"
-
-
 def read_figures(values, names):
     """The worse cycle's decision time and energy at each corner."""
     found = {}
@@ -291,173 +245,12 @@ def read_figures(values, names):
     return found
 
 
-def plot(figures, limits, path, made_by):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    names = list(figures)
-    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.0))
-    for axis, key, label, limit in ((axes[0], "tdec_ps", "decision time (ps)", limits[0]),
-                                    (axes[1], "energy_fj", "energy (fJ)", limits[1])):
-        axis.plot(names, [figures[name][key] for name in names], "o-", markersize=4)
-        axis.axhline(limit, color="firebrick", linestyle="--", linewidth=1, label=f"limit {limit:g}")
-        axis.set_ylabel(label)
-        axis.set_ylim(0, max(limit, max(figures[name][key] for name in names)) * 1.15)
-        axis.tick_params(axis="x", labelrotation=45, labelsize=7)
-        axis.legend(fontsize=7, loc="lower right")
-    figure.suptitle("ltsa: read bench at each corner, worse of the two measured cycles", fontsize=9)
-    figure.text(0.01, 0.01, made_by, fontsize=5)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
-
-
-def rst(rows):
-    from citsam.report import rst_table
-
-    return rst_table([tuple(str(cell) for cell in row) for row in rows])
-
-
-@dataclass
-class Sources:
-    run: Path
-    commit: str
-    command: str
-    fit: tuple
-    confirm: tuple
-
-
-def write(path, sources, specification, chosen, worst, figures, fit, confirmed, pending, clock, model, parasitics):
-    path = Path(path)
-    names = list(specification.row("decision_time").corners)
-    at = specification.row("decision_time").at
-    corner_table = specification.corners
-    by_name = {entry.row.name: entry for entry in worst}
-    units = {name: unit for name, unit in (("offset", "mV"), ("decision_time", "ps"), ("energy", "fJ"),
-                                           ("kickback", "mV"), ("area", "um2"), ("sigma_model", "%"),
-                                           ("sigma_ratio", "%"), ("offset_pc07", "mV"), ("leakage", "nA"))}
-    tdec = by_name["decision_time"]
-    offset_corner = max(confirmed, key=lambda name: confirmed[name]["Figure (mV)"])
-    high_s, edge_s = clock
-    temps = sorted({corner.temp for corner in corner_table.values()})
-    processes = sorted({corner.process for corner in corner_table.values()}, key="tt ss ff".split().index)
-    supplies = sorted({corner.vdd for corner in corner_table.values()})
-
-    lines = [
-        "Latch-type sense amplifier ltsa",
-        "===============================",
-        "",
-        f"This datasheet was generated by ``{sources.command}`` at {sources.commit}. Do not edit it. Run the "
-        "command again.",
-        "",
-        f"Its figures come from the run of ``signoff run signoff/ltsa.toml`` in ``{sources.run}``, whose inputs are "
-        f"the files of {sources.commit}, from the fit report written by ``{sources.fit[0]}`` at {sources.fit[1]}, and "
-        f"from the confirming report written by ``{sources.confirm[0]}`` at {sources.confirm[1]}.",
-        "",
-        "The block",
-        "---------",
-        "",
-        "ltsa is a latch-type sense amplifier for an SRAM column on sky130A. While CLK is low, the pass devices "
-        "P3 and P4 copy the bitlines onto the latch outputs. When CLK rises, the pass devices turn off, the foot "
-        "device N3 turns on, and the cross-coupled input pair N1 and N2 with the loads P1 and P2 regenerates the "
-        "difference into a full-swing decision. EN gates the second foot device N4. The input pair is sized for "
-        "the offset row by its measured mismatch sensitivity, and every row below holds on the netlist extracted "
-        f"from the layout {EXTRACTION[parasitics]}. The sizes come from ``{chosen.path}``.",
-        "",
-    ]
-    lines += rst([("Device", "Role", "Model", "W / L (um)", "Fingers")] +
-                 [(name, ROLES[name], device.model, f"{device.w:g} / {device.l:g}", device.fingers)
-                  for name, device in chosen.devices.items()])
-    lines += ["", "Ports", "-----", "", "The ports are in the order of the schematic's symbol.", ""]
-    lines += rst([("Port", "Direction", "Function")] + list(PORTS))
-    lines += [
-        "", "Operating conditions", "--------------------", "",
-        "Every row of the specification holds at each of these corners on the netlist extracted "
-        f"{EXTRACTION[parasitics]}.", "",
-    ]
-    lines += rst([
-        ("Condition", "Value"),
-        ("Supply VDD", ", ".join(f"{value:g} V" for value in supplies)),
-        ("Process corners", ", ".join(processes)),
-        ("Temperature", ", ".join(f"{value:g} C" for value in temps)),
-        ("Bitline precharge Vpc", f"{float(at['pc']):g} VDD"),
-        ("Load on each output", f"{netlist.spice_number(str(at['cload'])) * 1e15:g} fF"),
-        ("Bitline capacitance", f"{netlist.spice_number(str(at['cbl'])) * 1e15:g} fF"),
-        ("Input for the decision time", f"{float(at['dvin']) * 1000:g} mV"),
-        ("CLK high", f"{high_s * 1e9:g} ns with {edge_s * 1e12:g} ps edges"),
-        ("Minimum CLK low", f"{chosen.clock_low_ns:g} ns"),
-    ])
-    lines += [
-        "", "The minimum CLK-low time is the time in which the pass devices return both outputs to their "
-        "bitlines and erase the previous decision to within 1 mV, which the read bench checks at every corner.",
-        "", "Specification", "-------------", "",
-        "The worst figure of each row over its corners and conditions is the one nearest its limit.", "",
-    ]
-    rows = [("Row", "Limit", "Worst", "At", "Status")]
-    for entry in worst:
-        unit = units.get(entry.row.name, "")
-        rows.append((entry.row.name, limit_text(entry.row, unit), f"{entry.value.value:.4g} {unit}",
-                     entry.value.where or "-", status_text(entry)))
-    lines += rst(rows)
-    lines += [
-        "", f"The worst decision time, {tdec.value.value:.1f} ps at {tdec.value.corner}, is the figure that the read "
-        "bench printed in its log of the same run.",
-        "", "Decision time and energy", "------------------------", "",
-        "Each figure is the worse of the read bench's two measured cycles at the corner.", "",
-    ]
-    lines += rst([("Corner", "tdec (ps)", "Energy (fJ)")] +
-                 [(name, f"{figures[name]['tdec_ps']:.1f}", f"{figures[name]['energy_fj']:.1f}") for name in names])
-    lines += ["", ".. image:: datasheet.png", "   :alt: decision time and energy at each corner", ""]
-    lines += [
-        "Offset", "------", "",
-        "The datasheet's offset is the confirming figure, \\|mean\\| + 3 times the upper 95 % bound of sigma of "
-        "the confirming Monte Carlo at Vpc = VDD. The probability is the chance that the offset row's fixed "
-        f"samples of a fresh draw exceed its limit. The worst figure is {confirmed[offset_corner]['Figure (mV)']:.2f} "
-        f"mV at {offset_corner}.", "",
-    ]
-    lines += rst([("Corner", "Mean (mV)", "Sigma (mV)", "Upper sigma (mV)", "Offset (mV)", "Probability")] +
-                 [(name, f"{confirmed[name]['Mean (mV)']:+.2f}", f"{confirmed[name]['Sigma (mV)']:.2f}",
-                   f"{confirmed[name]['Upper sigma (mV)']:.2f}", f"{confirmed[name]['Figure (mV)']:.2f}",
-                   f"{confirmed[name]['Probability']:.4f}") for name in names])
-    lines += [
-        "", "Mismatch sensitivity", "--------------------", "",
-        "The offset is fitted as a·Diff(Vtn) + b·Diff(Vtp) + c on wide Monte Carlo samples. At tt:", "",
-    ]
-    lines += rst([("Vpc (VDD)", "a", "b", "c (mV)", "cc_n", "cc_p")] +
-                 [(f"{row['Vpc (VDD)']:g}", f"{row['a']:.3f}", f"{row['b']:.3f}", f"{row['c (mV)']:.2f}",
-                   f"{row['cc_n']:.3f}", f"{row['cc_p']:.3f}") for row in fit])
-    lines += [
-        "", "Behavioural model", "-----------------", "",
-        "``verilog/ltsa.v`` models the block for logic simulation. The bitlines are real inputs in volts, and the "
-        "power pins appear only with ``USE_POWER_PINS`` defined.", "",
-    ]
-    lines += rst([("Parameter", "Default", "Meaning"),
-                  ("TDEC_PS", f"{model['TDEC_PS']:g}", "Delay from the CLK rise to the decision, the worst decision time"),
-                  ("OFFSET_MV", f"{model['OFFSET_MV']:g}", "Input offset added to V(bl) − V(blb)"),
-                  ("RESOLUTION_MV", f"{model['RESOLUTION_MV']:g}",
-                   "An input within this of the trip point leaves both outputs X")])
-    lines += ["", "Hand-over views", "---------------", ""]
-    lines += rst([("View", "File", "Made by")] + list(VIEWS))
-    lines += ["", "Open items", "----------", ""]
-    if pending:
-        lines += ["These items of ``signoff/pending`` are not met or not built, with their reasons.", ""]
-        for key, reason in pending:
-            lines += [f"- ``{key}``: {reason}"]
-    else:
-        lines += ["``signoff/pending`` holds no open item."]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    plot(figures, (float(specification.row("decision_time").max), float(specification.row("energy").max)),
-         path.with_suffix(".png"), f"{sources.command}, {sources.commit}")
-
-
 def generate(arguments):
-    from citsam import corners, report, sizing
+    from citsam import corners, sizing
 
     try:
-        parasitics = search.parasitics(Path.cwd())
-    except search.SearchError as error:
+        parasitics = search_trial.parasitics(Path.cwd())
+    except search_space.SearchError as error:
         raise DatasheetError(str(error)) from None
     specification = corners.load(arguments.limits)
     chosen = sizing.load(arguments.sizing)
@@ -477,12 +270,25 @@ def generate(arguments):
     if round(model["TDEC_PS"], 1) != round(tdec.value.value, 1):
         raise DatasheetError(f"{arguments.model}: TDEC_PS is {model['TDEC_PS']:g} where the worst decision time "
                              f"is {tdec.value.value:.1f} ps")
-    missing = [file for _, file, made in VIEWS if "not committed" not in made and not Path(file).exists()
-               and Path(file) != Path("doc/datasheet.rst")]
+    missing = [file for _, file, made in datasheet_writer.VIEWS
+               if "not committed" not in made and not Path(file).exists() and Path(file) != Path("doc/datasheet.rst")]
     if missing:
         raise DatasheetError(f"the hand-over view {missing[0]} is missing")
-    sources = Sources(arguments.run, report.commit(), shlex.join(["citsam", *sys.argv[1:]]), fit_source,
-                      confirm_source)
-    write(arguments.out, sources, specification, chosen, worst, figures, fit, confirmed,
-          pending_rows(arguments.pending), bench_clock(arguments.bench), model, parasitics)
+    sources = datasheet_writer.Sources(arguments.run, shared.commit(), shlex.join(["citsam", *sys.argv[1:]]),
+                                       fit_source, confirm_source)
+    datasheet_writer.write(arguments.out, sources, specification, chosen, worst, figures, fit, confirmed,
+                           pending_rows(arguments.pending), bench_clock(arguments.bench), model, parasitics)
     return worst
+
+
+def datasheet_command(arguments):
+    try:
+        worst = generate(arguments)
+    except (DatasheetError, agreement.AgreementError, *shared.failures()) as error:
+        print(f"datasheet: FAIL: {error}")
+        return 1
+    for entry in worst:
+        print(f"datasheet: {entry.row.name}: {entry.value.value:.4g} at {entry.value.where or '-'}, "
+              f"{datasheet_writer.status_text(entry)}")
+    print(f"datasheet: wrote {arguments.out}")
+    return 0

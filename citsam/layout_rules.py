@@ -377,3 +377,40 @@ def check_symmetry(path, cell="ltsa"):
         if counts[net] == 0:
             raise CheckError(f"{path}: no capacitor in {cell} touches {net}")
     return SymmetryResult(totals, counts)
+
+
+def check_layout_command(arguments):
+    try:
+        result = check_layout(arguments.gds, arguments.cell)
+    except CheckError as error:
+        print(f"check-layout: FAIL: {error}")
+        return 1
+    except ImportError as error:
+        print(f"check-layout: FAIL: KLayout's Python module cannot be loaded ({error})")
+        return 1
+    for line in result.findings:
+        print(line)
+    if result.passed:
+        print("check-layout: pass")
+        return 0
+    more = len(result.failures) - 1
+    print(f"check-layout: FAIL: {result.failures[0]}" + (f" ({more} more rules failed)" if more else ""))
+    return 1
+
+
+def check_symmetry_command(arguments):
+    try:
+        result = check_symmetry(arguments.netlist, arguments.cell)
+    except CheckError as error:
+        print(f"check-symmetry: FAIL: {error}")
+        return 1
+    for net in ("outp", "outn"):
+        print(f"{net}: {result.totals[net] * 1e15:.3f} fF in {result.counts[net]} capacitors")
+    difference = result.difference_ff
+    limit = SYMMETRY_LIMIT_FF
+    if result.passed:
+        print(f"check-symmetry: pass, outp - outn = {difference:+.3f} fF, within {limit:.3f} fF")
+        return 0
+    print(f"check-symmetry: FAIL: outp and outn differ by {abs(difference):.3f} fF "
+          f"(outp - outn = {difference:+.3f} fF), more than {limit:.3f} fF")
+    return 1

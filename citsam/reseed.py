@@ -1,12 +1,15 @@
 import csv
 import math
 import re
+import shlex
+import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from citsam import fit as fitting, model
+from citsam import corners, fit as fitting, model, netlist, shared
 
 RESAMPLES = 2000
 BOOTSTRAP_SEED = 1
@@ -332,155 +335,76 @@ def same_as_report(samples, rows, tolerance=(5e-4, 5e-4, 5e-3)):
                           f"against it there ({len(unchecked)} corners and levels in all)")
 
 
-def plot(sets, names, path, made_by):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(1, len(names), figsize=(2.0 * len(names), 2.8), sharey=True)
-    for axis, name in zip(np.atleast_1d(axes), names):
-        for (label, found), marker, shift in zip(sets.items(), ("o", "s"), (-0.006, 0.006)):
-            levels = sorted(found[name])
-            b = [found[name][level][1] for level in levels]
-            axis.errorbar([level + shift for level in levels], [entry.value for entry in b],
-                          yerr=[[entry.value - entry.low for entry in b], [entry.high - entry.value for entry in b]],
-                          fmt=marker + "-", markersize=3, capsize=2, linewidth=1, label=label)
-        axis.set_title(name, fontsize=8)
-        axis.set_xlabel("Vpc (VDD)", fontsize=7)
-        axis.tick_params(labelsize=6)
-    np.atleast_1d(axes)[0].set_ylabel("b", fontsize=8)
-    np.atleast_1d(axes)[0].legend(fontsize=6)
-    figure.text(0.01, 0.01, made_by, fontsize=5)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.savefig(path, dpi=110)
-    plt.close(figure)
-
-
 def interval_text(entry, scale=1.0, digits=3):
     return (f"{entry.value * scale:.{digits}f} ({entry.low * scale:.{digits}f} to "
             f"{entry.high * scale:.{digits}f})")
-
-
-def listed(items):
-    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
-
-
-def counts_text(samples, names):
-    groups = {}
-    for name in names:
-        groups.setdefault(samples[name], []).append(name)
-    if len(groups) == 1:
-        return f"{samples[names[0]]} samples at each corner and precharge level"
-    (count, members), *others = sorted(groups.items(), reverse=True)
-    rest = listed([f"{other} at {listed(corners)}" for other, corners in others])
-    return f"{count} samples at each precharge level at {listed(members)}, and {rest}"
 
 
 def failures_text(failures):
     return " ".join(f"{failure}." for failure in failures)
 
 
-def step_table(name, steps, verdicts, seeds, labels):
-    from citsam.report import rst_table
+def reseed_command(arguments):
+    from citsam import datasheet, montecarlo, reseed_report
 
-    rows = [(f"Pair at {name}", *[heading for seed in seeds for heading in (f"seed {seed}", "Power")])]
-    for index, step in enumerate(steps[labels[0]][name]):
-        cells = [step_text(step)]
-        for label in labels:
-            found = steps[label][name][index]
-            cells += [interval_text(found.difference, digits=4), f"{found.power:.3f}"]
-        rows.append(tuple(cells))
-    rows.append(("Verdict", *[cell for label in labels
-                              for cell in ("holds" if not verdicts[label][name] else "fails", "")]))
-    return rst_table(rows)
+    started = time.monotonic()
+    try:
+        specification = corners.load(arguments.limits)
+        names = list(specification.row("sigma_model").corners)
+        levels = specification.fit_levels()
+        try:
+            seeds = [int(seed) for seed in arguments.seeds.split(",")]
+        except ValueError:
+            raise ReseedError(f"cannot read the seeds {arguments.seeds!r}") from None
+        if len(seeds) != 2 or seeds[0] == seeds[1]:
+            raise ReseedError("name two different seeds, the fit report's and the fresh one")
+        counts = sample_counts(specification, names, arguments.samples, arguments.cold_samples)
+        text = datasheet.report_text(arguments.fit_report, "fit report")
+        repeated = report_run(text, arguments.fit_report)
+        sets, seconds, copies = {}, 0.0, None
+        for seed, stored in zip(seeds, arguments.stored or (None, None)):
+            label = f"seed_{seed}"
+            if stored:
+                sets[label] = read_samples(stored, names, levels, counts)
+                continue
+            cell = netlist.read(arguments.netlist, arguments.cell)
+            copies = montecarlo.COPIES["extracted" if cell.extracted else "schematic"]
+            if label == f"seed_{seeds[0]}":
+                same_decks(repeated, seed, copies)
+            found, spent = simulate(cell, specification, names, levels, counts, seed, arguments.workers,
+                                    arguments.out / label)
+            write_samples(arguments.out / label / "samples.csv", found)
+            sets[label] = read_samples(arguments.out / label / "samples.csv", names, levels, counts)
+            seconds += spent
+        rows = datasheet.rst_table_rows(text, datasheet.FIT_COLUMNS, arguments.fit_report)
+        same_as_report(first_copies(sets[f"seed_{seeds[0]}"], repeated, seeds[0], copies),
+                       [{**datasheet.numbers(row, datasheet.FIT_COLUMNS[1:], arguments.fit_report),
+                         "Corner": row["Corner"]} for row in rows])
+        fitted = {label: intervals(found) for label, found in sets.items()}
+        steps = {label: {name: paired(name, found[name]) for name in names}
+                 for label, found in sets.items()}
+        verdicts = {label: {name: growth(steps[label][name]) for name in names} for label in steps}
+        fresh = f"seed_{seeds[1]}"
+        comparison = (normal_interval(*sets[fresh]["tt"][0.7]), fitted[fresh]["tt"][0.7])
+    except (ReseedError, datasheet.DatasheetError, *shared.failures()) as error:
+        print(f"reseed: FAIL: {error}")
+        return 1
 
-
-def write_report(path, sets, steps, seeds, names, verdicts, comparison, source, commit, samples, repeated, cost):
-    from citsam.report import rst_table
-
-    path = Path(path)
-    labels = list(sets)
-    rows = [("Corner", "Vpc (VDD)", *[f"{key}, seed {seed}" for seed in seeds for key in ("a", "b", "c (mV)")])]
     for name in names:
-        for level in sorted(sets[labels[0]][name]):
-            cells = [name, f"{level:g}"]
-            for label in labels:
-                a, b, c = sets[label][name][level]
-                cells += [interval_text(a), interval_text(b), interval_text(c, 1e3, 2)]
-            rows.append(tuple(cells))
-    fresh = labels[-1]
-    failing = [name for name in names if verdicts[fresh][name]]
-    normal, boot = comparison
-    lines = [
-        "Fit on fresh seeds",
-        "==================",
-        "",
-        f"This report was written by ``{source}`` at {commit}. Do not edit it. Run the command again.",
-        "",
-        f"The wide Monte Carlo of ``citsam fit`` ran {counts_text(samples, names)}, twice on the same extracted "
-        f"block, in decks seeded from {1000 * seeds[0]} and from {1000 * seeds[1]}. The first set repeats the "
-        f"seeds of ``doc/fit.rst``, and the fits of its first {repeated.samples} samples at each corner agree with "
-        f"that report's a, b and c within its rounding. The decks take consecutive seeds, so those are the "
-        f"report's copies. No committed report used the decks seeded from {1000 * seeds[1]}. The fit reports used "
-        "seeds from 1000, the confirming run seeds from 7000, the fit bench of row 6 seeds from 1000, 1500, 2000 "
-        "and 2500, the speed check of the fit report seeds from 9000, and the offset rows seeds 1 to 30.",
-        "",
-        f"Each coefficient is given with its {CONFIDENCE:.0%} percentile bootstrap interval from {RESAMPLES} "
-        f"resamples of all the samples of its set, drawn with the fixed seed {BOOTSTRAP_SEED}.",
-        "",
-        *rst_table(rows),
-        "",
-        ".. image:: fresh_seeds.png",
-        "   :alt: b against Vpc at each corner for both seed sets",
-        "",
-        "b grows as Vpc falls",
-        "--------------------",
-        "",
-        "Each copy of the wide deck keeps its mismatch at every precharge level, so the fits at two levels share "
-        "their samples and their errors, and the intervals of b above cannot be set against each other. The "
-        "check is made on the difference of b between adjacent levels instead, with a paired bootstrap. Each of "
-        f"{RESAMPLES} resamples, drawn with the fixed seed {BOOTSTRAP_SEED}, takes the same copies at every level, "
-        "and b is fitted at each level on those copies. The check holds at a corner when the "
-        f"{CONFIDENCE:.0%} percentile intervals of b(0.7 VDD) − b(0.8 VDD) and of b(0.8 VDD) − b(0.9 VDD) lie "
-        "wholly above zero, and when the interval of b(0.9 VDD) − b(1 VDD) reaches above zero. It is judged on "
-        "the fresh seeds, and shown for both sets.",
-        "",
-        "The power beside each interval is the chance that the interval of that pair would lie wholly above zero "
-        "if the true difference were the measured one. With d the measured difference, SE the standard deviation "
-        f"of its resampled differences and Φ the standard normal distribution, it is Φ(d/SE − {quantile():.2f}), "
-        f"the normal approximation of a one-sided test at the lower end of the {CONFIDENCE:.0%} interval. The "
-        "check of b(0.9 VDD) − b(1 VDD) asks only that its interval reach above zero, so its power shows how "
-        "clearly b grows there and not how likely that check is to hold.",
-        "",
-    ]
+        for step in steps[fresh][name]:
+            print(f"reseed: {name}: {step_text(step)} is "
+                  f"{interval_text(step.difference, digits=4)} with a power of {step.power:.3f} on "
+                  f"{counts[name]} fresh samples")
+        print(f"reseed: {name} {'holds' if not verdicts[fresh][name] else 'fails'} on the fresh seeds")
+    if arguments.report:
+        if arguments.stored:
+            print("reseed: FAIL: a report needs the runs of this command, not --from")
+            return 1
+        reseed_report.write_report(arguments.report, fitted, steps, seeds, names, verdicts, comparison,
+                                   shlex.join(["citsam", *sys.argv[1:]]), shared.commit(), counts, repeated,
+                                   (time.monotonic() - started, seconds))
+        print(f"reseed: wrote {arguments.report}")
     for name in names:
-        lines += [*step_table(name, steps, verdicts, seeds, labels), ""]
-    if failing:
-        lines += ["These corners fail on the fresh seeds, and each is listed in ``signoff/pending`` under "
-                  "``citsam:fresh_seeds:CORNER``.", ""]
-        for name in failing:
-            lines.append(f"- {name}. {failures_text(verdicts[fresh][name])}")
-    else:
-        lines += ["Every corner holds on the fresh seeds."]
-    lines += [
-        "",
-        "Bootstrap and normal theory",
-        "---------------------------",
-        "",
-        "At tt and 0.7 VDD on the fresh seeds, the t interval of ordinary least squares and the bootstrap "
-        "interval are these.",
-        "",
-        *rst_table([("Coefficient", "Normal theory", "Bootstrap")] +
-                   [(key, interval_text(n, scale, digits), interval_text(bs, scale, digits))
-                    for key, n, bs, scale, digits in zip(("a", "b", "c (mV)"), normal, boot, (1, 1, 1e3),
-                                                         (3, 3, 2))]),
-        "",
-        "Cost",
-        "----",
-        "",
-        f"The two sets took {cost[0]:.0f} s of wall time and {cost[1] / 60:.1f} core-minutes of ngspice.",
-    ]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    plot({f"seed {seed}": sets[label] for seed, label in zip(seeds, labels)}, names, path.with_suffix(".png"),
-         f"{source}, {commit}")
+        if verdicts[fresh][name]:
+            print(f"reseed: open item citsam:fresh_seeds:{name} {failures_text(verdicts[fresh][name])}")
+    return 0

@@ -121,3 +121,18 @@ def table(cell, nets=NETS):
     if not cell.resistors:
         raise ResistanceError(f"{cell.name}: the netlist holds no resistor, so it is not an RC extraction")
     return [spread(cell, net) for net in nets]
+
+
+def resistance_command(arguments):
+    try:
+        cell = netlist.read(arguments.netlist, arguments.cell)
+        spreads = table(cell)
+    except (netlist.NetlistError, kit.KitError, ResistanceError) as error:
+        print(f"resistance: FAIL: {error}")
+        return 1
+    for entry in spreads:
+        pieces = "terminal piece" if entry.terminals == 1 else "terminal pieces"
+        print(f"{entry.net}: from the {entry.root}, {entry.terminals} {pieces}, {entry.least:.1f} to "
+              f"{entry.greatest:.1f} ohm, farthest {entry.farthest}")
+    print("resistance: pass")
+    return 0

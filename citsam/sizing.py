@@ -1,4 +1,5 @@
 import math
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -198,3 +199,21 @@ def tcl_text(sizing):
         lines.append(f"set sizing({name}.fingers) {device.fingers}")
     lines.append(f"set sizing(clock.low_ns) {sizing.clock_low_ns!r}")
     return "\n".join(lines) + "\n"
+
+
+def sizing_command(arguments):
+    try:
+        chosen = load(arguments.file)
+    except SizingError as error:
+        print(f"citsam: {error}", file=sys.stderr)
+        return 1
+    if arguments.tcl:
+        arguments.tcl.parent.mkdir(parents=True, exist_ok=True)
+        arguments.tcl.write_text(tcl_text(chosen))
+    if arguments.clock:
+        arguments.clock.parent.mkdir(parents=True, exist_ok=True)
+        arguments.clock.write_text(clock_text(chosen))
+    for device in chosen.devices.values():
+        print(f"{device.name} {device.model} w={device.w:g} l={device.l:g} fingers={device.fingers}")
+    print(f"clock low {chosen.clock_low_ns:g} ns")
+    return 0

@@ -3,10 +3,10 @@ from pathlib import Path
 
 import pytest
 
-from citsam import agreement, cli, search, sizing
+from citsam import agreement, cli, search_space, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
-PARAMETERS = search.parameters_of(sizing.load(ROOT / "tests" / "cases" / "sizing_starting.toml"))
+PARAMETERS = search_space.parameters_of(sizing.load(ROOT / "tests" / "cases" / "sizing_starting.toml"))
 RECORD = {"ss_hot": {"tdec_ps": 487.4656, "energy_fj": 139.2072}, "ff_hot": {"tdec_ps": 389.3, "energy_fj": 149.0101}}
 WHERE = "cbl=50f cload=20f dvin=0.05 pc=1.0"
 
@@ -14,7 +14,7 @@ WHERE = "cbl=50f cload=20f dvin=0.05 pc=1.0"
 def sizing_file(folder, area=73.014, read=RECORD):
     path = folder / "ltsa.toml"
     record = {"study": "s", "seed": 1, "trial": 0, "area_um2": area, "read": read}
-    path.write_text(search.sizing_text(search.candidate(PARAMETERS), "test", record))
+    path.write_text(search_space.sizing_text(search_space.candidate(PARAMETERS), "test", record))
     return path
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from citsam import cli, corners, datasheet
+from citsam import cli, corners, datasheet, datasheet_writer
 
 ROOT = Path(__file__).resolve().parents[1]
 SPEC = corners.load(ROOT / "signoff" / "ltsa.limits.toml")
@@ -107,7 +107,7 @@ def test_a_whole_datasheet_from_a_run(tmp_path, at_root):
     assert (tmp_path / "sheet" / "datasheet.png").stat().st_size > 0
     by_name = {entry.row.name: entry for entry in worst}
     assert by_name["energy"].value.value == 150.0 and not by_name["energy"].met
-    assert datasheet.status_text(by_name["energy"]) == "open, out of reach"
+    assert datasheet_writer.status_text(by_name["energy"]) == "open, out of reach"
     for row in SPEC.rows:
         assert f"\n{row} " in text
     for key in ("ltsa:spec:energy", "citsam:ses"):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from citsam import floor, kit, netlist, pelgrom, search, sizing
+from citsam import floor, floor_runs, hand_calculation, kit, netlist, pelgrom, search_trial, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -204,12 +204,12 @@ def test_a_run_whose_only_errors_are_the_decision_time_is_undecided(tmp_path):
     (tmp_path / "read.log").write_text(
         "Error: measure  cycle_tdec_3  trig(TARG) : out of interval\n"
         'Error: RHS "cycle_tdec_3 * 1e12" invalid\nenergy_vdd_fj = 1.0\n')
-    assert floor.undecided(tmp_path)
+    assert floor_runs.undecided(tmp_path)
     (tmp_path / "read.log").write_text("Error: measure  cycle_tdec_3  trig(TARG) : out of interval\n"
                                        "Error: singular matrix\n")
-    assert not floor.undecided(tmp_path)
+    assert not floor_runs.undecided(tmp_path)
     (tmp_path / "read.log").unlink()
-    assert not floor.undecided(tmp_path)
+    assert not floor_runs.undecided(tmp_path)
 
 
 # worst corner, leakage, choice
@@ -220,30 +220,31 @@ def results(case_name, energies, tdecs=None):
         figures = {"energy_fj": energy}
         if tdecs:
             figures["tdec_ps"] = tdecs[index]
-        found.append(floor.Result(case_name, corner, figures))
+        found.append(floor_runs.Result(case_name, corner, figures))
     return found
 
 
 @pytest.mark.parametrize("order", [("tt", "ff_hot"), ("ff_hot", "tt")])
 def test_the_worst_energy_corner_in_either_order(order):
     energies = {order[0]: 74.8, order[1]: 85.2} if order[0] == "tt" else {order[0]: 85.2, order[1]: 74.8}
-    assert floor.worst(results("a", energies), "a", "energy_fj") == ("ff_hot", 85.2)
+    assert floor_runs.worst(results("a", energies), "a", "energy_fj") == ("ff_hot", 85.2)
 
 
 def test_the_search_takes_the_same_worst_corner():
     entries = {"ss_hot": {"energy_fj": 80.0, "tdec_ps": 500.0}, "ff_hot": {"energy_fj": 82.0, "tdec_ps": 400.0}}
-    assert search.worst_corner(entries, "energy_fj") == ("ff_hot", 82.0)
-    assert search.worst_corner(entries, "tdec_ps") == ("ss_hot", 500.0)
-    assert search.worst_corner({"tt": {"kick_mv": -30.0}, "ff": {"kick_mv": 20.0}}, "kick_mv", True) == ("tt", 30.0)
-    assert search.worst_corner({"tt": {}}, "energy_fj") == (None, None)
+    assert search_trial.worst_corner(entries, "energy_fj") == ("ff_hot", 82.0)
+    assert search_trial.worst_corner(entries, "tdec_ps") == ("ss_hot", 500.0)
+    assert search_trial.worst_corner({"tt": {"kick_mv": -30.0}, "ff": {"kick_mv": 20.0}}, "kick_mv",
+                                     True) == ("tt", 30.0)
+    assert search_trial.worst_corner({"tt": {}}, "energy_fj") == (None, None)
 
 
 def test_the_leakage_comes_out_of_the_floor():
-    rate, energy = floor.leakage(85.2, 86.6)
+    rate, energy = floor_runs.leakage(85.2, 86.6)
     assert rate == pytest.approx(1.4)
     assert energy == pytest.approx(85.2 - 2 * 1.4)
     with pytest.raises(floor.FloorError, match="less"):
-        floor.leakage(85.2, 85.0)
+        floor_runs.leakage(85.2, 85.0)
 
 
 @pytest.mark.parametrize("swap", [False, True])
@@ -254,12 +255,12 @@ def test_the_worst_floor_energy_after_leakage_in_either_order(swap):
     corners = list(floor_fj)[::-1] if swap else list(floor_fj)
     found = results("f", {name: floor_fj[name] for name in corners})
     found += results("f_leak", {name: longer_fj[name] for name in corners})
-    assert floor.worst_bench_energy(found, "f") == ("tt_hot", pytest.approx(81.6))
+    assert floor_runs.worst_bench_energy(found, "f") == ("tt_hot", pytest.approx(81.6))
 
 
 def test_a_floor_without_its_longer_run_fails():
     with pytest.raises(floor.FloorError, match="lacks the energy"):
-        floor.bench_energies(results("f", {"tt": 70.0}), "f")
+        floor_runs.bench_energies(results("f", {"tt": 70.0}), "f")
 
 
 def sweep(tdecs, energies):
@@ -275,7 +276,7 @@ def sweep(tdecs, energies):
 def test_the_sweep_takes_the_least_energy_that_meets_the_decision_time(order):
     tdecs, energies = [390.0, 399.0, 420.0], [150.0, 140.0, 130.0]
     found, cases = sweep([tdecs[index] for index in order], [energies[index] for index in order])
-    chosen = floor.buffered_choice(found, cases, "block", 400.0, ("tt", "ss_hot"))
+    chosen = floor_runs.buffered_choice(found, cases, "block", 400.0, ("tt", "ss_hot"))
     assert chosen == cases[order.index(1)].name
 
 
@@ -283,14 +284,14 @@ def test_the_sweep_takes_the_least_energy_that_meets_the_decision_time(order):
 def test_the_sweep_takes_the_fastest_when_none_meets(order):
     tdecs, energies = [609.0, 926.0, 401.0], [178.0, 166.0, 190.0]
     found, cases = sweep([tdecs[index] for index in order], [energies[index] for index in order])
-    chosen = floor.buffered_choice(found, cases, "block", 400.0, ("tt", "ss_hot"))
+    chosen = floor_runs.buffered_choice(found, cases, "block", 400.0, ("tt", "ss_hot"))
     assert chosen == cases[order.index(2)].name
 
 
 def test_a_size_that_missed_a_corner_is_not_chosen():
     found, cases = sweep([300.0, 350.0, 380.0], [150.0, 140.0, 130.0])
     found = [result for result in found if not (result.case == "b4" and result.corner == "ss_hot")]
-    assert floor.buffered_choice(found, cases, "block", 400.0, ("tt", "ss_hot")) == "b2"
+    assert floor_runs.buffered_choice(found, cases, "block", 400.0, ("tt", "ss_hot")) == "b2"
 
 
 # hand calculation
@@ -298,19 +299,19 @@ def test_a_size_that_missed_a_corner_is_not_chosen():
 @pytest.mark.parametrize("simulated, agrees", [(161.0, True), (163.0, False), (40.75, True), (40.25, False),
                                                (162.0, False), (40.5, False)])
 def test_a_factor_of_two_between_hand_and_simulation_fails(simulated, agrees):
-    assert floor.agreement(81.0, simulated)[1] is agrees
+    assert hand_calculation.agreement(81.0, simulated)[1] is agrees
 
 
 @pytest.mark.parametrize("hand, simulated", [(81.0, None), (81.0, math.nan), (0.0, 74.8), (-81.0, 74.8),
                                              ("81", 74.8)])
 def test_a_garbled_energy_fails(hand, simulated):
     with pytest.raises(floor.FloorError, match="positive number"):
-        floor.agreement(hand, simulated)
+        hand_calculation.agreement(hand, simulated)
 
 
 def test_the_hand_load_and_gate_terms():
     devices = floor.floor_devices(8.0, CONSTANTS)
-    terms = {term.name: term for term in floor.hand_terms(devices, 1.2, 20e-15, 50e-15, 0.05)}
+    terms = {term.name: term for term in hand_calculation.hand_terms(devices, 1.2, 20e-15, 50e-15, 0.05)}
     assert terms["load of the low output"].energy_fj == pytest.approx(28.8)
     assert terms["bitline held at Vpc - dvin"].energy_fj == pytest.approx(3.0)
     # N1 at 6.22/0.15: 8.32 fF/um2 over 0.933 um2 and 0.239 fF/um of overlap on each side; P1 at 0.84/0.35
@@ -321,21 +322,21 @@ def test_the_hand_load_and_gate_terms():
 
 
 def test_a_junction_over_a_swing_holds_less_than_at_zero_bias():
-    assert floor.swing_factor(0.42197, 0.7477, 1.2) == pytest.approx(0.797, abs=0.002)
-    assert floor.swing_factor(0.42197, 0.7477, 1e-6) == pytest.approx(1.0, abs=1e-5)
+    assert hand_calculation.swing_factor(0.42197, 0.7477, 1.2) == pytest.approx(0.797, abs=0.002)
+    assert hand_calculation.swing_factor(0.42197, 0.7477, 1e-6) == pytest.approx(1.0, abs=1e-5)
 
 
 # study against the signoff run
 
 def test_the_study_deck_must_repeat_the_signoff_run():
-    found = [floor.Result(floor.EXTRACTED_CASE, "tt", {"tdec_ps": 278.4, "energy_fj": 147.6})]
-    floor.reproduces(found, {("decision_time", "tt"): 278.4, ("energy", "tt"): 147.6}, ("tt",), 0.01)
+    found = [floor_runs.Result(floor.EXTRACTED_CASE, "tt", {"tdec_ps": 278.4, "energy_fj": 147.6})]
+    floor_runs.reproduces(found, {("decision_time", "tt"): 278.4, ("energy", "tt"): 147.6}, ("tt",), 0.01)
     with pytest.raises(floor.FloorError, match="more than 1% apart"):
-        floor.reproduces(found, {("decision_time", "tt"): 278.4, ("energy", "tt"): 149.2}, ("tt",), 0.01)
+        floor_runs.reproduces(found, {("decision_time", "tt"): 278.4, ("energy", "tt"): 149.2}, ("tt",), 0.01)
     with pytest.raises(floor.FloorError, match="holds no energy"):
-        floor.reproduces(found, {("decision_time", "tt"): 278.4}, ("tt",), 0.01)
+        floor_runs.reproduces(found, {("decision_time", "tt"): 278.4}, ("tt",), 0.01)
     with pytest.raises(floor.FloorError, match="measured no tdec_ps at ff_hot"):
-        floor.reproduces(found, {}, ("ff_hot",), 0.01)
+        floor_runs.reproduces(found, {}, ("ff_hot",), 0.01)
 
 
 @pytest.mark.parametrize("option, missing", [("--extracted", "missing.spice"), ("--run", "no_run"),

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from citsam import search, sizing, spice
+from citsam import search_trial, sizing, spice
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "verilog" / "ltsa.v"
@@ -138,7 +138,7 @@ def read_folder():
 
 @pytest.mark.signoff_run
 def test_the_read_pattern_decides_as_the_read_bench(tmp_path):
-    values, failures = search.read_log(read_folder() / "run.log")
+    values, failures = search_trial.read_log(read_folder() / "run.log")
     assert not failures, failures
     bench = []
     for number in range(1, 6):

@@ -75,3 +75,10 @@ def test_compare_without_all_four_levels_fails():
                      "--levels", "0.7,0.8,0.9")
     assert result.returncode == 1
     assert "compare: FAIL: the fit of the levels asked for lacks Vpc = 1 VDD" in result.stderr
+
+
+def test_the_compare_help_prints():
+    result = subprocess.run([sys.executable, "-m", "citsam", "compare", "--help"], cwd=ROOT, capture_output=True,
+                            text=True)
+    assert result.returncode == 0, result.stderr
+    assert "FILE FILE" in result.stdout

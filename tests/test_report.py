@@ -2,7 +2,7 @@ from types import SimpleNamespace
 
 import pytest
 
-from citsam import cli, report, spice
+from citsam import compare, fit, fit_report, spice
 
 
 def fits(*pairs):
@@ -14,12 +14,12 @@ def run_of(corners):
 
 
 def test_b_growing_at_every_step_is_reported_as_steady():
-    lines = report.growth_lines(run_of({"tt": fits((1, 0.0), (1, 0.01), (1, 0.1), (1, 0.4))}))
+    lines = fit_report.growth_lines(run_of({"tt": fits((1, 0.0), (1, 0.01), (1, 0.1), (1, 0.4))}))
     assert lines == ["b grows at every step as Vpc falls at tt."]
 
 
 def test_b_falling_at_one_step_is_named():
-    lines = report.growth_lines(run_of({
+    lines = fit_report.growth_lines(run_of({
         "tt": fits((1, 0.0), (1, 0.01), (1, 0.1), (1, 0.4)),
         "ff_cold": fits((1, -0.004), (1, -0.005), (1, 0.04), (1, 0.34)),
     }))
@@ -33,15 +33,15 @@ def checks(differences):
 
 
 def test_the_worst_agreement_is_taken_in_either_order():
-    first = report.slope_lines(checks([(0.98, 0.0), (0.97, 0.0), (0.9, 0.09), (0.65 * 1.08, 0.43 * 0.95)]))[0]
-    second = report.slope_lines(checks([(0.98 * 1.08, 0.0), (0.97, 0.0), (0.9, 0.09 * 0.95), (0.65, 0.43)]))[0]
+    first = fit_report.slope_lines(checks([(0.98, 0.0), (0.97, 0.0), (0.9, 0.09), (0.65 * 1.08, 0.43 * 0.95)]))[0]
+    second = fit_report.slope_lines(checks([(0.98 * 1.08, 0.0), (0.97, 0.0), (0.9, 0.09 * 0.95), (0.65, 0.43)]))[0]
     assert "agree within 8.0 % at every level" in first and "agree within 8.0 % at every level" in second
     assert "(0.8, 0.7 VDD), b agrees within 5.0 % with the same sign" in first
     assert "b agrees within 5.0 % with the same sign" in second
 
 
 def test_a_difference_of_the_other_sign_is_named():
-    line = report.slope_lines(checks([(0.98, 0.0), (0.97, 0.0), (0.9, -0.09), (0.65, 0.43)]))[0]
+    line = fit_report.slope_lines(checks([(0.98, 0.0), (0.97, 0.0), (0.9, -0.09), (0.65, 0.43)]))[0]
     assert "a sign that differs at some level" in line
 
 
@@ -55,17 +55,17 @@ def test_the_offset_row_is_read_for_its_corner_and_level_only(tmp_path):
     offset_run(tmp_path, "tt_pc_1.0_sample_2", "offset_mv = -2.25\n")
     offset_run(tmp_path, "tt_pc_0.7_sample_1", "offset_mv = 9\n")
     offset_run(tmp_path, "tt_hot_pc_1.0_sample_1", "offset_mv = 8\n")
-    assert cli._offset_row(tmp_path, "tt", 1.0) == {1: pytest.approx(1.5e-3), 2: pytest.approx(-2.25e-3)}
-    assert cli._offset_row(tmp_path / "absent", "tt", 1.0) == {}
+    assert fit.offset_row(tmp_path, "tt", 1.0) == {1: pytest.approx(1.5e-3), 2: pytest.approx(-2.25e-3)}
+    assert fit.offset_row(tmp_path / "absent", "tt", 1.0) == {}
 
 
 def test_an_offset_run_without_its_figure_fails(tmp_path):
     offset_run(tmp_path, "tt_pc_1.0_sample_1", "offset: FAIL: both ends of the 150 mV bracket decide the same way\n")
     with pytest.raises(spice.SpiceError, match="printed no offset_mv"):
-        cli._offset_row(tmp_path, "tt", 1.0)
+        fit.offset_row(tmp_path, "tt", 1.0)
 
 
 def test_the_sampling_scatter_of_a_sigma():
     run = SimpleNamespace(arguments=SimpleNamespace(samples=401))
-    line = report.scatter_lines(run)[0]
+    line = compare.scatter_lines(run)[0]
     assert "a sigma scatters by about 3.5 %" in line and "by about 5.0 %" in line

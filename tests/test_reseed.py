@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from citsam import cli, corners, fit as fitting, montecarlo, report, reseed
+from citsam import cli, corners, fit as fitting, montecarlo, reseed, reseed_report, shared
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -361,7 +361,7 @@ def fit_report(path, first):
             row = report_row(name, level, tuple(column[:200] for column in first[name][level]))
             rows.append((name, f"{level:g}", f"{row['a']:.3f}", f"{row['b']:.3f}", f"{row['c (mV)']:.2f}", "0.9",
                          "0.1"))
-    path.write_text("\n".join(["Sensitivity fit", "===============", "", FIT_TEXT, "", *report.rst_table(rows)]))
+    path.write_text("\n".join(["Sensitivity fit", "===============", "", FIT_TEXT, "", *shared.rst_table(rows)]))
     return path
 
 
@@ -407,8 +407,8 @@ def test_the_report_gives_each_pair_with_its_power_and_lists_failing_corners(tmp
     verdicts = {label: {name: reseed.growth(steps[label][name]) for name in names} for label in steps}
     comparison = (reseed.normal_interval(*sets["seed_11"]["tt"][0.7]), fitted["seed_11"]["tt"][0.7])
     path = tmp_path / "fresh_seeds.rst"
-    reseed.write_report(path, fitted, steps, [1, 11], names, verdicts, comparison, "citsam reseed", "commit x",
-                        {"tt": 200, "ss_cold": 800}, reseed.Run(200, 25, 1000), (10.0, 60.0))
+    reseed_report.write_report(path, fitted, steps, [1, 11], names, verdicts, comparison, "citsam reseed",
+                               "commit x", {"tt": 200, "ss_cold": 800}, reseed.Run(200, 25, 1000), (10.0, 60.0))
     text = path.read_text()
     assert "ran 800 samples at each precharge level at ss_cold, and 200 at tt" in text
     assert "its first 200 samples at each corner" in text

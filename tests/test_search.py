@@ -7,74 +7,74 @@ from pathlib import Path
 import optuna
 import pytest
 
-from citsam import cli, corners, search, sizing
+from citsam import cli, corners, search, search_choice, search_space, search_trial, sizing
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 START = sizing.load(CASES / "sizing_starting.toml")
-PARAMETERS = search.parameters_of(START)
+PARAMETERS = search_space.parameters_of(START)
 READ = {corner: {"tdec_ps": 350.0, "energy_fj": 75.0, "kick_mv": 10.0, "reset_gap_mv": 0.2, "input_error_mv": 0.01}
-        for corner in search.READ_CORNERS}
+        for corner in search_trial.READ_CORNERS}
 
 
 ROWS = ("decision_time", "kickback", "area")
 
 
 def met(**changes):
-    values = {name: -0.5 for name in search.CONSTRAINTS}
+    values = {name: -0.5 for name in search_space.CONSTRAINTS}
     values.update(changes)
     return values
 
 
 def record(number, area, violations=None, reason=None, energy=75.0, delay=350.0):
     worst = {"energy": energy, "decision_time": delay, "kickback": 10.0, "sigma": 6.5, "area": area}
-    return search.Record(number, dict(PARAMETERS), area, worst, violations or met(), reason, READ, 7.5)
+    return search_choice.Record(number, dict(PARAMETERS), area, worst, violations or met(), reason, READ, 7.5)
 
 
 def test_the_least_area_wins_in_either_order():
     small, large = record(1, 60.0), record(2, 70.0)
-    assert search.choose([small, large], ROWS).number == 1
-    assert search.choose([large, small], ROWS).number == 1
+    assert search_choice.choose([small, large], ROWS).number == 1
+    assert search_choice.choose([large, small], ROWS).number == 1
 
 
 def test_a_smaller_trial_that_misses_a_row_by_a_hair_is_passed_over():
     hair = record(1, 50.0, met(decision_time=1e-9))
     larger = record(2, 70.0)
-    assert search.choose([hair, larger], ROWS).number == 2
-    assert search.choose([larger, hair], ROWS).number == 2
+    assert search_choice.choose([hair, larger], ROWS).number == 2
+    assert search_choice.choose([larger, hair], ROWS).number == 2
 
 
-@pytest.mark.parametrize("name", search.FILTERS)
+@pytest.mark.parametrize("name", search_space.FILTERS)
 def test_a_smaller_trial_that_fails_a_filter_by_a_hair_is_never_chosen(name):
     hair = record(1, 50.0, met(**{name: 1e-9}))
     larger = record(2, 70.0, met(decision_time=0.2))
-    assert search.choose([hair, larger], ROWS).number == 2
-    assert search.choose([larger, hair], ROWS).number == 2
-    assert search.choose([hair], ROWS) is None
+    assert search_choice.choose([hair, larger], ROWS).number == 2
+    assert search_choice.choose([larger, hair], ROWS).number == 2
+    assert search_choice.choose([hair], ROWS) is None
 
 
 def test_a_lower_energy_does_not_change_the_choice():
     small = record(1, 60.0, met(energy=0.9), energy=152.0)
     frugal = record(2, 61.0, met(energy=0.4), energy=112.0)
-    assert search.choose([small, frugal], ROWS).number == 1
-    assert search.choose([frugal, small], ROWS).number == 1
+    assert search_choice.choose([small, frugal], ROWS).number == 1
+    assert search_choice.choose([frugal, small], ROWS).number == 1
 
 
 def test_energy_constrains_the_choice_only_where_it_is_not_out_of_reach():
     small = record(1, 60.0, met(energy=0.9))
     larger = record(2, 70.0)
-    assert search.choose([small, larger], ROWS + ("energy",)).number == 2
-    assert search.choose([small, larger], ROWS).number == 1
+    assert search_choice.choose([small, larger], ROWS + ("energy",)).number == 2
+    assert search_choice.choose([small, larger], ROWS).number == 1
 
 
 def test_an_infeasible_trial_is_never_chosen_even_with_met_figures():
     undrawn = record(1, 40.0, reason="lvs: nets differ")
-    assert search.choose([undrawn], ROWS) is None
-    assert search.choose([undrawn, record(2, 70.0)], ROWS).number == 2
+    assert search_choice.choose([undrawn], ROWS) is None
+    assert search_choice.choose([undrawn, record(2, 70.0)], ROWS).number == 2
 
 
 def test_an_empty_study_gives_no_choice():
-    assert search.choose([], ROWS) is None
+    assert search_choice.choose([], ROWS) is None
 
 
 def test_the_fallback_takes_the_fewest_rows_missed_and_then_the_least_summed_miss():
@@ -82,20 +82,20 @@ def test_the_fallback_takes_the_fewest_rows_missed_and_then_the_least_summed_mis
     two_near = record(2, 50.0, met(decision_time=0.01, kickback=0.01))
     one_near = record(3, 75.0, met(decision_time=0.02))
     for trials in ([one_far, two_near, one_near], [one_near, two_near, one_far]):
-        assert [entry.number for entry in search.order(trials, ROWS)] == [3, 1, 2]
-        assert search.choose(trials, ROWS).number == 3
+        assert [entry.number for entry in search_choice.order(trials, ROWS)] == [3, 1, 2]
+        assert search_choice.choose(trials, ROWS).number == 3
 
 
 def test_the_fallback_is_taken_only_when_no_trial_passes():
     missing = record(1, 50.0, met(decision_time=0.01))
     passing = record(2, 79.0)
-    assert [entry.number for entry in search.order([missing, passing], ROWS)] == [2, 1]
+    assert [entry.number for entry in search_choice.order([missing, passing], ROWS)] == [2, 1]
 
 
 def test_a_rejected_candidate_gives_way_to_the_next_in_the_same_order():
     small, middle, large = record(1, 60.0), record(2, 65.0), record(3, 70.0)
-    assert search.choose([large, small, middle], ROWS, rejected={1}).number == 2
-    assert search.choose([large, small, middle], ROWS, rejected={1, 2, 3}) is None
+    assert search_choice.choose([large, small, middle], ROWS, rejected={1}).number == 2
+    assert search_choice.choose([large, small, middle], ROWS, rejected={1, 2, 3}) is None
 
 
 def test_the_least_energy_comes_only_from_trials_that_pass_everything_else():
@@ -103,41 +103,41 @@ def test_the_least_energy_comes_only_from_trials_that_pass_everything_else():
     frugal = record(2, 61.0, met(energy=0.4), energy=112.0)
     cheaper = record(3, 62.0, met(energy=0.2, sigma=0.01), energy=96.0)
     for trials in ([fast, frugal, cheaper], [cheaper, frugal, fast]):
-        assert search.least_energy(trials, ROWS).number == 2
-    assert search.least_energy([cheaper], ROWS) is None
+        assert search_choice.least_energy(trials, ROWS).number == 2
+    assert search_choice.least_energy([cheaper], ROWS) is None
 
 
 def test_only_the_rows_out_of_reach_are_left_unconstrained():
     specification = corners.load(ROOT / corners.LIMITS)
     assert specification.row("energy").out_of_reach
-    assert search.constrained_rows(specification) == ROWS
+    assert search_space.constrained_rows(specification) == ROWS
 
 
 def test_the_pareto_front_drops_dominated_trials():
     fast = record(1, 60.0, energy=120.0, delay=300.0)
     frugal = record(2, 60.0, energy=90.0, delay=450.0)
     beaten = record(3, 60.0, energy=125.0, delay=460.0)
-    assert [entry.number for entry in search.pareto([beaten, fast, frugal])] == [2, 1]
-    assert [entry.number for entry in search.pareto([frugal, fast, beaten])] == [2, 1]
+    assert [entry.number for entry in search_choice.pareto([beaten, fast, frugal])] == [2, 1]
+    assert [entry.number for entry in search_choice.pareto([frugal, fast, beaten])] == [2, 1]
 
 
 def test_violations_are_fractions_of_the_limits_and_unmeasured_ones_miss():
-    bars = search.limits(corners.load(ROOT / corners.LIMITS))
-    values = search.violations({"energy": 80.8, "decision_time": 396.0, "sigma": 8.01, "mean": 1.99}, bars)
+    bars = search_space.limits(corners.load(ROOT / corners.LIMITS))
+    values = search_space.violations({"energy": 80.8, "decision_time": 396.0, "sigma": 8.01, "mean": 1.99}, bars)
     assert values["energy"] == pytest.approx(0.01)
     assert values["decision_time"] == pytest.approx(-0.01)
     assert values["sigma"] == pytest.approx(0.00125)
     assert values["mean"] == pytest.approx(-0.005)
-    assert values["row6"] == search.UNMEASURED
+    assert values["row6"] == search_space.UNMEASURED
 
 
 @pytest.mark.parametrize("name, limit", [("sigma", 8.0), ("mean", 2.0), ("row6", 5.0), ("reset", 1.0),
                                          ("input", 0.5), ("decision_time", 400.0), ("kickback", 30.0),
                                          ("area", 80.0), ("energy", 80.0)])
 def test_each_bound_is_missed_just_past_it_and_met_just_inside(name, limit):
-    bars = search.limits(corners.load(ROOT / corners.LIMITS))
-    assert search.violations({name: limit * 1.01}, bars)[name] == pytest.approx(0.01)
-    assert search.violations({name: limit * 0.99}, bars)[name] == pytest.approx(-0.01)
+    bars = search_space.limits(corners.load(ROOT / corners.LIMITS))
+    assert search_space.violations({name: limit * 1.01}, bars)[name] == pytest.approx(0.01)
+    assert search_space.violations({name: limit * 0.99}, bars)[name] == pytest.approx(-0.01)
 
 
 def test_a_garbled_out_of_reach_list_fails_the_specification(tmp_path):
@@ -154,11 +154,11 @@ def test_the_sigma_and_row6_figures_take_the_worst_corner_in_either_order():
     def outcome(first, second):
         levels = lambda sigma, row6: {1.0: {"sigma_mv": sigma, "c_mv": -1.0, "row6_pct": -1.0},  # noqa: E731
                                       0.7: {"sigma_mv": 9.0, "c_mv": 0.5, "row6_pct": row6}}
-        return search.Outcome(70.0, dict(READ), {"ss_cold": {"levels": levels(*first)},
+        return search_trial.Outcome(70.0, dict(READ), {"ss_cold": {"levels": levels(*first)},
                                                  "ss_hot": {"levels": levels(*second)}})
 
     for pair in (((6.9, -2.0), (7.1, -4.0)), ((7.1, -4.0), (6.9, -2.0))):
-        worst = search.figures(outcome(*pair))
+        worst = search_trial.figures(outcome(*pair))
         assert worst["sigma"] == 7.1
         assert worst["row6"] == 4.0
         assert worst["mean"] == 1.0
@@ -168,29 +168,29 @@ def test_the_read_figures_take_the_worse_cycle_and_fail_a_wrong_decision(tmp_pat
     values = {f"cycle_{name}_{k}": [0.05 if k in (1, 2, 5) else -0.05] for k in range(1, 6)
               for name in ("input", "latch")}
     values.update(tdec_ps=[390.0, 401.0], energy_fj=[81.0, 79.0], kick_mv=[12.0, 11.0])
-    figures = search.read_figures(values, [], tmp_path / "run.log", 0.05)
+    figures = search_trial.read_figures(values, [], tmp_path / "run.log", 0.05)
     assert (figures["tdec_ps"], figures["energy_fj"], figures["kick_mv"]) == (401.0, 81.0, 12.0)
-    stale = search.read_figures(values, ["read: FAIL: the latch at a CLK rise still holds"], tmp_path, 0.05)
+    stale = search_trial.read_figures(values, ["read: FAIL: the latch at a CLK rise still holds"], tmp_path, 0.05)
     assert "tdec_ps" not in stale
-    with pytest.raises(search.Infeasible, match="wrong way"):
-        search.read_figures(values, ["read: FAIL: a decision went the wrong way"], tmp_path, 0.05)
+    with pytest.raises(search_trial.Infeasible, match="wrong way"):
+        search_trial.read_figures(values, ["read: FAIL: a decision went the wrong way"], tmp_path, 0.05)
     values["tdec_ps"] = [390.0]
-    with pytest.raises(search.Infeasible, match="1 values of tdec_ps"):
-        search.read_figures(values, [], tmp_path / "run.log", 0.05)
+    with pytest.raises(search_trial.Infeasible, match="1 values of tdec_ps"):
+        search_trial.read_figures(values, [], tmp_path / "run.log", 0.05)
     del values["tdec_ps"], values["energy_fj"], values["kick_mv"]
     values.update(energy_vdd_fj=[20.0, 21.0], energy_clk_fj=[10.0, 10.0], energy_en_fj=[0.5, 0.5],
                   energy_bl_fj=[70.0, 68.0])
-    slow = search.read_figures(values, [], tmp_path / "run.log", 0.05)
+    slow = search_trial.read_figures(values, [], tmp_path / "run.log", 0.05)
     assert "tdec_ps" not in slow and "kick_mv" not in slow
     assert slow["energy_fj"] == pytest.approx(100.5)
     del values["energy_bl_fj"]
-    with pytest.raises(search.Infeasible, match="0 values of energy_bl_fj"):
-        search.read_figures(values, [], tmp_path / "run.log", 0.05)
+    with pytest.raises(search_trial.Infeasible, match="0 values of energy_bl_fj"):
+        search_trial.read_figures(values, [], tmp_path / "run.log", 0.05)
 
 
 def test_a_written_sizing_file_reads_back_with_its_record(tmp_path):
-    chosen = search.candidate(PARAMETERS)
-    text = search.sizing_text(chosen, "test", {"study": "s", "seed": 3, "trial": 7, "area_um2": 73.014,
+    chosen = search_space.candidate(PARAMETERS)
+    text = search_space.sizing_text(chosen, "test", {"study": "s", "seed": 3, "trial": 7, "area_um2": 73.014,
                                                "read": {"ss_hot": {"tdec_ps": 487.5, "energy_fj": 139.2}}})
     path = tmp_path / "ltsa.toml"
     path.write_text(text)
@@ -205,7 +205,7 @@ def test_a_written_sizing_file_reads_back_with_its_record(tmp_path):
 @pytest.mark.parametrize("case", ["least", "greatest", "narrow_many", "wide_few"])
 def test_the_range_cases_are_corners_of_the_search_range(case):
     table = tomllib.loads((CASES / f"sizing_range_{case}.toml").read_text())
-    for span in search.RANGE:
+    for span in search_space.RANGE:
         for device in span.devices:
             entry = table[device]
             finger = entry["w"] / entry["fingers"]
@@ -218,13 +218,13 @@ def fake_study(tmp_path, outcomes, delay=350.0):
     storage = f"sqlite:///{tmp_path / 'study.db'}"
     study = search.open_study("test", storage, 1, create=True)
     study.set_user_attr("seed", 1)
-    bars = search.limits(corners.load(ROOT / corners.LIMITS))
+    bars = search_space.limits(corners.load(ROOT / corners.LIMITS))
     for area, reason, energy in outcomes:
         trial = study.ask()
-        search.suggest(trial)
+        search_space.suggest(trial)
         worst = {"energy": energy, "decision_time": delay, "kickback": 10.0, "reset": 0.2, "input": 0.01,
                  "sigma": 6.5, "mean": 1.0, "row6": 3.0, "area": area}
-        values = search.violations(worst, bars)
+        values = search_space.violations(worst, bars)
         for name, value in search.constraints(values, reason, ROWS).items():
             trial.set_constraint(name, value)
         trial.set_user_attr("worst", worst)
@@ -289,7 +289,7 @@ def test_a_study_trial_without_records_fails_clearly(tmp_path, capsys):
     storage = f"sqlite:///{tmp_path / 'study.db'}"
     study = search.open_study("test", storage, 1, create=True)
     trial = study.ask()
-    search.suggest(trial)
+    search_space.suggest(trial)
     study.tell(trial, 50.0)
     status, _ = size(tmp_path, storage)
     assert status == 1
@@ -300,7 +300,7 @@ def test_a_study_trial_with_a_garbled_figure_fails_clearly(tmp_path, capsys):
     storage = fake_study(tmp_path, [(60.0, None, 75.0)])
     study = search.open_study("test", storage, 1, create=True)
     trial = study.ask()
-    search.suggest(trial)
+    search_space.suggest(trial)
     trial.set_user_attr("worst", {"energy": "lots", "area": 50.0})
     trial.set_user_attr("reason", None)
     trial.set_user_attr("read", READ)
@@ -334,7 +334,7 @@ def test_an_undrawable_candidate_is_infeasible_and_the_study_goes_on(tmp_path):
     for name, width in (("N1N2_finger_um", 0.3), ("P3P4_finger_um", 0.41)):
         study.enqueue_trial(dict(PARAMETERS, **{name: width}))
     study = search.run(finder, storage, 2, 1)
-    found, failed = search.records(study, search.limits(specification))
+    found, failed = search.records(study, search_space.limits(specification))
     assert not failed
     assert [entry.number for entry in found] == [0, 1]
     for entry in found:
@@ -342,24 +342,24 @@ def test_an_undrawable_candidate_is_infeasible_and_the_study_goes_on(tmp_path):
         assert not entry.feasible
         assert entry.area_um2 is None
     assert all(trial.state == optuna.trial.TrialState.COMPLETE for trial in study.trials)
-    assert search.choose(found, ROWS) is None
+    assert search_choice.choose(found, ROWS) is None
 
 
 def test_the_sampler_minimizes_area_and_leaves_an_out_of_reach_row_unconstrained(tmp_path):
     specification = corners.load(ROOT / corners.LIMITS)
     study = search.open_study("test", f"sqlite:///{tmp_path / 'study.db'}", 1, create=True)
-    outcome = search.Outcome(70.0, {corner: dict(READ[corner], energy_fj=150.0) for corner in READ},
+    outcome = search_trial.Outcome(70.0, {corner: dict(READ[corner], energy_fj=150.0) for corner in READ},
                              {name: {"levels": {1.0: {"sigma_mv": 7.9, "c_mv": 1.0, "row6_pct": 1.0},
                                                 0.7: {"sigma_mv": 9.0, "c_mv": 1.0, "row6_pct": 2.0}}}
-                              for name in search.MONTE_CARLO_CORNERS})
+                              for name in search_trial.MONTE_CARLO_CORNERS})
     trial = study.ask()
-    search.suggest(trial)
+    search_space.suggest(trial)
     finder = search.Search("test", 1, ROOT, tmp_path, specification, 1)
     assert finder.store(trial, outcome) == pytest.approx(70.0)
     study.tell(trial, 70.0)
     stored = study.trials[0]
     assert "energy" not in stored.constraints
-    assert set(stored.constraints) == set(search.FILTERS + ROWS)
+    assert set(stored.constraints) == set(search_space.FILTERS + ROWS)
     assert stored.constraints["sigma"] == pytest.approx(7.9 / 8.0 - 1)
 
 
@@ -370,7 +370,7 @@ def test_a_study_resumed_under_other_rows_fails(tmp_path):
     study.set_user_attr("seed", 1)
     study.set_user_attr("rows", ["energy", "decision_time", "kickback", "area"])
     finder = search.Search("test", 1, ROOT, tmp_path, specification, 1)
-    with pytest.raises(search.SearchError, match="constraining the rows"):
+    with pytest.raises(search_space.SearchError, match="constraining the rows"):
         search.run(finder, storage, 1, 1)
 
 
@@ -379,13 +379,13 @@ def test_a_candidate_that_fails_the_own_layout_checks_is_infeasible(tmp_path):
 
     clean = input_row(tmp_path / "row.gds")
     balanced = CASES / "symmetry_outp_larger_by_0.19.spice"
-    search.own_checks(clean, balanced)
-    with pytest.raises(search.Infeasible, match="check-symmetry: outp - outn = \\+0.210 fF"):
-        search.own_checks(clean, CASES / "symmetry_outp_larger_by_0.21.spice")
-    with pytest.raises(search.Infeasible, match="check-layout: no dummy gate"):
-        search.own_checks(input_row(tmp_path / "bare.gds", left=None), balanced)
-    with pytest.raises(search.Infeasible, match="check-layout: .*no such file"):
-        search.own_checks(tmp_path / "missing.gds", balanced)
+    search_trial.own_checks(clean, balanced)
+    with pytest.raises(search_trial.Infeasible, match="check-symmetry: outp - outn = \\+0.210 fF"):
+        search_trial.own_checks(clean, CASES / "symmetry_outp_larger_by_0.21.spice")
+    with pytest.raises(search_trial.Infeasible, match="check-layout: no dummy gate"):
+        search_trial.own_checks(input_row(tmp_path / "bare.gds", left=None), balanced)
+    with pytest.raises(search_trial.Infeasible, match="check-layout: .*no such file"):
+        search_trial.own_checks(tmp_path / "missing.gds", balanced)
 
 
 def confirmation(passed, row=24.0, bound=27.0, probability=0.05):
@@ -399,28 +399,28 @@ def confirmation(passed, row=24.0, bound=27.0, probability=0.05):
 def test_the_confirming_loop_takes_the_next_trial_in_the_same_order(tmp_path, monkeypatch):
     storage = fake_study(tmp_path, [(70.0, None, 75.0), (60.0, None, 150.0), (65.0, None, 90.0)])
     study = search.open_study("test", storage, 1, create=True)
-    found, _ = search.records(study, search.limits(corners.load(ROOT / corners.LIMITS)))
+    found, _ = search.records(study, search_space.limits(corners.load(ROOT / corners.LIMITS)))
     tried = []
 
     def judged(record, *_):
         tried.append(record.number)
         return confirmation(record.number != 1, row=31.2 if record.number == 1 else 26.0)
 
-    monkeypatch.setattr(search, "confirm_candidate", judged)
-    chosen = search.confirmed_choice(study, found, ROWS, tmp_path, ROOT, None, 1, 7, 5)
+    monkeypatch.setattr(search_choice, "confirm_candidate", judged)
+    chosen = search_choice.confirmed_choice(study, found, ROWS, tmp_path, ROOT, None, 1, 7, 5)
     assert chosen.number == 2 and tried == [1, 2]
-    assert search.rejected(study) == {1}
-    again = search.confirmed_choice(study, found, ROWS, tmp_path, ROOT, None, 1, 7, 5)
+    assert search_choice.rejected(study) == {1}
+    again = search_choice.confirmed_choice(study, found, ROWS, tmp_path, ROOT, None, 1, 7, 5)
     assert again.number == 2 and tried == [1, 2]
 
 
 def test_the_confirming_loop_stops_at_its_count(tmp_path, monkeypatch):
     storage = fake_study(tmp_path, [(70.0, None, 75.0), (60.0, None, 150.0)])
     study = search.open_study("test", storage, 1, create=True)
-    found, _ = search.records(study, search.limits(corners.load(ROOT / corners.LIMITS)))
-    monkeypatch.setattr(search, "confirm_candidate", lambda *_: confirmation(False))
-    assert search.confirmed_choice(study, found, ROWS, tmp_path, ROOT, None, 1, 7, 1) is None
-    assert search.rejected(study) == {1}
+    found, _ = search.records(study, search_space.limits(corners.load(ROOT / corners.LIMITS)))
+    monkeypatch.setattr(search_choice, "confirm_candidate", lambda *_: confirmation(False))
+    assert search_choice.confirmed_choice(study, found, ROWS, tmp_path, ROOT, None, 1, 7, 1) is None
+    assert search_choice.rejected(study) == {1}
 
 
 def test_a_rejected_trial_is_passed_over_and_the_report_lists_both_figures(tmp_path):
@@ -441,11 +441,11 @@ def test_a_scratch_copy_that_cannot_be_built_stops_the_choice_and_rejects_nothin
     storage = fake_study(tmp_path, [(70.0, None, 75.0)])
     study = search.open_study("test", storage, 1, create=True)
     specification = corners.load(ROOT / corners.LIMITS)
-    found, _ = search.records(study, search.limits(specification))
-    monkeypatch.setattr(search, "command", lambda *_: (2, "SIGNOFF ERROR: --only takes project, lock"))
-    with pytest.raises(search.SearchError, match="could not be built in a scratch copy"):
-        search.confirmed_choice(study, found, ROWS, tmp_path, tmp_path, specification, 1, 7, 3)
-    assert search.confirmations(study) == {}
+    found, _ = search.records(study, search_space.limits(specification))
+    monkeypatch.setattr(search_choice, "command", lambda *_: (2, "SIGNOFF ERROR: --only takes project, lock"))
+    with pytest.raises(search_space.SearchError, match="could not be built in a scratch copy"):
+        search_choice.confirmed_choice(study, found, ROWS, tmp_path, tmp_path, specification, 1, 7, 3)
+    assert search_choice.confirmations(study) == {}
 
 
 # the trial's configuration
@@ -467,8 +467,8 @@ def project_root(tmp_path, configuration):
 ])
 def test_the_trial_extracts_with_the_parasitics_of_the_sign_off(tmp_path, configuration, expected):
     root = project_root(tmp_path, configuration)
-    assert search.parasitics(root) == expected
-    folder = search.prepare(tmp_path / "trial", root, (CASES / "sizing_starting.toml").read_text())
+    assert search_trial.parasitics(root) == expected
+    folder = search_trial.prepare(tmp_path / "trial", root, (CASES / "sizing_starting.toml").read_text())
     written = tomllib.loads((folder / "signoff" / "ltsa.toml").read_text())
     assert written["cell"] == [{"name": "ltsa", "parasitics": expected}]
     assert written["library"]["cells"] == ["ltsa"]
@@ -477,7 +477,7 @@ def test_the_trial_extracts_with_the_parasitics_of_the_sign_off(tmp_path, config
 
 def test_the_trial_configuration_is_valid_for_signoff(tmp_path):
     assert shutil.which("signoff"), "signoff is not on the path"
-    folder = search.prepare(tmp_path / "trial", project_root(tmp_path, "signoff_rc.toml"),
+    folder = search_trial.prepare(tmp_path / "trial", project_root(tmp_path, "signoff_rc.toml"),
                             (CASES / "sizing_starting.toml").read_text())
     result = subprocess.run(["signoff", "validate", "signoff/ltsa.toml"], cwd=folder, capture_output=True,
                             text=True)
@@ -492,10 +492,10 @@ def test_the_trial_configuration_is_valid_for_signoff(tmp_path):
 ])
 def test_an_unusable_sign_off_configuration_fails_the_trial_setup(tmp_path, configuration, message):
     root = project_root(tmp_path, configuration)
-    with pytest.raises(search.SearchError, match=message):
-        search.prepare(tmp_path / "trial", root, (CASES / "sizing_starting.toml").read_text())
+    with pytest.raises(search_space.SearchError, match=message):
+        search_trial.prepare(tmp_path / "trial", root, (CASES / "sizing_starting.toml").read_text())
     assert not (tmp_path / "trial").exists()
-    outcome = search.evaluate((CASES / "sizing_starting.toml").read_text(), tmp_path / "trial", root,
+    outcome = search_trial.evaluate((CASES / "sizing_starting.toml").read_text(), tmp_path / "trial", root,
                               corners.load(ROOT / corners.LIMITS))
     assert outcome.reason.startswith("configuration: ")
     assert str(root / "signoff" / "ltsa.toml") in outcome.reason
@@ -504,8 +504,8 @@ def test_an_unusable_sign_off_configuration_fails_the_trial_setup(tmp_path, conf
 def test_a_missing_sign_off_configuration_fails_the_trial_setup(tmp_path):
     root = project_root(tmp_path, "signoff_rc.toml")
     (root / "signoff" / "ltsa.toml").unlink()
-    with pytest.raises(search.SearchError, match="ltsa.toml: cannot read the sign-off configuration"):
-        search.prepare(tmp_path / "trial", root, (CASES / "sizing_starting.toml").read_text())
+    with pytest.raises(search_space.SearchError, match="ltsa.toml: cannot read the sign-off configuration"):
+        search_trial.prepare(tmp_path / "trial", root, (CASES / "sizing_starting.toml").read_text())
 
 
 def test_a_garbled_sign_off_configuration_stops_the_search_before_a_trial(tmp_path):
@@ -513,6 +513,6 @@ def test_a_garbled_sign_off_configuration_stops_the_search_before_a_trial(tmp_pa
     root = project_root(tmp_path, "signoff_garbled.toml")
     finder = search.Search("test", 1, root, tmp_path / "runs", specification, 1)
     storage = f"sqlite:///{tmp_path / 'study.db'}"
-    with pytest.raises(search.SearchError, match="cannot read the sign-off configuration"):
+    with pytest.raises(search_space.SearchError, match="cannot read the sign-off configuration"):
         search.run(finder, storage, 1, 1)
     assert not search.open_study("test", storage, 1, create=True).trials

@@ -1,0 +1,227 @@
+import math
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from citsam import netlist
+from citsam.search_space import CONSTRAINTS, FILTERS, ROWS, SearchError, candidate, sizing_text, violations
+from citsam.search_trial import command, last_lines
+
+
+@dataclass(frozen=True)
+class Record:
+    number: int
+    params: dict
+    area_um2: float | None
+    worst: dict
+    violations: dict
+    reason: str | None
+    read: dict
+    clock_low_ns: float
+
+    def missed(self, names=CONSTRAINTS):
+        return {name: self.violations[name] for name in names if self.violations[name] > 0}
+
+    @property
+    def filtered(self):
+        """Simulated, and within every hard filter."""
+        return self.reason is None and not self.missed(FILTERS)
+
+    @property
+    def feasible(self):
+        return self.reason is None and not self.missed()
+
+
+def misses(record, names=CONSTRAINTS):
+    return record.missed(names)
+
+
+def order(records, rows):
+    """Trials in the order that the choice takes them. First come those that pass every filter and meet
+    every constrained row, least area first. Behind them come the other trials that pass the filters, by
+    the fewest rows missed and then the least summed miss, each miss as a fraction of its limit."""
+    eligible = [record for record in records if record.filtered]
+    passing = [record for record in eligible if not record.missed(rows)]
+    rest = [record for record in eligible if record.missed(rows)]
+    passing.sort(key=lambda record: (record.area_um2, record.clock_low_ns, record.number))
+    rest.sort(key=lambda record: (len(record.missed(rows)), sum(record.missed(rows).values()), record.area_um2,
+                                  record.number))
+    return passing + rest
+
+
+def choose(records, rows, rejected=()):
+    """The first trial in the order of the choice that no confirming run has rejected."""
+    for record in order(records, rows):
+        if record.number not in rejected:
+            return record
+    return None
+
+
+def pareto(records):
+    """Trials that no other beats on both energy and decision time."""
+    measured = [record for record in records if "energy" in record.worst and "decision_time" in record.worst]
+    front = []
+    for record in measured:
+        energy, delay = record.worst["energy"], record.worst["decision_time"]
+        beaten = any(other.worst["energy"] <= energy and other.worst["decision_time"] <= delay
+                     and (other.worst["energy"] < energy or other.worst["decision_time"] < delay)
+                     for other in measured)
+        if not beaten:
+            front.append(record)
+    return sorted(front, key=lambda record: record.worst["energy"])
+
+
+def best_figures(records):
+    """For each constraint, the least miss that any trial reached."""
+    measured = [record for record in records if record.reason is None]
+    best = {}
+    for name in CONSTRAINTS:
+        values = [(record.violations[name], record) for record in measured if name in record.worst]
+        if values:
+            best[name] = min(values, key=lambda pair: (pair[0], pair[1].number))
+    return best
+
+
+def least_energy(records, rows):
+    """The least worst-corner energy of any trial that passes every filter and meets every other
+    constrained row, which is the best figure of an energy row out of reach."""
+    passing = [record for record in records if record.filtered and not record.missed(rows)
+               and "energy" in record.worst]
+    return min(passing, key=lambda record: (record.worst["energy"], record.number), default=None)
+
+
+def record_of(trial, bars):
+    attributes = trial.user_attrs
+    try:
+        worst = dict(attributes["worst"])
+        reason = attributes["reason"]
+        read = dict(attributes["read"])
+        area = attributes["area_um2"]
+    except (KeyError, TypeError, ValueError):
+        raise SearchError(f"trial {trial.number} of the study lacks the records that citsam size writes") from None
+    unknown = sorted(set(worst) - set(CONSTRAINTS))
+    if unknown:
+        raise SearchError(f"trial {trial.number} of the study holds a figure {unknown[0]!r} that citsam size "
+                          "does not write")
+    for name, value in worst.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SearchError(f"trial {trial.number} of the study holds {value!r} as its {name} figure")
+    if reason is not None and not isinstance(reason, str):
+        raise SearchError(f"trial {trial.number} of the study holds {reason!r} as its reason")
+    try:
+        chosen = candidate(trial.params)
+    except KeyError as error:
+        raise SearchError(f"trial {trial.number} of the study lacks the parameter {error}") from None
+    # the violations are formed again from the figures, so a study is read against today's bounds
+    return Record(trial.number, dict(trial.params), area, worst, violations(worst, bars), reason, read,
+                  chosen["clock_low_ns"])
+
+
+def search_record(study, record):
+    read = {corner: {"tdec_ps": entry["tdec_ps"], "energy_fj": entry["energy_fj"]}
+            for corner, entry in record.read.items()}
+    table = {"study": study.study_name, "seed": study.user_attrs.get("seed"), "trial": record.number,
+             "area_um2": record.area_um2, "read": read}
+    missed = sorted(record.missed(ROWS))
+    if missed:
+        table["misses"] = missed
+    return table
+
+
+def write_choice(study, record, path, rows, confirmed):
+    chosen = candidate(record.params)
+    count = len(study.trials)
+    comment = (f"Written by citsam size from trial {record.number} of the study {study.study_name}, "
+               f"seed {study.user_attrs.get('seed')}.\n")
+    constrained = record.missed(rows)
+    turned = len(rejected(study))
+    aside = (f"Leaving aside {turned} {'trial' if turned == 1 else 'trials'} that failed the offset row in a "
+             "scratch copy or the confirming Monte Carlo, ") if turned else ""
+    if constrained:
+        comment += (f"{aside}{'n' if aside else 'N'}o trial of {count} passes every filter and meets "
+                    f"{', '.join(rows)}.\nAmong those that pass the filters, this one misses the fewest rows, "
+                    "and misses them least.")
+    else:
+        comment += (f"{aside}{'i' if aside else 'I'}t is the least-area trial of {count} that passes every filter "
+                    f"and meets {', '.join(rows)}.")
+    others = sorted(set(record.missed(ROWS)) - set(constrained))
+    if others:
+        comment += f"\nIt also misses {' and '.join(others)}, which the specification marks out of reach."
+    if confirmed:
+        comment += "\nIts offset row in a scratch copy and the confirming Monte Carlo passed."
+    else:
+        comment += "\nIt has not been through the offset row in a scratch copy and the confirming Monte Carlo."
+    Path(path).write_text(sizing_text(chosen, comment, search_record(study, record)))
+
+
+# confirming a choice
+
+def confirmations(study):
+    return {int(number): entry for number, entry in study.user_attrs.get("confirmations", {}).items()}
+
+
+def rejected(study):
+    return {number for number, entry in confirmations(study).items() if not entry.get("passed")}
+
+
+def confirm_candidate(record, out, root, specification, workers, seed):
+    """Draw and extract one trial in a scratch copy, run the offset row there with signoff, and then the
+    confirming Monte Carlo on the same netlist. The entry says whether the trial stands. A scratch copy
+    that cannot be built or simulated stops the choice, and no verdict is kept for the trial."""
+    from citsam import confirm
+
+    names = list(specification.corners)
+    row = specification.row("offset")
+    limit = float(row.max)
+    folder = Path(out).resolve() / "confirm"
+    folder.mkdir(parents=True, exist_ok=True)
+    stem = f"trial_{record.number:04d}"
+    path = folder / f"{stem}.toml"
+    path.write_text(sizing_text(candidate(record.params), f"Trial {record.number}, for a run of the offset row "
+                                                          "in a scratch copy."))
+    code, text = command(["make", "--no-print-directory", "candidate", f"CANDIDATE={path}", "CHECKS=drc,lvs"],
+                         root, "candidate", folder / f"{stem}.out")
+    if code:
+        raise SearchError(f"trial {record.number} could not be built in a scratch copy ({last_lines(text, 1)})")
+
+    # signoff's --only takes whole groups, so the offset bench runs alone under signoff sim, with the
+    # row's samples and precharge level
+    scratch = Path(root) / "build" / "candidates" / stem
+    code, text = command(["signoff", "sim", "signoff/ltsa.toml", "offset", "--samples", str(row.samples),
+                          "--at", f"pc={row.at['pc']}", "-j", str(workers), "--out", "build/offset_row"],
+                         scratch, "offset", folder / f"{stem}_offset.out")
+    # signoff sim exits non-zero when a row misses, and the row's figures are judged below, so only a run
+    # that wrote no figures stops the choice
+    try:
+        rows = confirm.offset_row(scratch / "build" / "offset_row", names)
+        cell = netlist.read(scratch / "build" / "extracted" / "ltsa.spice", "ltsa")
+        offsets, _ = confirm.simulate(cell, specification, names, confirm.SAMPLES, seed, workers, folder / stem)
+        confirm.write_samples(folder / stem / "samples.csv", offsets)
+        results = [confirm.figures(name, offsets[name], limit, int(row.samples)) for name in names]
+    except Exception as error:  # noqa: BLE001 - the choice stops on any failure to judge the candidate
+        raise SearchError(f"trial {record.number} could not be judged in a scratch copy: {error} "
+                          f"({last_lines(text, 1)})") from None
+    entry = {"offset_row_mv": rows, "passed": False,
+             "confirm": {result.corner: {"mean_mv": result.mean_mv, "sigma_mv": result.sigma_mv,
+                                         "bound_mv": result.bound_mv, "probability": result.probability}
+                         for result in results}}
+    found = confirm.verdict(rows, results, limit)
+    entry["passed"] = not found
+    entry["verdict"] = "pass" if not found else found[0]
+    return entry
+
+
+def confirmed_choice(study, found, rows, out, root, specification, workers, seed, count):
+    """Take trials in the order of the choice and confirm each in turn, at most count of them, until one
+    stands. Each candidate's entry is kept in the study."""
+    for _ in range(count):
+        chosen = choose(found, rows, rejected(study))
+        if chosen is None or chosen.number in confirmations(study):
+            return chosen
+        entry = confirm_candidate(chosen, out, root, specification, workers, seed)
+        kept = study.user_attrs.get("confirmations", {})
+        kept[str(chosen.number)] = entry
+        study.set_user_attr("confirmations", kept)
+        print(f"size: trial {chosen.number} in a scratch copy: {entry['verdict']}", file=sys.stderr)
+    chosen = choose(found, rows, rejected(study))
+    return chosen if chosen is not None and chosen.number in confirmations(study) else None

@@ -1,0 +1,159 @@
+from dataclasses import dataclass
+
+from citsam import sizing
+
+
+# matched pairs share one set of sizes, so a trial never draws a mismatched pair
+@dataclass(frozen=True)
+class Span:
+    name: str
+    devices: tuple
+    fingers: tuple
+    finger_um: tuple
+    length_um: tuple
+
+
+RANGE = (
+    Span("N1N2", ("N1", "N2"), (4, 8), (0.42, 3.0), (0.15, 0.5)),
+    Span("P1P2", ("P1", "P2"), (2, 4), (0.42, 2.5), (0.35, 0.7)),
+    Span("P3P4", ("P3", "P4"), (1,), (0.42, 1.5), (0.35, 0.7)),
+    Span("N3", ("N3",), (2, 4), (0.42, 5.0), (0.15, 0.3)),
+    Span("N4", ("N4",), (2, 4, 6), (0.42, 5.0), (0.15, 0.3)),
+)
+STEP_UM = 0.01
+CLOCK_LOW_NS = (3.0, 10.0)
+CLOCK_STEP_NS = 0.5
+
+# The offset row judges 30 fixed samples, so the model sigma is bounded where a fresh draw of 30
+# still passes with good odds, not at the 30 mV limit divided by three.
+SIGMA_BOUND_MV = 8.0
+MEAN_BOUND_MV = 2.0
+ROW6_MARGIN_PCT = 5.0
+RESET_LIMIT_MV = 1.0
+INPUT_LIMIT_MV = 0.5
+
+# a figure that a trial could not measure counts as missed by this fraction of its limit
+UNMEASURED = 1.0
+
+# no row of the specification buys back a filter
+FILTERS = ("sigma", "mean", "row6", "reset", "input")
+ROWS = ("energy", "decision_time", "kickback", "area")
+CONSTRAINTS = FILTERS + ROWS
+UNITS = {"sigma": "mV", "mean": "mV", "row6": "%", "energy": "fJ", "decision_time": "ps", "kickback": "mV",
+         "reset": "mV", "input": "mV", "area": "um2"}
+
+
+class SearchError(RuntimeError):
+    pass
+
+@dataclass(frozen=True)
+class Limits:
+    sigma_mv: float
+    mean_mv: float
+    row6_pct: float
+    energy_fj: float
+    decision_ps: float
+    kick_mv: float
+    reset_mv: float
+    input_mv: float
+    area_um2: float
+
+
+def limits(specification):
+    def bar(row):
+        value = specification.row(row).max
+        if value is None:
+            raise SearchError(f"{specification.path}: row {row} has no upper limit")
+        return float(value)
+
+    row6 = min(abs(float(specification.row("sigma_ratio").min)), float(specification.row("sigma_ratio").max))
+    if ROW6_MARGIN_PCT >= row6:
+        raise SearchError(f"the row 6 margin of {ROW6_MARGIN_PCT:g} % leaves nothing of the ±{row6:g} % limit")
+    return Limits(SIGMA_BOUND_MV, MEAN_BOUND_MV, ROW6_MARGIN_PCT, bar("energy"), bar("decision_time"),
+                  bar("kickback"), RESET_LIMIT_MV, INPUT_LIMIT_MV, bar("area"))
+
+
+def constrained_rows(specification):
+    """The rows of the search that constrain the sampler and the choice. A row that the specification
+    marks out of reach is measured and reported only."""
+    return tuple(row for row in ROWS if not specification.row(row).out_of_reach)
+
+
+def grid(value, step):
+    return round(round(value / step) * step, 6)
+
+
+def suggest(trial):
+    """Sizes and CLK-low time for one trial, as the parameters of a sizing file."""
+    chosen = {}
+    for span in RANGE:
+        if len(span.fingers) > 1:
+            fingers = trial.suggest_categorical(f"{span.name}_fingers", list(span.fingers))
+        else:
+            fingers = span.fingers[0]
+        finger = trial.suggest_float(f"{span.name}_finger_um", *span.finger_um, step=STEP_UM)
+        length = trial.suggest_float(f"{span.name}_l_um", *span.length_um, step=STEP_UM)
+        chosen[span.name] = (int(fingers), grid(finger, STEP_UM), grid(length, STEP_UM))
+    chosen["clock_low_ns"] = grid(trial.suggest_float("clock_low_ns", *CLOCK_LOW_NS, step=CLOCK_STEP_NS),
+                                  CLOCK_STEP_NS)
+    return chosen
+
+
+def parameters_of(chosen_sizing):
+    """The trial parameters that give a sizing file, for enqueueing it."""
+    values = {}
+    for span in RANGE:
+        device = chosen_sizing[span.devices[0]]
+        if len(span.fingers) > 1:
+            values[f"{span.name}_fingers"] = device.fingers
+        values[f"{span.name}_finger_um"] = grid(device.finger_width, STEP_UM)
+        values[f"{span.name}_l_um"] = device.l
+    values["clock_low_ns"] = chosen_sizing.clock_low_ns
+    return values
+
+
+def candidate(values):
+    """Fold trial parameters, as Optuna stores them, into the sizes of a sizing file."""
+    chosen = {}
+    for span in RANGE:
+        fingers = values.get(f"{span.name}_fingers", span.fingers[0])
+        chosen[span.name] = (int(fingers), grid(values[f"{span.name}_finger_um"], STEP_UM),
+                             grid(values[f"{span.name}_l_um"], STEP_UM))
+    chosen["clock_low_ns"] = grid(values["clock_low_ns"], CLOCK_STEP_NS)
+    return chosen
+
+
+def sizing_text(chosen, comment, search=None):
+    lines = [f"# {line}" if line else "#" for line in comment.splitlines()]
+    lines += ["# Widths are totals over all fingers, in um.", ""]
+    spans = {device: span for span in RANGE for device in span.devices}
+    for device in sizing.DEVICES:
+        fingers, finger, length = chosen[spans[device].name]
+        lines += [f"[{device}]", f'model = "{sizing.MODELS[device[0]]}"', f"w = {round(fingers * finger, 6):g}",
+                  f"l = {length:g}", f"fingers = {fingers}", ""]
+    lines += ["[clock]", f"low_ns = {chosen['clock_low_ns']:g}", ""]
+    if search:
+        lines += ["[search]", f'study = "{search["study"]}"', f"seed = {search['seed']}",
+                  f"trial = {search['trial']}", f"area_um2 = {search['area_um2']!r}"]
+        if search.get("misses"):
+            lines.append("misses = [" + ", ".join(f'"{row}"' for row in search["misses"]) + "]")
+        lines.append("")
+        for corner, figures in search["read"].items():
+            lines += [f"[search.read.{corner}]", f"tdec_ps = {figures['tdec_ps']!r}",
+                      f"energy_fj = {figures['energy_fj']!r}", ""]
+    return "\n".join(lines)
+
+
+def violations(worst, bars):
+    """Each constraint as a fraction of its limit past it: zero or less is met."""
+    limit = {"sigma": bars.sigma_mv, "mean": bars.mean_mv, "row6": bars.row6_pct, "energy": bars.energy_fj,
+             "decision_time": bars.decision_ps, "kickback": bars.kick_mv, "reset": bars.reset_mv,
+             "input": bars.input_mv, "area": bars.area_um2}
+    return {name: (worst[name] / limit[name] - 1) if name in worst else UNMEASURED for name in CONSTRAINTS}
+
+
+def describe(name, value, worst):
+    unit = UNITS[name]
+    if name in worst:
+        return f"{name} {worst[name]:.4g} {unit} ({100 * value:+.1f} % of its limit)"
+    return f"{name} not measured"

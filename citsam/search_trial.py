@@ -1,0 +1,365 @@
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from citsam import corners, kit, netlist, sizing
+from citsam.search_space import SearchError, describe, limits, violations
+
+READ_CORNERS = ("ss_cold", "ss_hot", "ff_cold", "ff_hot")
+# ss_cold has the largest a at VDD of the starting block, ss_hot its worst row 6 at 0.7 VDD
+MONTE_CARLO_CORNERS = ("ss_cold", "ss_hot")
+MONTE_CARLO_LEVELS = (1.0, 0.7)
+MONTE_CARLO_SAMPLES = 50
+MONTE_CARLO_SEED = 1
+
+
+class Infeasible(Exception):
+    def __init__(self, stage, detail):
+        super().__init__(f"{stage}: {detail}")
+        self.stage = stage
+        self.detail = detail
+
+
+# trial folders
+
+CONFIGURATION = """include = "signoff/ltsa.limits.toml"
+
+[library]
+cells = ["ltsa"]
+layout = "build/ltsa/ltsa.gds"
+schematic = "build/ltsa/ltsa.spice"
+
+[[bench]]
+name = "read"
+deck = "benches/read.sp"
+"""
+
+LINKED = ("Makefile", "mag", "citsam", "benches")
+SIGNOFF_CONFIGURATION = Path("signoff/ltsa.toml")
+PARASITICS = ("c", "rc")
+
+
+def parasitics(root):
+    """The parasitics that the project's sign-off configuration extracts the cell with, "c" unless set."""
+    path = Path(root) / SIGNOFF_CONFIGURATION
+    try:
+        table = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SearchError(f"{path}: cannot read the sign-off configuration ({error.strerror})") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise SearchError(f"{path}: cannot read the sign-off configuration ({error})") from None
+    library = table.get("library", {})
+    entries = table.get("cell", [])
+    if not isinstance(library, dict) or not isinstance(entries, list) \
+            or not all(isinstance(entry, dict) for entry in entries):
+        raise SearchError(f"{path}: [library] must be a table and [[cell]] a list of tables")
+
+    # a [[cell]] entry of the cell overrides the library's setting
+    values = [entry["parasitics"] for entry in entries if entry.get("name") == "ltsa" and "parasitics" in entry]
+    if len(set(map(repr, values))) > 1:
+        raise SearchError(f"{path}: two [[cell]] entries of ltsa set parasitics")
+    value = values[0] if values else library.get("parasitics", "c")
+    if value not in PARASITICS:
+        raise SearchError(f'{path}: parasitics of ltsa is {value!r} where "c" or "rc" belongs')
+    return value
+
+
+def configuration(root):
+    """The trial's configuration, which extracts with the parasitics of the sign-off configuration."""
+    return CONFIGURATION + f'\n[[cell]]\nname = "ltsa"\nparasitics = "{parasitics(root)}"\n'
+
+
+def prepare(folder, root, text):
+    """A run folder that holds one candidate as a project of its own, so that signoff's
+    build/extracted and build/signoff stay apart from every other trial's."""
+    folder = Path(folder)
+    trial_configuration = configuration(root)
+    if folder.exists():
+        shutil.rmtree(folder)
+    for part in ("signoff", "sizing", "xschem"):
+        (folder / part).mkdir(parents=True)
+    for name in LINKED:
+        (folder / name).symlink_to(root / name)
+    for name in ("ltsa.sym", "ltsa_sch.py"):
+        (folder / "xschem" / name).symlink_to(root / "xschem" / name)
+    shutil.copyfile(root / "signoff" / "ltsa.limits.toml", folder / "signoff" / "ltsa.limits.toml")
+    (folder / "signoff" / "ltsa.toml").write_text(trial_configuration)
+    (folder / "sizing" / "ltsa.toml").write_text(text)
+    return folder
+
+
+def command(arguments, folder, stage, log):
+    with open(Path(folder) / log, "w") as stream:
+        try:
+            result = subprocess.run(arguments, cwd=folder, stdin=subprocess.DEVNULL, stdout=stream,
+                                    stderr=subprocess.STDOUT, env=dict(os.environ, OMP_NUM_THREADS="1"))
+        except FileNotFoundError:
+            raise Infeasible(stage, f"{arguments[0]} is not on the path") from None
+    text = (Path(folder) / log).read_text(errors="replace")
+    return result.returncode, text
+
+
+def last_lines(text, count=3):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return " | ".join(lines[-count:])
+
+
+def layout_area(gds):
+    from citsam import layout_rules
+
+    try:
+        layout, top = layout_rules.read_layout(gds)
+    except layout_rules.CheckError as error:
+        raise Infeasible("generator", str(error)) from None
+    box = top.dbbox()
+    return round(box.width() * box.height(), 6)
+
+
+def draw(folder):
+    code, text = command([sys.executable, "xschem/ltsa_sch.py", "sizing/ltsa.toml", "xschem/ltsa.sch"], folder,
+                         "schematic", "schematic.out")
+    if code:
+        raise Infeasible("schematic", last_lines(text))
+    code, text = command(["make", "--no-print-directory", "sizing", "netlist", "layout"], folder, "generator",
+                         "generator.out")
+    if code:
+        raise Infeasible("generator", last_lines(text))
+    return layout_area(folder / "build" / "ltsa" / "ltsa.gds")
+
+
+def judge_layout(folder):
+    code, text = command(["signoff", "run", "signoff/ltsa.toml", "--only", "drc,lvs"], folder, "drc",
+                         "signoff_drc.out")
+    report = folder / "build" / "signoff" / "ltsa" / "report.json"
+    try:
+        checks = json.loads(report.read_text())["checks"]
+    except (OSError, ValueError, KeyError):
+        raise Infeasible("drc", f"signoff wrote no readable report ({last_lines(text)})") from None
+    for group in ("drc", "lvs"):
+        check = checks.get(group)
+        if check is None:
+            raise Infeasible(group, "signoff did not run the check")
+        if check.get("status") != "pass":
+            failed = [item["text"] for item in check.get("items", []) if item.get("status") != "pass"]
+            raise Infeasible(group, failed[0][:300] if failed else f"status {check.get('status')}")
+    code, text = command(["make", "--no-print-directory", "extract"], folder, "lvs", "extract.out")
+    if code:
+        raise Infeasible("lvs", last_lines(text))
+    return folder / "build" / "extracted" / "ltsa.spice"
+
+
+ENERGY_TERMS = ("energy_vdd_fj", "energy_clk_fj", "energy_en_fj", "energy_bl_fj")
+
+
+def own_checks(gds, extracted):
+    """The project's own layout checks, which the block must also pass in make test."""
+    from citsam import layout_rules
+
+    try:
+        result = layout_rules.check_layout(gds)
+    except layout_rules.CheckError as error:
+        raise Infeasible("check-layout", str(error)) from None
+    if not result.passed:
+        raise Infeasible("check-layout", result.failures[0])
+    try:
+        symmetry = layout_rules.check_symmetry(extracted)
+    except layout_rules.CheckError as error:
+        raise Infeasible("check-symmetry", str(error)) from None
+    if not symmetry.passed:
+        raise Infeasible("check-symmetry", f"outp - outn = {symmetry.difference_ff:+.3f} fF, more than "
+                                           f"{layout_rules.SYMMETRY_LIMIT_FF:.3f} fF apart")
+
+
+VALUE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
+
+
+def read_log(path):
+    values = {}
+    failures = []
+    for line in Path(path).read_text(errors="replace").splitlines():
+        if line.startswith("read: FAIL"):
+            failures.append(line.strip())
+        match = VALUE.match(line.strip())
+        if match:
+            try:
+                values.setdefault(match.group(1), []).append(float(match.group(2)))
+            except ValueError:
+                pass
+    return values, failures
+
+
+def read_figures(values, failures, where, dvin):
+    """Worst figures of the measured cycles of one corner, and the reset and input errors."""
+    def first(name):
+        if name not in values:
+            raise Infeasible("read", f"{where} printed no {name}")
+        return values[name][0]
+
+    latch = {k: first(f"cycle_latch_{k}") for k in range(1, 6)}
+    inputs = {k: first(f"cycle_input_{k}") for k in range(1, 6)}
+    figures = {
+        "reset_gap_mv": 1000 * max(abs(latch[5] - latch[2]), abs(latch[3] - latch[4])),
+        "input_error_mv": 1000 * max(abs(abs(value) - dvin) for value in inputs.values()),
+    }
+    wrong = [line for line in failures if "wrong way" in line]
+    if wrong:
+        raise Infeasible("read", wrong[0])
+    if failures:
+        return figures
+    # A decision that never reaches 90 % of the swing while CLK is high has no tdec. The bench
+    # then prints only the energy terms of each cycle, so the energy is their sum, and the
+    # decision time and kickback are left unmeasured and so missed.
+    count = len(values.get("tdec_ps", ()))
+    if count == 2:
+        names = ("tdec_ps", "energy_fj", "kick_mv")
+    elif count == 0:
+        names = ENERGY_TERMS
+    else:
+        raise Infeasible("read", f"{where} printed {count} values of tdec_ps, not 2")
+    for name in names:
+        if len(values.get(name, ())) != 2:
+            raise Infeasible("read", f"{where} printed {len(values.get(name, ()))} values of {name}, not 2")
+    if count == 2:
+        for name in names:
+            figures[name] = max(values[name])
+    else:
+        figures["energy_fj"] = max(sum(values[name][cycle] for name in ENERGY_TERMS) for cycle in (0, 1))
+    return figures
+
+
+def read_bench(folder, cores, dvin):
+    out = folder / "build" / "read"
+    code, text = command(["signoff", "sim", "signoff/ltsa.toml", "read", "--corner", ",".join(READ_CORNERS),
+                          "-j", str(cores), "--out", "build/read"], folder, "read", "read.out")
+    results = {}
+    for corner in READ_CORNERS:
+        runs = sorted((out / "spec" / "read").glob(f"{corner}_cbl_*"))
+        if len(runs) != 1 or not (runs[0] / "run.log").exists():
+            raise Infeasible("read", f"no run of the read bench at {corner} ({last_lines(text)})")
+        values, failures = read_log(runs[0] / "run.log")
+        results[corner] = read_figures(values, failures, f"the read bench at {corner}", dvin)
+    return results
+
+
+def monte_carlo(folder, extracted, chosen_sizing, specification, workers):
+    from citsam import fit, model, montecarlo, pelgrom
+
+    constants = pelgrom.constants(specification.kit)
+    sigma_n = pelgrom.sigma_dvtn(chosen_sizing, constants)
+    sigma_p = pelgrom.sigma_dvtp(chosen_sizing, constants)
+    cell = netlist.read(extracted, "ltsa")
+    results = {}
+    for name in MONTE_CARLO_CORNERS:
+        corner = specification.corner(name)
+        header = tuple(kit.corner_lines(corner.process, corner.temp, corner.vdd, specification.kit))
+        bench = montecarlo.Bench(cell, header, corner.vdd, MONTE_CARLO_LEVELS)
+        chunks = montecarlo.plan(MONTE_CARLO_SAMPLES, montecarlo.COPIES["extracted"], 1000 * MONTE_CARLO_SEED)
+        samples = montecarlo.run(bench, chunks, folder / "montecarlo" / name, workers)
+        levels = {}
+        for level in MONTE_CARLO_LEVELS:
+            result = fit.fit(samples.dvtn[level], samples.dvtp[level], samples.offset[level], level)
+            levels[level] = {
+                "a": result.a, "b": result.b, "c_mv": result.c * 1e3,
+                "sigma_mv": model.predicted_sigma(result.coefficients, sigma_n, sigma_p) * 1e3,
+                "sigma_mc_mv": result.sigma_simulated * 1e3,
+                "row6_pct": (result.sigma_predicted / result.sigma_simulated - 1) * 100,
+            }
+        results[name] = {"levels": levels, "core_seconds": samples.seconds}
+    return results
+
+
+@dataclass
+class Outcome:
+    area_um2: float | None = None
+    read: dict = field(default_factory=dict)
+    montecarlo: dict = field(default_factory=dict)
+    reason: str | None = None
+    seconds: float = 0.0
+
+
+def evaluate(text, folder, root, specification, cores=4):
+    """Draw, judge, extract and simulate one candidate in its own run folder."""
+    started = time.monotonic()
+    outcome = Outcome()
+    try:
+        try:
+            folder = prepare(folder, Path(root).resolve(), text)
+        except SearchError as error:
+            raise Infeasible("configuration", str(error)) from None
+        try:
+            chosen_sizing = sizing.load(folder / "sizing" / "ltsa.toml")
+        except sizing.SizingError as error:
+            raise Infeasible("sizing", str(error)) from None
+        outcome.area_um2 = draw(folder)
+        extracted = judge_layout(folder)
+        own_checks(folder / "build" / "ltsa" / "ltsa.gds", extracted)
+        outcome.read = read_bench(folder, cores, float(specification.row("decision_time").at["dvin"]))
+        if all("energy_fj" in figures and "tdec_ps" in figures for figures in outcome.read.values()):
+            outcome.montecarlo = monte_carlo(folder, extracted, chosen_sizing, specification, cores)
+    except Infeasible as error:
+        outcome.reason = str(error)
+    except Exception as error:  # noqa: BLE001 - a crash ends the trial, never the study
+        outcome.reason = f"crash: {type(error).__name__}: {error}"
+    outcome.seconds = time.monotonic() - started
+    return outcome
+
+
+def worst_corner(entries, key, magnitude=False):
+    """The corner whose figure is greatest, and that figure, over the corners that measured it."""
+    measured = [(corner, abs(figures[key]) if magnitude else figures[key])
+                for corner, figures in entries.items() if key in figures]
+    if not measured:
+        return None, None
+    return max(measured, key=lambda item: item[1])
+
+
+def figures(outcome):
+    """The worst of each constrained figure over the corners that measured it."""
+    worst = {}
+    for name, key, magnitude in (("energy", "energy_fj", False), ("decision_time", "tdec_ps", False),
+                                 ("kickback", "kick_mv", True), ("reset", "reset_gap_mv", True),
+                                 ("input", "input_error_mv", True)):
+        count = sum(key in entry for entry in outcome.read.values())
+        if count and count == len(READ_CORNERS):
+            worst[name] = worst_corner(outcome.read, key, magnitude)[1]
+    if outcome.montecarlo and len(outcome.montecarlo) == len(MONTE_CARLO_CORNERS):
+        levels = [entry["levels"] for entry in outcome.montecarlo.values()]
+        top = max(MONTE_CARLO_LEVELS)
+        worst["sigma"] = max(level[top]["sigma_mv"] for level in levels)
+        worst["mean"] = max(abs(level[top]["c_mv"]) for level in levels)
+        worst["row6"] = max(abs(entry["row6_pct"]) for level in levels for entry in level.values())
+    if outcome.area_um2 is not None:
+        worst["area"] = outcome.area_um2
+    return worst
+
+
+def trial_command(arguments):
+    try:
+        specification = corners.load(arguments.limits)
+        text = arguments.file.read_text()
+    except (corners.SpecificationError, OSError) as error:
+        print(f"trial: FAIL: {error}", file=sys.stderr)
+        return 1
+    outcome = evaluate(text, arguments.out, Path.cwd(), specification, arguments.cores)
+    worst = figures(outcome)
+    values = violations(worst, limits(specification))
+    for corner, measured in outcome.read.items():
+        print(f"{corner}: " + ", ".join(f"{key} = {value:.4g}" for key, value in measured.items()))
+    for corner, entry in outcome.montecarlo.items():
+        for level, measured in entry["levels"].items():
+            print(f"{corner} Vpc = {level:g} VDD: " + ", ".join(f"{key} = {value:.4g}"
+                                                              for key, value in measured.items()))
+    for name, value in values.items():
+        print(f"{'miss' if value > 0 else 'meet'} {describe(name, value, worst)}")
+    print(f"trial took {outcome.seconds:.0f} s")
+    if outcome.reason:
+        print(f"trial: infeasible, {outcome.reason}")
+        return 1
+    return 0
