@@ -99,9 +99,9 @@ candidate:
 	$(MAKE) -C $(CANDIDATE_DIR) --no-print-directory layout netlist sizing extract
 	cd $(CANDIDATE_DIR) && ln -s $(CURDIR)/.venv .venv && signoff run signoff/ltsa.toml --only $(CHECKS)
 
-# the corners of the search's range and the sizings on which the search found the generator wanting
+# the corners of the search's range and the sizings on which the generator was found wanting
 RANGE_CASES = $(wildcard tests/cases/sizing_range_*.toml) tests/cases/sizing_blb_clk_short.toml \
-	tests/cases/sizing_m1_spacing.toml
+	tests/cases/sizing_m1_spacing.toml tests/cases/sizing_pelgrom_only.toml
 range: $(VENV)/installed
 	@failed=0; for case in $(RANGE_CASES); do \
 		stem=$$(basename $$case .toml); dir=build/candidates/$$stem; \

@@ -31,6 +31,10 @@ proc grid {value} {
     return "[expr {round($value * 200)}]i"
 }
 
+proc snap {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
 proc draw {layer x0 y0 x1 y1} {
     box values [grid [expr {min($x0, $x1)}]] [grid [expr {min($y0, $y1)}]] \
         [grid [expr {max($x0, $x1)}]] [grid [expr {max($y0, $y1)}]]
@@ -437,7 +441,10 @@ for {set i 0} {$i <= $count} {incr i} {
 # where that leaves the foot bars.
 set tail_reach [least_reach $foot_regions tail]
 set foot_reach [least_reach $foot_regions foot]
-set tail_link_y [expr {min(max($input_y, $foot_y - $tail_reach + 0.13), $foot_y + $tail_reach - 0.13)}]
+# A finger width that is an odd count of 5 nm puts the middle of the input row between grid
+# points, and a via square rounded there can lose the room for its cut, so every level here is
+# snapped to the grid.
+set tail_link_y [snap [expr {min(max($input_y, $foot_y - $tail_reach + 0.13), $foot_y + $tail_reach - 0.13)}]]
 set foot_link_y [expr {$tail_link_y + 0.46}]
 if {$foot_link_y > $foot_y + $foot_reach - 0.07 && $tail_link_y - 0.46 > $foot_y - $foot_reach + 0.07} {
     set foot_link_y [expr {$tail_link_y - 0.46}]
@@ -446,9 +453,9 @@ if {$foot_link_y > $foot_y + $foot_reach - 0.07 && $tail_link_y - 0.46 > $foot_y
 # N3 gates take their contacts just above their own diffusion, so that a short N3 beside a tall
 # N4 keeps a short poly run. The clock joins them on metal2 over the taller regions, clear of the
 # links and of the tail bus. N4 takes the enable on metal1 above every region.
-set foot_clk_level [expr {max([contact_level [expr {$foot_y + [lindex [finger N3] 1] / 2.0}] 1 $rule(pc_ndiff)], \
-    max($tail_link_y, $foot_link_y) + 0.46, $input_y + $rule(power_half) + $rule(metal_space) + 0.13)}]
-set foot_en_level [expr {max([contact_level $foot_top 1 $rule(pc_ndiff)], $foot_clk_level + 0.5)}]
+set foot_clk_level [snap [expr {max([contact_level [expr {$foot_y + [lindex [finger N3] 1] / 2.0}] 1 $rule(pc_ndiff)], \
+    max($tail_link_y, $foot_link_y) + 0.46, $input_y + $rule(power_half) + $rule(metal_space) + 0.13)}]]
+set foot_en_level [snap [expr {max([contact_level $foot_top 1 $rule(pc_ndiff)], $foot_clk_level + 0.5)}]]
 
 set clk_pcs {}
 set en_pcs {}
