@@ -1,16 +1,15 @@
 Design review findings
 ======================
 
-The table below lists findings 1 to 22 and 26 of *Design review of the sense
-amplifier plan*. Findings 1 to 10 examined the plan before any design work
-began, findings 11 to 15 come from its review of the first drawn block and of
-the sizing search on extracted candidates, and findings 16 to 29 from its
-review of the offset bound, the energy floor, the hand-over views and the
-closing studies. Findings 23 to 25 and 27 to 29 concern the paired check of
-the fresh seeds, the wide deck's bracket and the current-latch variant, and
-are added with those parts. For each finding it gives the failing case, the
-fix that the plan took, and the test or run that covers it in this repository.
-Where that test or run is not built yet, the entry says so.
+The table below lists findings 1 to 24, 26 and 27 of *Design review of the
+sense amplifier plan*. Findings 1 to 10 examined the plan before any design
+work began, findings 11 to 15 come from its review of the first drawn block
+and of the sizing search on extracted candidates, and findings 16 to 29 from
+its review of the offset bound, the energy floor, the hand-over views and the
+closing studies. Findings 25, 28 and 29 concern the current-latch variant and
+are added with it. For each finding it gives the failing case, the fix that
+the plan took, and the test or run that covers it in this repository. Where
+that test or run is not built yet, the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -380,6 +379,42 @@ Where that test or run is not built yet, the entry says so.
        pieces no resistor joins, a garbled resistor and a resistor between
        two nets. ``doc/attempts/rc.rst`` records the mended layout and the
        resistance of each net before and after it.
+   * - 23\. The b-growth check compared unpaired intervals
+     - medium
+     - Each copy keeps its mismatch at every precharge level, so the fits at
+       0.8 and 0.9 VDD share their samples. Their separate bootstrap intervals
+       overlapped at tt −40 C and ss −40 C, and both corners were listed,
+       while a paired bootstrap of the difference gave 0.0111 (0.0093 to
+       0.0127) and 0.0025 (0.0002 to 0.0047) on 200 fresh samples.
+     - The check is made on paired differences of adjacent levels, with the
+       sample counts of finding 27.
+     - Covered. ``citsam reseed`` resamples the copies once for both levels
+       of each pair, and fails on a samples file whose copies differ between
+       levels. ``tests/test_reseed.py`` holds differences just above and
+       just below zero for each pair of levels in both orders, and the paired
+       interval against two independent fits at one point, where it is
+       0.00189 wide against 0.03134. In ``doc/fresh_seeds.rst`` of commit
+       3648330 every corner holds on the block of trial 2 of ltsa-rc but
+       ff_cold, where b(0.9 VDD) − b(1.0 VDD) reads −0.0005 (−0.0009 to
+       −0.0001), and ``signoff/pending`` lists that corner.
+   * - 24\. The wide deck refused blocks with a large offset
+     - medium
+     - A sense amplifier of least-size devices has an offset sigma of 46 to
+       54 mV, so about one copy in a hundred decides the same way at both
+       ends of the ±150 mV bracket and fails the whole run.
+     - A copy whose ends agree has its bracket doubled, up to ±600 mV, with
+       the steps that keep the 0.07 mV resolution. Only a copy that agrees at
+       ±600 mV fails, named with its seed.
+     - Covered. ``citsam/montecarlo.py`` widens such a copy inside the same
+       ngspice run and runs one more step for each doubling that any copy
+       took. ``tests/test_montecarlo.py`` holds copies forced just inside and
+       just past ±150 mV and ±300 mV of both signs, a copy forced past
+       ±600 mV in each of two positions, which fails with its copy and seed,
+       and a deck with no widened copy, which gives the offsets of a deck
+       without widening. ``tests/cases/ltsa_large_offset.spice``, least-size
+       devices with N1 at three times the width of N2, measured 100 samples
+       at tt with a mean of −106.8 mV, a sigma of 23.5 mV and five copies at
+       ±300 mV.
    * - 26\. The RC switch had no stated route if the layout falls short
      - high
      - With every signal resistor removed the RC deck still read 401.9 ps, so
@@ -397,6 +432,18 @@ Where that test or run is not built yet, the entry says so.
        row in a scratch copy and the confirming run, and is the block that
        ``make test`` signs off. No third attempt was needed, and
        ``doc/attempts/rc.rst`` records both.
+   * - 27\. 400 samples could not confirm the b step at ss −40 C
+     - medium
+     - The paired standard error at ss −40 C is 0.00115 at 200 samples and
+       0.00081 at 400, so a true step of 0.0025 fails a fresh 400-sample draw
+       with a probability of about 0.13.
+     - The cold corners run 800 samples, and the report prints the achieved
+       power beside each interval.
+     - Covered. ``citsam reseed`` draws 800 samples at the corners at
+       −40 C and 200 elsewhere, and prints Φ(d / SE − 1.96) beside each
+       interval. ``tests/test_reseed.py`` draws synthetic paired data with a
+       step of 0.0025 and that scatter over 100 fixed seeds at 800 samples,
+       where 99 % of the draws pass against a stated power of 99.2 %.
 
 Cases from a second reading of the plan
 =======================================

@@ -1,44 +1,44 @@
 Fit on fresh seeds
 ==================
 
-This report was written by ``citsam reseed --report doc/fresh_seeds.rst`` at commit 20316d7. Do not edit it. Run the command again.
+This report was written by ``citsam reseed --report doc/fresh_seeds.rst`` at commit 3648330. Do not edit it. Run the command again.
 
-The wide Monte Carlo of ``citsam fit`` ran 200 samples at each corner and precharge level twice on the same extracted block, in decks seeded from 1000 and from 11000. The first set repeats the seeds of ``doc/fit.rst``, and its a, b and c agree with that report within its rounding. No committed report used the decks seeded from 11000. The fit reports used seeds from 1000, the confirming run seeds from 7000, the fit bench of row 6 seeds from 1000, 1500, 2000 and 2500, the speed check of the fit report seeds from 9000, and the offset rows seeds 1 to 30.
+The wide Monte Carlo of ``citsam fit`` ran 800 samples at each precharge level at tt_cold, ss_cold and ff_cold, and 200 at tt, tt_hot, ss_hot and ff_hot, twice on the same extracted block, in decks seeded from 1000 and from 11000. The first set repeats the seeds of ``doc/fit.rst``, and the fits of its first 200 samples at each corner agree with that report's a, b and c within its rounding. The decks take consecutive seeds, so those are the report's copies. No committed report used the decks seeded from 11000. The fit reports used seeds from 1000, the confirming run seeds from 7000, the fit bench of row 6 seeds from 1000, 1500, 2000 and 2500, the speed check of the fit report seeds from 9000, and the offset rows seeds 1 to 30.
 
-Each coefficient is given with its 95% percentile bootstrap interval from 2000 resamples of the samples, drawn with the fixed seed 1.
+Each coefficient is given with its 95% percentile bootstrap interval from 2000 resamples of all the samples of its set, drawn with the fixed seed 1.
 
-======= ========= ====================== ======================== ====================== ====================== ========================= ======================
-Corner  Vpc (VDD) a, seed 1              b, seed 1                c (mV), seed 1         a, seed 11             b, seed 11                c (mV), seed 11
-======= ========= ====================== ======================== ====================== ====================== ========================= ======================
-tt      0.7       0.699 (0.679 to 0.719) 0.431 (0.416 to 0.444)   -0.73 (-0.87 to -0.58) 0.680 (0.660 to 0.700) 0.437 (0.424 to 0.448)    -0.80 (-0.95 to -0.66)
-tt      0.8       0.925 (0.912 to 0.938) 0.087 (0.079 to 0.096)   -1.03 (-1.13 to -0.93) 0.913 (0.900 to 0.925) 0.081 (0.073 to 0.088)    -0.96 (-1.06 to -0.86)
-tt      0.9       0.989 (0.974 to 1.004) 0.001 (-0.009 to 0.011)  -1.09 (-1.20 to -0.97) 0.982 (0.968 to 0.996) -0.006 (-0.015 to 0.002)  -1.01 (-1.12 to -0.90)
-tt      1         0.981 (0.967 to 0.996) -0.001 (-0.011 to 0.009) -1.06 (-1.17 to -0.94) 0.977 (0.964 to 0.990) -0.009 (-0.017 to -0.002) -0.98 (-1.09 to -0.87)
-tt_cold 0.7       0.894 (0.879 to 0.908) 0.155 (0.146 to 0.164)   -1.14 (-1.25 to -1.03) 0.870 (0.855 to 0.885) 0.151 (0.141 to 0.160)    -1.10 (-1.21 to -0.98)
-tt_cold 0.8       0.986 (0.970 to 1.003) 0.020 (0.009 to 0.031)   -1.24 (-1.37 to -1.11) 0.972 (0.956 to 0.988) 0.011 (0.002 to 0.021)    -1.16 (-1.29 to -1.03)
-tt_cold 0.9       0.993 (0.977 to 1.009) 0.009 (-0.001 to 0.019)  -1.22 (-1.34 to -1.10) 0.984 (0.970 to 0.999) 0.000 (-0.008 to 0.009)   -1.14 (-1.26 to -1.02)
-tt_cold 1         0.990 (0.976 to 1.005) 0.009 (-0.001 to 0.019)  -1.18 (-1.30 to -1.07) 0.985 (0.971 to 0.999) 0.001 (-0.007 to 0.009)   -1.11 (-1.22 to -0.99)
-tt_hot  0.7       0.560 (0.525 to 0.593) 0.684 (0.658 to 0.709)   -0.54 (-0.81 to -0.27) 0.538 (0.504 to 0.570) 0.700 (0.679 to 0.719)    -0.72 (-0.98 to -0.48)
-tt_hot  0.8       0.757 (0.750 to 0.764) 0.338 (0.334 to 0.343)   -0.80 (-0.85 to -0.75) 0.748 (0.740 to 0.756) 0.338 (0.333 to 0.343)    -0.80 (-0.86 to -0.75)
-tt_hot  0.9       0.928 (0.916 to 0.939) 0.088 (0.080 to 0.096)   -0.99 (-1.08 to -0.90) 0.922 (0.911 to 0.932) 0.082 (0.075 to 0.088)    -0.92 (-1.01 to -0.83)
-tt_hot  1         0.936 (0.923 to 0.949) -0.006 (-0.014 to 0.002) -0.97 (-1.06 to -0.87) 0.932 (0.921 to 0.944) -0.013 (-0.020 to -0.006) -0.91 (-1.00 to -0.81)
-ss_cold 0.7       0.945 (0.926 to 0.964) 0.057 (0.046 to 0.070)   -1.28 (-1.42 to -1.14) 0.914 (0.895 to 0.932) 0.051 (0.039 to 0.062)    -1.22 (-1.37 to -1.07)
-ss_cold 0.8       0.981 (0.963 to 1.000) 0.013 (0.002 to 0.025)   -1.27 (-1.41 to -1.13) 0.963 (0.946 to 0.980) 0.004 (-0.006 to 0.014)   -1.20 (-1.33 to -1.06)
-ss_cold 0.9       0.983 (0.967 to 0.999) 0.010 (-0.000 to 0.021)  -1.24 (-1.36 to -1.11) 0.973 (0.958 to 0.987) 0.002 (-0.007 to 0.011)   -1.16 (-1.28 to -1.04)
-ss_cold 1         0.982 (0.967 to 0.997) 0.010 (0.001 to 0.021)   -1.20 (-1.32 to -1.09) 0.976 (0.962 to 0.989) 0.002 (-0.006 to 0.010)   -1.12 (-1.24 to -1.01)
-ss_hot  0.7       0.573 (0.542 to 0.604) 0.601 (0.577 to 0.624)   -0.57 (-0.81 to -0.32) 0.551 (0.519 to 0.581) 0.617 (0.597 to 0.634)    -0.73 (-0.97 to -0.51)
-ss_hot  0.8       0.813 (0.803 to 0.821) 0.211 (0.206 to 0.217)   -0.90 (-0.97 to -0.83) 0.803 (0.794 to 0.812) 0.208 (0.202 to 0.214)    -0.86 (-0.93 to -0.79)
-ss_hot  0.9       0.946 (0.933 to 0.961) 0.030 (0.022 to 0.040)   -1.03 (-1.14 to -0.93) 0.939 (0.926 to 0.952) 0.024 (0.016 to 0.031)    -0.96 (-1.07 to -0.86)
-ss_hot  1         0.937 (0.923 to 0.951) -0.003 (-0.011 to 0.007) -0.99 (-1.10 to -0.89) 0.932 (0.919 to 0.944) -0.010 (-0.017 to -0.002) -0.93 (-1.03 to -0.83)
-ff_cold 0.7       0.776 (0.762 to 0.790) 0.351 (0.342 to 0.361)   -0.87 (-0.98 to -0.77) 0.760 (0.745 to 0.775) 0.352 (0.342 to 0.362)    -0.89 (-1.00 to -0.79)
-ff_cold 0.8       0.989 (0.974 to 1.004) 0.043 (0.034 to 0.053)   -1.17 (-1.28 to -1.06) 0.978 (0.965 to 0.992) 0.036 (0.028 to 0.044)    -1.10 (-1.21 to -0.98)
-ff_cold 0.9       1.021 (1.006 to 1.036) -0.003 (-0.013 to 0.007) -1.20 (-1.31 to -1.08) 1.016 (1.002 to 1.029) -0.011 (-0.020 to -0.003) -1.12 (-1.23 to -1.00)
-ff_cold 1         1.012 (0.997 to 1.027) -0.000 (-0.010 to 0.010) -1.16 (-1.27 to -1.05) 1.010 (0.997 to 1.023) -0.008 (-0.016 to -0.000) -1.08 (-1.19 to -0.97)
-ff_hot  0.7       0.695 (0.663 to 0.726) 0.662 (0.638 to 0.684)   -0.69 (-0.93 to -0.45) 0.675 (0.645 to 0.705) 0.675 (0.657 to 0.692)    -0.85 (-1.08 to -0.63)
-ff_hot  0.8       0.825 (0.817 to 0.832) 0.390 (0.385 to 0.396)   -0.86 (-0.91 to -0.80) 0.816 (0.807 to 0.824) 0.391 (0.386 to 0.396)    -0.87 (-0.93 to -0.82)
-ff_hot  0.9       0.961 (0.952 to 0.970) 0.153 (0.147 to 0.159)   -1.00 (-1.07 to -0.93) 0.957 (0.949 to 0.965) 0.148 (0.143 to 0.153)    -0.95 (-1.01 to -0.88)
-ff_hot  1         0.972 (0.961 to 0.984) -0.001 (-0.008 to 0.008) -0.98 (-1.06 to -0.89) 0.969 (0.958 to 0.979) -0.007 (-0.012 to -0.001) -0.92 (-1.00 to -0.83)
-======= ========= ====================== ======================== ====================== ====================== ========================= ======================
+======= ========= ====================== ========================= ====================== ====================== ========================= ======================
+Corner  Vpc (VDD) a, seed 1              b, seed 1                 c (mV), seed 1         a, seed 11             b, seed 11                c (mV), seed 11
+======= ========= ====================== ========================= ====================== ====================== ========================= ======================
+tt      0.7       0.677 (0.658 to 0.697) 0.439 (0.427 to 0.451)    -0.16 (-0.31 to -0.01) 0.654 (0.638 to 0.671) 0.448 (0.435 to 0.460)    0.04 (-0.11 to 0.18)
+tt      0.8       0.911 (0.897 to 0.925) 0.086 (0.079 to 0.093)    0.05 (-0.06 to 0.15)   0.917 (0.905 to 0.930) 0.095 (0.088 to 0.102)    0.01 (-0.09 to 0.10)
+tt      0.9       0.982 (0.965 to 1.000) -0.004 (-0.013 to 0.005)  0.06 (-0.06 to 0.19)   0.992 (0.978 to 1.007) 0.003 (-0.005 to 0.012)   -0.03 (-0.15 to 0.08)
+tt      1         0.978 (0.962 to 0.995) -0.008 (-0.016 to 0.001)  0.03 (-0.09 to 0.15)   0.989 (0.975 to 1.002) -0.002 (-0.010 to 0.006)  -0.08 (-0.20 to 0.03)
+tt_cold 0.7       0.874 (0.867 to 0.880) 0.156 (0.151 to 0.160)    -0.13 (-0.18 to -0.07) 0.875 (0.868 to 0.882) 0.162 (0.158 to 0.166)    -0.13 (-0.19 to -0.07)
+tt_cold 0.8       0.978 (0.970 to 0.986) 0.014 (0.009 to 0.019)    -0.16 (-0.23 to -0.10) 0.987 (0.979 to 0.995) 0.018 (0.014 to 0.023)    -0.16 (-0.23 to -0.10)
+tt_cold 0.9       0.990 (0.982 to 0.998) 0.002 (-0.003 to 0.007)   -0.22 (-0.28 to -0.15) 0.998 (0.990 to 1.006) 0.005 (0.001 to 0.010)    -0.22 (-0.28 to -0.15)
+tt_cold 1         0.990 (0.983 to 0.998) 0.002 (-0.003 to 0.007)   -0.29 (-0.35 to -0.23) 0.997 (0.990 to 1.005) 0.004 (-0.000 to 0.008)   -0.29 (-0.36 to -0.23)
+tt_hot  0.7       0.533 (0.498 to 0.568) 0.703 (0.683 to 0.723)    -0.28 (-0.56 to -0.01) 0.496 (0.468 to 0.526) 0.706 (0.685 to 0.726)    0.02 (-0.23 to 0.27)
+tt_hot  0.8       0.742 (0.734 to 0.749) 0.347 (0.342 to 0.352)    -0.10 (-0.15 to -0.04) 0.734 (0.726 to 0.741) 0.354 (0.349 to 0.358)    -0.04 (-0.10 to 0.01)
+tt_hot  0.9       0.918 (0.905 to 0.930) 0.089 (0.082 to 0.096)    -0.07 (-0.16 to 0.02)  0.924 (0.913 to 0.935) 0.095 (0.089 to 0.102)    -0.13 (-0.22 to -0.05)
+tt_hot  1         0.932 (0.917 to 0.947) -0.009 (-0.017 to -0.002) -0.08 (-0.19 to 0.02)  0.942 (0.930 to 0.953) -0.005 (-0.012 to 0.002)  -0.18 (-0.28 to -0.09)
+ss_cold 0.7       0.923 (0.915 to 0.932) 0.052 (0.047 to 0.058)    -0.16 (-0.23 to -0.09) 0.930 (0.921 to 0.939) 0.060 (0.055 to 0.065)    -0.15 (-0.22 to -0.07)
+ss_cold 0.8       0.971 (0.963 to 0.980) 0.006 (0.001 to 0.011)    -0.12 (-0.19 to -0.05) 0.980 (0.972 to 0.989) 0.010 (0.006 to 0.015)    -0.12 (-0.19 to -0.05)
+ss_cold 0.9       0.979 (0.971 to 0.987) 0.003 (-0.002 to 0.008)   -0.14 (-0.21 to -0.07) 0.987 (0.979 to 0.995) 0.006 (0.002 to 0.011)    -0.14 (-0.20 to -0.07)
+ss_cold 1         0.982 (0.974 to 0.989) 0.003 (-0.002 to 0.008)   -0.19 (-0.26 to -0.13) 0.989 (0.981 to 0.996) 0.005 (0.001 to 0.010)    -0.19 (-0.25 to -0.12)
+ss_hot  0.7       0.551 (0.519 to 0.583) 0.613 (0.594 to 0.632)    -0.24 (-0.50 to 0.02)  0.515 (0.490 to 0.543) 0.618 (0.597 to 0.638)    0.06 (-0.18 to 0.30)
+ss_hot  0.8       0.801 (0.793 to 0.810) 0.212 (0.207 to 0.217)    0.05 (-0.02 to 0.11)   0.801 (0.792 to 0.809) 0.220 (0.215 to 0.224)    0.06 (-0.00 to 0.12)
+ss_hot  0.9       0.938 (0.923 to 0.954) 0.026 (0.018 to 0.034)    0.13 (0.02 to 0.24)    0.948 (0.935 to 0.961) 0.033 (0.025 to 0.040)    0.05 (-0.05 to 0.16)
+ss_hot  1         0.934 (0.919 to 0.950) -0.008 (-0.016 to -0.000) 0.15 (0.04 to 0.26)    0.945 (0.932 to 0.957) -0.003 (-0.011 to 0.005)  0.05 (-0.05 to 0.15)
+ff_cold 0.7       0.750 (0.743 to 0.756) 0.363 (0.358 to 0.368)    -0.16 (-0.21 to -0.10) 0.739 (0.732 to 0.746) 0.370 (0.366 to 0.375)    -0.16 (-0.21 to -0.11)
+ff_cold 0.8       0.977 (0.970 to 0.985) 0.044 (0.039 to 0.049)    -0.32 (-0.38 to -0.26) 0.983 (0.976 to 0.990) 0.047 (0.043 to 0.052)    -0.33 (-0.39 to -0.27)
+ff_cold 0.9       1.019 (1.011 to 1.027) -0.008 (-0.013 to -0.003) -0.44 (-0.51 to -0.38) 1.026 (1.018 to 1.034) -0.006 (-0.010 to -0.001) -0.47 (-0.53 to -0.40)
+ff_cold 1         1.016 (1.008 to 1.024) -0.007 (-0.012 to -0.002) -0.57 (-0.63 to -0.50) 1.022 (1.015 to 1.030) -0.005 (-0.010 to -0.001) -0.59 (-0.65 to -0.52)
+ff_hot  0.7       0.669 (0.637 to 0.700) 0.684 (0.667 to 0.701)    -0.36 (-0.60 to -0.11) 0.636 (0.611 to 0.663) 0.686 (0.669 to 0.704)    -0.09 (-0.31 to 0.15)
+ff_hot  0.8       0.809 (0.801 to 0.817) 0.405 (0.400 to 0.409)    -0.28 (-0.34 to -0.23) 0.799 (0.792 to 0.807) 0.410 (0.406 to 0.414)    -0.22 (-0.28 to -0.17)
+ff_hot  0.9       0.952 (0.942 to 0.962) 0.160 (0.154 to 0.166)    -0.36 (-0.44 to -0.29) 0.955 (0.945 to 0.965) 0.166 (0.160 to 0.171)    -0.42 (-0.49 to -0.34)
+ff_hot  1         0.976 (0.963 to 0.990) -0.002 (-0.009 to 0.005)  -0.41 (-0.51 to -0.32) 0.984 (0.973 to 0.995) 0.003 (-0.004 to 0.009)   -0.51 (-0.61 to -0.42)
+======= ========= ====================== ========================= ====================== ====================== ========================= ======================
 
 .. image:: fresh_seeds.png
    :alt: b against Vpc at each corner for both seed sets
@@ -46,24 +46,76 @@ ff_hot  1         0.972 (0.961 to 0.984) -0.001 (-0.008 to 0.008) -0.98 (-1.06 t
 b grows as Vpc falls
 --------------------
 
-The check holds at a corner when b at 0.7 VDD lies wholly above b at 0.8 VDD and b at 0.8 VDD wholly above b at 0.9 VDD, interval against interval, and when b at 0.9 and 1.0 VDD overlap or b at 0.9 VDD lies wholly above. It is judged on the fresh seeds, and shown for both sets.
+Each copy of the wide deck keeps its mismatch at every precharge level, so the fits at two levels share their samples and their errors, and the intervals of b above cannot be set against each other. The check is made on the difference of b between adjacent levels instead, with a paired bootstrap. Each of 2000 resamples, drawn with the fixed seed 1, takes the same copies at every level, and b is fitted at each level on those copies. The check holds at a corner when the 95% percentile intervals of b(0.7 VDD) − b(0.8 VDD) and of b(0.8 VDD) − b(0.9 VDD) lie wholly above zero, and when the interval of b(0.9 VDD) − b(1 VDD) reaches above zero. It is judged on the fresh seeds, and shown for both sets.
 
-======= ====== =======
-Corner  seed 1 seed 11
-======= ====== =======
-tt      holds  holds
-tt_cold fails  fails
-tt_hot  holds  holds
-ss_cold fails  fails
-ss_hot  holds  holds
-ff_cold holds  holds
-ff_hot  holds  holds
-======= ====== =======
+The power beside each interval is the chance that the interval of that pair would lie wholly above zero if the true difference were the measured one. With d the measured difference, SE the standard deviation of its resampled differences and Φ the standard normal distribution, it is Φ(d/SE − 1.96), the normal approximation of a one-sided test at the lower end of the 95% interval. The check of b(0.9 VDD) − b(1 VDD) asks only that its interval reach above zero, so its power shows how clearly b grows there and not how likely that check is to hold.
+
+======================= ========================= ===== ========================= =====
+Pair at tt              seed 1                    Power seed 11                   Power
+======================= ========================= ===== ========================= =====
+b(0.7 VDD) − b(0.8 VDD) 0.3531 (0.3371 to 0.3694) 1.000 0.3530 (0.3372 to 0.3686) 1.000
+b(0.8 VDD) − b(0.9 VDD) 0.0900 (0.0871 to 0.0932) 1.000 0.0917 (0.0882 to 0.0946) 1.000
+b(0.9 VDD) − b(1 VDD)   0.0041 (0.0032 to 0.0050) 1.000 0.0054 (0.0043 to 0.0064) 1.000
+Verdict                 holds                           holds
+======================= ========================= ===== ========================= =====
+
+======================= ========================== ===== ========================= =====
+Pair at tt_cold         seed 1                     Power seed 11                   Power
+======================= ========================== ===== ========================= =====
+b(0.7 VDD) − b(0.8 VDD) 0.1413 (0.1377 to 0.1449)  1.000 0.1437 (0.1402 to 0.1470) 1.000
+b(0.8 VDD) − b(0.9 VDD) 0.0120 (0.0111 to 0.0128)  1.000 0.0132 (0.0124 to 0.0141) 1.000
+b(0.9 VDD) − b(1 VDD)   0.0002 (-0.0003 to 0.0008) 0.129 0.0010 (0.0004 to 0.0016) 0.916
+Verdict                 holds                            holds
+======================= ========================== ===== ========================= =====
+
+======================= ========================= ===== ========================= =====
+Pair at tt_hot          seed 1                    Power seed 11                   Power
+======================= ========================= ===== ========================= =====
+b(0.7 VDD) − b(0.8 VDD) 0.3564 (0.3381 to 0.3744) 1.000 0.3520 (0.3338 to 0.3704) 1.000
+b(0.8 VDD) − b(0.9 VDD) 0.2579 (0.2503 to 0.2657) 1.000 0.2583 (0.2509 to 0.2656) 1.000
+b(0.9 VDD) − b(1 VDD)   0.0985 (0.0967 to 0.1004) 1.000 0.1002 (0.0979 to 0.1023) 1.000
+Verdict                 holds                           holds
+======================= ========================= ===== ========================= =====
+
+======================= =========================== ===== ========================= =====
+Pair at ss_cold         seed 1                      Power seed 11                   Power
+======================= =========================== ===== ========================= =====
+b(0.7 VDD) − b(0.8 VDD) 0.0465 (0.0440 to 0.0491)   1.000 0.0494 (0.0469 to 0.0518) 1.000
+b(0.8 VDD) − b(0.9 VDD) 0.0031 (0.0022 to 0.0040)   1.000 0.0043 (0.0033 to 0.0052) 1.000
+b(0.9 VDD) − b(1 VDD)   -0.0000 (-0.0006 to 0.0006) 0.020 0.0007 (0.0001 to 0.0014) 0.647
+Verdict                 holds                             holds
+======================= =========================== ===== ========================= =====
+
+======================= ========================= ===== ========================= =====
+Pair at ss_hot          seed 1                    Power seed 11                   Power
+======================= ========================= ===== ========================= =====
+b(0.7 VDD) − b(0.8 VDD) 0.4008 (0.3806 to 0.4209) 1.000 0.3982 (0.3772 to 0.4194) 1.000
+b(0.8 VDD) − b(0.9 VDD) 0.1858 (0.1800 to 0.1917) 1.000 0.1867 (0.1806 to 0.1923) 1.000
+b(0.9 VDD) − b(1 VDD)   0.0342 (0.0332 to 0.0353) 1.000 0.0360 (0.0346 to 0.0372) 1.000
+Verdict                 holds                           holds
+======================= ========================= ===== ========================= =====
+
+======================= ============================ ===== ============================ =====
+Pair at ff_cold         seed 1                       Power seed 11                      Power
+======================= ============================ ===== ============================ =====
+b(0.7 VDD) − b(0.8 VDD) 0.3192 (0.3126 to 0.3256)    1.000 0.3232 (0.3170 to 0.3294)    1.000
+b(0.8 VDD) − b(0.9 VDD) 0.0524 (0.0513 to 0.0536)    1.000 0.0530 (0.0519 to 0.0540)    1.000
+b(0.9 VDD) − b(1 VDD)   -0.0012 (-0.0016 to -0.0008) 0.000 -0.0005 (-0.0009 to -0.0001) 0.000
+Verdict                 fails                              fails
+======================= ============================ ===== ============================ =====
+
+======================= ========================= ===== ========================= =====
+Pair at ff_hot          seed 1                    Power seed 11                   Power
+======================= ========================= ===== ========================= =====
+b(0.7 VDD) − b(0.8 VDD) 0.2796 (0.2648 to 0.2942) 1.000 0.2763 (0.2620 to 0.2910) 1.000
+b(0.8 VDD) − b(0.9 VDD) 0.2446 (0.2375 to 0.2520) 1.000 0.2445 (0.2374 to 0.2517) 1.000
+b(0.9 VDD) − b(1 VDD)   0.1618 (0.1598 to 0.1641) 1.000 0.1629 (0.1606 to 0.1651) 1.000
+Verdict                 holds                           holds
+======================= ========================= ===== ========================= =====
 
 These corners fail on the fresh seeds, and each is listed in ``signoff/pending`` under ``citsam:fresh_seeds:CORNER``.
 
-- tt_cold: b at 0.8 VDD (0.002 to 0.021) is not wholly above b at 0.9 VDD (-0.008 to 0.009).
-- ss_cold: b at 0.8 VDD (-0.006 to 0.014) is not wholly above b at 0.9 VDD (-0.007 to 0.011).
+- ff_cold. b(0.9 VDD) − b(1 VDD) is -0.0005 (-0.0009 to -0.0001), which does not reach above zero.
 
 Bootstrap and normal theory
 ---------------------------
@@ -73,12 +125,12 @@ At tt and 0.7 VDD on the fresh seeds, the t interval of ordinary least squares a
 =========== ====================== ======================
 Coefficient Normal theory          Bootstrap
 =========== ====================== ======================
-a           0.680 (0.662 to 0.698) 0.680 (0.660 to 0.700)
-b           0.437 (0.427 to 0.447) 0.437 (0.424 to 0.448)
-c (mV)      -0.80 (-0.94 to -0.66) -0.80 (-0.95 to -0.66)
+a           0.654 (0.635 to 0.672) 0.654 (0.638 to 0.671)
+b           0.448 (0.437 to 0.459) 0.448 (0.435 to 0.460)
+c (mV)      0.04 (-0.11 to 0.18)   0.04 (-0.11 to 0.18)
 =========== ====================== ======================
 
 Cost
 ----
 
-The two sets took 491 s of wall time and 44.8 core-minutes of ngspice.
+The two sets took 2565 s of wall time and 229.2 core-minutes of ngspice.

@@ -88,7 +88,9 @@ The read bench prints no figure, and its rows fail, when the bitline differentia
 
 citsam fits each sample's input offset to the threshold differences of the input pair and the latch load, offset = a·Diff(Vtn) + b·Diff(Vtp) + c, with Diff(Vtn) = VtN1 − VtN2 and Diff(Vtp) = VtP2 − VtP1. Each threshold is the `vth` that ngspice reports at the operating point of the sampling state, with its sign, and a device drawn as fingers takes the width-weighted mean of its fingers. The offset is the negated trip point of V(bl) − V(blb), so a positive offset makes the latch decide as if bl were higher.
 
-The samples come from a wide Monte Carlo deck. One ngspice process holds up to 25 copies of an extracted cell or 50 of a schematic one, each with its own bitline sources and 20 fF on each output, and the kit draws every device's mismatch separately in each copy. At each precharge level the deck runs one operating point for the thresholds, checks that every copy decides low at −150 mV and high at +150 mV, and then narrows every copy's bracket at once with 12 bisection steps of one short transient each, to 0.07 mV. A copy whose bracket ends decide the same way fails the run. Runs larger than one deck are split into decks of consecutive seeds, which run side by side.
+The samples come from a wide Monte Carlo deck. One ngspice process holds up to 25 copies of an extracted cell or 50 of a schematic one, each with its own bitline sources and 20 fF on each output, and the kit draws every device's mismatch separately in each copy. At each precharge level the deck runs one operating point for the thresholds, checks that every copy decides low at −150 mV and high at +150 mV, and then narrows every copy's bracket at once with 12 bisection steps of one short transient each, to 0.07 mV. A copy whose bracket ends decide the same way has its bracket doubled to ±300 mV and then ±600 mV, and the deck runs one more step for each doubling that any copy took, so that every copy ends at the same resolution. A deck in which no copy widens runs exactly the usual transients. Only a copy that decides the same way at ±600 mV fails the run, and the message names its copy and the deck's seed. Runs larger than one deck are split into decks of consecutive seeds, which run side by side.
+
+`tests/cases/ltsa_large_offset.spice` is a cell of least-size devices with N1 at three times the width of N2. In a 100-sample run at tt and Vpc = VDD with `citsam fit --levels 1`, its offset has a mean of −106.8 mV and a sigma of 23.5 mV, and 5 copies widened to ±300 mV and none to ±600 mV. With N1 at twice the width of N2 no copy left ±150 mV. The signoff offset bench keeps its fixed ±150 mV bracket.
 
 | Command | Does |
 |---|---|
@@ -99,7 +101,7 @@ The samples come from a wide Monte Carlo deck. One ngspice process holds up to 2
 | `citsam compare` | Sets the Pelgrom area rule, the fitted model and the wide Monte Carlo side by side for two sizings, at each precharge level and corner asked for |
 | `make candidate CANDIDATE=FILE` | Draws, extracts and simulates another sizing file in a copy of the sources under `build/candidates/`, running DRC, LVS and every row there |
 | `make compare` | Builds the Pelgrom-only sizing of `tests/cases/sizing_pelgrom_only.toml` as a candidate and runs the command that wrote `doc/compare.rst`, after `make test` has run the block's own rows |
-| `citsam reseed` | Runs the fit twice, on the seeds of `doc/fit.rst` and on fresh ones, and checks that b grows as the precharge falls. `--from FIRST FRESH` judges two samples files that an earlier run wrote |
+| `citsam reseed` | Runs the fit twice, on the seeds of `doc/fit.rst` and on fresh ones, and checks on paired differences that b grows as the precharge falls. `--from FIRST FRESH` judges two samples files that an earlier run wrote |
 | `make fresh-seeds` | Runs the command that wrote `doc/fresh_seeds.rst` |
 
 The fit bench draws 100 training samples and 50 fresh ones for each corner and seed, at all four precharge levels in one ngspice process for each deck. The training decks take seeds from 1000 times the seed that `signoff` gives, and the fresh decks from 500 above that. It prints `sigma_ratio_err_pct`, the sigma of the model's predictions on its training samples against their Monte Carlo sigma, and `sigma_err_pct`, the sigma that the model explains on the fresh samples, sqrt(max(0, var(sim) − var(sim − pred))), against theirs. Only the second sees the sign of b. It also prints a, b, c_mv, cc_n, cc_p, rms_error_mv and sigma_mc_mv.
@@ -108,7 +110,9 @@ The fit bench draws 100 training samples and 50 fresh ones for each corner and s
 
 `signoff` runs the bench once for each level, corner and seed, and may start the four levels of one corner and seed together. Each deck's thresholds and offsets are therefore stored under `build/cache/`, keyed by the SHA-256 of the deck text and `.spiceinit`, and a file lock on each key lets one run simulate a deck while the others go on to other decks or wait for it. Any change to the netlist, models, seed or control section gives a new key.
 
-The reference paper's claim, that b grows as the precharge falls, is tested again on fresh seeds outside CI. `citsam reseed` runs the wide Monte Carlo of the fit twice on the extracted block with the sample count of `doc/fit.rst`, once on that report's seeds and once on seeds that no committed report used. It fails when the first set does not repeat the report's a, b and c within their rounding. Each coefficient gets a 95 % percentile bootstrap interval. At a corner the check holds when b at 0.7 VDD lies wholly above b at 0.8 VDD and b at 0.8 VDD wholly above b at 0.9 VDD, and when b at 0.9 and 1.0 VDD overlap or b at 0.9 VDD lies wholly above. It is judged on the fresh seeds, and a corner that fails is listed in `signoff/pending` as `citsam:fresh_seeds:CORNER`.
+The reference paper's claim, that b grows as the precharge falls, is tested again on fresh seeds outside CI. `citsam reseed` runs the wide Monte Carlo of the fit twice on the extracted block, once on the seeds of `doc/fit.rst` and once on seeds that no committed report used, with 200 samples at each corner above −40 C and 800 at each corner at −40 C. It fails when the first 200 samples of the first set do not repeat the report's a, b and c within their rounding. Each coefficient gets a 95 % percentile bootstrap interval.
+
+Each copy keeps its mismatch at every precharge level, so the fits at two levels share their samples, and the check is made on the difference of b between adjacent levels. A paired bootstrap resamples the copies once for both levels and refits b at each, and gives a 95 % interval of b(0.7 VDD) − b(0.8 VDD), b(0.8 VDD) − b(0.9 VDD) and b(0.9 VDD) − b(1.0 VDD). At a corner the check holds when the first two intervals lie wholly above zero and the third reaches above zero. Beside each interval the report prints the achieved power, Φ(d / SE − 1.96) for the measured difference d and the standard error SE of its resampled values. A samples file whose copies differ between two levels fails. The check is judged on the fresh seeds, and a corner that fails is listed in `signoff/pending` as `citsam:fresh_seeds:CORNER`.
 
 ## Sizing search
 
