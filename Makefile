@@ -124,14 +124,15 @@ compare: $(VENV)/installed $(EXTRACTED)
 
 # The study is kept in build/search/study.db, so a second run with the same count only reads it.
 # A chosen trial is written over sizing/ltsa.toml, and the schematic must then be typed again.
-# The study tries the block of the mended layout and two of its sizings with a wider foot first.
-STUDY = ltsa-rc
+# The study tries the block of trial 2 of ltsa-rc first, and then three of its sizings with a larger load pair.
+STUDY = ltsa-stretch
 TRIALS = 100
 CONFIRM = 5
-STARTS = sizing/starts_rc/mended_158.toml sizing/starts_rc/foot_9_10.toml sizing/starts_rc/foot_10_10.toml
+STARTS = sizing/starts_stretch/block_2.toml sizing/starts_stretch/load_long.toml \
+	sizing/starts_stretch/load_wide.toml sizing/starts_stretch/load_four.toml
 size: $(VENV)/installed
 	$(VENV)/bin/python -m citsam size --study $(STUDY) --trials $(TRIALS) --workers 2 --cores 4 \
-		$(foreach start,$(STARTS),--start $(start)) --confirm $(CONFIRM) --report doc/search_rc.rst $(SIZE_OPTIONS)
+		$(foreach start,$(STARTS),--start $(start)) --confirm $(CONFIRM) --report doc/search_stretch.rst $(SIZE_OPTIONS)
 
 signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
 	signoff run signoff/ltsa.toml

@@ -196,8 +196,8 @@ def simulate(cell, specification, names, samples, seed, workers, folder):
     return offsets, seconds
 
 
-def offset_row(run, names):
-    """The offset row's figure at each corner, |mean| + 3 sigma in mV, from the spec/values.csv of a
+def offset_row(run, names, name="offset"):
+    """An offset row's figure at each corner, |mean| + 3 sigma in mV, from the spec/values.csv of a
     signoff run folder. signoff writes the two ends of the band, mean - 3 sigma and mean + 3 sigma, and
     the larger magnitude of the two is the figure."""
     from citsam import agreement
@@ -208,11 +208,11 @@ def offset_row(run, names):
         raise ConfirmError(str(error)) from None
     ends = {}
     for line, entry in enumerate(table, 2):
-        if entry["row"] != "offset":
+        if entry["row"] != name:
             continue
         where = entry["where"] or ""
         if "3sigma of" not in where:
-            raise ConfirmError(f"{path}:{line}: the offset row's value is not a 3 sigma band ({where!r})")
+            raise ConfirmError(f"{path}:{line}: the {name} row's value is not a 3 sigma band ({where!r})")
         try:
             value = float(entry["value"])
         except (TypeError, ValueError):
@@ -222,10 +222,10 @@ def offset_row(run, names):
         ends.setdefault(where.split()[0], []).append(value)
     missing = [name for name in names if name not in ends]
     if missing:
-        raise ConfirmError(f"{path}: the offset row has no figure at {', '.join(missing)}")
+        raise ConfirmError(f"{path}: the {name} row has no figure at {', '.join(missing)}")
     uneven = [name for name in names if len(ends[name]) != 2]
     if uneven:
-        raise ConfirmError(f"{path}: the offset row has {len(ends[uneven[0]])} band ends at {uneven[0]} where 2 belong")
+        raise ConfirmError(f"{path}: the {name} row has {len(ends[uneven[0]])} band ends at {uneven[0]} where 2 belong")
     return {name: max(abs(value) for value in ends[name]) for name in names}
 
 

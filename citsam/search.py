@@ -6,9 +6,10 @@ from pathlib import Path
 from citsam import corners, kit, search_report, shared, sizing
 from citsam.search_choice import (best_figures, choose, confirmations, confirmed_choice, record_of, rejected,
                                   write_choice)
-from citsam.search_space import (FILTERS, ROWS, SIGMA_BOUND_MV, UNMEASURED, SearchError, constrained_rows, describe,
-                                 limits, parameters_of, sizing_text, suggest, violations)
-from citsam.search_trial import evaluate, figures, parasitics
+from citsam.search_space import (FILTERS, ROWS, SIGMA_BOUND_MV, STRETCH_BOUND_MV, UNMEASURED, SearchError,
+                                 constrained_rows, describe, limits, parameters_of, sizing_text, study_filters, suggest,
+                                 violations)
+from citsam.search_trial import MONTE_CARLO_CORNERS, evaluate, figures, parasitics
 
 STUDY = "ltsa-least-area"
 SEED = 1
@@ -105,6 +106,9 @@ def run(search, storage, trials, workers, starts=(), source="an unrecorded commi
         study.set_user_attr("cores", workers * search.cores)
         study.set_user_attr("rows", list(search.rows))
         study.set_user_attr("sigma_bound_mv", SIGMA_BOUND_MV)
+        study.set_user_attr("filters", list(FILTERS))
+        study.set_user_attr("stretch_bound_mv", STRETCH_BOUND_MV)
+        study.set_user_attr("montecarlo_corners", list(MONTE_CARLO_CORNERS))
         study.set_user_attr("command", " ".join(["citsam", *sys.argv[1:]]))
         study.set_user_attr("commit", source)
         if not study.trials:
@@ -118,6 +122,9 @@ def run(search, storage, trials, workers, starts=(), source="an unrecorded commi
         raise SearchError(f"the study {search.name!r} was started constraining the rows "
                           f"{', '.join(study.user_attrs.get('rows') or ['(none recorded)'])}, not "
                           f"{', '.join(search.rows)}")
+    elif study_filters(study.user_attrs.get("filters")) != FILTERS:
+        raise SearchError(f"the study {search.name!r} was started under the filters "
+                          f"{', '.join(study_filters(study.user_attrs.get('filters')))}, not {', '.join(FILTERS)}")
     # other processes may share the study, so each stops once the study holds the count
     states = tuple(state for state in optuna.trial.TrialState if state != waiting)
     stop = optuna.study.MaxTrialsCallback(trials, states=states)
@@ -128,11 +135,12 @@ def run(search, storage, trials, workers, starts=(), source="an unrecorded commi
 def records(study, bars):
     import optuna
 
+    filters = study_filters(study.user_attrs.get("filters"))
     found = []
     failed = []
     for trial in study.trials:
         if trial.state == optuna.trial.TrialState.COMPLETE:
-            found.append(record_of(trial, bars))
+            found.append(record_of(trial, bars, filters))
         elif trial.state.is_finished():
             failed.append((trial.number, trial.system_attrs.get("fail_reason", trial.state.name.lower())))
     return found, failed

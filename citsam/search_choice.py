@@ -18,21 +18,24 @@ class Record:
     reason: str | None
     read: dict
     clock_low_ns: float
+    filters: tuple = FILTERS
 
-    def missed(self, names=CONSTRAINTS):
+    def missed(self, names=None):
+        """The constraints past their limits, of the study's filters and every row unless names are given."""
+        names = self.filters + ROWS if names is None else names
         return {name: self.violations[name] for name in names if self.violations[name] > 0}
 
     @property
     def filtered(self):
-        """Simulated, and within every hard filter."""
-        return self.reason is None and not self.missed(FILTERS)
+        """Simulated, and within every hard filter of its study."""
+        return self.reason is None and not self.missed(self.filters)
 
     @property
     def feasible(self):
         return self.reason is None and not self.missed()
 
 
-def misses(record, names=CONSTRAINTS):
+def misses(record, names=None):
     return record.missed(names)
 
 
@@ -90,7 +93,7 @@ def least_energy(records, rows):
     return min(passing, key=lambda record: (record.worst["energy"], record.number), default=None)
 
 
-def record_of(trial, bars):
+def record_of(trial, bars, filters=FILTERS):
     attributes = trial.user_attrs
     try:
         worst = dict(attributes["worst"])
@@ -114,7 +117,7 @@ def record_of(trial, bars):
         raise SearchError(f"trial {trial.number} of the study lacks the parameter {error}") from None
     # the violations are formed again from the figures, so a study is read against today's bounds
     return Record(trial.number, dict(trial.params), area, worst, violations(worst, bars), reason, read,
-                  chosen["clock_low_ns"])
+                  chosen["clock_low_ns"], tuple(filters))
 
 
 def search_record(study, record):
@@ -164,15 +167,36 @@ def rejected(study):
     return {number for number, entry in confirmations(study).items() if not entry.get("passed")}
 
 
+STRETCH_ROW = "offset_pc07"
+
+
+def offset_bench(scratch, row, workers, out, log):
+    """The offset bench under signoff sim in a scratch copy, with the row's samples and precharge level,
+    and its figure at each corner. signoff's --only takes whole groups, so the bench runs alone."""
+    from citsam import confirm
+
+    code, text = command(["signoff", "sim", "signoff/ltsa.toml", "offset", "--samples", str(row.samples),
+                          "--at", f"pc={row.at['pc']}", "-j", str(workers), "--out", out], scratch, "offset", log)
+    # signoff sim exits non-zero when a row misses, and the row's figures are judged by the caller, so only
+    # a run that wrote no figures fails here
+    try:
+        return confirm.offset_row(scratch / out, list(row.corners), row.name), text
+    except confirm.ConfirmError as error:
+        raise SearchError(f"{error} ({last_lines(text, 1)})") from None
+
+
 def confirm_candidate(record, out, root, specification, workers, seed):
     """Draw and extract one trial in a scratch copy, run the offset row there with signoff, and then the
-    confirming Monte Carlo on the same netlist. The entry says whether the trial stands. A scratch copy
-    that cannot be built or simulated stops the choice, and no verdict is kept for the trial."""
+    confirming Monte Carlo on the same netlist. Where the trial's study holds the stretch filter, the offset
+    bench also runs the stretch row at 0.7 VDD, which must pass too. The entry says whether the trial
+    stands. A scratch copy that cannot be built or simulated stops the choice, and no verdict is kept for
+    the trial."""
     from citsam import confirm
 
     names = list(specification.corners)
     row = specification.row("offset")
     limit = float(row.max)
+    stretch = "stretch" in record.filters
     folder = Path(out).resolve() / "confirm"
     folder.mkdir(parents=True, exist_ok=True)
     stem = f"trial_{record.number:04d}"
@@ -184,16 +208,15 @@ def confirm_candidate(record, out, root, specification, workers, seed):
     if code:
         raise SearchError(f"trial {record.number} could not be built in a scratch copy ({last_lines(text, 1)})")
 
-    # signoff's --only takes whole groups, so the offset bench runs alone under signoff sim, with the
-    # row's samples and precharge level
     scratch = Path(root) / "build" / "candidates" / stem
-    code, text = command(["signoff", "sim", "signoff/ltsa.toml", "offset", "--samples", str(row.samples),
-                          "--at", f"pc={row.at['pc']}", "-j", str(workers), "--out", "build/offset_row"],
-                         scratch, "offset", folder / f"{stem}_offset.out")
-    # signoff sim exits non-zero when a row misses, and the row's figures are judged below, so only a run
-    # that wrote no figures stops the choice
     try:
-        rows = confirm.offset_row(scratch / "build" / "offset_row", names)
+        rows, text = offset_bench(scratch, row, workers, "build/offset_row", folder / f"{stem}_offset.out")
+        if stretch:
+            stretched, _ = offset_bench(scratch, specification.row(STRETCH_ROW), workers, "build/stretch_row",
+                                        folder / f"{stem}_stretch.out")
+    except SearchError as error:
+        raise SearchError(f"trial {record.number} could not be judged in a scratch copy: {error}") from None
+    try:
         cell = netlist.read(scratch / "build" / "extracted" / "ltsa.spice", "ltsa")
         offsets, _ = confirm.simulate(cell, specification, names, confirm.SAMPLES, seed, workers, folder / stem)
         confirm.write_samples(folder / stem / "samples.csv", offsets)
@@ -206,6 +229,11 @@ def confirm_candidate(record, out, root, specification, workers, seed):
                                          "bound_mv": result.bound_mv, "probability": result.probability}
                          for result in results}}
     found = confirm.verdict(rows, results, limit)
+    if stretch:
+        entry["stretch_row_mv"] = stretched
+        stretch_limit = float(specification.row(STRETCH_ROW).max)
+        found += [f"{name}: stretch row {value:.2f} mV, over {stretch_limit:g} mV"
+                  for name, value in stretched.items() if value > stretch_limit]
     entry["passed"] = not found
     entry["verdict"] = "pass" if not found else found[0]
     return entry

@@ -51,8 +51,8 @@ def sizes_cell(record):
     return ", ".join(parts)
 
 
-FRONT_COLUMNS = ("Trial", "Energy (fJ)", "tdec (ps)", "Kickback (mV)", "Sigma (mV)", "Area (um2)",
-                 "Misses", "Sizes, fingers x finger width / length (um)")
+FRONT_COLUMNS = ("Trial", "Energy (fJ)", "tdec (ps)", "Kickback (mV)", "Sigma (mV)", "Sigma at 0.7 VDD (mV)",
+                 "Area (um2)", "Misses", "Sizes, fingers x finger width / length (um)")
 
 
 def front_rows(front):
@@ -62,6 +62,7 @@ def front_rows(front):
         yield (str(record.number), f"{worst['energy']:.1f}", f"{worst['decision_time']:.1f}",
                f"{worst['kickback']:.1f}" if "kickback" in worst else "-",
                f"{worst['sigma']:.2f}" if "sigma" in worst else "-",
+               f"{worst['stretch']:.2f}" if "stretch" in worst else "-",
                f"{record.area_um2:.2f}", missed, sizes_cell(record))
 
 
@@ -117,13 +118,15 @@ def confirmation_rows(study, names):
     confirming run's at every corner."""
     for number, entry in sorted(study.user_attrs.get("confirmations", {}).items(), key=lambda item: int(item[0])):
         row = entry.get("offset_row_mv", {})
+        stretch = entry.get("stretch_row_mv", {})
         confirmed = entry.get("confirm", {})
         for corner in [name for name in names if name in row or name in confirmed]:
             figures = confirmed.get(corner, {})
             yield (number, corner, f"{row[corner]:.2f}" if corner in row else "-",
+                   f"{stretch[corner]:.2f}" if corner in stretch else "-",
                    f"{figures['bound_mv']:.2f}" if "bound_mv" in figures else "-",
                    f"{figures['probability']:.3f}" if "probability" in figures else "-")
-        yield (number, "verdict", "", "", entry.get("verdict", "not recorded"))
+        yield (number, "verdict", "", "", "", entry.get("verdict", "not recorded"))
 
 
 def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed, specification):
@@ -138,6 +141,12 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed,
     counts = outcome_counts(found, failed, rows)
     span = trial_span(study)
     reach = [row for row in search_space.ROWS if row not in rows]
+    filters = search_space.study_filters(study.user_attrs.get("filters"))
+    bounds = {"sigma": f"{bars.sigma_mv:g} mV of model sigma at Vpc = VDD",
+              "mean": f"{bars.mean_mv:g} mV of \\|c\\| at Vpc = VDD",
+              "row6": f"{bars.row6_pct:g} % of sigma error at each level",
+              "stretch": f"{bars.stretch_mv:g} mV of model sigma at Vpc = {search_space.STRETCH_LEVEL:g} VDD",
+              "reset": f"{bars.reset_mv:g} mV", "input": f"{bars.input_mv:g} mV"}
     lines = [
         "Sizing search",
         "=============",
@@ -153,7 +162,7 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed,
         "the Magic generator, ran ``signoff run --only drc,lvs`` and ``signoff extract`` in its own run folder, "
         f"simulated the read bench at {', '.join(search_trial.READ_CORNERS)} on that extracted netlist, and "
         f"fitted a and b from {search_trial.MONTE_CARLO_SAMPLES} wide Monte Carlo samples at "
-        f"{', '.join(search_trial.MONTE_CARLO_CORNERS)} and "
+        f"{', '.join(study.user_attrs.get('montecarlo_corners', search_trial.EARLIER_MONTE_CARLO_CORNERS))} and "
         f"Vpc of {', '.join(f'{level:g}' for level in search_trial.MONTE_CARLO_LEVELS)} VDD.",
         "",
     ]
@@ -170,11 +179,7 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed,
         "and decide the choice.",
         "",
         *rst_table([("Name", "Kind", "Bound"),
-                    ("sigma", "filter", f"{bars.sigma_mv:g} mV of model sigma at Vpc = VDD"),
-                    ("mean", "filter", f"{bars.mean_mv:g} mV of \\|c\\| at Vpc = VDD"),
-                    ("row6", "filter", f"{bars.row6_pct:g} % of sigma error at each level"),
-                    ("reset", "filter", f"{bars.reset_mv:g} mV"),
-                    ("input", "filter", f"{bars.input_mv:g} mV"),
+                    *[(name, "filter", bounds[name]) for name in filters],
                     *[(row, "row", f"{getattr(bars, FIELDS[row]):g} {search_space.UNITS[row]}") for row in rows],
                     *[(row, "out of reach, reported only", f"{getattr(bars, FIELDS[row]):g} {search_space.UNITS[row]}")
                       for row in reach]]),
@@ -244,10 +249,13 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed,
     if confirmed:
         lines += ["Each candidate was drawn and extracted in a scratch copy with ``make candidate``. There "
                   "``signoff sim`` ran the offset bench on the offset row's fixed samples at its precharge level, "
-                  "and the confirming Monte Carlo ran on the same netlist. Both figures are \\|mean\\| + 3 sigma "
-                  "in mV, the second with the upper 95 % bound of sigma. The last column gives the confirming "
-                  "run's probability of failing a fresh draw of the offset row's samples.", "",
-                  *rst_table([("Trial", "Corner", "Offset row (mV)", "Confirming (mV)", "Probability"),
+                  "and the confirming Monte Carlo ran on the same netlist. Where the study holds the stretch "
+                  "filter, the offset bench also ran the stretch row's samples at 0.7 VDD. Each figure is "
+                  "\\|mean\\| + 3 sigma in mV, the confirming one with the upper 95 % bound of sigma. The last "
+                  "column gives the confirming run's probability of failing a fresh draw of the offset row's "
+                  "samples.", "",
+                  *rst_table([("Trial", "Corner", "Offset row (mV)", "Stretch row (mV)", "Confirming (mV)",
+                               "Probability"),
                               *confirmed]), ""]
     else:
         lines += ["No candidate was tried in a scratch copy.", ""]

@@ -28,6 +28,11 @@ CLOCK_STEP_NS = 0.5
 # still passes with good odds, not at the 30 mV limit divided by three.
 SIGMA_BOUND_MV = 8.0
 MEAN_BOUND_MV = 2.0
+
+# The stretch row at 0.7 VDD judges 20 fixed samples, whose sigma scatters by about 16 %, so 8.5 mV of
+# model sigma reads under 30 mV about four times in five.
+STRETCH_BOUND_MV = 8.5
+STRETCH_LEVEL = 0.7
 ROW6_MARGIN_PCT = 5.0
 RESET_LIMIT_MV = 1.0
 INPUT_LIMIT_MV = 0.5
@@ -36,10 +41,12 @@ INPUT_LIMIT_MV = 0.5
 UNMEASURED = 1.0
 
 # no row of the specification buys back a filter
-FILTERS = ("sigma", "mean", "row6", "reset", "input")
+FILTERS = ("sigma", "mean", "row6", "stretch", "reset", "input")
+# the filters of a study that recorded none, which was started before the stretch filter
+EARLIER_FILTERS = ("sigma", "mean", "row6", "reset", "input")
 ROWS = ("energy", "decision_time", "kickback", "area")
 CONSTRAINTS = FILTERS + ROWS
-UNITS = {"sigma": "mV", "mean": "mV", "row6": "%", "energy": "fJ", "decision_time": "ps", "kickback": "mV",
+UNITS = {"sigma": "mV", "mean": "mV", "stretch": "mV", "row6": "%", "energy": "fJ", "decision_time": "ps", "kickback": "mV",
          "reset": "mV", "input": "mV", "area": "um2"}
 
 
@@ -51,6 +58,7 @@ class Limits:
     sigma_mv: float
     mean_mv: float
     row6_pct: float
+    stretch_mv: float
     energy_fj: float
     decision_ps: float
     kick_mv: float
@@ -69,8 +77,20 @@ def limits(specification):
     row6 = min(abs(float(specification.row("sigma_ratio").min)), float(specification.row("sigma_ratio").max))
     if ROW6_MARGIN_PCT >= row6:
         raise SearchError(f"the row 6 margin of {ROW6_MARGIN_PCT:g} % leaves nothing of the ±{row6:g} % limit")
-    return Limits(SIGMA_BOUND_MV, MEAN_BOUND_MV, ROW6_MARGIN_PCT, bar("energy"), bar("decision_time"),
+    return Limits(SIGMA_BOUND_MV, MEAN_BOUND_MV, ROW6_MARGIN_PCT, STRETCH_BOUND_MV, bar("energy"), bar("decision_time"),
                   bar("kickback"), RESET_LIMIT_MV, INPUT_LIMIT_MV, bar("area"))
+
+
+def study_filters(recorded):
+    """The filters that a study was started under, from its record."""
+    if recorded is None:
+        return EARLIER_FILTERS
+    if not isinstance(recorded, list) or not all(isinstance(name, str) for name in recorded):
+        raise SearchError(f"the study records {recorded!r} as its filters")
+    unknown = [name for name in recorded if name not in FILTERS]
+    if unknown:
+        raise SearchError(f"the study records a filter {unknown[0]!r} that citsam size does not apply")
+    return tuple(recorded)
 
 
 def constrained_rows(specification):
@@ -146,9 +166,9 @@ def sizing_text(chosen, comment, search=None):
 
 def violations(worst, bars):
     """Each constraint as a fraction of its limit past it: zero or less is met."""
-    limit = {"sigma": bars.sigma_mv, "mean": bars.mean_mv, "row6": bars.row6_pct, "energy": bars.energy_fj,
-             "decision_time": bars.decision_ps, "kickback": bars.kick_mv, "reset": bars.reset_mv,
-             "input": bars.input_mv, "area": bars.area_um2}
+    limit = {"sigma": bars.sigma_mv, "mean": bars.mean_mv, "row6": bars.row6_pct, "stretch": bars.stretch_mv,
+             "energy": bars.energy_fj, "decision_time": bars.decision_ps, "kickback": bars.kick_mv,
+             "reset": bars.reset_mv, "input": bars.input_mv, "area": bars.area_um2}
     return {name: (worst[name] / limit[name] - 1) if name in worst else UNMEASURED for name in CONSTRAINTS}
 
 

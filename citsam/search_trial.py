@@ -10,11 +10,14 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from citsam import corners, kit, netlist, sizing
-from citsam.search_space import SearchError, describe, limits, violations
+from citsam.search_space import STRETCH_LEVEL, SearchError, describe, limits, violations
 
 READ_CORNERS = ("ss_cold", "ss_hot", "ff_cold", "ff_hot")
-# ss_cold has the largest a at VDD of the starting block, ss_hot its worst row 6 at 0.7 VDD
-MONTE_CARLO_CORNERS = ("ss_cold", "ss_hot")
+# ss_cold has the largest a at VDD of the starting block, ss_hot its worst row 6 at 0.7 VDD, and ff_hot
+# the largest model sigma at 0.7 VDD of the block of trial 2 of ltsa-rc
+MONTE_CARLO_CORNERS = ("ss_cold", "ss_hot", "ff_hot")
+# the corners of a study that recorded none
+EARLIER_MONTE_CARLO_CORNERS = ("ss_cold", "ss_hot")
 MONTE_CARLO_LEVELS = (1.0, 0.7)
 MONTE_CARLO_SAMPLES = 50
 MONTE_CARLO_SEED = 1
@@ -275,6 +278,20 @@ def monte_carlo(folder, extracted, chosen_sizing, specification, workers):
     return results
 
 
+def stretch_sigma(montecarlo):
+    """The greatest model sigma at the stretch row's level over the Monte Carlo corners, and its corner.
+    A corner without a fit at that level fails."""
+    if not montecarlo:
+        raise SearchError("no Monte Carlo corner to take the stretch figure from")
+    found = []
+    for corner, levels in montecarlo.items():
+        entry = levels.get(STRETCH_LEVEL)
+        if entry is None or "sigma_mv" not in entry:
+            raise SearchError(f"the fit at {corner} has no model sigma at Vpc = {STRETCH_LEVEL:g} VDD")
+        found.append((corner, entry["sigma_mv"]))
+    return max(found, key=lambda item: item[1])
+
+
 @dataclass
 class Outcome:
     area_um2: float | None = None
@@ -303,6 +320,10 @@ def evaluate(text, folder, root, specification, cores=4):
         outcome.read = read_bench(folder, cores, float(specification.row("decision_time").at["dvin"]))
         if all("energy_fj" in figures and "tdec_ps" in figures for figures in outcome.read.values()):
             outcome.montecarlo = monte_carlo(folder, extracted, chosen_sizing, specification, cores)
+            try:
+                stretch_sigma({corner: entry["levels"] for corner, entry in outcome.montecarlo.items()})
+            except SearchError as error:
+                raise Infeasible("montecarlo", str(error)) from None
     except Infeasible as error:
         outcome.reason = str(error)
     except Exception as error:  # noqa: BLE001 - a crash ends the trial, never the study
@@ -329,12 +350,18 @@ def figures(outcome):
         count = sum(key in entry for entry in outcome.read.values())
         if count and count == len(READ_CORNERS):
             worst[name] = worst_corner(outcome.read, key, magnitude)[1]
-    if outcome.montecarlo and len(outcome.montecarlo) == len(MONTE_CARLO_CORNERS):
+    if outcome.montecarlo:
         levels = [entry["levels"] for entry in outcome.montecarlo.values()]
         top = max(MONTE_CARLO_LEVELS)
         worst["sigma"] = max(level[top]["sigma_mv"] for level in levels)
         worst["mean"] = max(abs(level[top]["c_mv"]) for level in levels)
         worst["row6"] = max(abs(entry["row6_pct"]) for level in levels for entry in level.values())
+        # a corner with no fit at 0.7 VDD leaves the stretch filter unmeasured, and so missed
+        try:
+            worst["stretch"] = stretch_sigma({corner: entry["levels"]
+                                              for corner, entry in outcome.montecarlo.items()})[1]
+        except SearchError:
+            pass
     if outcome.area_um2 is not None:
         worst["area"] = outcome.area_um2
     return worst

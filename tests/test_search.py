@@ -131,7 +131,7 @@ def test_violations_are_fractions_of_the_limits_and_unmeasured_ones_miss():
     assert values["row6"] == search_space.UNMEASURED
 
 
-@pytest.mark.parametrize("name, limit", [("sigma", 8.0), ("mean", 2.0), ("row6", 5.0), ("reset", 1.0),
+@pytest.mark.parametrize("name, limit", [("sigma", 8.0), ("mean", 2.0), ("row6", 5.0), ("stretch", 8.5), ("reset", 1.0),
                                          ("input", 0.5), ("decision_time", 400.0), ("kickback", 30.0),
                                          ("area", 80.0), ("energy", 80.0)])
 def test_each_bound_is_missed_just_past_it_and_met_just_inside(name, limit):
@@ -150,18 +150,76 @@ def test_a_garbled_out_of_reach_list_fails_the_specification(tmp_path):
         corners.load(tmp_path / "limits.toml")
 
 
-def test_the_sigma_and_row6_figures_take_the_worst_corner_in_either_order():
-    def outcome(first, second):
-        levels = lambda sigma, row6: {1.0: {"sigma_mv": sigma, "c_mv": -1.0, "row6_pct": -1.0},  # noqa: E731
-                                      0.7: {"sigma_mv": 9.0, "c_mv": 0.5, "row6_pct": row6}}
-        return search_trial.Outcome(70.0, dict(READ), {"ss_cold": {"levels": levels(*first)},
-                                                 "ss_hot": {"levels": levels(*second)}})
+def fitted(sigma=7.0, row6=-1.0, stretch=8.0):
+    return {1.0: {"sigma_mv": sigma, "c_mv": -1.0, "row6_pct": -1.0},
+            0.7: {"sigma_mv": stretch, "c_mv": 0.5, "row6_pct": row6}}
 
+
+def fitted_outcome(*levels):
+    return search_trial.Outcome(70.0, dict(READ), {corner: {"levels": entry}
+                                                   for corner, entry in zip(search_trial.MONTE_CARLO_CORNERS, levels)})
+
+
+def test_the_sigma_and_row6_figures_take_the_worst_corner_in_either_order():
     for pair in (((6.9, -2.0), (7.1, -4.0)), ((7.1, -4.0), (6.9, -2.0))):
-        worst = search_trial.figures(outcome(*pair))
+        worst = search_trial.figures(fitted_outcome(fitted(*pair[0]), fitted(*pair[1]), fitted(6.0, -1.0)))
         assert worst["sigma"] == 7.1
         assert worst["row6"] == 4.0
         assert worst["mean"] == 1.0
+
+
+@pytest.mark.parametrize("order", [(8.4, 8.51, 8.2), (8.51, 8.2, 8.4), (8.2, 8.4, 8.51)])
+def test_the_stretch_figure_takes_the_worst_corner_and_misses_just_past_its_bound(order):
+    bars = search_space.limits(corners.load(ROOT / corners.LIMITS))
+    worst = search_trial.figures(fitted_outcome(*[fitted(stretch=value) for value in order]))
+    assert worst["stretch"] == 8.51
+    assert search_space.violations(worst, bars)["stretch"] == pytest.approx(8.51 / 8.5 - 1)
+    entry = search_choice.Record(1, dict(PARAMETERS), 70.0, worst, search_space.violations(worst, bars), None,
+                                 READ, 7.5)
+    assert not entry.filtered
+    assert "stretch" in entry.missed()
+
+
+def test_a_trial_just_inside_the_stretch_bound_at_every_corner_passes_it():
+    bars = search_space.limits(corners.load(ROOT / corners.LIMITS))
+    worst = search_trial.figures(fitted_outcome(*[fitted(stretch=value) for value in (8.49, 8.3, 8.45)]))
+    assert worst["stretch"] == 8.49
+    assert search_space.violations(worst, bars)["stretch"] < 0
+
+
+def test_a_fit_without_the_stretch_level_fails_and_leaves_the_filter_missed():
+    levels = fitted()
+    del levels[0.7]
+    with pytest.raises(search_space.SearchError, match="ss_hot has no model sigma at Vpc = 0.7 VDD"):
+        search_trial.stretch_sigma({"ss_cold": fitted(), "ss_hot": levels, "ff_hot": fitted()})
+    with pytest.raises(search_space.SearchError, match="no Monte Carlo corner"):
+        search_trial.stretch_sigma({})
+    bars = search_space.limits(corners.load(ROOT / corners.LIMITS))
+    worst = search_trial.figures(fitted_outcome(fitted(), levels, fitted()))
+    assert "stretch" not in worst
+    values = search_space.violations(worst, bars)
+    assert values["stretch"] == search_space.UNMEASURED
+    entry = search_choice.Record(1, dict(PARAMETERS), 70.0, worst, values, None, READ, 7.5)
+    assert not entry.filtered
+
+
+def test_a_study_started_before_the_stretch_filter_is_read_without_it():
+    bars = search_space.limits(corners.load(ROOT / corners.LIMITS))
+    worst = {"sigma": 7.0, "mean": 1.0, "row6": 2.0, "reset": 0.2, "input": 0.01}
+    values = search_space.violations(worst, bars)
+    earlier = search_choice.Record(1, dict(PARAMETERS), 70.0, worst, values, None, READ, 7.5,
+                                   search_space.study_filters(None))
+    today = search_choice.Record(1, dict(PARAMETERS), 70.0, worst, values, None, READ, 7.5,
+                                 search_space.study_filters(list(search_space.FILTERS)))
+    assert earlier.filtered
+    assert not today.filtered
+
+
+@pytest.mark.parametrize("recorded, message", [("stretch", "as its filters"), (["sigma", "width"], "'width'"),
+                                               ([1, 2], "as its filters")])
+def test_a_garbled_filter_record_fails(recorded, message):
+    with pytest.raises(search_space.SearchError, match=message):
+        search_space.study_filters(recorded)
 
 
 def test_the_read_figures_take_the_worse_cycle_and_fail_a_wrong_decision(tmp_path):
@@ -374,6 +432,17 @@ def test_a_study_resumed_under_other_rows_fails(tmp_path):
         search.run(finder, storage, 1, 1)
 
 
+def test_a_study_resumed_under_other_filters_fails(tmp_path):
+    specification = corners.load(ROOT / corners.LIMITS)
+    storage = f"sqlite:///{tmp_path / 'study.db'}"
+    study = search.open_study("test", storage, 1, create=True)
+    study.set_user_attr("seed", 1)
+    study.set_user_attr("rows", list(search_space.constrained_rows(specification)))
+    finder = search.Search("test", 1, ROOT, tmp_path, specification, 1)
+    with pytest.raises(search_space.SearchError, match="started under the filters sigma, mean, row6, reset"):
+        search.run(finder, storage, 1, 1)
+
+
 def test_a_candidate_that_fails_the_own_layout_checks_is_infeasible(tmp_path):
     from layouts import input_row
 
@@ -446,6 +515,65 @@ def test_a_scratch_copy_that_cannot_be_built_stops_the_choice_and_rejects_nothin
     with pytest.raises(search_space.SearchError, match="could not be built in a scratch copy"):
         search_choice.confirmed_choice(study, found, ROWS, tmp_path, tmp_path, specification, 1, 7, 3)
     assert search_choice.confirmations(study) == {}
+
+
+def scratch_judge(tmp_path, monkeypatch, stretch_mv):
+    """A scratch copy whose offset bench writes the offset row at 24 mV and the stretch row at stretch_mv
+    at every corner, and whose confirming run draws a sigma near 6 mV."""
+    import numpy
+
+    from citsam import confirm
+
+    def run(arguments, folder, stage, log):
+        if arguments[0] == "signoff":
+            out = Path(folder) / arguments[arguments.index("--out") + 1] / "spec"
+            out.mkdir(parents=True, exist_ok=True)
+            level = arguments[arguments.index("--at") + 1]
+            lines = ["row,where,value,unit,netlist"]
+            for name in corners.load(ROOT / corners.LIMITS).corners:
+                if level == "pc=1.0":
+                    lines += [f'offset,"{name} pc=1.0, 3sigma of 30 samples",{value},mV,layout' for value in (-24, 22)]
+                else:
+                    lines += [f'offset_pc07,"{name} pc=0.7, 3sigma of 20 samples",{value},mV,layout'
+                              for value in (-20, stretch_mv[name])] if name in stretch_mv else []
+            out.joinpath("values.csv").write_text("\n".join(lines) + "\n")
+        return 0, ""
+
+    draw = numpy.random.default_rng(3)
+    monkeypatch.setattr(search_choice, "command", run)
+    monkeypatch.setattr(search_choice.netlist, "read", lambda *_: None)
+    monkeypatch.setattr(confirm, "simulate", lambda cell, specification, names, *_: (
+        {name: list(draw.normal(0.3, 6.0, 400)) for name in names}, 1.0))
+    return corners.load(ROOT / corners.LIMITS)
+
+
+@pytest.mark.parametrize("worst_corner", ["tt", "ff_hot"])
+def test_a_candidate_just_past_the_stretch_row_in_its_scratch_copy_is_rejected(tmp_path, monkeypatch, worst_corner):
+    specification = corners.load(ROOT / corners.LIMITS)
+    stretch = {name: 29.0 for name in specification.corners}
+    stretch[worst_corner] = 30.01
+    specification = scratch_judge(tmp_path, monkeypatch, stretch)
+    entry = search_choice.confirm_candidate(record(1, 70.0), tmp_path, tmp_path, specification, 1, 7)
+    assert entry["stretch_row_mv"][worst_corner] == 30.01
+    assert not entry["passed"]
+    assert entry["verdict"] == f"{worst_corner}: stretch row 30.01 mV, over 30 mV"
+
+
+def test_a_candidate_just_inside_the_stretch_row_stands_and_an_earlier_study_skips_it(tmp_path, monkeypatch):
+    specification = corners.load(ROOT / corners.LIMITS)
+    specification = scratch_judge(tmp_path, monkeypatch, {name: 29.99 for name in specification.corners})
+    entry = search_choice.confirm_candidate(record(1, 70.0), tmp_path, tmp_path, specification, 1, 7)
+    assert entry["passed"] and entry["stretch_row_mv"]["tt"] == 29.99
+    earlier = search_choice.Record(1, dict(PARAMETERS), 70.0, {}, met(), None, READ, 7.5,
+                                   search_space.EARLIER_FILTERS)
+    entry = search_choice.confirm_candidate(earlier, tmp_path, tmp_path, specification, 1, 7)
+    assert entry["passed"] and "stretch_row_mv" not in entry
+
+
+def test_a_stretch_run_with_no_figures_stops_the_choice(tmp_path, monkeypatch):
+    specification = scratch_judge(tmp_path, monkeypatch, {})
+    with pytest.raises(search_space.SearchError, match="could not be judged in a scratch copy: .*stretch_row"):
+        search_choice.confirm_candidate(record(1, 70.0), tmp_path, tmp_path, specification, 1, 7)
 
 
 # the trial's configuration
