@@ -60,18 +60,18 @@ def choose(records, rows, rejected=()):
     return None
 
 
-def pareto(records):
-    """Trials that no other beats on both energy and decision time."""
-    measured = [record for record in records if "energy" in record.worst and "decision_time" in record.worst]
+def pareto(records, first="energy", second="decision_time"):
+    """Trials that no other beats on both figures, energy and decision time unless named."""
+    measured = [record for record in records if first in record.worst and second in record.worst]
     front = []
     for record in measured:
-        energy, delay = record.worst["energy"], record.worst["decision_time"]
-        beaten = any(other.worst["energy"] <= energy and other.worst["decision_time"] <= delay
-                     and (other.worst["energy"] < energy or other.worst["decision_time"] < delay)
+        one, two = record.worst[first], record.worst[second]
+        beaten = any(other.worst[first] <= one and other.worst[second] <= two
+                     and (other.worst[first] < one or other.worst[second] < two)
                      for other in measured)
         if not beaten:
             front.append(record)
-    return sorted(front, key=lambda record: record.worst["energy"])
+    return sorted(front, key=lambda record: (record.worst[first], record.number))
 
 
 def best_figures(records):

@@ -260,6 +260,17 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed,
     else:
         lines += ["No candidate was tried in a scratch copy.", ""]
 
+    if "stretch" in filters:
+        others = [name for name in filters if name != "stretch"]
+        stretched = search_choice.pareto([record for record in found if record.reason is None
+                                          and not record.missed(others + ["area"])], "stretch", "decision_time")
+        lines += ["Stretch against decision time", "-----------------------------", "",
+                  "A trial is on this front when it passes every filter but the stretch filter, meets the area "
+                  "row, and no other such trial has both a smaller model sigma at 0.7 VDD and a shorter decision "
+                  "time.", "",
+                  *(rst_table([FRONT_COLUMNS, *front_rows(stretched)]) if stretched else ["No trial is on it."]),
+                  ""]
+
     lines += ["Pareto front", "------------", "",
               "A trial is on the front when no other trial has both less energy and a shorter decision time. "
               "Both figures are the worst over the read bench's corners.", "",

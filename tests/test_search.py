@@ -272,16 +272,20 @@ def test_the_range_cases_are_corners_of_the_search_range(case):
             assert any(math.isclose(entry["l"], end) for end in span.length_um)
 
 
-def fake_study(tmp_path, outcomes, delay=350.0):
+def fake_study(tmp_path, outcomes, delay=350.0, stretch=None):
     storage = f"sqlite:///{tmp_path / 'study.db'}"
     study = search.open_study("test", storage, 1, create=True)
     study.set_user_attr("seed", 1)
+    if stretch:
+        study.set_user_attr("filters", list(search_space.FILTERS))
     bars = search_space.limits(corners.load(ROOT / corners.LIMITS))
-    for area, reason, energy in outcomes:
+    for index, (area, reason, energy) in enumerate(outcomes):
         trial = study.ask()
         search_space.suggest(trial)
         worst = {"energy": energy, "decision_time": delay, "kickback": 10.0, "reset": 0.2, "input": 0.01,
                  "sigma": 6.5, "mean": 1.0, "row6": 3.0, "area": area}
+        if stretch:
+            worst["stretch"], worst["decision_time"] = stretch[index]
         values = search_space.violations(worst, bars)
         for name, value in search.constraints(values, reason, ROWS).items():
             trial.set_constraint(name, value)
@@ -574,6 +578,35 @@ def test_a_stretch_run_with_no_figures_stops_the_choice(tmp_path, monkeypatch):
     specification = scratch_judge(tmp_path, monkeypatch, {})
     with pytest.raises(search_space.SearchError, match="could not be judged in a scratch copy: .*stretch_row"):
         search_choice.confirm_candidate(record(1, 70.0), tmp_path, tmp_path, specification, 1, 7)
+
+
+def test_the_stretch_front_keeps_the_trials_that_no_other_beats_in_either_order():
+    def entry(number, stretch, delay):
+        worst = {"stretch": stretch, "decision_time": delay, "energy": 150.0}
+        return search_choice.Record(number, dict(PARAMETERS), 70.0, worst, met(), None, READ, 7.5)
+
+    slow, fast, beaten = entry(1, 7.9, 450.0), entry(2, 9.5, 396.0), entry(3, 9.6, 460.0)
+    for trials in ([slow, fast, beaten], [beaten, fast, slow]):
+        front = search_choice.pareto(trials, "stretch", "decision_time")
+        assert [record.number for record in front] == [1, 2]
+
+
+def test_the_report_of_a_stretch_study_gives_its_filter_and_front(tmp_path):
+    storage = fake_study(tmp_path, [(70.0, None, 150.0), (72.0, None, 150.0), (74.0, None, 150.0)],
+                         stretch=[(8.9, 396.0), (8.2, 447.0), (9.0, 450.0)])
+    status, _ = size(tmp_path, storage, "--report", str(tmp_path / "search.rst"))
+    text = (tmp_path / "search.rst").read_text()
+    assert "8.5 mV of model sigma at Vpc = 0.7 VDD" in text
+    front = text.split("Stretch against decision time")[1].split("Pareto front")[0]
+    assert "447.0" in front and "396.0" in front and "450.0" not in front
+    assert status == 0
+
+
+def test_the_report_of_an_earlier_study_has_no_stretch_filter(tmp_path):
+    storage = fake_study(tmp_path, [(70.0, None, 75.0)])
+    assert size(tmp_path, storage, "--report", str(tmp_path / "search.rst"))[0] == 0
+    text = (tmp_path / "search.rst").read_text()
+    assert "Vpc = 0.7 VDD" not in text and "Stretch against decision time" not in text
 
 
 # the trial's configuration
