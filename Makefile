@@ -93,7 +93,7 @@ candidate:
 	test -n "$(CANDIDATE)" || { echo 'candidate: name a sizing file with CANDIDATE=FILE' >&2; exit 1; }
 	rm -rf $(CANDIDATE_DIR)
 	mkdir -p $(CANDIDATE_DIR)
-	cp -r Makefile pyproject.toml citsam mag xschem sizing signoff benches lef $(CANDIDATE_DIR)/
+	cp -r Makefile pyproject.toml citsam mag xschem sizing signoff benches lef doc $(CANDIDATE_DIR)/
 	cp $(CANDIDATE) $(CANDIDATE_DIR)/sizing/ltsa.toml
 	cd $(CANDIDATE_DIR) && $(PYTHON_SYSTEM) xschem/ltsa_sch.py sizing/ltsa.toml xschem/ltsa.sch
 	$(MAKE) -C $(CANDIDATE_DIR) --no-print-directory layout netlist sizing extract
@@ -112,14 +112,18 @@ range: $(VENV)/installed
 		else echo "range: $$stem FAILS: $$(grep -h -E 'FAIL' build/$$stem.log | head -1)"; failed=1; fi; \
 	done; exit $$failed
 
-# the block's own offset row must have run, as make test runs it
+# The block's own offset row must have run, as make test runs it. The Pelgrom-only sizing misses
+# decision_time, so only its offset bench runs. signoff sim exits non-zero when a row misses, and the
+# values table must then still hold the offset row.
 PELGROM := build/candidates/sizing_pelgrom_only
 compare: $(VENV)/installed $(EXTRACTED)
-	$(MAKE) --no-print-directory candidate CANDIDATE=tests/cases/sizing_pelgrom_only.toml
+	$(MAKE) --no-print-directory candidate CANDIDATE=tests/cases/sizing_pelgrom_only.toml CHECKS=drc,lvs
+	cd $(PELGROM) && { signoff sim signoff/ltsa.toml offset --out build/offset \
+		|| grep -q '^offset,' build/offset/spec/values.csv; }
 	$(VENV)/bin/python -m citsam compare sizing/ltsa.toml $(EXTRACTED) \
 		tests/cases/sizing_pelgrom_only.toml $(PELGROM)/build/extracted/ltsa.spice \
 		--names 'the searched sizing,the Pelgrom-only sizing' --corners tt,ss_hot,ff_hot --samples 400 \
-		--offset-runs build/signoff/ltsa/spec/offset $(PELGROM)/build/signoff/ltsa/spec/offset \
+		--offset-runs build/signoff/ltsa/spec/offset $(PELGROM)/build/offset/spec/offset \
 		--report doc/compare.rst
 
 # The study is kept in build/search/study.db, so a second run with the same count only reads it.

@@ -100,7 +100,7 @@ The samples come from a wide Monte Carlo deck. One ngspice process holds up to 2
 | `make fit` | Runs the command that wrote `doc/fit.rst` |
 | `citsam compare` | Sets the Pelgrom area rule, the fitted model and the wide Monte Carlo side by side for two sizings, at each precharge level and corner asked for |
 | `make candidate CANDIDATE=FILE` | Draws, extracts and simulates another sizing file in a copy of the sources under `build/candidates/`, running DRC, LVS and every row there |
-| `make compare` | Builds the Pelgrom-only sizing of `tests/cases/sizing_pelgrom_only.toml` as a candidate and runs the command that wrote `doc/compare.rst`, after `make test` has run the block's own rows |
+| `make compare` | Builds the Pelgrom-only sizing of `tests/cases/sizing_pelgrom_only.toml` as a candidate through DRC and LVS, runs its offset bench with `signoff sim`, and runs the command that wrote `doc/compare.rst`, after `make test` has run the block's own rows |
 | `citsam reseed` | Runs the fit twice, on the seeds of `doc/fit.rst` and on fresh ones, and checks on paired differences that b grows as the precharge falls. `--from FIRST FRESH` judges two samples files that an earlier run wrote |
 | `make fresh-seeds` | Runs the command that wrote `doc/fresh_seeds.rst` |
 
@@ -128,25 +128,26 @@ Each copy keeps its mismatch at every precharge level, so the fits at two levels
 
 Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 ns. The sizings in `tests/cases/sizing_range_*.toml` are the corners of this range. `make range` builds each of them with `make candidate CANDIDATE=FILE CHECKS=drc,lvs` and runs the own layout checks on it, together with `tests/cases/sizing_blb_clk_short.toml` and `sizing_m1_spacing.toml`, two sizings inside the range that the first generator drew with a short and a spacing error. The foot row stands beside the rows, so N3 and N4 may take taller fingers than the input pair, and the well moves up where a foot row would reach the vdd rail. In a run of `make range` at commit 53e311d, all six pass DRC and LVS and the four corners pass the own checks, while the other two read 0.207 and 0.221 fF in the symmetry check against its 0.2 fF, and a trial like them ends as infeasible.
 
-A trial writes its candidate into a run folder of its own under `build/search/`, which holds the sizing file, a small configuration with the read bench, and links to the generator, benches and package. There it runs the Magic generator, `signoff run --only drc,lvs` and `signoff extract` with the parasitics that `signoff/ltsa.toml` sets for the cell, so that the trial sees the netlist that sign-off simulates, and then the project's own layout and symmetry checks. It takes the area from the bounding box of the generator's GDS. It then runs the read bench with `signoff sim` at ss and ff at −40 C and 125 C, and fits a and b to 50 wide Monte Carlo samples at ss, −40 C and ss, 125 C, at Vpc of VDD and 0.7 VDD. A candidate that the sizing file refuses, that the generator cannot draw, that has a DRC error or an LVS mismatch, that fails an own layout check, or whose simulation fails ends as an infeasible trial with its reason, and the study goes on.
+A trial writes its candidate into a run folder of its own under `build/search/`, which holds the sizing file, a small configuration with the read bench, and links to the generator, benches and package. There it runs the Magic generator, `signoff run --only drc,lvs` and `signoff extract` with the parasitics that `signoff/ltsa.toml` sets for the cell, so that the trial sees the netlist that sign-off simulates, and then the project's own layout and symmetry checks. It takes the area from the bounding box of the generator's GDS. It then runs the read bench with `signoff sim` at ss and ff at −40 C and 125 C, and fits a and b to 50 wide Monte Carlo samples at ss, −40 C, ss, 125 C and ff, 125 C, at Vpc of VDD and 0.7 VDD. A study started before the stretch filter, which the first studies below were, fitted at ss only. A candidate that the sizing file refuses, that the generator cannot draw, that has a DRC error or an LVS mismatch, that fails an own layout check, or whose simulation fails ends as an infeasible trial with its reason, and the study goes on.
 
 Each figure below is either a filter or a row. A trial that misses a filter is never chosen, whatever its rows, and no row buys one back. The rows steer the sampler and decide the choice, except a row that the locked specification marks `out_of_reach`. Energy is such a row, so the search measures and reports it, but it neither constrains the sampler nor decides the choice.
 
 | Name | Kind | Met when |
 |---|---|---|
-| sigma | filter | sqrt((a·sigma(Diff(Vtn)))² + (b·sigma(Diff(Vtp)))²) at Vpc = VDD is 8.0 mV or less at both Monte Carlo corners, with both sigmas from the kit's constants and the device areas |
-| mean | filter | \|c\| at Vpc = VDD is 2 mV or less at both Monte Carlo corners |
-| row6 | filter | The sigma of the fit's predictions is within 5 % of the Monte Carlo sigma at both levels and corners |
+| sigma | filter | sqrt((a·sigma(Diff(Vtn)))² + (b·sigma(Diff(Vtp)))²) at Vpc = VDD is 8.0 mV or less at every Monte Carlo corner, with both sigmas from the kit's constants and the device areas |
+| mean | filter | \|c\| at Vpc = VDD is 2 mV or less at every Monte Carlo corner |
+| row6 | filter | The sigma of the fit's predictions is within 5 % of the Monte Carlo sigma at both levels and every corner |
+| stretch | filter | The same model sigma at Vpc = 0.7 VDD is 8.5 mV or less at every Monte Carlo corner |
 | reset, input | filter | The read bench's reset and input checks pass at every read corner |
 | decision_time, kickback | row | The worse of the two measured cycles at each read corner meets the row's limit |
 | area | row | The generator's bounding box meets the area row |
 | energy | reported | The row is out of reach, and the report gives its best figure |
 
-The 8.0 mV bound comes from the offset row itself. The row judges 30 fixed samples, and at a true sigma of 8.0 mV a fresh draw of 30 fails it with a probability of about 0.08 at a 1 mV mean and 0.12 at 2 mV.
+The 8.0 mV bound comes from the offset row itself. The row judges 30 fixed samples, and at a true sigma of 8.0 mV a fresh draw of 30 fails it with a probability of about 0.08 at a 1 mV mean and 0.12 at 2 mV. The stretch row at 0.7 VDD judges 20 samples, whose sigma scatters by about 16 %, and by the chi-square law of the sample variance a true sigma of 8.5 mV at a 1 mV mean reads 30 mV or less with a probability of 0.82. A study records the filters it was started under, and its report and choice apply only those.
 
 The choice takes the trials in one order. First come the trials that pass every filter and meet every row, least area first. Behind them come the other trials that pass the filters, by the fewest rows missed and then the least sum of the misses, each as a fraction of its limit. When the first trial in that order misses a row, the command says so and the sizing file's comment names the rows. The chosen trial is written to `sizing/ltsa.toml` with a `[search]` table that records the study, its seed, the trial, its area, its read figures at each corner and the rows it misses.
 
-The offset row's 30 samples need not agree with the wide Monte Carlo of the search. They follow the device order of the extracted netlist, and on the block of trial 157 of ltsa-least-area they read a sigma 1.21 times that of 200 wide samples, in the fit report of commit 5b2ee6c. With `--confirm COUNT` the command therefore tries the trials in the order of the choice, at most COUNT of them, until one stands. Each candidate is drawn and extracted in a scratch copy with `make candidate CHECKS=drc,lvs`. There `signoff sim signoff/ltsa.toml offset --samples 30 --at pc=1.0` runs the offset bench on the row's fixed samples, because `signoff run --only` takes whole groups and the spec group would also run the fit bench. On the block of trial 157, at commit ff4a9ad, that command gave the same 14 band ends as the offset row of the `signoff run` of `make test` at that commit. The extracted netlist then goes through the confirming Monte Carlo of `citsam confirm`. A candidate stands when its offset row is 30 mV or less at every corner and the confirming run passes. Each candidate's figures are kept in the study, and the report lists them. A candidate that fails is never chosen again from that study.
+The offset row's 30 samples need not agree with the wide Monte Carlo of the search. They follow the device order of the extracted netlist, and on the block of trial 157 of ltsa-least-area they read a sigma 1.21 times that of 200 wide samples, in the fit report of commit 5b2ee6c. With `--confirm COUNT` the command therefore tries the trials in the order of the choice, at most COUNT of them, until one stands. Each candidate is drawn and extracted in a scratch copy with `make candidate CHECKS=drc,lvs`. There `signoff sim signoff/ltsa.toml offset --samples 30 --at pc=1.0` runs the offset bench on the row's fixed samples, because `signoff run --only` takes whole groups and the spec group would also run the fit bench. On the block of trial 157, at commit ff4a9ad, that command gave the same 14 band ends as the offset row of the `signoff run` of `make test` at that commit. The extracted netlist then goes through the confirming Monte Carlo of `citsam confirm`. Where the study holds the stretch filter, `signoff sim signoff/ltsa.toml offset --samples 20 --at pc=0.7` then runs the stretch row's samples in the same copy. On the block of trial 2 of ltsa-rc, at commit aadbfe6, that command gave at ff_hot the same band ends, −29.81 and 36.27 mV, as the stretch row of the `signoff run` of `make signoff` at that commit. A candidate stands when its offset row, and the stretch row where it was run, are 30 mV or less at every corner and the confirming run passes. Each candidate's figures are kept in the study, and the report lists them. A candidate that fails is never chosen again from that study.
 
 The confirming run draws 400 wide Monte Carlo samples at Vpc = VDD at every corner, with seeds apart from the fit's. At each corner it prints the mean, the sample sigma, the upper 95 % bound of sigma from the chi-square law of the sample variance, and \|mean\| + 3 times that bound, which must be 30 mV or less. Beside them it prints the probability that a fresh draw of 30 samples from a normal law of that mean and sample sigma fails the offset row, which must be 0.15 or less. This probability is an integral over the chi-square law of the sample sigma, and `tests/test_confirm.py` compares it with a direct draw. The confirming figure is the block's offset for the datasheet.
 
