@@ -106,7 +106,7 @@ The samples come from a wide Monte Carlo deck. One ngspice process holds up to 2
 
 The fit bench draws 100 training samples and 50 fresh ones for each corner and seed, at all four precharge levels in one ngspice process for each deck. The training decks take seeds from 1000 times the seed that `signoff` gives, and the fresh decks from 500 above that. It prints `sigma_ratio_err_pct`, the sigma of the model's predictions on its training samples against their Monte Carlo sigma, and `sigma_err_pct`, the sigma that the model explains on the fresh samples, sqrt(max(0, var(sim) − var(sim − pred))), against theirs. Only the second sees the sign of b. It also prints a, b, c_mv, cc_n, cc_p, rms_error_mv and sigma_mc_mv.
 
-`doc/compare.rst` was written at commit 63f32f9 on the block of trial 157 of ltsa-least-area and has not been run again on the blocks of trial 158 of ltsa-offset-bound or trial 2 of ltsa-rc. Its Pelgrom-only sizing is sized for a sigma of 7.0 mV, not for the 8.0 mV bound of the search.
+`doc/compare.rst` was written by `make compare` at commit 11c3dd9 on the block of trial 2 of ltsa-rc and its RC netlist. Its Pelgrom-only sizing, N1/N2 4 x 1.165/0.2, is sized by the area rule for the 8.0 mV bound of the search.
 
 `signoff` runs the bench once for each level, corner and seed, and may start the four levels of one corner and seed together. Each deck's thresholds and offsets are therefore stored under `build/cache/`, keyed by the SHA-256 of the deck text and `.spiceinit`, and a file lock on each key lets one run simulate a deck while the others go on to other decks or wait for it. Any change to the netlist, models, seed or control section gives a new key.
 
