@@ -159,7 +159,7 @@ The confirming run draws 400 wide Monte Carlo samples at Vpc = VDD at every corn
 | `citsam confirm` | Runs the confirming Monte Carlo on `build/extracted/ltsa.spice`, or with `--from FILE` judges the samples that an earlier run wrote. `--offset-run DIR` judges and prints beside it the offset row of a `signoff run` folder, which must have simulated the same netlist |
 | `citsam trial FILE` | Draws, judges and simulates one sizing file as the search does, and prints its figures |
 | `citsam check-search FILE RUN` | Compares the `[search]` record of a sizing file with a `signoff run` folder. It fails when a recorded tdec or energy differs by more than 1 % from the worse cycle that sign-off simulated at that corner, or when the recorded area differs from sign-off's |
-| `make size` | Runs the study of `doc/search_rc.rst` |
+| `make size` | Runs the study of `doc/search_stretch.rst` |
 
 With more than one worker, trials finish in an order that depends on their run times, so the sampler's choices are not repeated exactly from the seed.
 
@@ -168,6 +168,8 @@ The first least-area study of 160 trials held the model sigma to 7.0 mV, and fou
 The study ltsa-offset-bound of `doc/search_offset_bound.rst` ran 160 trials under the filters above on capacitance-only netlists, starting from the block of that time and the three trials nearest 400 ps of the earlier studies, whose sizes `sizing/starts/` holds. Its trial 158 met decision_time with 381.1 ps at ss_hot, but read 450.9 ps on the RC netlist of the same layout. The mended layout of `doc/attempts/rc.rst` brought that to 418.0 ps with the same sizes.
 
 The study ltsa-rc of `doc/search_rc.rst` then ran 100 trials under the same filters with every trial judged on its RC netlist, starting from the mended layout's sizing and two sizings with a wider foot, which `sizing/starts_rc/` holds. Two trials passed every filter and met decision_time, kickback and area. The least-area one, trial 2, passed its offset row in a scratch copy and the confirming run, and the block is built at it and signed off on its RC netlist. In the run of `make signoff` at commit 4d632db its worst decision time is 396.5 ps at ss_hot, and `doc/confirm.rst` gives its confirming figures.
+
+The study ltsa-stretch of `doc/search_stretch.rst` added the stretch filter and the Monte Carlo corner ff, 125 C, and ran 100 trials from the block and three sizings of it with a larger load pair, which `sizing/starts_stretch/` holds. Nineteen trials passed every filter and none met decision_time, so the command fell back to trial 67, which meets the stretch row in a scratch copy with 28.90 mV and misses decision_time with 486.1 ps at ss_hot. The block stays at trial 2, which meets decision_time. `doc/attempts/stretch.rst` gives the hand calculation of the least pair areas, the three attempts and why the stretch row and decision_time are not met together, and `doc/studies/load_term.py` fits the load pair's term of the model against its width and length over the study's trials.
 
 ## Hand-over views
 
@@ -222,7 +224,7 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | Folder | Holds |
 |---|---|
 | `citsam/` | The Python package |
-| `sizing/` | The chosen sizing, and in `starts/` and `starts_rc/` the sizings that the studies ltsa-offset-bound and ltsa-rc tried first |
+| `sizing/` | The chosen sizing, and in `starts/`, `starts_rc/` and `starts_stretch/` the sizings that the studies ltsa-offset-bound, ltsa-rc and ltsa-stretch tried first |
 | `xschem/` | Schematic, symbol and the script that types the schematic |
 | `mag/` | The Magic layout generator |
 | `benches/` | The ngspice decks that `signoff` runs |
@@ -230,5 +232,5 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | `signoff/` | Configuration, locked limits copy, pending list |
 | `tests/` | pytest suites, `cases/` with the inputs written here, `fixtures/` with files taken from `signoff`'s runs, `faults/` with the planted faults |
 | `verilog/` | The behavioural model |
-| `doc/` | Datasheet, design review table, the fit, comparison, search and confirming reports, study decks, and `attempts/` with the record of the energy and decision-time attempts |
+| `doc/` | Datasheet, design review table, the fit, comparison, search and confirming reports, study decks, and `attempts/` with the record of the energy, decision-time and stretch-row attempts |
 | `tests/layouts.py` | Draws the small layouts that the layout check's tests read, at test time |
