@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean
+.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa
 
 all: signoff
 
@@ -57,9 +57,45 @@ $(BUILD)/ltsa.gds $(BUILD)/ltsa.lef &: mag/ltsa.tcl $(BUILD)/sizing.tcl
 $(EXTRACTED): $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice signoff/ltsa.toml
 	signoff extract signoff/ltsa.toml ltsa
 
+# the current-latch variant, built the same way
+CLSA := build/clsa
+CLSA_EXTRACTED := build/extracted/clsa.spice
+clsa: $(CLSA)/clsa.gds $(CLSA)/clsa.spice $(CLSA)/clock.spice
+
+$(CLSA)/sizing.tcl: sizing/clsa.toml citsam/sizing.py citsam/topology.py
+	mkdir -p $(CLSA)
+	$(PYTHON_SYSTEM) -m citsam sizing $< --tcl $@
+
+$(CLSA)/clock.spice: sizing/clsa.toml citsam/sizing.py citsam/topology.py
+	mkdir -p $(CLSA)
+	$(PYTHON_SYSTEM) -m citsam sizing $< --clock $@
+
+$(CLSA)/clsa.spice: xschem/clsa.sch xschem/clsa.sym
+	mkdir -p $(CLSA) $(HOME)/.xschem
+	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o $(CLSA) --tcl 'set undo_type memory; set top_is_subckt 1' xschem/clsa.sch
+	grep -qx '\.subckt clsa bl blb outp outn clk en vdd vss' $@ || { echo '$@: no .subckt clsa in the port order of xschem/clsa.sym' >&2; exit 1; }
+
+$(CLSA)/clsa.gds $(CLSA)/clsa.lef &: mag/clsa.tcl $(CLSA)/sizing.tcl
+	rm -f $(CLSA)/clsa.gds $(CLSA)/clsa.lef $(CLSA)/clsa.mag
+	CLSA_SIZING=$(CLSA)/sizing.tcl CLSA_OUT=$(CLSA) \
+		magic -dnull -noconsole -rcfile $(MAGICRC) mag/clsa.tcl </dev/null >$(CLSA)/magic.log 2>&1 \
+		|| { tail -20 $(CLSA)/magic.log; exit 1; }
+	@if grep -q "^Error" $(CLSA)/magic.log || [ ! -s $(CLSA)/clsa.gds ] || [ ! -s $(CLSA)/clsa.lef ]; then \
+		tail -20 $(CLSA)/magic.log; echo "layout: Magic did not write the GDS and LEF of clsa"; exit 1; fi
+
+$(CLSA_EXTRACTED): $(CLSA)/clsa.gds $(CLSA)/clsa.spice signoff/clsa.toml
+	signoff extract signoff/clsa.toml clsa
+
+signoff-clsa: $(CLSA)/clsa.gds $(CLSA)/clsa.spice $(CLSA)/clock.spice
+	signoff run signoff/clsa.toml
+
 check-layout: $(VENV)/installed $(BUILD)/ltsa.gds $(EXTRACTED)
 	$(VENV)/bin/python -m citsam check-layout $(BUILD)/ltsa.gds
 	$(VENV)/bin/python -m citsam check-symmetry $(EXTRACTED)
+
+check-layout-clsa: $(VENV)/installed $(CLSA)/clsa.gds $(CLSA_EXTRACTED)
+	$(VENV)/bin/python -m citsam check-layout --cell clsa $(CLSA)/clsa.gds
+	$(VENV)/bin/python -m citsam check-symmetry --cell clsa $(CLSA_EXTRACTED)
 
 fit: $(VENV)/installed $(BUILD)/ltsa.spice $(EXTRACTED)
 	$(VENV)/bin/python -m citsam fit --corners all --samples 200 --checks --report doc/fit.rst

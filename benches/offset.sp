@@ -1,4 +1,5 @@
 offset bench of the sense amplifier, bisection on the bitline differential
+* typed by benches/type_decks.py from benches/templates/offset.sp for ltsa. Type it again, never edit it.
 * the offset is the negated trip point of V(bl) - V(blb)
 xdut bl blb outp outn clk en vdd vss ltsa
 vvdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 read bench of the sense amplifier, five cycles with input signs + + - - +
+* typed by benches/type_decks.py from benches/templates/read.sp for ltsa. Type it again, never edit it.
 xdut bl blb outp outn clk en vdd vss ltsa
 .include $ROOT/build/ltsa/clock.spice
 .param thigh=1n tedge=50p period={tlow+thigh} tpre={tlow/2}

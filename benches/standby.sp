@@ -1,4 +1,5 @@
 standby bench of the sense amplifier, EN low, CLK low and both bitlines at VDD
+* typed by benches/type_decks.py from benches/templates/standby.sp for ltsa. Type it again, never edit it.
 xdut bl blb outp outn clk en vdd vss ltsa
 vvdd vdd 0 {vdd}
 vvss vss 0 0

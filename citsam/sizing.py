@@ -4,7 +4,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-DEVICES = ("N1", "N2", "P1", "P2", "P3", "P4", "N3", "N4")
+from citsam import topology
+
+DEVICES = topology.LTSA.devices
 MODELS = {"N": "nfet_01v8_lvt", "P": "pfet_01v8_lvt"}
 DEVICE_KEYS = ("model", "w", "l", "fingers")
 CLOCK_KEYS = ("low_ns",)
@@ -40,6 +42,7 @@ class Sizing:
     devices: dict
     clock_low_ns: float
     search: dict | None = None
+    cell: str = "ltsa"
 
     def __getitem__(self, name):
         return self.devices[name]
@@ -62,17 +65,22 @@ def load(path):
 
 def parse(table, path):
     where = str(path)
-    expected = set(DEVICES) | {"clock", "search"}
+    # the cell is the one whose devices the file sizes, and a file that matches none is read as an LTSA
+    try:
+        cell = topology.by_devices(set(table) - {"clock", "search"})
+    except topology.TopologyError:
+        cell = topology.LTSA
+    expected = set(cell.devices) | {"clock", "search"}
     unknown = sorted(set(table) - expected)
     if unknown:
-        raise SizingError(f"{where}: unknown section {unknown[0]!r}")
-    for name in (*DEVICES, "clock"):
+        raise SizingError(f"{where}: unknown section {unknown[0]!r} for the cell {cell.cell}")
+    for name in (*cell.devices, "clock"):
         if name not in table:
-            raise SizingError(f"{where}: section [{name}] is missing")
+            raise SizingError(f"{where}: section [{name}] is missing for the cell {cell.cell}")
         if not isinstance(table[name], dict):
             raise SizingError(f"{where}: {name} must be a table")
 
-    devices = {name: _device(name, table[name], where) for name in DEVICES}
+    devices = {name: _device(name, table[name], where) for name in cell.devices}
 
     clock = table["clock"]
     _check_keys("clock", clock, CLOCK_KEYS, where)
@@ -81,8 +89,8 @@ def parse(table, path):
         raise SizingError(f"{where}: clock low_ns must be positive, not {low_ns}")
 
     search = _search(table["search"], where) if "search" in table else None
-    sizing = Sizing(Path(path), devices, low_ns, search)
-    _check_layout(sizing, where)
+    sizing = Sizing(Path(path), devices, low_ns, search, cell.cell)
+    LAYOUT_CHECKS[cell.cell](sizing, where)
     return sizing
 
 
@@ -166,6 +174,25 @@ def _on_grid(name, key, value, where):
     return whole
 
 
+def _equal_fingers(sizing, first, second, step, where, row):
+    one, two = sizing[first], sizing[second]
+    if one.fingers != two.fingers or one.fingers % step:
+        raise SizingError(
+            f"{where}: {first} and {second} need equal finger counts that are a multiple of {step} for the "
+            f"{row}, not {one.fingers} and {two.fingers}")
+
+
+def _check_clsa(sizing, where):
+    """Refuse finger counts that the CLSA's generator cannot draw."""
+    _equal_fingers(sizing, "N3", "N4", 4, where, "mirrored input row")
+    _equal_fingers(sizing, "N1", "N2", 2, where, "mirrored latch row")
+    _equal_fingers(sizing, "P1", "P2", 1, where, "load pair")
+    _equal_fingers(sizing, "P3", "P4", 1, where, "reset pair")
+    for name in ("N5", "N6"):
+        if sizing[name].fingers % 2:
+            raise SizingError(f"{where}: {name} needs an even finger count, not {sizing[name].fingers}")
+
+
 def _check_layout(sizing, where):
     """Refuse finger counts that the layout generator cannot draw."""
     n1, n2 = sizing["N1"], sizing["N2"]
@@ -183,6 +210,9 @@ def _check_layout(sizing, where):
     for name in ("N3", "N4"):
         if sizing[name].fingers % 2:
             raise SizingError(f"{where}: {name} needs an even finger count, not {sizing[name].fingers}")
+
+
+LAYOUT_CHECKS = {"ltsa": _check_layout, "clsa": _check_clsa}
 
 
 def clock_text(sizing):

@@ -121,3 +121,47 @@ def test_cli_refuses_bad_file(tmp_path):
     assert run.stdout == ""
     assert run.stderr.startswith(f"citsam: {case}: P1 l = 0.34 um is shorter than 0.35 um")
     assert not tcl.exists()
+
+
+CLSA = ROOT / "sizing" / "clsa.toml"
+
+
+def clsa_variant(tmp_path, old, new):
+    text = CLSA.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "clsa.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_the_variant_sizing_is_read_as_its_cell():
+    sizing = load(CLSA)
+    assert sizing.cell == "clsa"
+    assert tuple(sizing.devices) == ("N1", "N2", "P1", "P2", "P3", "P4", "N3", "N4", "N5", "N6")
+    assert sizing.clock_low_ns == 4
+    # the input pair at the offset bound of 8.0 mV from the kit's constant of 5.456 mV um
+    area = sizing["N3"].w * sizing["N3"].l
+    assert 5.456 * (2 / area) ** 0.5 == pytest.approx(8.0, abs=0.01)
+    assert load(SIZING).cell == "ltsa"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("[N4]\nmodel = \"nfet_01v8_lvt\"\nw = 6.2\nl = 0.15\nfingers = 4",
+     "[N4]\nmodel = \"nfet_01v8_lvt\"\nw = 3.1\nl = 0.15\nfingers = 2", "N3 and N4 need equal finger counts"),
+    ("[N2]\nmodel = \"nfet_01v8_lvt\"\nw = 4\nl = 0.15\nfingers = 2",
+     "[N2]\nmodel = \"nfet_01v8_lvt\"\nw = 4\nl = 0.15\nfingers = 4", "N1 and N2 need equal finger counts"),
+    ("[N6]\nmodel = \"nfet_01v8_lvt\"\nw = 8\nl = 0.15\nfingers = 4",
+     "[N6]\nmodel = \"nfet_01v8_lvt\"\nw = 6\nl = 0.15\nfingers = 3", "N6 needs an even finger count"),
+])
+def test_the_variant_refuses_what_its_generator_cannot_draw(tmp_path, old, new, message):
+    with pytest.raises(SizingError, match=message):
+        load(clsa_variant(tmp_path, old, new))
+
+
+def test_a_variant_file_without_a_device_names_the_cell_it_was_read_as(tmp_path):
+    text = CLSA.read_text()
+    start = text.index("[N6]")
+    (tmp_path / "clsa.toml").write_text(text[:start] + text[text.index("[clock]"):])
+    # a variant file that lacks a device matches no cell, and is read as an LTSA
+    with pytest.raises(SizingError, match="unknown section 'N5' for the cell ltsa"):
+        load(tmp_path / "clsa.toml")
