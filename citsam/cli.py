@@ -5,6 +5,8 @@ from pathlib import Path
 
 from citsam import corners
 
+CELL_LIMITS = "the limits file, by default signoff/CELL.limits.toml for the block of --cell"
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="citsam")
@@ -17,12 +19,14 @@ def main(argv=None):
 
     layout = commands.add_parser("check-layout", help="check the dummies and the p+ guard ring of the input pair")
     layout.add_argument("gds", type=Path)
-    layout.add_argument("--cell", help="the cell to check, by default the only top cell")
+    layout.add_argument("--cell", default="ltsa",
+                        help="the block, whose topology tells the input pair and whose layout cell is checked, "
+                             "or else the only top cell")
 
     symmetry = commands.add_parser("check-symmetry",
                                    help="compare the capacitance on outp and outn in an extracted netlist")
     symmetry.add_argument("netlist", type=Path)
-    symmetry.add_argument("--cell", default="ltsa")
+    symmetry.add_argument("--cell", default="ltsa", help="the block, whose outputs are compared")
 
     wires = commands.add_parser("resistance", help="the resistance from each net's root to its device terminals "
                                                    "in an RC extracted netlist")
@@ -32,7 +36,7 @@ def main(argv=None):
     fitting = commands.add_parser("fit", help="fit the offset to Diff(Vtn) and Diff(Vtp) by wide Monte Carlo")
     fitting.add_argument("--netlist", type=Path, default=Path("build/extracted/ltsa.spice"))
     fitting.add_argument("--cell", default="ltsa")
-    fitting.add_argument("--limits", type=Path, default=corners.LIMITS)
+    fitting.add_argument("--limits", type=Path, help=CELL_LIMITS)
     fitting.add_argument("--corners", default="tt", help="corner names separated by commas, or all")
     fitting.add_argument("--levels", help="precharge levels as fractions of VDD, by default those of row sigma_model")
     fitting.add_argument("--samples", type=int, default=100)
@@ -60,7 +64,7 @@ def main(argv=None):
                          help="the sizing file set against it, then its extracted netlist")
     compare.add_argument("--names", default="reference,other", help="two labels separated by a comma")
     compare.add_argument("--cell", default="ltsa")
-    compare.add_argument("--limits", type=Path, default=corners.LIMITS)
+    compare.add_argument("--limits", type=Path, help=CELL_LIMITS)
     compare.add_argument("--corners", default="tt", help="corner names separated by commas, or all")
     compare.add_argument("--levels", help="precharge levels as fractions of VDD, by default those of row sigma_model")
     compare.add_argument("--samples", type=int, default=200)
@@ -101,7 +105,7 @@ def main(argv=None):
                                                      "at every corner")
     confirming.add_argument("--netlist", type=Path, default=Path("build/extracted/ltsa.spice"))
     confirming.add_argument("--cell", default="ltsa")
-    confirming.add_argument("--limits", type=Path, default=corners.LIMITS)
+    confirming.add_argument("--limits", type=Path, help=CELL_LIMITS)
     confirming.add_argument("--corners", default="all", help="corner names separated by commas, or all")
     confirming.add_argument("--samples", type=int, default=400)
     confirming.add_argument("--seed", type=int, default=7,
@@ -165,7 +169,7 @@ def main(argv=None):
                                                "precharge falls")
     again.add_argument("--netlist", type=Path, default=Path("build/extracted/ltsa.spice"))
     again.add_argument("--cell", default="ltsa")
-    again.add_argument("--limits", type=Path, default=corners.LIMITS)
+    again.add_argument("--limits", type=Path, help=CELL_LIMITS)
     again.add_argument("--samples", type=int, default=200, help="the samples at each corner above -40 C")
     again.add_argument("--cold-samples", type=int, default=800, help="the samples at each corner at -40 C")
     again.add_argument("--seeds", default="1,11", help="the seed of the fit report, then the fresh seed")
@@ -179,7 +183,7 @@ def main(argv=None):
 
     bench = commands.add_parser("bench-fit", help="the fit bench that signoff runs for row 6")
     bench.add_argument("--cell", default="ltsa")
-    bench.add_argument("--limits", type=Path, default=corners.LIMITS)
+    bench.add_argument("--limits", type=Path, help=CELL_LIMITS)
     bench.add_argument("--training", type=int, default=100)
     bench.add_argument("--fresh", type=int, default=50)
     bench.add_argument("--copies", type=int)
@@ -187,6 +191,11 @@ def main(argv=None):
     bench.add_argument("--cache", type=Path, default=Path("build/cache"))
 
     arguments = parser.parse_args(argv)
+    if getattr(arguments, "limits", Path()) is None:
+        try:
+            arguments.limits = corners.limits_path(arguments.cell)
+        except corners.SpecificationError as error:
+            parser.error(str(error))
     module, function = COMMANDS[arguments.command]
     return getattr(importlib.import_module(f"citsam.{module}"), function)(arguments)
 

@@ -2,6 +2,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from citsam import topology
+
 LIMITS = Path("signoff/ltsa.limits.toml")
 
 
@@ -55,6 +57,24 @@ class Specification:
         if not isinstance(levels, list) or not levels:
             raise SpecificationError(f"{self.path}: row sigma_model names no precharge levels")
         return tuple(float(level) for level in levels)
+
+
+def limits_path(cell):
+    """The specification of a block, which locks its own out_of_reach marks."""
+    try:
+        topology.of(cell)
+    except topology.TopologyError as error:
+        raise SpecificationError(str(error)) from None
+    return Path("signoff") / f"{cell}.limits.toml"
+
+
+def load_cell(cell, root=Path(".")):
+    """The specification of a block, refused when its area row measures another block."""
+    specification = load(Path(root) / limits_path(cell))
+    figure = specification.row("area").figure
+    if figure != f"{cell}.area_um2":
+        raise SpecificationError(f"{specification.path}: row area measures {figure}, not the area of {cell}")
+    return specification
 
 
 def load(path=LIMITS):

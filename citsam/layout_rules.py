@@ -3,6 +3,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from citsam import topology
 from citsam.netlist import net_of
 
 # sky130 GDS layers as (layer, datatype)
@@ -26,7 +27,7 @@ LABELS = {"poly": (66, 5), "li1": (67, 5), "met1": (68, 5), "met2": (69, 5)}
 # licon.11 (0.055 um) on each side apart, so a dummy must sit no further out than that.
 DUMMY_GAP_UM = 0.28
 SYMMETRY_LIMIT_FF = 0.2
-OUTPUTS = {"outp": "N1", "outn": "N2"}
+MARKED = {"diffusion": "with a diffusion", "gate": "with its poly"}
 
 
 class CheckError(Exception):
@@ -38,6 +39,7 @@ class Gate:
     box: object
     axis: str
     names: tuple
+    net: str = ""
 
     def along(self, axis):
         b = self.box
@@ -66,7 +68,7 @@ def _um(dbu_value, dbu):
     return dbu_value * dbu
 
 
-def read_layout(path, cell=None):
+def _open(path):
     import klayout.db as db
 
     path = Path(path)
@@ -80,7 +82,11 @@ def read_layout(path, cell=None):
     except RuntimeError as error:
         first = str(error).splitlines()[0] if str(error) else "unknown error"
         raise CheckError(f"{path}: KLayout cannot read the file as a layout ({first})") from None
+    return layout
 
+
+def read_layout(path, cell=None):
+    layout = _open(path)
     if cell is None:
         tops = layout.top_cells()
         if len(tops) != 1:
@@ -92,6 +98,29 @@ def read_layout(path, cell=None):
         if top is None:
             raise CheckError(f"{path}: the layout has no cell {cell!r}")
     return layout, top
+
+
+def read_block(path, cell):
+    """The layout cell of a block: the cell of its name, or else the only top cell unless that is
+    another block."""
+    layout = _open(path)
+    top = layout.cell(cell)
+    if top is not None:
+        return layout, top
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(sorted(c.name for c in tops)) or "none"
+        raise CheckError(f"{path}: the layout has no cell {cell!r} and {len(tops)} top cells ({names})")
+    if tops[0].name in topology.CELLS:
+        raise CheckError(f"{path}: the layout has no cell {cell!r}, and its top cell is the block {tops[0].name}")
+    return layout, tops[0]
+
+
+def _topology(cell):
+    try:
+        return topology.of(cell)
+    except topology.TopologyError as error:
+        raise CheckError(str(error)) from None
 
 
 def _region(layout, top, spec):
@@ -171,7 +200,8 @@ def _extract(layout, top):
         else:
             continue
         names = tuple(net.name if net and net.name else "" for net in pair)
-        found.append(Gate(box, axis, names))
+        poly = l2n.probe_net(layers["poly"], _interior_point(polygon))
+        found.append(Gate(box, axis, names, poly.name if poly and poly.name else ""))
     return found, ndiff
 
 
@@ -182,24 +212,38 @@ def _layer_index(layout, spec):
     return index
 
 
-def check_layout(path, cell=None):
+def input_fingers(gates, shape):
+    """Each gate of the input pair with its device. Both devices are told by the same terminal, and a
+    finger told by its diffusions has exactly one of them on a marked net, which leaves out a gate
+    between the two outputs."""
+    roles = {mark.net: role for role, mark in shape.input_marks.items()}
+    terminal = shape.input_marks[shape.input_pair[0]].terminal
+    pair = []
+    for gate in gates:
+        nets = gate.names if terminal == "diffusion" else (gate.net,)
+        hits = [name for name in nets if name in roles]
+        if len(hits) == 1:
+            pair.append((roles[hits[0]], gate))
+    return pair
+
+
+def check_layout(path, cell="ltsa"):
     import klayout.db as db
 
-    layout, top = read_layout(path, cell)
+    shape = _topology(cell)
+    layout, top = read_block(path, cell)
     dbu = layout.dbu
     result = LayoutResult()
     gates, ndiff = _extract(layout, top)
 
-    pair = []
-    for gate in gates:
-        outputs = [name for name in gate.names if name in OUTPUTS]
-        if len(outputs) == 1:
-            pair.append((OUTPUTS[outputs[0]], gate))
-    if not any(role == "N1" for role, _ in pair) or not any(role == "N2" for role, _ in pair):
+    one, two = shape.input_pair
+    marks = shape.input_marks
+    pair = input_fingers(gates, shape)
+    if not any(role == one for role, _ in pair) or not any(role == two for role, _ in pair):
         found = sorted({role for role, _ in pair})
         result.failures.append(
-            "no input pair found: N1 needs an n-channel gate with a diffusion on outp and N2 one on "
-            f"outn, and the layout has {' and '.join(found) if found else 'neither'}")
+            f"no input pair found: {one} needs an n-channel gate {MARKED[marks[one].terminal]} on {marks[one].net} "
+            f"and {two} one on {marks[two].net}, and the layout has {' and '.join(found) if found else 'neither'}")
         return result
 
     axis = pair[0][1].axis
@@ -207,15 +251,16 @@ def check_layout(path, cell=None):
     low = max(gate.across(axis)[0] for gate in fingers)
     high = min(gate.across(axis)[1] for gate in fingers)
     if any(gate.axis != axis for gate in fingers) or low >= high:
-        result.failures.append("the fingers of N1 and N2 do not lie in one row")
+        result.failures.append(f"the fingers of {one} and {two} do not lie in one row")
         return result
 
     first = min(fingers, key=lambda gate: gate.along(axis)[0])
     last = max(fingers, key=lambda gate: gate.along(axis)[1])
-    counts = {role: sum(1 for r, _ in pair if r == role) for role in ("N1", "N2")}
+    counts = {role: sum(1 for r, _ in pair if r == role) for role in (one, two)}
     result.findings.append(
-        f"input pair: {counts['N1']} fingers of N1 on outp and {counts['N2']} of N2 on outn, "
-        f"row along {axis} from {_um(first.along(axis)[0], dbu):.3f} to {_um(last.along(axis)[1], dbu):.3f} um")
+        f"input pair: {counts[one]} fingers of {one} on {marks[one].net} and {counts[two]} of {two} on "
+        f"{marks[two].net}, row along {axis} from {_um(first.along(axis)[0], dbu):.3f} to "
+        f"{_um(last.along(axis)[1], dbu):.3f} um")
 
     limit = round(DUMMY_GAP_UM / dbu)
     dummies = []
@@ -296,8 +341,13 @@ class SymmetryResult:
     counts: dict
 
     @property
+    def outputs(self):
+        return tuple(self.totals)
+
+    @property
     def difference_ff(self):
-        return (self.totals["outp"] - self.totals["outn"]) * 1e15
+        first, second = self.outputs
+        return (self.totals[first] - self.totals[second]) * 1e15
 
     @property
     def passed(self):
@@ -305,6 +355,7 @@ class SymmetryResult:
 
 
 def check_symmetry(path, cell="ltsa"):
+    outputs = tuple(_topology(cell).outputs)
     path = Path(path)
     try:
         text = path.read_text()
@@ -328,8 +379,8 @@ def check_symmetry(path, cell="ltsa"):
             continue
         cards.append([number, stripped])
 
-    totals = {"outp": 0.0, "outn": 0.0}
-    counts = {"outp": 0, "outn": 0}
+    totals = {net: 0.0 for net in outputs}
+    counts = {net: 0 for net in outputs}
     nets = set()
     inside = False
     found = False
@@ -371,7 +422,7 @@ def check_symmetry(path, cell="ltsa"):
             nets.update(net_of(word) for word in words[1:])
     if not found:
         raise CheckError(f"{path}: the netlist has no .subckt {cell}")
-    for net in ("outp", "outn"):
+    for net in outputs:
         if net not in nets:
             raise CheckError(f"{path}: the netlist has no net {net} in {cell}")
         if counts[net] == 0:
@@ -404,13 +455,14 @@ def check_symmetry_command(arguments):
     except CheckError as error:
         print(f"check-symmetry: FAIL: {error}")
         return 1
-    for net in ("outp", "outn"):
+    first, second = result.outputs
+    for net in result.outputs:
         print(f"{net}: {result.totals[net] * 1e15:.3f} fF in {result.counts[net]} capacitors")
     difference = result.difference_ff
     limit = SYMMETRY_LIMIT_FF
     if result.passed:
-        print(f"check-symmetry: pass, outp - outn = {difference:+.3f} fF, within {limit:.3f} fF")
+        print(f"check-symmetry: pass, {first} - {second} = {difference:+.3f} fF, within {limit:.3f} fF")
         return 0
-    print(f"check-symmetry: FAIL: outp and outn differ by {abs(difference):.3f} fF "
-          f"(outp - outn = {difference:+.3f} fF), more than {limit:.3f} fF")
+    print(f"check-symmetry: FAIL: {first} and {second} differ by {abs(difference):.3f} fF "
+          f"({first} - {second} = {difference:+.3f} fF), more than {limit:.3f} fF")
     return 1

@@ -251,3 +251,25 @@ def input_devices(cell):
         if len(names) > 1:
             raise NetlistError(f"{cell.name}: the fingers of {role} use more than one model ({', '.join(sorted(names))})")
     return found
+
+
+def pair_devices(cell, topology):
+    """The fingers of every device of the topology's pairs, each found by its wiring."""
+    ports = dict(zip(PORTS, cell.ports))
+    found = {}
+    for pair in topology.pairs:
+        for role in pair.devices:
+            wiring = topology.wiring[role]
+            gate = ports.get(wiring.gate, wiring.gate)
+            channel = {ports.get(net, net) for net in wiring.channel}
+            found[role] = [device for device in cell.instances
+                           if kit.short_model(device.model)[:4] == wiring.kind and not device.shorted
+                           and device.gate == gate and {device.drain, device.source} == channel]
+            if not found[role]:
+                raise NetlistError(f"{cell.name}: no device is connected as {role} of the {pair.name} pair "
+                                   f"({wiring.describe()})")
+            models = {device.model for device in found[role]}
+            if len(models) > 1:
+                raise NetlistError(f"{cell.name}: the fingers of {role} use more than one model "
+                                   f"({', '.join(sorted(models))})")
+    return found

@@ -100,6 +100,7 @@ CLSA = Topology(
         "N6": Wiring("nfet", "en", ("foot", "vss")),
     },
     input_pair=("N3", "N4"),
+    # xp, xn and tail carry no label in the GDS, so the input pair is told by its gates
     input_marks={"N3": Mark("gate", "blb"), "N4": Mark("gate", "bl")},
     outputs={"outp": "N1", "outn": "N2"},
 )
