@@ -178,10 +178,13 @@ signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
 	signoff run signoff/ltsa.toml
 
 # the tests marked signoff_run read the run folder, so they run after signoff
-test: $(VENV)/installed $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
+test: $(VENV)/installed $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice \
+		$(CLSA)/clsa.gds $(CLSA)/clsa.spice $(CLSA)/clock.spice
 	$(VENV)/bin/python -m pytest -q -m "not signoff_run"
 	$(MAKE) --no-print-directory check-layout
+	$(MAKE) --no-print-directory check-layout-clsa
 	signoff run signoff/ltsa.toml
+	signoff run signoff/clsa.toml
 	$(VENV)/bin/python -m pytest -q -m signoff_run
 	$(VENV)/bin/python -m citsam check-search sizing/ltsa.toml build/signoff/ltsa
 	$(VENV)/bin/python -m citsam confirm --offset-run build/signoff/ltsa --report build/confirm.rst

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table below lists findings 1 to 24, 26 and 27 of *Design review of the
+The table below lists findings 1 to 28 of *Design review of the
 sense amplifier plan*. Findings 1 to 10 examined the plan before any design
 work began, findings 11 to 15 come from its review of the first drawn block
 and of the sizing search on extracted candidates, and findings 16 to 29 from
@@ -415,6 +415,22 @@ that test or run is not built yet, the entry says so.
        devices with N1 at three times the width of N2, measured 100 samples
        at tt with a mean of −106.8 mV, a sigma of 23.5 mV and five copies at
        ±300 mV.
+   * - 25\. The variant's faults could not be caught while their rows were open
+     - high
+     - ``signoff`` counts a fault only where it turns a passing item into a
+       failing one. The hand-sized variant misses its offset row, so
+       clsa_input_half_width would fail nothing new, and clsa_sign meets the
+       same case while sigma_model has no bench.
+     - Each fault of the variant is added with the landing in which its
+       target first passes on the clean block, and until then it is an item
+       ``citsam:clsa_faults:NAME``.
+     - Covered. ``signoff/clsa.toml`` plants clsa_reset_short,
+       clsa_no_dummies, clsa_no_guard_ring and clsa_unbalanced_outputs,
+       whose targets pass on the hand-sized block, and ``signoff run
+       signoff/clsa.toml`` catches all four. Its offset row reads 62.5 mV at
+       ff_cold and sigma_model has no bench, so clsa_input_half_width and
+       clsa_sign are listed in ``signoff/pending`` as
+       ``citsam:clsa_faults:NAME``.
    * - 26\. The RC switch had no stated route if the layout falls short
      - high
      - With every signal resistor removed the RC deck still read 401.9 ps, so
@@ -444,6 +460,22 @@ that test or run is not built yet, the entry says so.
        interval. ``tests/test_reseed.py`` draws synthetic paired data with a
        step of 0.0025 and that scatter over 100 fixed seeds at 800 samples,
        where 99 % of the draws pass against a stated power of 99.2 %.
+   * - 28\. The variant's search would read the LTSA's limits
+     - medium
+     - ``citsam/corners.py`` read ``signoff/ltsa.limits.toml`` as its one
+       source. That file marks energy out of reach, so a search of the
+       variant would leave energy unconstrained although its lumped cells
+       read 125 to 167 fJ against 80 fJ.
+     - ``citsam/corners.py`` reads the cell's own
+       ``signoff/CELL.limits.toml``.
+     - Partly covered. ``corners.limits_path`` and ``corners.load_cell`` give
+       each block its own file, and the commands that take ``--cell`` read
+       that file unless ``--limits`` names another. ``tests/test_corners.py``
+       finds energy constrained for clsa and out of reach for ltsa in the
+       committed files, reads two files that differ only in their marks in
+       both orders, and fails a missing, a garbled and the other block's
+       file. ``citsam size`` and ``citsam trial`` take no ``--cell`` yet and
+       read the LTSA's file, so the variant's search is not built.
 
 Cases from a second reading of the plan
 =======================================

@@ -55,3 +55,26 @@ def test_script_keeps_the_kit_symbol_template():
         lines = template.replace('\\"', '"').splitlines()
         ours = ltsa_sch.TEMPLATE.splitlines()
         assert [x for x in lines if x.split("=")[0] not in own] == [x for x in ours if x.split("=")[0] not in own]
+
+
+def test_the_variant_schematic_is_typed_from_its_sizing_file(tmp_path):
+    out = tmp_path / "clsa.sch"
+    result = subprocess.run([sys.executable, "xschem/clsa_sch.py", "sizing/clsa.toml", str(out)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert (ROOT / "xschem/clsa.sch").read_text() == out.read_text(), (
+        "xschem/clsa.sch is stale: run python3 xschem/clsa_sch.py sizing/clsa.toml xschem/clsa.sch")
+
+
+def test_the_variant_script_refuses_an_ltsa_sizing_file(tmp_path):
+    out = tmp_path / "clsa.sch"
+    result = subprocess.run([sys.executable, "xschem/clsa_sch.py", "sizing/ltsa.toml", str(out)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "Traceback" not in result.stderr
+    assert not out.exists()
+
+
+def test_the_variant_symbol_has_the_pins_of_the_ltsa():
+    pins = re.findall(r"^B 5 .*\{name=(\w+) ", (ROOT / "xschem/clsa.sym").read_text(), re.M)
+    assert pins == PORT_ORDER

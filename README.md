@@ -1,6 +1,6 @@
 # citsam
 
-citsam sizes a latch-type sense amplifier (`ltsa`) for SRAM reads by its measured mismatch sensitivity, and proves the sizing on a block that is drawn, extracted and signed off on sky130A.
+citsam sizes a latch-type sense amplifier (`ltsa`) for SRAM reads by its measured mismatch sensitivity, and proves the sizing on a block that is drawn, extracted and signed off on sky130A. A second block, the clocked current-latch sense amplifier (`clsa`), answers the same specification and is described at the end.
 
 ## The block
 
@@ -40,7 +40,7 @@ The project needs `signoff`, the sign-off command of this machine, and the kit's
 |---|---|
 | `make` | Builds the schematic netlist and the layout from source and runs `signoff run signoff/ltsa.toml` |
 | `make check-layout` | Runs the project's own layout checks on the built block |
-| `make test` | Sets up `.venv`, runs the tests with pytest, builds the block, runs `make check-layout`, then `signoff run signoff/ltsa.toml` whole, then the tests marked `signoff_run`, which read its run folder, `citsam check-search` on that folder, the confirming Monte Carlo with `citsam confirm`, `citsam datasheet` into `build/`, and the energy floor study with `citsam floor` |
+| `make test` | Sets up `.venv`, runs the tests with pytest, builds both blocks, runs `make check-layout` and `make check-layout-clsa`, then `signoff run signoff/ltsa.toml` and `signoff run signoff/clsa.toml` whole, then the tests marked `signoff_run`, which read its run folder, `citsam check-search` on that folder, the confirming Monte Carlo with `citsam confirm`, `citsam datasheet` into `build/`, and the energy floor study with `citsam floor` |
 | `make confirm` | Runs the confirming Monte Carlo of the built block and writes `doc/confirm.rst` |
 
 Only a last line of SIGNOFF PASS is signed off. While `signoff/pending` holds rows, the best verdict is SIGNOFF OPEN, and no release is cut.
@@ -63,8 +63,8 @@ The project has two checks of its own for what `signoff` does not judge. Both pr
 
 | Command | Reads | Fails when |
 |---|---|---|
-| `citsam check-layout GDS` | The layout, with KLayout | N1 and N2 cannot be found, or an end of their row lacks a dummy gate of the same length within 0.28 um, or no unbroken ring of p+ tap encloses the row |
-| `citsam check-symmetry NETLIST` | The extracted netlist | The capacitors on outp and on outn, to ground and coupling, differ in total by more than 0.2 fF |
+| `citsam check-layout GDS` | The layout, with KLayout | The input pair of the block named by `--cell` (ltsa unless named) cannot be found, or an end of their row lacks a dummy gate of the same length within 0.28 um, or no unbroken ring of p+ tap encloses the row |
+| `citsam check-symmetry NETLIST` | The extracted netlist of the block named by `--cell` | The capacitors on outp and on outn, to ground and coupling, differ in total by more than 0.2 fF |
 
 The layout check finds the input pair from the layout itself. It connects diffusion, local interconnect and metal up to metal2 with their labels, and takes every n-channel gate with a diffusion on outp as a finger of N1 and one on outn as a finger of N2. The 0.28 um is the kit's least spacing of two gates with a diffusion contact between them, licon.1 and twice licon.11. The symmetry check counts only the capacitors of the netlist, so device junctions and gates, which the models hold, are not in its totals. A coupling capacitor between outp and outn counts on both.
 
@@ -219,16 +219,76 @@ A planted fault is a patch in `tests/faults/` that `signoff` applies to a copy o
 | vtp_sign | The Diff(Vtp) column of the fit negated in `citsam/fit.py` only | spec:sigma_model |
 | n1_half_width | N1 at half its width in the sizing file and the schematic, so that both views draw it and LVS matches | spec:offset |
 
+## The current-latch variant
+
+The clocked current-latch sense amplifier `clsa` takes the LTSA's ports, port order and benches. The bitlines drive the gates of the input pair N3/N4, which sits under the cross-coupled latch N1/P1 and N2/P2. The clocked foot N5 and the enable N6 stand in series below it, and P3/P4 reset both outputs to VDD while CLK is low. `citsam/topology.py` holds each cell's devices, how each is wired and its pairs, and the pair finder, the layout checks and the sizing file read it.
+
+| Device | Drain | Gate | Source |
+|---|---|---|---|
+| N1 | outp | outn | xp |
+| N2 | outn | outp | xn |
+| P1 | outp | outn | vdd |
+| P2 | outn | outp | vdd |
+| N3 | xp | blb | tail |
+| N4 | xn | bl | tail |
+| P3 | outp | clk | vdd |
+| P4 | outn | clk | vdd |
+| N5 | tail | clk | foot |
+| N6 | foot | en | vss |
+
+`sizing/clsa.toml` is sized by hand. The input pair takes the area at which the kit's constant gives a sigma of Diff(Vti) of 8.0 mV, 0.93 um² each as 4 fingers of 1.55/0.15 um, and the other devices are those of the plan's starting cell with the shortest decision time. CLK stays low for 4 ns.
+
+| Device | W (um) | L (um) | Fingers |
+|---|---|---|---|
+| N1, N2 | 4 | 0.15 | 2 each |
+| P1, P2 | 2 | 0.35 | 2 each |
+| P3, P4 | 1 | 0.35 | 1 each |
+| N3, N4 | 6.2 | 0.15 | 4 each |
+| N5, N6 | 8 | 0.15 | 4 each |
+
+`xschem/clsa_sch.py` types `xschem/clsa.sch`, and `mag/clsa.tcl` draws the layout. The input pair is one mirrored row, N3 N4 N4 N3 in groups, with a dummy at each end whose gate is tied to tail, and the latch NMOS pair a second row on three diffusions, both inside one p+ ring. Tail is a metal1 strap over the input pair's sources that runs into the foot row of N5 and N6 beside the ring. P1 to P4 share one n-well with an n+ ring. `benches/type_decks.py` types the decks of both cells from `benches/templates/`, so that both blocks are measured the same way, and each cell's CLK-low time comes from its own sizing file.
+
+| Command | Does |
+|---|---|
+| `make clsa` | Builds the variant's schematic netlist, layout and CLK-low time under `build/clsa/` |
+| `make check-layout-clsa` | Runs `citsam check-layout --cell clsa` and `citsam check-symmetry --cell clsa` on the built variant |
+| `make signoff-clsa` | Runs `signoff run signoff/clsa.toml` |
+| `python3 benches/type_decks.py` | Types every deck again, and with `--check` fails when a committed deck differs from its typing |
+
+In the run of `signoff run signoff/clsa.toml` on the hand-sized block, DRC, LVS, extraction, LEF, lock, rebuilt and the faults pass, and the block measures 119.57 um². Every row is measured at every corner and missed but the stretch rows, and `signoff/pending` lists each as `clsa:spec:ROW` with its figure. The two fit rows have no bench on the variant yet. `signoff run signoff/clsa.toml --only spec` took 388 core-seconds.
+
+| Row | LTSA, block of trial 2 of ltsa-rc | CLSA, hand-sized block |
+|---|---|---|
+| offset, worst corner (mV) | 28.9 at ff_cold | 62.5 at ff_cold |
+| decision_time at ss_hot (ps) | 396.5 | 733.7 |
+| energy at ff_hot (fJ) | 186.8 | 180.3 |
+| kickback at ff_hot (mV) | 27.9 | 110.2 |
+| offset_pc07, worst corner (mV) | 36.3 at ff_hot | 23.2 at ff_hot |
+| area (um²) | 72.70 | 119.57 |
+
+The variant's offset at VDD has a mean of −8.6 to −10.0 mV at every corner. In a copy of one offset deck of that run at tt with the kit's mismatch switch `MC_MM_SWITCH` at 0 its offset read −4.5 mV, so the layout still loads xp and xn unequally, mostly through their coupling to the outputs. Its kickback is the hard row that the plan foresaw, three to four times the limit.
+
+`signoff/clsa.toml` plants the faults whose targets pass on the clean block.
+
+| Fault | Patch | Fails |
+|---|---|---|
+| clsa_reset_short | P3's source shorted to its drain in the layout generator | lvs |
+| clsa_no_dummies | The gates of both end dummies of the input row erased down to their diffusion | `make check-layout-clsa` |
+| clsa_no_guard_ring | The p+ guard ring left out | `make check-layout-clsa` |
+| clsa_unbalanced_outputs | A metal2 plate under the cell on the outp riser | `make check-layout-clsa` |
+
+clsa_input_half_width waits for a sizing that meets the offset row, and clsa_sign for the fit bench with three pairs, and both are listed in `signoff/pending` until then.
+
 ## Repository
 
 | Folder | Holds |
 |---|---|
 | `citsam/` | The Python package |
 | `sizing/` | The chosen sizing, and in `starts/`, `starts_rc/` and `starts_stretch/` the sizings that the studies ltsa-offset-bound, ltsa-rc and ltsa-stretch tried first |
-| `xschem/` | Schematic, symbol and the script that types the schematic |
-| `mag/` | The Magic layout generator |
-| `benches/` | The ngspice decks that `signoff` runs |
-| `lef/` | The committed LEF view |
+| `xschem/` | Schematics, symbols and the scripts that type the schematics |
+| `mag/` | The Magic layout generators |
+| `benches/` | The ngspice decks that `signoff` runs, their templates and the script that types them |
+| `lef/` | The committed LEF views |
 | `signoff/` | Configuration, locked limits copy, pending list |
 | `tests/` | pytest suites, `cases/` with the inputs written here, `fixtures/` with files taken from `signoff`'s runs, `faults/` with the planted faults |
 | `verilog/` | The behavioural model |
