@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The table below lists findings 1 to 28 of *Design review of the
+The table below lists findings 1 to 29 of *Design review of the
 sense amplifier plan*. Findings 1 to 10 examined the plan before any design
 work began, findings 11 to 15 come from its review of the first drawn block
 and of the sizing search on extracted candidates, and findings 16 to 29 from
@@ -476,6 +476,22 @@ that test or run is not built yet, the entry says so.
        both orders, and fails a missing, a garbled and the other block's
        file. ``citsam size`` and ``citsam trial`` take no ``--cell`` yet and
        read the LTSA's file, so the variant's search is not built.
+
+   * - 29\. The variant was held to the LTSA's b trend
+     - medium
+     - In the variant P3 and P4 reset both outputs to VDD at every Vpc, so P1
+       and P2 start each decision off and b need not grow as Vpc falls. A
+       fresh-seed check that asked for it would list every corner of the
+       variant, under keys that cannot be told from the LTSA's.
+     - The variant's fresh-seed rerun confirms the trend of each term's share
+       that its first fit reports, with the paired bootstrap, under the keys
+       ``citsam:fresh_seeds:clsa_CORNER``.
+     - Not built. ``citsam/pair_fit.py`` fits any count of pairs, and
+       ``tests/test_pair_fit.py`` holds it to a known linear case, a third
+       term of zero, the LTSA's fit of a and b, a constant column and a
+       samples file without a pair's column. The wide Monte Carlo does not
+       read the variant's input pair yet, so no fit of the variant and no
+       fresh-seed rerun has been made.
 
 Cases from a second reading of the plan
 =======================================

@@ -268,6 +268,8 @@ In the run of `signoff run signoff/clsa.toml` on the hand-sized block, DRC, LVS,
 
 The variant's offset at VDD has a mean of −8.6 to −10.0 mV at every corner. In a copy of one offset deck of that run at tt with the kit's mismatch switch `MC_MM_SWITCH` at 0 its offset read −4.5 mV, so the layout still loads xp and xn unequally, mostly through their coupling to the outputs. Its kickback is the hard row that the plan foresaw, three to four times the limit.
 
+The variant has three pairs, so its model adds d·Diff(Vti) for the input pair to the LTSA's terms. `citsam/pair_fit.py` fits the offset to the threshold differences of any count of pairs and reads a samples file with a column for each, but the wide Monte Carlo does not read the variant's input pair yet, and no command of the variant's fit is built.
+
 `signoff/clsa.toml` plants the faults whose targets pass on the clean block.
 
 | Fault | Patch | Fails |
