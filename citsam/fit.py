@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from citsam import corners, kit, model, montecarlo, netlist, spice
+from citsam import corners, kit, model, montecarlo, montecarlo_checks, netlist, pair_fit, spice
 from citsam.shared import asked_corners, asked_levels, failures
 
 SIGNOFF_VARIABLES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_SEED", "SIGNOFF_PC", "SIGNOFF_DIR",
@@ -72,6 +72,16 @@ def fit(dvtn, dvtp, offset, level=math.nan):
     )
 
 
+def fit_levels(bench, samples):
+    """The fit of every level, with the LTSA's two-term model for the LTSA and a term for every pair of
+    any other cell."""
+    if not bench.own_pairs:
+        return {level: fit(samples.dvtn[level], samples.dvtp[level], samples.offset[level], level)
+                for level in bench.levels}
+    return {level: pair_fit.fit(bench.pairs, samples.differences(bench.pairs, level), samples.offset[level], level)
+            for level in bench.levels}
+
+
 def copy_count(arguments, cell):
     copies = arguments.copies
     if copies is None:
@@ -94,6 +104,7 @@ def fit_command(arguments):
         if arguments.samples < 4:
             raise montecarlo.MonteCarloError("a fit needs at least four samples")
         results = {}
+        pairs = None
         for corner in chosen:
             header = tuple(kit.corner_lines(corner.process, corner.temp, corner.vdd, specification.kit))
             bench = montecarlo.Bench(cell, header, corner.vdd, levels)
@@ -101,9 +112,8 @@ def fit_command(arguments):
             print(f"fit: {corner.name}, {arguments.samples} samples in {len(chunks)} decks of up to {copies} copies",
                   file=sys.stderr)
             samples = montecarlo.run(bench, chunks, arguments.out / corner.name, arguments.workers, progress=True)
-            fits = {level: fit(samples.dvtn[level], samples.dvtp[level], samples.offset[level], level)
-                    for level in levels}
-            results[corner.name] = (samples, fits)
+            results[corner.name] = (samples, fit_levels(bench, samples))
+            pairs = bench.pairs if bench.own_pairs else None
         elapsed = time.monotonic() - started
         checks = None
         if arguments.checks:
@@ -112,7 +122,7 @@ def fit_command(arguments):
         print(f"fit: FAIL: {error}", file=sys.stderr)
         return 1
 
-    run = fit_report.FitRun(arguments, cell, copies, results, elapsed, sys.argv, checks)
+    run = fit_report.FitRun(arguments, cell, copies, results, elapsed, sys.argv, checks, pairs)
     fit_report.write_samples(run, arguments.out / "samples.csv")
     for line in fit_report.fit_table(run):
         print(line)
@@ -129,7 +139,7 @@ def second_simulations(arguments, specification, corner, cell, copies, results):
     levels = tuple(results[corner.name][1])
     nominal = montecarlo.Bench(cell, tuple(lines), corner.vdd, levels, steps=16)
     print(f"fit: finite differences at {corner.name}", file=sys.stderr)
-    slopes, _ = montecarlo.finite_differences(nominal, arguments.out / "checks" / "finite_differences")
+    slopes, _ = montecarlo_checks.finite_differences(nominal, arguments.out / "checks" / "finite_differences")
 
     header = tuple(kit.corner_lines(corner.process, corner.temp, corner.vdd, specification.kit))
     top = max(levels)
@@ -161,7 +171,8 @@ def second_simulations(arguments, specification, corner, cell, copies, results):
         print(f"fit: speed of the {kind} netlist, {count} copies in one deck and {arguments.speed_samples} "
               "samples with one run for every step", file=sys.stderr)
         wide = montecarlo.run(bench, [montecarlo.Chunk(9000, count)], arguments.out / "checks" / f"wide_{kind}")
-        steps = [montecarlo.stepwise(bench, 9000 + index, top, arguments.out / "checks" / f"steps_{kind}_{index}")
+        steps = [montecarlo_checks.stepwise(bench, 9000 + index, top,
+                                            arguments.out / "checks" / f"steps_{kind}_{index}")
                  for index in range(arguments.speed_samples)]
         speed[kind] = {
             "path": path,

@@ -1,6 +1,9 @@
 import csv
 from dataclasses import dataclass
 
+from citsam.fit_report_pairs import (coefficient_name, pair_columns, pair_fit_rows, pair_slope_rows,
+                                     plot_pair_correlation, plot_pair_scatter, pmos_text, share_lines,
+                                     write_pair_samples)
 from citsam.shared import command_line, report_start, rst_table
 
 
@@ -13,6 +16,8 @@ class FitRun:
     elapsed: float
     argv: list
     checks: dict | None = None
+    # the pairs of a cell fitted with a term for every pair; None for the LTSA's two-term fit
+    pairs: tuple | None = None
 
     @property
     def command(self):
@@ -25,6 +30,9 @@ class FitRun:
 
 def write_samples(run, path):
     path.parent.mkdir(parents=True, exist_ok=True)
+    if run.pairs:
+        write_pair_samples(run, path)
+        return
     with open(path, "w", newline="") as stream:
         writer = csv.writer(stream)
         writer.writerow(["corner", "level", "sample", "dvtn_mv", "dvtp_mv", "offset_mv"])
@@ -40,7 +48,14 @@ COLUMNS = ("Corner", "Vpc (VDD)", "a", "b", "c (mV)", "cc_n", "cc_p", "rms error
            "sigma predicted (mV)", "sigma simulated (mV)")
 
 
+def columns(run):
+    return pair_columns(run.pairs) if run.pairs else COLUMNS
+
+
 def fit_rows(run):
+    if run.pairs:
+        yield from pair_fit_rows(run)
+        return
     for corner, (_, fits) in run.results.items():
         for level, result in fits.items():
             yield (corner, f"{level:g}", f"{result.a:.3f}", f"{result.b:.3f}", f"{result.c * 1e3:.2f}",
@@ -49,8 +64,8 @@ def fit_rows(run):
 
 
 def fit_table(run):
-    rows = [COLUMNS, *fit_rows(run)]
-    widths = [max(len(row[column]) for row in rows) for column in range(len(COLUMNS))]
+    rows = [columns(run), *fit_rows(run)]
+    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
     return ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in rows]
 
 
@@ -74,6 +89,19 @@ def plot_scatter(run, corner, path, made_by):
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path, dpi=110)
     plt.close(figure)
+
+
+def model_text(run):
+    if not run.pairs:
+        return "offset = a·Diff(Vtn) + b·Diff(Vtp) + c"
+    return "offset = " + " + ".join(f"{coefficient_name(pair)}·{pair.term}" for pair in run.pairs) + " + c"
+
+
+def difference_text(run):
+    if not run.pairs:
+        return "Diff(Vtn) and Diff(Vtp)"
+    terms = [pair.term for pair in run.pairs]
+    return ", ".join(terms[:-1]) + " and " + terms[-1]
 
 
 def plot_correlation(run, path, made_by):
@@ -102,8 +130,12 @@ def write_fit_report(run, path):
     first = next(iter(run.results))
     scatter = pictures / f"scatter_{first}.png"
     correlation = pictures / "correlation.png"
-    plot_scatter(run, first, scatter, made_by)
-    plot_correlation(run, correlation, made_by)
+    if run.pairs:
+        plot_pair_scatter(run, first, scatter, made_by)
+        plot_pair_correlation(run, correlation, made_by)
+    else:
+        plot_scatter(run, first, scatter, made_by)
+        plot_correlation(run, correlation, made_by)
 
     arguments = run.arguments
     samples_per_level = arguments.samples
@@ -117,12 +149,12 @@ def write_fit_report(run, path):
         f"``{arguments.netlist}``, in decks of up to {run.copies} copies with seeds from "
         f"{1000 * arguments.seed}, at each corner and precharge level below. Each sample's offset was found "
         "by bisection on V(bl) − V(blb), and its thresholds were read at the operating point of the sampling "
-        "state. The fit is offset = a·Diff(Vtn) + b·Diff(Vtp) + c on those samples.",
+        f"state. The fit is {model_text(run)} on those samples.",
         "",
         "Fit",
         "---",
         "",
-        *rst_table([COLUMNS, *fit_rows(run)]),
+        *rst_table([columns(run), *fit_rows(run)]),
         "",
         "The sigma predicted is the sigma of the model's predictions on the samples it was fitted to. "
         "The rms error is that of the offset against the model.",
@@ -135,7 +167,7 @@ def write_fit_report(run, path):
         "",
         f".. figure:: {pictures.name}/{scatter.name}",
         "",
-        f"   Offset against Diff(Vtn) and Diff(Vtp) at {first}, {made_by}.",
+        f"   Offset against {difference_text(run)} at {first}, {made_by}.",
         "",
         f".. figure:: {pictures.name}/{correlation.name}",
         "",
@@ -187,6 +219,8 @@ def sample_rate(run):
 
 
 def growth_lines(run):
+    if getattr(run, "pairs", None):
+        return share_lines(run)
     steady, exceptions = [], []
     for corner, (_, fits) in run.results.items():
         levels = sorted(fits, reverse=True)
@@ -208,7 +242,29 @@ def agreement(fitted, difference):
     return abs(difference / fitted - 1) * 100 if fitted else float("inf")
 
 
-def slope_lines(checks):
+def pair_slope_lines(checks, pairs):
+    fits = checks["fits"]
+    parts = []
+    for index, pair in enumerate(pairs):
+        name = coefficient_name(pair)
+        judged = [(level, agreement(fits[level].coefficients[pair.name], slopes[index]),
+                   fits[level].coefficients[pair.name] * slopes[index] > 0)
+                  for level, slopes in checks["slopes"].items()
+                  if abs(fits[level].coefficients[pair.name]) >= 0.05]
+        if not judged:
+            parts.append(f"The fitted {name} is below 0.05 at every level, too small for a relative comparison.")
+            continue
+        worst = max(error for _, error, _ in judged)
+        signs = "the same sign" if all(same for _, _, same in judged) else "a sign that differs at some level"
+        levels = ", ".join(f"{level:g}" for level, _, _ in judged)
+        parts.append(f"Where the fitted {name} is 0.05 or more ({levels} VDD), {name} and the difference agree "
+                     f"within {worst:.1f} % with {signs}.")
+    return [" ".join(parts)]
+
+
+def slope_lines(checks, pairs=None):
+    if pairs:
+        return pair_slope_lines(checks, pairs)
     worst_a = max(agreement(checks["fits"][level].a, a) for level, (a, _) in checks["slopes"].items())
     judged = [(level, agreement(checks["fits"][level].b, b), checks["fits"][level].b * b > 0)
               for level, (_, b) in checks["slopes"].items() if abs(checks["fits"][level].b) >= 0.05]
@@ -244,7 +300,9 @@ def single_copy_lines(checks):
     return [text]
 
 
-def slope_rows(checks):
+def slope_rows(checks, pairs=None):
+    if pairs:
+        return pair_slope_rows(checks, pairs)
     rows = [("Vpc (VDD)", "a fitted", "a by difference", "b fitted", "b by difference")]
     for level, (a, b) in checks["slopes"].items():
         fitted = checks["fits"][level]
@@ -265,11 +323,27 @@ def check_lines(run):
     if not checks:
         return []
     lines = [f"finite differences at {checks['corner'].name}:"]
-    lines += ["  " + "  ".join(row) for row in slope_rows(checks)]
+    lines += ["  " + "  ".join(row) for row in slope_rows(checks, run.pairs)]
     lines.append(f"sigma at {checks['top']:g} VDD: wide {checks['wide_sigma'] * 1e3:.2f} mV, "
                  f"30 single-copy samples {checks['single_sigma'] * 1e3:.2f} mV")
     lines += ["  " + "  ".join(row) for row in speed_rows(checks)]
     return lines
+
+
+def difference_paragraph(run, corner):
+    if not run.pairs:
+        return [f"These ran in the same command at {corner}. For the finite differences, one deck held three copies "
+                "of the circuit without mismatch. The second copy had the delvto of every N1 finger raised by 5 mV "
+                "and the third that of every P2 finger, each with ``alter``. The offset was found by 16 bisection "
+                "steps, and each slope is the change of offset over the change of Diff(Vtn) or Diff(Vtp) that the "
+                "operating point reported. A PMOS threshold as ngspice reports it falls when delvto rises, so the "
+                "P2 step lowers Diff(Vtp)."]
+    raised = ", ".join(f"copy {index} every {pair.first} finger" for index, pair in enumerate(run.pairs, 2))
+    return [f"These ran in the same command at {corner}. For the finite differences, one deck held "
+            f"{len(run.pairs) + 1} copies of the circuit without mismatch, the first nominal. Each further copy had "
+            f"the delvto of the first device of one pair raised by 5 mV with ``alter`` ({raised}). The offset was "
+            f"found by 16 bisection steps, and each slope is the change of offset over the change of "
+            f"{difference_text(run)} that the operating point reported.{pmos_text(run)}"]
 
 
 def check_section(run):
@@ -286,16 +360,11 @@ def check_section(run):
         "Second simulations",
         "------------------",
         "",
-        f"These ran in the same command at {corner}. For the finite differences, one deck held three copies "
-        "of the circuit without mismatch. The second copy had the delvto of every N1 finger raised by 5 mV "
-        "and the third that of every P2 finger, each with ``alter``. The offset was found by 16 bisection "
-        "steps, and each slope is the change of offset over the change of Diff(Vtn) or Diff(Vtp) that the "
-        "operating point reported. A PMOS threshold as ngspice reports it falls when delvto rises, so the "
-        "P2 step lowers Diff(Vtp).",
+        *difference_paragraph(run, corner),
         "",
-        *rst_table(slope_rows(checks)),
+        *rst_table(slope_rows(checks, run.pairs)),
         "",
-        *slope_lines(checks),
+        *slope_lines(checks, run.pairs),
         "",
         *single_copy_lines(checks),
         "",

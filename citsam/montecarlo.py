@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from citsam import kit, netlist, spice
+from citsam import kit, netlist, pair_fit, spice, topology
 
 COPIES = {"extracted": 25, "schematic": 50}
 BRACKET_V = 0.150
@@ -22,6 +22,7 @@ AVERAGE_S = 0.1e-9
 MAX_STEP_S = 40e-12
 RESULT = "result.txt"
 FIELDS = ("dvtn", "dvtp", "offset", "bracket")
+LTSA_TERMS = ("dvtn", "dvtp")
 
 
 class MonteCarloError(RuntimeError):
@@ -39,8 +40,33 @@ class Bench:
     steps: int = STEPS
 
     @property
+    def topology(self):
+        return topology.CELLS.get(self.cell.name, topology.LTSA)
+
+    @property
+    def pairs(self):
+        return self.topology.pairs
+
+    @property
+    def own_pairs(self):
+        return self.pairs != topology.LTSA.pairs
+
+    @property
+    def terms(self):
+        return tuple(term(pair) for pair in self.pairs)
+
+    @property
+    def roles(self):
+        if not self.own_pairs:
+            return netlist.ROLES
+        return tuple(role for pair in self.pairs for role in pair.devices)
+
+    @property
     def devices(self):
-        return netlist.input_devices(self.cell)
+        # the LTSA keeps the search that its samples and cached decks were drawn with
+        if not self.own_pairs:
+            return netlist.input_devices(self.cell)
+        return netlist.pair_devices(self.cell, self.topology)
 
     @property
     def resolution_v(self):
@@ -51,16 +77,30 @@ class Bench:
         return tuple(self.bracket_v * 2 ** doubling for doubling in range(WIDENINGS + 1))
 
 
+def term(pair):
+    """The samples' field of a pair's threshold difference, dvtn for Diff(Vtn)."""
+    return pair_fit.column(pair).removesuffix("_mv")
+
+
 @dataclass
 class Samples:
     levels: tuple
     dvtn: dict = field(default_factory=dict)
     dvtp: dict = field(default_factory=dict)
+    dvti: dict = field(default_factory=dict)
     offset: dict = field(default_factory=dict)
     bracket: dict = field(default_factory=dict)
     seconds: float = 0.0
     simulated: int = 0
     cached: int = 0
+    terms: tuple = LTSA_TERMS
+
+    @property
+    def fields(self):
+        return (*self.terms, "offset", "bracket")
+
+    def differences(self, pairs, level):
+        return {pair.name: getattr(self, term(pair))[level] for pair in pairs}
 
     @property
     def count(self):
@@ -68,7 +108,7 @@ class Samples:
 
     def extend(self, other):
         for level in self.levels:
-            for name in FIELDS:
+            for name in self.fields:
                 table = getattr(self, name)
                 table[level] = np.concatenate([table.get(level, np.empty(0)), getattr(other, name)[level]])
         self.seconds += other.seconds
@@ -142,7 +182,7 @@ def deck(bench, seed, copies, shifts=None):
     thresholds = []
     devices = bench.devices
     for copy in range(1, copies + 1):
-        names = [vth_vector(copy, device) for role in netlist.ROLES for device in devices[role]]
+        names = [vth_vector(copy, device) for role in bench.roles for device in devices[role]]
         thresholds.append("print line " + " ".join(names) + f" >> {RESULT}")
 
     step = [
@@ -223,7 +263,7 @@ def deck(bench, seed, copies, shifts=None):
 def parse(path, bench, copies, seed):
     records = spice.read_values(path)
     devices = bench.devices
-    result = Samples(bench.levels)
+    result = Samples(bench.levels, terms=bench.terms)
     position = 0
 
     def take():
@@ -243,16 +283,16 @@ def parse(path, bench, copies, seed):
         name, values = take()
         if name != "level" or not values or abs(float(values[0]) - level) > 1e-9:
             raise MonteCarloError(f"{path}: expected the results of Vpc = {level:g} VDD, found {name} {values}")
-        roles = {role: np.zeros(copies) for role in netlist.ROLES}
+        roles = {role: np.zeros(copies) for role in bench.roles}
         for copy in range(1, copies + 1):
-            totals = {role: 0.0 for role in netlist.ROLES}
-            for role in netlist.ROLES:
+            totals = {role: 0.0 for role in bench.roles}
+            for role in bench.roles:
                 for device in devices[role]:
                     name, values = take()
                     if name != vth_vector(copy, device).lower():
                         raise MonteCarloError(f"{path}: expected {vth_vector(copy, device)}, found {name}")
                     totals[role] += values[0] * device.weight
-            for role in netlist.ROLES:
+            for role in bench.roles:
                 roles[role][copy - 1] = totals[role] / sum(device.weight for device in devices[role])
         vectors = {}
         for expected in ("declo", "dechi", "bracket", "lo", "hi"):
@@ -285,8 +325,8 @@ def parse(path, bench, copies, seed):
                          f"ends between {low[index] * 1e3:g} and {high[index] * 1e3:g} mV, not within its "
                          f"±{bracket[index] * 1e3:g} mV bracket to the {bench.resolution_v * 1e3:.4g} mV resolution")
 
-        result.dvtn[level] = roles["N1"] - roles["N2"]
-        result.dvtp[level] = roles["P2"] - roles["P1"]
+        for pair in bench.pairs:
+            getattr(result, term(pair))[level] = roles[pair.first] - roles[pair.second]
         result.offset[level] = -(low + high) / 2
         result.bracket[level] = bracket
     name, _ = take()
@@ -331,7 +371,7 @@ def deck_key(bench, chunk):
 
 def store(result, path):
     table = {"levels": list(result.levels), "seconds": result.seconds}
-    for name in FIELDS:
+    for name in result.fields:
         table[name] = {f"{level:g}": getattr(result, name)[level].tolist() for level in result.levels}
     temporary = path.with_suffix(".tmp")
     temporary.write_text(json.dumps(table))
@@ -340,8 +380,8 @@ def store(result, path):
 
 def restore(path, bench):
     table = json.loads(path.read_text())
-    result = Samples(bench.levels)
-    for name in FIELDS:
+    result = Samples(bench.levels, terms=bench.terms)
+    for name in result.fields:
         getattr(result, name).update({level: np.array(table[name][f"{level:g}"]) for level in bench.levels})
     return result
 
@@ -405,87 +445,9 @@ def run(bench, chunks, folder, workers=1, cache=None, progress=False):
             break
     if progress:
         sys.stderr.write("\n")
-    total = Samples(bench.levels)
+    total = Samples(bench.levels, terms=bench.terms)
     for index in range(len(chunks)):
         total.extend(results[index])
         total.simulated += results[index].simulated
         total.cached += results[index].cached
     return total
-
-
-def finite_differences(bench, folder, shift_v=0.005):
-    shifts = {2: ("N1", shift_v), 3: ("P2", shift_v)}
-    text = deck(bench, 1, 3, shifts)
-    folder = Path(folder)
-    (folder / RESULT).unlink(missing_ok=True)
-    record = spice.run(text, folder)
-    result = parse(folder / RESULT, bench, 3, 1)
-    slopes = {}
-    for level in bench.levels:
-        dvtn, dvtp, offset = result.dvtn[level], result.dvtp[level], result.offset[level]
-        if abs(dvtn[1] - dvtn[0]) < shift_v / 2 or abs(dvtp[2] - dvtp[0]) < shift_v / 2:
-            raise MonteCarloError(f"moving delvto by {shift_v * 1e3:g} mV did not move the thresholds "
-                                  f"at Vpc = {level:g} VDD")
-        slopes[level] = ((offset[1] - offset[0]) / (dvtn[1] - dvtn[0]),
-                         (offset[2] - offset[0]) / (dvtp[2] - dvtp[0]))
-    return slopes, record.core_seconds
-
-
-def stepwise(bench, seed, level, folder):
-    folder = Path(folder)
-    pc = level * bench.vdd
-    devices = bench.devices
-    names = [vth_vector(1, device) for role in netlist.ROLES for device in devices[role]]
-    title = f"one step of {bench.cell.name}, seed {seed}"
-    core = 0.0
-    runs = 0
-
-    def simulate_one(lines, control, name):
-        nonlocal core, runs
-        (folder / RESULT).unlink(missing_ok=True)
-        text = "\n".join(lines + [".control", "set numdgt=12", "set width=100000", *control, "quit",
-                                   ".endc", ".end"]) + "\n"
-        record = spice.run(text, folder, name)
-        core += record.core_seconds
-        runs += 1
-        return dict(spice.read_values(folder / RESULT))
-
-    sources = {1: (pc, pc)}
-    values = simulate_one(circuit(bench, seed, 1, title, sources), ["op", f"print line {' '.join(names)} >> {RESULT}"],
-                          "threshold")
-    totals = {}
-    for role in netlist.ROLES:
-        weights = [device.weight for device in devices[role]]
-        totals[role] = sum(values[vth_vector(1, device).lower()][0] * device.weight
-                           for device in devices[role]) / sum(weights)
-
-    def decide(d):
-        sources = {1: (pc + min(d, 0.0), pc - max(d, 0.0))}
-        stop = CLOCK_DELAY_S + WINDOW_S
-        control = [f"tran {MAX_STEP_S:g} {stop:g} {stop - AVERAGE_S:g} {MAX_STEP_S:g}",
-                   "let dec = mean(v(op1) - v(on1))", f"print line dec >> {RESULT}"]
-        return simulate_one(circuit(bench, seed, 1, title, sources), control, "step")["dec"][0]
-
-    for doubling, bracket in enumerate(bench.brackets_v):
-        low, high = -bracket, bracket
-        ends = decide(low), decide(high)
-        if ends[0] < 0 < ends[1]:
-            break
-    else:
-        raise MonteCarloError(f"the single-copy deck of seed {seed} decides the same way at both ends of the "
-                              f"±{bracket * 1e3:g} mV bracket at Vpc = {level:g} VDD (a failed measure)")
-
-    for _ in range(bench.steps + doubling):
-        middle = (low + high) / 2
-        if decide(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return {
-        "offset": -(low + high) / 2,
-        "dvtn": totals["N1"] - totals["N2"],
-        "dvtp": totals["P2"] - totals["P1"],
-        "bracket": bracket,
-        "core_seconds": core,
-        "runs": runs,
-    }

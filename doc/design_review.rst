@@ -489,9 +489,9 @@ that test or run is not built yet, the entry says so.
      - Not built. ``citsam/pair_fit.py`` fits any count of pairs, and
        ``tests/test_pair_fit.py`` holds it to a known linear case, a third
        term of zero, the LTSA's fit of a and b, a constant column and a
-       samples file without a pair's column. The wide Monte Carlo does not
-       read the variant's input pair yet, so no fit of the variant and no
-       fresh-seed rerun has been made.
+       samples file without a pair's column. ``citsam fit --cell clsa``
+       fits the three pairs, but no report of the variant's fit is committed
+       and no fresh-seed rerun of the variant has been made.
 
 Cases from a second reading of the plan
 =======================================

@@ -5,7 +5,7 @@ import threading
 import numpy as np
 import pytest
 
-from citsam import corners, kit, montecarlo, netlist, spice
+from citsam import corners, kit, montecarlo, montecarlo_checks, netlist, spice
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 FIXTURES = os.path.join(os.path.dirname(__file__), "fixtures")
@@ -270,7 +270,7 @@ def test_one_run_a_step_finds_the_offset_of_the_single_copy_deck(tmp_path):
     cell = netlist.read(case("ltsa_schematic.spice"))
     bench = montecarlo.Bench(cell, tuple(kit.corner_lines("tt", 27, 1.2)), 1.2, (1.0,), steps=4)
     single = montecarlo.run(bench, [montecarlo.Chunk(5, 1)], tmp_path / "single")
-    stepped = montecarlo.stepwise(bench, 5, 1.0, tmp_path / "steps")
+    stepped = montecarlo_checks.stepwise(bench, 5, 1.0, tmp_path / "steps")
     assert stepped["runs"] == 1 + 2 + 4
     assert stepped["offset"] == pytest.approx(single.offset[1.0][0], abs=1e-9)
     assert stepped["dvtn"] == pytest.approx(single.dvtn[1.0][0], abs=1e-9)
@@ -281,7 +281,7 @@ def test_finite_differences_move_both_thresholds_the_way_ngspice_reports_them(tm
     cell = netlist.read(case("ltsa_schematic.spice"))
     lines = tuple(kit.corner_lines("tt", 27, 1.2, mismatch=False))
     bench = montecarlo.Bench(cell, lines, 1.2, (1.0, 0.7), steps=10)
-    slopes, _ = montecarlo.finite_differences(bench, tmp_path)
+    slopes, _ = montecarlo_checks.finite_differences(bench, tmp_path)
     assert 0.8 < slopes[1.0][0] < 1.1
     assert abs(slopes[1.0][1]) < 0.05
     assert slopes[0.7][1] > 0.2
@@ -358,7 +358,7 @@ def test_one_run_a_step_widens_as_the_single_copy_deck_does(tmp_path):
     bench = large_offset_bench(steps=4)
     # seed 23 draws a copy whose offset lies beyond -150 mV
     single = montecarlo.run(bench, [montecarlo.Chunk(23, 1)], tmp_path / "single")
-    stepped = montecarlo.stepwise(bench, 23, 1.0, tmp_path / "steps")
+    stepped = montecarlo_checks.stepwise(bench, 23, 1.0, tmp_path / "steps")
     assert single.bracket[1.0][0] == pytest.approx(0.3)
     assert stepped["bracket"] == pytest.approx(0.3)
     assert stepped["runs"] == 1 + 2 + 2 + 4 + 1
@@ -370,7 +370,7 @@ def test_a_cell_that_decides_one_way_fails_in_a_wide_deck_and_in_one_run_a_step(
     bench = large_offset_bench("ltsa_large_offset_outp_held_low.spice", steps=2)
     message = "the single-copy deck of seed 5 decides the same way at both ends of the ±600 mV bracket at Vpc = 1 VDD"
     with pytest.raises(montecarlo.MonteCarloError, match=re.escape(message)):
-        montecarlo.stepwise(bench, 5, 1.0, tmp_path / "steps")
+        montecarlo_checks.stepwise(bench, 5, 1.0, tmp_path / "steps")
     message = ("copy 1 of 2 (xc1) in the deck of seed 5 decides the same way at both ends of the ±600 mV bracket "
                "at Vpc = 1 VDD (a failed measure, 2 copies in all)")
     with pytest.raises(montecarlo.MonteCarloError, match=re.escape(message)):
@@ -387,3 +387,35 @@ def test_the_large_offset_cell_is_measured_with_its_widened_copies(tmp_path):
     assert np.all(np.abs(offsets[brackets == 0.15]) < 0.15)
     assert np.mean(offsets) * 1e3 == pytest.approx(-106.8, abs=0.1)
     assert np.std(offsets, ddof=1) * 1e3 == pytest.approx(23.45, abs=0.05)
+
+
+def clsa_bench(name, levels=(1.0,), steps=4):
+    cell = netlist.read(case(name), "clsa")
+    return montecarlo.Bench(cell, tuple(kit.corner_lines("tt", 27, 1.2)), 1.2, levels, steps=steps)
+
+
+def test_a_clsa_deck_gives_a_difference_for_every_pair(tmp_path):
+    bench = clsa_bench("clsa_fingers.spice", levels=(1.0, 0.7))
+    samples = montecarlo.run(bench, montecarlo.plan(3, 3, 5), tmp_path)
+    assert samples.count == 3 and samples.terms == ("dvtn", "dvtp", "dvti")
+    for level in (1.0, 0.7):
+        for name in samples.terms:
+            values = getattr(samples, name)[level]
+            assert values.shape == (3,) and np.all(np.abs(values) < 0.05) and np.ptp(values) > 0
+    # the input pair's four fingers a side and the latch pair's two are read in every copy
+    text = (tmp_path / "chunk0_seed5" / "deck.sp").read_text()
+    assert text.count("@m.xc3.x1.msky130_fd_pr__nfet_01v8_lvt[vth]") == 1
+    assert all(f"@m.xc1.x{index}." in text for index in (*range(1, 9), *range(10, 16)))
+    assert "@m.xc1.x0." not in text and "@m.xc1.x9." not in text and "@m.xc1.x16." not in text
+
+
+def test_a_clsa_without_its_input_pair_fails_naming_the_pair(tmp_path):
+    bench = clsa_bench("clsa_no_input.spice")
+    with pytest.raises(netlist.NetlistError, match="no device is connected as N3 of the input pair"):
+        montecarlo.deck(bench, 5, 2)
+
+
+def test_the_ltsa_keeps_its_two_differences():
+    bench = fingers_bench()
+    assert bench.terms == ("dvtn", "dvtp") and bench.roles == netlist.ROLES
+    assert montecarlo.Samples(bench.levels).fields == montecarlo.FIELDS

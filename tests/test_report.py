@@ -69,3 +69,41 @@ def test_the_sampling_scatter_of_a_sigma():
     run = SimpleNamespace(arguments=SimpleNamespace(samples=401))
     line = compare.scatter_lines(run)[0]
     assert "a sigma scatters by about 3.5 %" in line and "by about 5.0 %" in line
+
+
+def clsa_run(tmp_path):
+    import numpy as np
+
+    from citsam import montecarlo, pair_fit, topology
+
+    generator = np.random.default_rng(3)
+    samples = montecarlo.Samples((1.0,), terms=("dvtn", "dvtp", "dvti"))
+    for name in samples.terms:
+        getattr(samples, name)[1.0] = generator.normal(0, 0.01, 20)
+    samples.offset[1.0] = 1.3 * samples.dvtn[1.0] + 0.1 * samples.dvtp[1.0] + 0.9 * samples.dvti[1.0]
+    samples.bracket[1.0] = np.full(20, 0.15)
+    pairs = topology.CLSA.pairs
+    fits = {1.0: pair_fit.fit(pairs, samples.differences(pairs, 1.0), samples.offset[1.0], 1.0)}
+    return fit_report.FitRun(SimpleNamespace(), SimpleNamespace(name="clsa"), 25, {"tt": (samples, fits)}, 1.0,
+                             ["citsam"], None, pairs)
+
+
+def test_a_clsa_fit_has_a_coefficient_and_a_correlation_for_every_pair(tmp_path):
+    run = clsa_run(tmp_path)
+    table = fit_report.fit_table(run)
+    assert table[0].split()[3:11] == ["a", "b", "d", "c", "(mV)", "cc_n", "cc_p", "cc_i"]
+    assert table[1].split()[2:5] == ["1.300", "0.100", "0.900"]
+    fit_report.write_samples(run, tmp_path / "samples.csv")
+    lines = (tmp_path / "samples.csv").read_text().splitlines()
+    assert lines[0] == "corner,level,sample,dvtn_mv,dvtp_mv,dvti_mv,offset_mv" and len(lines) == 21
+
+
+def test_a_clsa_slope_check_judges_every_pair():
+    from citsam import topology
+
+    pairs = topology.CLSA.pairs
+    fitted = SimpleNamespace(coefficients={"latch": 1.3, "load": 0.01, "input": 0.9})
+    line = fit_report.slope_lines({"fits": {1.0: fitted}, "slopes": {1.0: (1.3 * 1.04, 0.5, 0.9 * 0.98)}}, pairs)[0]
+    assert "a and the difference agree within 4.0 % with the same sign" in line
+    assert "The fitted b is below 0.05 at every level" in line
+    assert "d and the difference agree within 2.0 % with the same sign" in line

@@ -268,7 +268,7 @@ In the run of `signoff run signoff/clsa.toml` on the hand-sized block, DRC, LVS,
 
 The variant's offset at VDD has a mean of −8.6 to −10.0 mV at every corner. In a copy of one offset deck of that run at tt with the kit's mismatch switch `MC_MM_SWITCH` at 0 its offset read −4.5 mV, so the layout still loads xp and xn unequally, mostly through their coupling to the outputs. Its kickback is the hard row that the plan foresaw, three to four times the limit.
 
-The variant has three pairs, so its model adds d·Diff(Vti) for the input pair to the LTSA's terms. `citsam/pair_fit.py` fits the offset to the threshold differences of any count of pairs and reads a samples file with a column for each, but the wide Monte Carlo does not read the variant's input pair yet, and no command of the variant's fit is built.
+The variant has three pairs, so its model adds d·Diff(Vti) for the input pair to the LTSA's terms. `citsam/pair_fit.py` fits the offset to the threshold differences of any count of pairs. For a cell whose pairs are not the LTSA's, the wide Monte Carlo reads every finger of every pair that `netlist.pair_devices` finds, and `citsam fit --cell clsa` reports a, b and d with a correlation and, with `--checks`, a finite-difference slope for each pair. The fit bench, the comparison, the search and the fresh-seed rerun still take two pairs, and no report of the variant's fit is committed yet.
 
 `signoff/clsa.toml` plants the faults whose targets pass on the clean block.
 
