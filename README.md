@@ -236,7 +236,7 @@ The clocked current-latch sense amplifier `clsa` takes the LTSA's ports, port or
 | N5 | tail | clk | foot |
 | N6 | foot | en | vss |
 
-`sizing/clsa.toml` is sized by hand. The input pair takes the area at which the kit's constant gives a sigma of Diff(Vti) of 8.0 mV, 0.93 um² each as 4 fingers of 1.55/0.15 um, and the other devices are those of the plan's starting cell with the shortest decision time. CLK stays low for 4 ns.
+`sizing/clsa.toml` is sized from a hand calculation. The input pair takes the area at which the kit's constant gives a sigma of Diff(Vti) of 8.0 mV, 0.93 um² each as 4 fingers of 1.55/0.15 um, and the other devices are those of the plan's starting cell with the shortest decision time. CLK stays low for 4 ns.
 
 | Device | W (um) | L (um) | Fingers |
 |---|---|---|---|
@@ -255,9 +255,9 @@ The clocked current-latch sense amplifier `clsa` takes the LTSA's ports, port or
 | `make signoff-clsa` | Runs `signoff run signoff/clsa.toml` |
 | `python3 benches/type_decks.py` | Types every deck again, and with `--check` fails when a committed deck differs from its typing |
 
-In the run of `signoff run signoff/clsa.toml` on the hand-sized block, DRC, LVS, extraction, LEF, lock, rebuilt and the faults pass, and the block measures 119.57 um². Every row is measured at every corner and missed but the stretch rows, and `signoff/pending` lists each as `clsa:spec:ROW` with its figure. The two fit rows have no bench on the variant yet. `signoff run signoff/clsa.toml --only spec` took 388 core-seconds.
+In the run of `signoff run signoff/clsa.toml` that `make test` made at commit 2bd5149, on the hand-sized block, DRC, LVS, extraction, LEF, lock, rebuilt and the faults pass, and the block measures 119.57 um². Every row is measured at every corner and missed but the stretch rows, and `signoff/pending` lists each as `clsa:spec:ROW` with its figure. The two fit rows have no bench on the variant yet. `signoff run signoff/clsa.toml --only spec` took 388 core-seconds.
 
-| Row | LTSA, block of trial 2 of ltsa-rc | CLSA, hand-sized block |
+| Row | LTSA, block of trial 2 of ltsa-rc, `make signoff` at ec2391e | CLSA, hand-sized block, `make test` at 2bd5149 |
 |---|---|---|
 | offset, worst corner (mV) | 28.9 at ff_cold | 62.5 at ff_cold |
 | decision_time at ss_hot (ps) | 396.5 | 733.7 |
@@ -266,7 +266,7 @@ In the run of `signoff run signoff/clsa.toml` on the hand-sized block, DRC, LVS,
 | offset_pc07, worst corner (mV) | 36.3 at ff_hot | 23.2 at ff_hot |
 | area (um²) | 72.70 | 119.57 |
 
-The variant's offset at VDD has a mean of −8.6 to −10.0 mV at every corner. In a copy of one offset deck of that run at tt with the kit's mismatch switch `MC_MM_SWITCH` at 0 its offset read −4.5 mV, so the layout still loads xp and xn unequally, mostly through their coupling to the outputs. Its kickback is the hard row that the plan foresaw, three to four times the limit.
+The variant's offset at VDD has a mean of −8.6 to −10.0 mV at every corner. In a copy of one offset deck of the run at ec2391e's files, at tt, with the kit's mismatch switch `MC_MM_SWITCH` at 0 its offset read −4.5 mV, so the layout still loads xp and xn unequally, mostly through their coupling to the outputs. Its kickback is the hard row that the plan foresaw, three to four times the limit.
 
 The variant has three pairs, so its model adds d·Diff(Vti) for the input pair to the LTSA's terms. `citsam/pair_fit.py` fits the offset to the threshold differences of any count of pairs. For a cell whose pairs are not the LTSA's, the wide Monte Carlo reads every finger of every pair that `netlist.pair_devices` finds, and `citsam fit --cell clsa` reports a, b and d with a correlation and, with `--checks`, a finite-difference slope for each pair. The fit bench, the comparison, the search and the fresh-seed rerun still take two pairs, and no report of the variant's fit is committed yet.
 
