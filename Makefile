@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa
+.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa
 
 all: signoff
 
@@ -99,6 +99,10 @@ check-layout-clsa: $(VENV)/installed $(CLSA)/clsa.gds $(CLSA_EXTRACTED)
 
 fit: $(VENV)/installed $(BUILD)/ltsa.spice $(EXTRACTED)
 	$(VENV)/bin/python -m citsam fit --corners all --samples 200 --checks --report doc/fit.rst
+
+# the offset row of the last run of signoff/clsa.toml is compared with the single-copy samples
+fit-clsa: $(VENV)/installed $(CLSA)/clsa.spice $(CLSA_EXTRACTED)
+	$(VENV)/bin/python -m citsam fit --cell clsa --corners all --samples 200 --checks --report doc/fit_clsa.rst
 
 # the offset row of the last signoff run is printed beside the confirming figure
 confirm: $(VENV)/installed $(EXTRACTED)

@@ -6,6 +6,14 @@ from pathlib import Path
 from citsam import corners
 
 CELL_LIMITS = "the limits file, by default signoff/CELL.limits.toml for the block of --cell"
+CELL_NETLIST = "the extracted netlist, by default build/extracted/CELL.spice for the block of --cell"
+
+# the paths that follow the block of --cell where they are not given
+CELL_PATHS = {
+    "netlist": "build/extracted/{cell}.spice",
+    "schematic": "build/{cell}/{cell}.spice",
+    "offset_runs": "build/signoff/{cell}/spec/offset",
+}
 
 
 def main(argv=None):
@@ -34,7 +42,7 @@ def main(argv=None):
     wires.add_argument("--cell", default="ltsa")
 
     fitting = commands.add_parser("fit", help="fit the offset to Diff(Vtn) and Diff(Vtp) by wide Monte Carlo")
-    fitting.add_argument("--netlist", type=Path, default=Path("build/extracted/ltsa.spice"))
+    fitting.add_argument("--netlist", type=Path, help=CELL_NETLIST)
     fitting.add_argument("--cell", default="ltsa")
     fitting.add_argument("--limits", type=Path, help=CELL_LIMITS)
     fitting.add_argument("--corners", default="tt", help="corner names separated by commas, or all")
@@ -48,12 +56,13 @@ def main(argv=None):
     fitting.add_argument("--checks", action="store_true",
                          help="at the first corner, compare a and b with finite differences, the sigma with 30 "
                               "single-copy samples, and the wide deck's speed with one run for every step")
-    fitting.add_argument("--schematic", type=Path, default=Path("build/ltsa/ltsa.spice"),
-                         help="the schematic netlist for the speed comparison")
+    fitting.add_argument("--schematic", type=Path,
+                         help="the schematic netlist for the speed comparison, by default build/CELL/CELL.spice")
     fitting.add_argument("--speed-samples", type=int, default=2,
                          help="samples found with one ngspice run for every bisection step")
-    fitting.add_argument("--offset-runs", type=Path, default=Path("build/signoff/ltsa/spec/offset"),
-                         help="the run folders of the offset row that signoff run left")
+    fitting.add_argument("--offset-runs", type=Path,
+                         help="the run folders of the offset row that signoff run left, by default "
+                              "build/signoff/CELL/spec/offset")
 
     compare = commands.add_parser("compare", help="set the Pelgrom area rule, the fitted model and Monte Carlo "
                                                   "side by side for two sizings")
@@ -103,7 +112,7 @@ def main(argv=None):
 
     confirming = commands.add_parser("confirm", help="the confirming wide Monte Carlo of the offset at Vpc = VDD "
                                                      "at every corner")
-    confirming.add_argument("--netlist", type=Path, default=Path("build/extracted/ltsa.spice"))
+    confirming.add_argument("--netlist", type=Path, help=CELL_NETLIST)
     confirming.add_argument("--cell", default="ltsa")
     confirming.add_argument("--limits", type=Path, help=CELL_LIMITS)
     confirming.add_argument("--corners", default="all", help="corner names separated by commas, or all")
@@ -167,7 +176,7 @@ def main(argv=None):
 
     again = commands.add_parser("reseed", help="run the fit again on fresh seeds and check that b grows as the "
                                                "precharge falls")
-    again.add_argument("--netlist", type=Path, default=Path("build/extracted/ltsa.spice"))
+    again.add_argument("--netlist", type=Path, help=CELL_NETLIST)
     again.add_argument("--cell", default="ltsa")
     again.add_argument("--limits", type=Path, help=CELL_LIMITS)
     again.add_argument("--samples", type=int, default=200, help="the samples at each corner above -40 C")
@@ -196,6 +205,10 @@ def main(argv=None):
             arguments.limits = corners.limits_path(arguments.cell)
         except corners.SpecificationError as error:
             parser.error(str(error))
+    if arguments.command in ("fit", "confirm", "reseed"):
+        for name, pattern in CELL_PATHS.items():
+            if getattr(arguments, name, Path()) is None:
+                setattr(arguments, name, Path(pattern.format(cell=arguments.cell)))
     module, function = COMMANDS[arguments.command]
     return getattr(importlib.import_module(f"citsam.{module}"), function)(arguments)
 

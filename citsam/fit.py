@@ -242,20 +242,7 @@ def bench_fit_command(arguments):
                                   folder / "training", arguments.workers, cache)
         fresh = montecarlo.run(bench, montecarlo.plan(arguments.fresh, copies, 1000 * seed + 500),
                                folder / "fresh", arguments.workers, cache)
-        trained = fit(training.dvtn[level], training.dvtp[level], training.offset[level], level)
-        on_training = model.predict(trained.coefficients, training.dvtn[level], training.dvtp[level])
-        on_fresh = model.predict(trained.coefficients, fresh.dvtn[level], fresh.dvtp[level])
-        figures = {
-            "sigma_err_pct": model.sigma_err_pct(fresh.offset[level], on_fresh),
-            "sigma_ratio_err_pct": model.sigma_ratio_err_pct(training.offset[level], on_training),
-            "a": trained.a,
-            "b": trained.b,
-            "c_mv": trained.c * 1e3,
-            "cc_n": trained.cc_n,
-            "cc_p": trained.cc_p,
-            "rms_error_mv": trained.rms_error * 1e3,
-            "sigma_mc_mv": model.sigma(fresh.offset[level]) * 1e3,
-        }
+        figures = bench_figures(bench, training, fresh, level)
     except failures() as error:
         print(f"bench-fit: FAIL: {error}", file=sys.stderr)
         return 1
@@ -267,3 +254,31 @@ def bench_fit_command(arguments):
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def bench_figures(bench, training, fresh, level):
+    """Rows sigma_model and sigma_ratio and the fitted terms, with the LTSA's two-term fit for the LTSA and
+    a term for every pair of any other cell."""
+    if not bench.own_pairs:
+        trained = fit(training.dvtn[level], training.dvtp[level], training.offset[level], level)
+        on_training = model.predict(trained.coefficients, training.dvtn[level], training.dvtp[level])
+        on_fresh = model.predict(trained.coefficients, fresh.dvtn[level], fresh.dvtp[level])
+        terms = {"a": trained.a, "b": trained.b, "c_mv": trained.c * 1e3, "cc_n": trained.cc_n,
+                 "cc_p": trained.cc_p}
+    else:
+        from citsam import fit_report_pairs
+
+        trained = pair_fit.fit(bench.pairs, training.differences(bench.pairs, level), training.offset[level], level)
+        on_training = trained.predict(training.differences(bench.pairs, level))
+        on_fresh = trained.predict(fresh.differences(bench.pairs, level))
+        terms = {fit_report_pairs.coefficient_name(pair): trained.coefficients[pair.name] for pair in bench.pairs}
+        terms["c_mv"] = trained.c * 1e3
+        terms.update({fit_report_pairs.correlation_name(pair): trained.correlations[pair.name]
+                      for pair in bench.pairs})
+    return {
+        "sigma_err_pct": model.sigma_err_pct(fresh.offset[level], on_fresh),
+        "sigma_ratio_err_pct": model.sigma_ratio_err_pct(training.offset[level], on_training),
+        **terms,
+        "rms_error_mv": trained.rms_error * 1e3,
+        "sigma_mc_mv": model.sigma(fresh.offset[level]) * 1e3,
+    }

@@ -331,19 +331,19 @@ def check_lines(run):
 
 
 def difference_paragraph(run, corner):
-    if not run.pairs:
-        return [f"These ran in the same command at {corner}. For the finite differences, one deck held three copies "
-                "of the circuit without mismatch. The second copy had the delvto of every N1 finger raised by 5 mV "
-                "and the third that of every P2 finger, each with ``alter``. The offset was found by 16 bisection "
-                "steps, and each slope is the change of offset over the change of Diff(Vtn) or Diff(Vtp) that the "
-                "operating point reported. A PMOS threshold as ngspice reports it falls when delvto rises, so the "
-                "P2 step lowers Diff(Vtp)."]
-    raised = ", ".join(f"copy {index} every {pair.first} finger" for index, pair in enumerate(run.pairs, 2))
+    from citsam import topology
+
+    pairs = run.pairs or topology.LTSA.pairs
+    steps = ", ".join(f"copies {2 * index + 1} and {2 * index + 2} {pair.first}" for index, pair in enumerate(pairs))
+    terms = [pair.term for pair in pairs]
     return [f"These ran in the same command at {corner}. For the finite differences, one deck held "
-            f"{len(run.pairs) + 1} copies of the circuit without mismatch, the first nominal. Each further copy had "
-            f"the delvto of the first device of one pair raised by 5 mV with ``alter`` ({raised}). The offset was "
-            f"found by 16 bisection steps, and each slope is the change of offset over the change of "
-            f"{difference_text(run)} that the operating point reported.{pmos_text(run)}"]
+            f"{2 * len(pairs)} copies of the circuit without mismatch. For each pair, the delvto of every finger of "
+            f"its first device was raised by 5 mV in one copy and lowered by 5 mV in the next with ``alter`` "
+            f"({steps}). The offset was found by 16 bisection steps. A step on one device also moves the "
+            "thresholds that the operating point reports for the other pairs, because it moves the bias of the "
+            "sampling state, so the coefficients by difference solve the changes of offset against the changes "
+            f"of {', '.join(terms[:-1])} and {terms[-1]} in all the steps together."
+            f"{pmos_text(run.cell.name, pairs)}"]
 
 
 def check_section(run):

@@ -1,6 +1,7 @@
 import csv
 
 from citsam import pair_fit
+from citsam.shared import rst_table
 
 
 # the coefficient and the correlation of each threshold difference
@@ -74,39 +75,120 @@ def plot_pair_correlation(run, path, made_by):
     import matplotlib.pyplot as plt
 
     markers = ("o-", "s--", "^:")
-    figure, axis = plt.subplots(figsize=(6.5, 3.2))
-    for corner, (_, fits) in run.results.items():
+    corners = list(run.results)
+    columns = min(4, len(corners))
+    rows = -(-len(corners) // columns)
+    figure, axes = plt.subplots(rows, columns, figsize=(2.2 * columns + 0.6, 2.0 * rows + 0.6), sharex=True,
+                                sharey=True, squeeze=False)
+    for axis, corner in zip(axes.flat, corners):
+        fits = run.results[corner][1]
         levels = list(fits)
-        color = None
         for index, pair in enumerate(run.pairs):
-            line, = axis.plot(levels, [fits[level].correlations[pair.name] for level in levels],
-                              markers[index % len(markers)], markersize=3, color=color,
-                              label=f"{corner} {correlation_name(pair)}")
-            color = line.get_color()
-    axis.set_xlabel("Vpc (VDD)")
-    axis.set_ylabel("correlation with offset")
-    axis.legend(fontsize=6, loc="upper left", bbox_to_anchor=(1.02, 1.0), ncol=2)
+            axis.plot(levels, [fits[level].correlations[pair.name] for level in levels],
+                      markers[index % len(markers)], markersize=3,
+                      label=f"{correlation_name(pair)}, {pair.name} {pair.first}/{pair.second}")
+        axis.set_title(corner, fontsize=8)
+        axis.grid(alpha=0.3)
+    for axis in axes.flat[len(corners):]:
+        axis.set_visible(False)
+    for axis in axes[-1]:
+        axis.set_xlabel("Vpc (VDD)", fontsize=8)
+    for axis in axes[:, 0]:
+        axis.set_ylabel("correlation with offset", fontsize=8)
+    handles, labels = axes.flat[0].get_legend_handles_labels()
+    figure.legend(handles, labels, fontsize=7, loc="upper center", ncol=len(run.pairs))
     figure.text(0.01, 0.01, made_by, fontsize=5)
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.tight_layout(rect=(0, 0.04, 1, 0.9))
     figure.savefig(path, dpi=110)
     plt.close(figure)
 
 
-def share_lines(run):
-    """The pair whose coefficient times the sigma of its difference is largest, at every corner and level."""
+def variance_shares(samples, result, pairs, level):
+    """Each pair's share of the model's variance: its coefficient squared times the variance of its
+    difference, over the sum of those of all the pairs."""
     from citsam import model
 
+    parts = {pair.name: (result.coefficients[pair.name] * model.sigma(getattr(samples, term(pair))[level])) ** 2
+             for pair in pairs}
+    total = sum(parts.values())
+    if not total > 0:
+        raise model.ModelError(f"the model has no variance at Vpc = {level:g} VDD, so no term has a share of it")
+    return {name: part / total for name, part in parts.items()}
+
+
+def share_table(run):
+    """Shares by corner and level, each level's from the corner's samples and fit."""
+    return {corner: {level: variance_shares(samples, result, run.pairs, level) for level, result in fits.items()}
+            for corner, (samples, fits) in run.results.items()}
+
+
+def percent(share):
+    return f"{share * 100:.1f} %" if share >= 0.001 else f"{share * 100:.2g} %"
+
+
+def share_rows(shares, pairs):
+    rows = [("Corner", "Vpc (VDD)", *(f"{pair.name} ({coefficient_name(pair)})" for pair in pairs), "Largest")]
+    for corner, levels in shares.items():
+        for level, share in levels.items():
+            largest = max(pairs, key=lambda pair: share[pair.name])
+            rows.append((corner, f"{level:g}", *(percent(share[pair.name]) for pair in pairs), largest.name))
+    return rows
+
+
+def trend_lines(shares, pairs):
+    """How each pair's share moves at every step as Vpc falls, corner by corner."""
     lines = []
-    for corner, (samples, fits) in run.results.items():
-        largest = []
-        for level, result in fits.items():
-            shares = {pair: abs(result.coefficients[pair.name]) * model.sigma(getattr(samples, term(pair))[level])
-                      for pair in run.pairs}
-            pair = max(shares, key=shares.get)
-            largest.append(f"the {pair.name} pair at {level:g} VDD")
-        lines.append(f"At {corner} the largest term, a coefficient times the sigma of its threshold difference, "
-                     f"is that of {', '.join(largest)}.")
-    return [" ".join(lines)]
+    for pair in pairs:
+        rising, falling, mixed = [], [], []
+        for corner, levels in shares.items():
+            order = sorted(levels, reverse=True)
+            steps = [(high, low, levels[high][pair.name], levels[low][pair.name]) for high, low in zip(order, order[1:])]
+            if all(after > before for _, _, before, after in steps):
+                rising.append(corner)
+            elif all(after < before for _, _, before, after in steps):
+                falling.append(corner)
+            else:
+                moves = ", ".join(f"{'rises' if after > before else 'falls'} from {high:g} to {low:g} VDD "
+                                  f"({percent(before)} then {percent(after)})" for high, low, before, after in steps)
+                mixed.append(f"at {corner} it {moves}")
+        parts = []
+        if rising:
+            parts.append(f"rises at every step at {', '.join(rising)}")
+        if falling:
+            parts.append(f"falls at every step at {', '.join(falling)}")
+        text = (f"As Vpc falls, the share of the {pair.name} pair ({coefficient_name(pair)}, {pair.first}/"
+                f"{pair.second}) {' and '.join(parts) if parts else 'moves both ways at every corner'}.")
+        if mixed:
+            text += f" It moves both ways elsewhere: {'; '.join(mixed)}."
+        largest = max(share[pair.name] for levels in shares.values() for share in levels.values())
+        if largest < 0.01:
+            text += (f" The share stays below 1 % at every corner and level, {largest * 100:.2g} % at most, "
+                     "so this trend carries no weight in the offset.")
+        lines.append(text)
+    return lines
+
+
+def share_lines(run):
+    """The largest term at every level, and how each term's share moves as Vpc falls."""
+    shares = share_table(run)
+    largest = []
+    for corner, levels in shares.items():
+        first = {}
+        for level, share in levels.items():
+            first.setdefault(max(run.pairs, key=lambda pair: share[pair.name]).name, []).append(f"{level:g}")
+        parts = [f"the {name} pair's at {', '.join(found[:-1]) + ' and ' if len(found) > 1 else ''}{found[-1]} VDD"
+                 for name, found in first.items()]
+        largest.append(f"At {corner} the largest share is {', and '.join(parts)}.")
+    return [
+        "The share of a term in the model's variance is its coefficient squared times the variance of its "
+        "threshold difference in the samples, over the sum of those of all the terms.",
+        "",
+        *rst_table(share_rows(shares, run.pairs)),
+        "",
+        " ".join(largest),
+        "",
+        *trend_lines(shares, run.pairs),
+    ]
 
 
 def pair_slope_rows(checks, pairs):
@@ -119,11 +201,12 @@ def pair_slope_rows(checks, pairs):
     return rows
 
 
-def pmos_text(run):
+def pmos_text(cell, pairs):
     from citsam import topology
 
-    wiring = topology.of(run.cell.name).wiring
-    lowered = [f"the {pair.first} step lowers {pair.term}" for pair in run.pairs if wiring[pair.first].kind == "pfet"]
+    wiring = topology.of(cell).wiring
+    lowered = [f"raising the delvto of {pair.first} lowers {pair.term}" for pair in pairs
+               if wiring[pair.first].kind == "pfet"]
     if not lowered:
         return ""
     return f" A PMOS threshold as ngspice reports it falls when delvto rises, so {' and '.join(lowered)}."

@@ -1,15 +1,20 @@
 from pathlib import Path
 
+import numpy as np
+
 from citsam import spice
 from citsam.montecarlo import (AVERAGE_S, CLOCK_DELAY_S, MAX_STEP_S, RESULT, WINDOW_S, MonteCarloError, circuit,
                                deck, parse, term, vth_vector)
 
 
 def finite_differences(bench, folder, shift_v=0.005):
-    """The slope of the offset on each pair's threshold difference, in the order of the pairs. The first
-    copy is nominal, and each further copy has the delvto of the first device of one pair raised."""
-    shifts = {index + 2: (pair.first, shift_v) for index, pair in enumerate(bench.pairs)}
-    copies = len(bench.pairs) + 1
+    """The coefficient of each pair's threshold difference by central differences, in the order of the
+    pairs. Each pair's first device is raised by shift_v in one copy and lowered in the next."""
+    shifts = {}
+    for index, pair in enumerate(bench.pairs):
+        shifts[1 + 2 * index] = (pair.first, shift_v)
+        shifts[2 + 2 * index] = (pair.first, -shift_v)
+    copies = 2 * len(bench.pairs)
     text = deck(bench, 1, copies, shifts)
     folder = Path(folder)
     (folder / RESULT).unlink(missing_ok=True)
@@ -17,17 +22,35 @@ def finite_differences(bench, folder, shift_v=0.005):
     result = parse(folder / RESULT, bench, copies, 1)
     slopes = {}
     for level in bench.levels:
-        offset = result.offset[level]
-        found = []
-        for index, pair in enumerate(bench.pairs, 1):
-            difference = getattr(result, term(pair))[level]
-            moved = difference[index] - difference[0]
-            if abs(moved) < shift_v / 2:
-                raise MonteCarloError(f"moving delvto by {shift_v * 1e3:g} mV did not move the thresholds "
+        moves, changes = [], []
+        for index, pair in enumerate(bench.pairs):
+            up, down = 2 * index, 2 * index + 1
+            moves.append([getattr(result, term(other))[level][up] - getattr(result, term(other))[level][down]
+                          for other in bench.pairs])
+            changes.append(result.offset[level][up] - result.offset[level][down])
+            if abs(moves[-1][index]) < shift_v:
+                raise MonteCarloError(f"moving delvto by ±{shift_v * 1e3:g} mV did not move the thresholds "
                                       f"of the {pair.name} pair at Vpc = {level:g} VDD")
-            found.append((offset[index] - offset[0]) / moved)
-        slopes[level] = tuple(found)
+        slopes[level] = solve_slopes(bench.pairs, moves, changes, level)
     return slopes, record.core_seconds
+
+
+def solve_slopes(pairs, moves, changes, level):
+    """The coefficients that give each step's change of offset from the changes of every pair's difference
+    that the step caused. A step on one pair moves the reported thresholds of the others too, through the
+    bias of the sampling state, so the steps are solved together and not each on its own pair."""
+    moves = np.asarray(moves, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    count = len(pairs)
+    if moves.shape != (count, count) or changes.shape != (count,):
+        raise MonteCarloError(f"{count} steps of {count} differences belong to the finite differences at "
+                              f"Vpc = {level:g} VDD")
+    if not np.all(np.isfinite(moves)) or not np.all(np.isfinite(changes)):
+        raise MonteCarloError(f"a finite difference at Vpc = {level:g} VDD is not a number")
+    if np.linalg.cond(moves) > 1e6:
+        raise MonteCarloError(f"the steps of the finite differences at Vpc = {level:g} VDD do not move the "
+                              "pairs' differences independently")
+    return tuple(float(value) for value in np.linalg.solve(moves, changes))
 
 
 def stepwise(bench, seed, level, folder):

@@ -3,7 +3,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from citsam import kit
+from citsam import kit, topology
 
 PORTS = ("bl", "blb", "outp", "outn", "clk", "en", "vdd", "vss")
 GROUND = "0"
@@ -72,7 +72,9 @@ class Cell:
 
     @property
     def extracted(self):
-        return self.capacitors > 0 or len(self.instances) > 8
+        # a schematic holds one instance a device, where Magic writes each finger and dummy apart
+        devices = topology.CELLS.get(self.name, topology.LTSA).devices
+        return self.capacitors > 0 or bool(self.resistors) or len(self.instances) > len(devices)
 
     def net(self, port):
         return self.ports[PORTS.index(port)]

@@ -286,7 +286,8 @@ def test_finite_differences_move_both_thresholds_the_way_ngspice_reports_them(tm
     assert abs(slopes[1.0][1]) < 0.05
     assert slopes[0.7][1] > 0.2
     text = (tmp_path / "deck.sp").read_text()
-    assert "alter @m.xc2.xn1.msky130_fd_pr__nfet_01v8_lvt[delvto] = shift + 0.005" in text
+    assert "alter @m.xc1.xn1.msky130_fd_pr__nfet_01v8_lvt[delvto] = shift + 0.005" in text
+    assert "alter @m.xc2.xn1.msky130_fd_pr__nfet_01v8_lvt[delvto] = shift + -0.005" in text
     assert "alter @m.xc3.xp2.msky130_fd_pr__pfet_01v8_lvt[delvto] = shift + 0.005" in text
 
 
@@ -419,3 +420,28 @@ def test_the_ltsa_keeps_its_two_differences():
     bench = fingers_bench()
     assert bench.terms == ("dvtn", "dvtp") and bench.roles == netlist.ROLES
     assert montecarlo.Samples(bench.levels).fields == montecarlo.FIELDS
+
+
+def test_finite_differences_solve_the_cross_moves_of_every_pair():
+    from citsam import topology
+
+    pairs = topology.CLSA.pairs
+    coefficients = np.array([1.38, -0.003, 0.91])
+    moves = np.array([[9.0, 0.1, 0.24], [0.05, -10.0, 0.02], [0.46, 0.0, 9.8]]) * 1e-3
+    slopes = montecarlo_checks.solve_slopes(pairs, moves, moves @ coefficients, 1.0)
+    assert slopes == pytest.approx(tuple(coefficients), abs=1e-9)
+    alone = (moves @ coefficients)[0] / moves[0, 0]
+    assert abs(alone / coefficients[0] - 1) > 0.01
+
+
+def test_finite_differences_without_independent_steps_fail():
+    from citsam import topology
+
+    pairs = topology.CLSA.pairs
+    moves = np.array([[9.0, 0.0, 9.0], [0.0, -10.0, 0.0], [9.0, 0.0, 9.0]]) * 1e-3
+    with pytest.raises(montecarlo.MonteCarloError, match="do not move the pairs' differences independently"):
+        montecarlo_checks.solve_slopes(pairs, moves, np.ones(3), 0.7)
+    with pytest.raises(montecarlo.MonteCarloError, match="3 steps of 3 differences"):
+        montecarlo_checks.solve_slopes(pairs, moves[:2], np.ones(2), 0.7)
+    with pytest.raises(montecarlo.MonteCarloError, match="not a number"):
+        montecarlo_checks.solve_slopes(pairs, np.eye(3), np.array([1.0, np.nan, 0.0]), 0.7)

@@ -84,3 +84,9 @@ def test_the_ltsa_netlist_has_none_of_the_clsa_pairs():
     with pytest.raises(netlist.NetlistError, match="ltsa: no device is connected as N1 of the latch pair "
                                                    r"\(nfet, gate outn, channel outp to xp\)"):
         netlist.pair_devices(cell, topology.CLSA)
+
+
+def test_the_variant_schematic_is_not_taken_for_an_extracted_netlist():
+    schematic = netlist.read(CASES / "clsa_schematic.spice", "clsa")
+    assert len(schematic.instances) == 10 and not schematic.extracted
+    assert netlist.read(CASES / "clsa_fingers.spice", "clsa").extracted

@@ -107,3 +107,67 @@ def test_a_clsa_slope_check_judges_every_pair():
     assert "a and the difference agree within 4.0 % with the same sign" in line
     assert "The fitted b is below 0.05 at every level" in line
     assert "d and the difference agree within 2.0 % with the same sign" in line
+
+
+def share_run(coefficients):
+    import numpy as np
+
+    from citsam import montecarlo, topology
+
+    pairs = topology.CLSA.pairs
+    levels = tuple(coefficients)
+    samples = montecarlo.Samples(levels, terms=("dvtn", "dvtp", "dvti"))
+    spread = np.array([-1.0, 0.0, 1.0]) * 0.01
+    for level in levels:
+        for name in samples.terms:
+            getattr(samples, name)[level] = spread
+    fits = {level: SimpleNamespace(coefficients=dict(zip(("latch", "load", "input"), values)))
+            for level, values in coefficients.items()}
+    return SimpleNamespace(results={"tt": (samples, fits)}, pairs=pairs)
+
+
+def test_shares_that_move_one_way_are_stated_as_steady():
+    from citsam import fit_report_pairs
+
+    run = share_run({1.0: (1.3, 0.0, 0.9), 0.9: (0.9, 0.0, 0.9), 0.8: (0.4, 0.0, 0.95), 0.7: (0.2, 0.001, 1.0)})
+    shares = fit_report_pairs.share_table(run)
+    assert shares["tt"][1.0]["latch"] == pytest.approx(1.3 ** 2 / (1.3 ** 2 + 0.9 ** 2))
+    lines = fit_report_pairs.trend_lines(shares, run.pairs)
+    assert lines[0].startswith("As Vpc falls, the share of the latch pair (a, N1/N2) falls at every step at tt.")
+    assert lines[2].startswith("As Vpc falls, the share of the input pair (d, N3/N4) rises at every step at tt.")
+    assert "stays below 1 % at every corner and level" in lines[1]
+
+
+def test_a_share_that_turns_is_named_with_its_step():
+    from citsam import fit_report_pairs
+
+    run = share_run({1.0: (1.3, 0.0, 0.9), 0.9: (1.4, 0.0, 0.9), 0.8: (0.4, 0.0, 0.95), 0.7: (0.2, 0.0, 1.0)})
+    line = fit_report_pairs.trend_lines(fit_report_pairs.share_table(run), run.pairs)[0]
+    assert "moves both ways at every corner" in line
+    assert "at tt it rises from 1 to 0.9 VDD" in line and "falls from 0.9 to 0.8 VDD" in line
+
+
+@pytest.mark.parametrize("order", [("latch", "input"), ("input", "latch")])
+def test_the_largest_share_is_taken_in_either_order(order):
+    from citsam import fit_report_pairs
+
+    values = {order[0]: 1.0, order[1]: 1.01, "load": 0.0}
+    run = share_run({1.0: (values["latch"], values["load"], values["input"])})
+    rows = fit_report_pairs.share_rows(fit_report_pairs.share_table(run), run.pairs)
+    assert rows[1][-1] == order[1]
+
+
+def test_a_model_without_variance_has_no_shares():
+    from citsam import fit_report_pairs, model
+
+    run = share_run({1.0: (0.0, 0.0, 0.0)})
+    with pytest.raises(model.ModelError, match="no variance"):
+        fit_report_pairs.share_table(run)
+
+
+def test_the_largest_share_is_named_by_level():
+    from citsam import fit_report_pairs
+
+    run = share_run({1.0: (1.3, 0.0, 0.9), 0.9: (0.9, 0.0, 0.95), 0.8: (0.4, 0.0, 0.95), 0.7: (0.2, 0.0, 1.0)})
+    lines = fit_report_pairs.share_lines(run)
+    assert "At tt the largest share is the latch pair's at 1 VDD, and the input pair's at 0.9, 0.8 and 0.7 VDD." in lines
