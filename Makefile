@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa
+.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa compare-clsa
 
 all: signoff
 
@@ -165,6 +165,13 @@ compare: $(VENV)/installed $(EXTRACTED)
 		--names 'the searched sizing,the Pelgrom-only sizing' --corners tt,ss_hot,ff_hot --samples 400 \
 		--offset-runs build/signoff/ltsa/spec/offset $(PELGROM)/build/offset/spec/offset \
 		--report doc/compare.rst
+
+# the variant's one sizing, whose input pair the area rule sized, with the offset row of the last run
+# of signoff/clsa.toml, on seeds apart from those of doc/fit_clsa.rst
+compare-clsa: $(VENV)/installed $(CLSA_EXTRACTED)
+	$(VENV)/bin/python -m citsam compare --cell clsa sizing/clsa.toml $(CLSA_EXTRACTED) \
+		--names 'the hand-sized variant' --corners all --samples 200 --seed 2 \
+		--offset-runs build/signoff/clsa/spec/offset --report doc/compare_clsa.rst
 
 # The study is kept in build/search/study.db, so a second run with the same count only reads it.
 # A chosen trial is written over sizing/ltsa.toml, and the schematic must then be typed again.

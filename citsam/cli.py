@@ -69,9 +69,11 @@ def main(argv=None):
     # one metavar for both files, because Python 3.11's help formatter fails on a pair of them for a positional
     compare.add_argument("reference", nargs=2, metavar="FILE",
                          help="the reference sizing file, then its extracted netlist")
-    compare.add_argument("other", nargs=2, metavar="FILE",
-                         help="the sizing file set against it, then its extracted netlist")
-    compare.add_argument("--names", default="reference,other", help="two labels separated by a comma")
+    compare.add_argument("other", nargs="*", metavar="FILE",
+                         help="the sizing file set against it, then its extracted netlist, or nothing to take "
+                              "the reference alone")
+    compare.add_argument("--names", default=None,
+                         help="a label for each sizing, separated by a comma, by default reference,other")
     compare.add_argument("--cell", default="ltsa")
     compare.add_argument("--limits", type=Path, help=CELL_LIMITS)
     compare.add_argument("--corners", default="tt", help="corner names separated by commas, or all")
@@ -81,8 +83,8 @@ def main(argv=None):
                          help="the sigma of offset that the area rule sizes for, in mV")
     compare.add_argument("--seed", type=int, default=1)
     compare.add_argument("--workers", type=int, default=os.cpu_count() or 1)
-    compare.add_argument("--offset-runs", type=Path, nargs=2, metavar=("REFERENCE", "OTHER"),
-                         help="the offset row's run folders that signoff run left for each sizing")
+    compare.add_argument("--offset-runs", type=Path, nargs="+", metavar="FOLDER",
+                         help="the offset row's run folders that signoff run left, one for each sizing")
     compare.add_argument("--out", type=Path, default=Path("build/compare"))
     compare.add_argument("--report", type=Path, help="write a report in reStructuredText with its plot beside it")
 
@@ -205,6 +207,8 @@ def main(argv=None):
             arguments.limits = corners.limits_path(arguments.cell)
         except corners.SpecificationError as error:
             parser.error(str(error))
+    if arguments.command == "compare" and arguments.names is None:
+        arguments.names = "reference,other" if arguments.other else "reference"
     if arguments.command in ("fit", "confirm", "reseed"):
         for name, pattern in CELL_PATHS.items():
             if getattr(arguments, name, Path()) is None:

@@ -2,6 +2,7 @@ import sys
 import textwrap
 import time
 from dataclasses import dataclass
+from types import SimpleNamespace
 from pathlib import Path
 
 from citsam import corners, kit, netlist, shared, sizing, spice
@@ -15,10 +16,25 @@ class CompareSide:
     netlist_path: Path
     sizing: object
     results: dict
-    sigma_dvtn: float
-    sigma_dvtp: float
-    pair_area: float
+    # the sigma of every pair's threshold difference from the kit's constants and the device areas
+    pair_sigmas: dict
     offset_runs: Path | None
+    topology: object
+
+    @property
+    def input_pair(self):
+        first, second = self.topology.input_pair
+        return next(pair for pair in self.topology.pairs if pair.devices == (first, second))
+
+    @property
+    def pelgrom_sigma(self):
+        return self.pair_sigmas[self.input_pair.name]
+
+    @property
+    def pair_area(self):
+        from citsam import pelgrom
+
+        return pelgrom.pair_area(self.sizing, *self.input_pair.devices)
 
 
 @dataclass
@@ -35,14 +51,20 @@ class CompareRun:
         return command_line(self.argv)
 
 
-def model_sigma(side, corner, level):
-    from citsam import model
+def coefficients(fitted, pairs):
+    """Each pair's coefficient, from a fit of any count of pairs or the LTSA's two-term fit."""
+    if hasattr(fitted, "coefficients") and isinstance(fitted.coefficients, dict):
+        return fitted.coefficients
+    return {pairs[0].name: fitted.a, pairs[1].name: fitted.b}
 
-    return model.predicted_sigma(side.results[corner][1][level].coefficients, side.sigma_dvtn, side.sigma_dvtp)
+
+def model_sigma(side, corner, level):
+    values = coefficients(side.results[corner][1][level], side.topology.pairs)
+    return sum((values[name] * sigma) ** 2 for name, sigma in side.pair_sigmas.items()) ** 0.5
 
 
 def departure_pct(side, corner, level):
-    return (side.sigma_dvtn / side.results[corner][1][level].sigma_simulated - 1) * 100
+    return (side.pelgrom_sigma / side.results[corner][1][level].sigma_simulated - 1) * 100
 
 
 def row_figure(values):
@@ -54,8 +76,11 @@ def row_figure(values):
     return abs(statistics.mean(numbers)) + 3 * statistics.stdev(numbers)
 
 
-SIDE_COLUMNS = ("Sizing", "Corner", "Vpc (VDD)", "b", "Pelgrom (mV)", "Model (mV)", "Monte Carlo (mV)",
-                "Pelgrom against Monte Carlo")
+def side_columns(run):
+    from citsam.fit_report_pairs import coefficient_name
+
+    return ("Sizing", "Corner", "Vpc (VDD)", *(coefficient_name(pair) for pair in run.sides[0].topology.pairs),
+            "Pelgrom (mV)", "Model (mV)", "Monte Carlo (mV)", "Pelgrom against Monte Carlo")
 
 
 def side_rows(run):
@@ -63,9 +88,10 @@ def side_rows(run):
         for corner in run.corners:
             for level in run.levels:
                 fitted = side.results[corner][1][level]
-                yield (side.name, corner, f"{level:g}", f"{fitted.b:+.3f}", f"{side.sigma_dvtn * 1e3:.2f}",
-                       f"{model_sigma(side, corner, level) * 1e3:.2f}", f"{fitted.sigma_simulated * 1e3:.2f}",
-                       f"{departure_pct(side, corner, level):+.1f} %")
+                values = coefficients(fitted, side.topology.pairs)
+                yield (side.name, corner, f"{level:g}", *(f"{values[pair.name]:+.3f}" for pair in side.topology.pairs),
+                       f"{side.pelgrom_sigma * 1e3:.2f}", f"{model_sigma(side, corner, level) * 1e3:.2f}",
+                       f"{fitted.sigma_simulated * 1e3:.2f}", f"{departure_pct(side, corner, level):+.1f} %")
 
 
 PAIR_COLUMNS = ("Corner", "Vpc (VDD)", "Area ratio, equation (5)", "Model ratio", "Monte Carlo ratio")
@@ -84,7 +110,10 @@ def pair_rows(run):
 
 def compare_table(run):
     lines = []
-    for columns, rows in ((SIDE_COLUMNS, list(side_rows(run))), (PAIR_COLUMNS, list(pair_rows(run)))):
+    tables = [(side_columns(run), list(side_rows(run)))]
+    if len(run.sides) == 2:
+        tables.append((PAIR_COLUMNS, list(pair_rows(run))))
+    for columns, rows in tables:
         table = [columns, *rows]
         widths = [max(len(row[column]) for row in table) for column in range(len(columns))]
         lines += ["  ".join(cell.rjust(width) for cell, width in zip(row, widths)) for row in table]
@@ -101,7 +130,7 @@ def departure_lines(run):
                 found.append(f"{corner} at {', '.join(f'{level:g}' for level in far)} VDD")
             else:
                 held.append(corner)
-        text = f"For {side.name}, the Pelgrom prediction of {side.sigma_dvtn * 1e3:.2f} mV departs from Monte Carlo "
+        text = f"For {side.name}, the Pelgrom prediction of {side.pelgrom_sigma * 1e3:.2f} mV departs from Monte Carlo "
         text += f"by more than 10 % at {'; '.join(found)}" if found else "by no more than 10 % anywhere"
         if found and held:
             text += f", and by no more than 10 % at any level at {', '.join(held)}"
@@ -142,7 +171,8 @@ def area_lines(run):
                          for corner in run.corners)
 
     first = run.corners[0]
-    return [f"{other.name[:1].upper()}{other.name[1:]} spends {other.pair_area:.3f} um² of gate on N1 and N2 against "
+    devices = " and ".join(other.input_pair.devices)
+    return [f"{other.name[:1].upper()}{other.name[1:]} spends {other.pair_area:.3f} um² of gate on {devices} against "
             f"{reference.pair_area:.3f} um² for {reference.name}. At {first} it reaches a Monte Carlo sigma of "
             f"{reached(other, first, top):.2f} mV at {top:g} VDD and {reached(other, first, bottom):.2f} mV at "
             f"{bottom:g} VDD, against {reached(reference, first, top):.2f} mV and "
@@ -188,7 +218,7 @@ def plot_compare(run, path, made_by):
         for side, colour in zip(run.sides, ("tab:blue", "tab:orange")):
             levels = list(run.levels)
             curves = {
-                "Pelgrom": [side.sigma_dvtn * 1e3] * len(levels),
+                "Pelgrom": [side.pelgrom_sigma * 1e3] * len(levels),
                 "Model": [model_sigma(side, corner, level) * 1e3 for level in levels],
                 "Monte Carlo": [side.results[corner][1][level].sigma_simulated * 1e3 for level in levels],
             }
@@ -205,41 +235,31 @@ def plot_compare(run, path, made_by):
     plt.close(figure)
 
 
-def write_compare_report(run, path):
-    path, pictures, source, made_by = report_start(run, path)
-    picture = pictures / "sigma.png"
-    plot_compare(run, picture, made_by)
+def model_paragraph(run):
+    side = run.sides[0]
+    pairs = side.topology.pairs
+    first, second = side.input_pair.devices
+    from citsam.fit_report_pairs import coefficient_name
+
+    terms = [f"({coefficient_name(pair)}·sigma({pair.term}))²" for pair in pairs]
+    return [f"The Pelgrom prediction is the sigma of {side.input_pair.term} from the kit's constant and the areas of "
+            f"{first} and {second}, the input pair, which the area rule takes as the sigma of the offset at every "
+            f"level. The model's sigma is sqrt({' + '.join(terms)}), with each coefficient from the fit and each sigma "
+            "from the kit's constants and the device areas. The Monte Carlo sigma is that of the simulated offsets."]
+
+
+def sizing_text(run):
+    parts = [f"{side.name} from ``{side.sizing_path}`` on ``{side.netlist_path}``" for side in run.sides]
+    if len(parts) == 1:
+        return f"It takes one sizing, {parts[0]}."
+    return f"It sets two sizings side by side, {parts[0]} and {parts[1]}."
+
+
+def two_sizing_sections(run):
+    if len(run.sides) != 2:
+        return []
     reference, other = run.sides
-    arguments = run.arguments
-    lines = [
-        "Pelgrom comparison",
-        "==================",
-        "",
-        f"This report was written by ``{run.command}`` at {source}. Do not edit it. Run the command again.",
-        "",
-        f"It sets two sizings side by side, {reference.name} from ``{reference.sizing_path}`` on "
-        f"``{reference.netlist_path}`` and {other.name} from ``{other.sizing_path}`` on ``{other.netlist_path}``. "
-        f"For each, the wide Monte Carlo ran {arguments.samples} samples at each corner and precharge level, with "
-        f"seeds from {1000 * arguments.seed}, and fitted offset = a·Diff(Vtn) + b·Diff(Vtp) + c.",
-        "",
-        "The Pelgrom prediction is the sigma of Diff(Vtn) from the kit's constant and the areas of N1 and N2, "
-        "which the area rule takes as the sigma of the offset at every level. The model's sigma is "
-        "sqrt((a·sigma(Diff(Vtn)))² + (b·sigma(Diff(Vtp)))²), with a and b from the fit and both sigmas from the "
-        "kit's constants and the device areas. The Monte Carlo sigma is that of the simulated offsets.",
-        "",
-        "Sigma against Vpc",
-        "-----------------",
-        "",
-        *rst_table([SIDE_COLUMNS, *side_rows(run)]),
-        "",
-        *departure_lines(run),
-        "",
-        *scatter_lines(run),
-        "",
-        f".. figure:: {pictures.name}/{picture.name}",
-        "",
-        f"   Sigma of offset against Vpc for both sizings, {made_by}.",
-        "",
+    return [
         "Ratios",
         "------",
         "",
@@ -260,6 +280,45 @@ def write_compare_report(run, path):
         "",
         *rst_table([reduction_columns(run), *reduction_rows(run)]),
         "",
+    ]
+
+
+def write_compare_report(run, path):
+    from citsam.fit_report import model_text
+
+    path, pictures, source, made_by = report_start(run, path)
+    picture = pictures / "sigma.png"
+    plot_compare(run, picture, made_by)
+    arguments = run.arguments
+    pairs = run.sides[0].topology.pairs
+    fitted = SimpleNamespace(pairs=pairs if run.sides[0].topology.cell != "ltsa" else None)
+    lines = [
+        "Pelgrom comparison",
+        "==================",
+        "",
+        f"This report was written by ``{run.command}`` at {source}. Do not edit it. Run the command again.",
+        "",
+        f"{sizing_text(run)} For {'each' if len(run.sides) == 2 else 'it'}, the wide Monte Carlo ran "
+        f"{arguments.samples} samples at each corner and precharge level, with seeds from {1000 * arguments.seed}, "
+        f"and fitted {model_text(fitted)}.",
+        "",
+        *model_paragraph(run),
+        "",
+        "Sigma against Vpc",
+        "-----------------",
+        "",
+        *rst_table([side_columns(run), *side_rows(run)]),
+        "",
+        *departure_lines(run),
+        "",
+        *scatter_lines(run),
+        "",
+        f".. figure:: {pictures.name}/{picture.name}",
+        "",
+        f"   Sigma of offset against Vpc for {'both sizings' if len(run.sides) == 2 else run.sides[0].name}, "
+        f"{made_by}.",
+        "",
+        *two_sizing_sections(run),
         *offset_row_lines(run),
         "",
         f"The comparison took {run.elapsed:.0f} s of wall time with {arguments.workers} workers.",
@@ -269,13 +328,22 @@ def write_compare_report(run, path):
 
 
 def compare_command(arguments):
-    from citsam import fit, montecarlo, pelgrom
+    from citsam import fit, montecarlo, pelgrom, topology
 
     started = time.monotonic()
     names = [name.strip() for name in arguments.names.split(",")]
+    files = [arguments.reference, *([arguments.other] if arguments.other else [])]
     try:
-        if len(names) != 2 or not all(names):
-            raise pelgrom.PelgromError(f"--names needs two labels separated by a comma, not {arguments.names!r}")
+        if arguments.other and len(arguments.other) != 2:
+            raise pelgrom.PelgromError("the sizing set against the reference needs two files, its sizing file and "
+                                       f"its extracted netlist, and was given {len(arguments.other)}")
+        if len(names) != len(files) or not all(names):
+            raise pelgrom.PelgromError(f"--names needs {len(files)} label{'s' if len(files) > 1 else ''} separated "
+                                       f"by a comma, one for each sizing, not {arguments.names!r}")
+        if arguments.offset_runs and len(arguments.offset_runs) != len(files):
+            raise pelgrom.PelgromError(f"--offset-runs needs {len(files)} folder{'s' if len(files) > 1 else ''}, "
+                                       "one for each sizing")
+        cell_topology = topology.of(arguments.cell)
         specification = corners.load(arguments.limits)
         chosen = shared.asked_corners(arguments, specification)
         levels = shared.asked_levels(arguments, specification)
@@ -284,13 +352,16 @@ def compare_command(arguments):
         for runs in arguments.offset_runs or ():
             if not runs.is_dir():
                 raise spice.SpiceError(f"{runs}: the run folders of the offset row are missing. Run signoff first.")
-        # both sizings and netlists are read before anything is simulated
-        inputs = [(name, sizing.load(sizing_path), netlist.read(Path(netlist_path), arguments.cell),
-                   sizing_path, netlist_path, runs)
-                  for name, (sizing_path, netlist_path), runs in zip(names, (arguments.reference, arguments.other),
-                                                                     arguments.offset_runs or (None, None))]
+        # every sizing and netlist is read before anything is simulated
+        inputs = []
+        for name, (sizing_path, netlist_path), runs in zip(names, files, arguments.offset_runs or [None] * len(files)):
+            chosen_sizing = sizing.load(sizing_path)
+            pair_sigmas = {pair.name: pelgrom.sigma_pair(chosen_sizing, constants, pair)
+                           for pair in cell_topology.pairs}
+            inputs.append((name, chosen_sizing, netlist.read(Path(netlist_path), arguments.cell), sizing_path,
+                           netlist_path, runs, pair_sigmas))
         sides = []
-        for name, chosen_sizing, cell, sizing_path, netlist_path, runs in inputs:
+        for name, chosen_sizing, cell, sizing_path, netlist_path, runs, pair_sigmas in inputs:
             copies = montecarlo.COPIES["extracted" if cell.extracted else "schematic"]
             results = {}
             for corner in chosen:
@@ -300,18 +371,15 @@ def compare_command(arguments):
                 print(f"compare: {name} at {corner.name}, {arguments.samples} samples", file=sys.stderr)
                 samples = montecarlo.run(bench, chunks, arguments.out / name / corner.name, arguments.workers,
                                          progress=True)
-                fits = {level: fit.fit(samples.dvtn[level], samples.dvtp[level], samples.offset[level], level)
-                        for level in levels}
+                fits = fit.fit_levels(bench, samples)
                 pelgrom.require_levels(fits, specification.fit_levels(), name)
                 rows = {}
                 if runs is not None:
                     for level in (1.0, 0.7):
                         rows[level] = fit.offset_row(runs, corner.name, level)
                 results[corner.name] = (samples, fits, rows)
-            sides.append(CompareSide(name, Path(sizing_path), Path(netlist_path), chosen_sizing, results,
-                                     pelgrom.sigma_dvtn(chosen_sizing, constants),
-                                     pelgrom.sigma_dvtp(chosen_sizing, constants),
-                                     pelgrom.pair_area(chosen_sizing), runs))
+            sides.append(CompareSide(name, Path(sizing_path), Path(netlist_path), chosen_sizing, results, pair_sigmas,
+                                     runs, cell_topology))
         run = CompareRun(arguments, sides, levels, [corner.name for corner in chosen],
                          time.monotonic() - started, sys.argv)
     except shared.failures() as error:

@@ -139,9 +139,10 @@ def write_fit_report(run, path):
 
     arguments = run.arguments
     samples_per_level = arguments.samples
+    title = f"Sensitivity fit of {run.cell.name}"
     lines = [
-        "Sensitivity fit",
-        "===============",
+        title,
+        "=" * len(title),
         "",
         f"This report was written by ``{run.command}`` at {source}. Do not edit it. Run the command again.",
         "",

@@ -37,6 +37,15 @@ def sigma_dvtp(sizing, constants):
     return sigma_difference(constants[PMOS], sizing["P1"], sizing["P2"])
 
 
+def sigma_pair(sizing, constants, pair):
+    """The sigma of a pair's threshold difference from the kit's constant of its model and both areas."""
+    first, second = sizing[pair.first], sizing[pair.second]
+    model = kit.short_model(first.model)
+    if model not in constants:
+        raise PelgromError(f"the kit gives no mismatch constant for {model}, the model of {pair.first}")
+    return sigma_difference(constants[model], first, second)
+
+
 def pair_width(constant, length, fingers, target):
     if target <= 0 or length <= 0 or fingers < 1:
         raise PelgromError("the target sigma, the length and the finger count must be positive")

@@ -82,3 +82,40 @@ def test_the_compare_help_prints():
                             text=True)
     assert result.returncode == 0, result.stderr
     assert "FILE FILE" in result.stdout
+
+
+def test_compare_of_one_sizing_with_two_labels_or_two_run_folders_fails(tmp_path):
+    netlist = str(CASES / "clsa_schematic.spice")
+    labels = compare("--cell", "clsa", "sizing/clsa.toml", netlist, "--names", "one,two")
+    assert labels.returncode == 1 and "--names needs 1 label separated by a comma" in labels.stderr
+    folders = compare("--cell", "clsa", "sizing/clsa.toml", netlist, "--offset-runs", str(tmp_path), str(tmp_path))
+    assert folders.returncode == 1 and "--offset-runs needs 1 folder, one for each sizing" in folders.stderr
+    odd = compare("--cell", "clsa", "sizing/clsa.toml", netlist, "sizing/clsa.toml")
+    assert odd.returncode == 1 and "needs two files, its sizing file and its extracted netlist, and was given 1" in odd.stderr
+
+
+def test_the_variant_pairs_take_the_constant_of_their_own_model():
+    from citsam import sizing, topology
+
+    variant = sizing.load(ROOT / "sizing" / "clsa.toml")
+    constants = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 10.89e-3}
+    sigmas = {pair.name: pelgrom.sigma_pair(variant, constants, pair) for pair in topology.CLSA.pairs}
+    assert sigmas["input"] == pytest.approx(5.456e-3 * (2 / (6.2 * 0.15)) ** 0.5)
+    assert sigmas["latch"] == pytest.approx(5.456e-3 * (2 / (4 * 0.15)) ** 0.5)
+    assert sigmas["load"] == pytest.approx(10.89e-3 * (2 / (2 * 0.35)) ** 0.5)
+    with pytest.raises(pelgrom.PelgromError, match="no mismatch constant for pfet_01v8_lvt"):
+        pelgrom.sigma_pair(variant, {"nfet_01v8_lvt": 5.456e-3}, topology.CLSA.pair("load"))
+
+
+def test_the_model_sigma_of_three_pairs_adds_each_term_in_quadrature():
+    from types import SimpleNamespace
+
+    from citsam import compare, topology
+
+    fitted = SimpleNamespace(coefficients={"latch": 1.3, "load": -0.01, "input": 0.9}, sigma_simulated=0.016)
+    side = compare.CompareSide("variant", Path("a.toml"), Path("a.spice"), None, {"tt": (None, {1.0: fitted}, {})},
+                               {"latch": 0.00996, "load": 0.0184, "input": 0.008}, None, topology.CLSA)
+    hand = math.sqrt((1.3 * 9.96) ** 2 + (0.01 * 18.4) ** 2 + (0.9 * 8.0) ** 2) * 1e-3
+    assert compare.model_sigma(side, "tt", 1.0) == pytest.approx(hand)
+    assert side.pelgrom_sigma == 0.008
+    assert compare.departure_pct(side, "tt", 1.0) == pytest.approx(-50.0)

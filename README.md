@@ -95,16 +95,18 @@ The samples come from a wide Monte Carlo deck. One ngspice process holds up to 2
 | Command | Does |
 |---|---|
 | `citsam fit` | Fits a, b and c at each corner and precharge level asked for, writes every sample to `build/fit/samples.csv`, and with `--report` writes a report and its plots |
-| `citsam fit --checks` | Adds, at the first corner, a and b from finite differences, the sigma of 30 single-copy samples, and the speed of the wide deck against one ngspice run for every bisection step |
+| `citsam fit --checks` | Adds, at the first corner, each coefficient from central finite differences, the sigma of 30 single-copy samples, and the speed of the wide deck against one ngspice run for every bisection step |
 | `citsam bench-fit` | The fit bench that `signoff` runs for row 6, from the header and netlist that `signoff` gives it |
 | `make fit` | Runs the command that wrote `doc/fit.rst` |
-| `citsam compare` | Sets the Pelgrom area rule, the fitted model and the wide Monte Carlo side by side for two sizings, at each precharge level and corner asked for |
+| `make fit-clsa` | Runs the command that wrote `doc/fit_clsa.rst`, the variant's fit |
+| `citsam compare` | Sets the Pelgrom area rule, the fitted model and the wide Monte Carlo side by side for one sizing or two, at each precharge level and corner asked for |
 | `make candidate CANDIDATE=FILE` | Draws, extracts and simulates another sizing file in a copy of the sources under `build/candidates/`, running DRC, LVS and every row there |
 | `make compare` | Builds the Pelgrom-only sizing of `tests/cases/sizing_pelgrom_only.toml` as a candidate through DRC and LVS, runs its offset bench with `signoff sim`, and runs the command that wrote `doc/compare.rst`, after `make test` has run the block's own rows |
+| `make compare-clsa` | Runs the command that wrote `doc/compare_clsa.rst`, the variant's comparison, after `make test` has run the variant's own rows |
 | `citsam reseed` | Runs the fit twice, on the seeds of `doc/fit.rst` and on fresh ones, and checks on paired differences that b grows as the precharge falls. `--from FIRST FRESH` judges two samples files that an earlier run wrote |
 | `make fresh-seeds` | Runs the command that wrote `doc/fresh_seeds.rst` |
 
-The fit bench draws 100 training samples and 50 fresh ones for each corner and seed, at all four precharge levels in one ngspice process for each deck. The training decks take seeds from 1000 times the seed that `signoff` gives, and the fresh decks from 500 above that. It prints `sigma_ratio_err_pct`, the sigma of the model's predictions on its training samples against their Monte Carlo sigma, and `sigma_err_pct`, the sigma that the model explains on the fresh samples, sqrt(max(0, var(sim) − var(sim − pred))), against theirs. Only the second sees the sign of b. It also prints a, b, c_mv, cc_n, cc_p, rms_error_mv and sigma_mc_mv.
+The fit bench draws 100 training samples and 50 fresh ones for each corner and seed, at all four precharge levels in one ngspice process for each deck. The training decks take seeds from 1000 times the seed that `signoff` gives, and the fresh decks from 500 above that. It prints `sigma_ratio_err_pct`, the sigma of the model's predictions on its training samples against their Monte Carlo sigma, and `sigma_err_pct`, the sigma that the model explains on the fresh samples, sqrt(max(0, var(sim) − var(sim − pred))), against theirs. Only the second sees the sign of b. It also prints a, b, c_mv, cc_n, cc_p, rms_error_mv and sigma_mc_mv, and for the variant d and cc_i as well. The variant's bench draws 50 training samples and 30 fresh ones in decks of 10 copies. Its RC netlist grows dearer a copy as a deck grows: at tt, at one level with six transients, a deck of 25 copies took 14.1 core-seconds and one of 10 copies 2.9.
 
 `doc/compare.rst` was written by `make compare` at commit 11c3dd9 on the block of trial 2 of ltsa-rc and its RC netlist. Its Pelgrom-only sizing, N1/N2 4 x 1.165/0.2, is sized by the area rule for the 8.0 mV bound of the search.
 
