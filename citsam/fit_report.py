@@ -139,10 +139,9 @@ def write_fit_report(run, path):
 
     arguments = run.arguments
     samples_per_level = arguments.samples
-    title = f"Sensitivity fit of {run.cell.name}"
     lines = [
-        title,
-        "=" * len(title),
+        "Sensitivity fit",
+        "===============",
         "",
         f"This report was written by ``{run.command}`` at {source}. Do not edit it. Run the command again.",
         "",
