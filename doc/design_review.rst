@@ -486,12 +486,18 @@ that test or run is not built yet, the entry says so.
      - The variant's fresh-seed rerun confirms the trend of each term's share
        that its first fit reports, with the paired bootstrap, under the keys
        ``citsam:fresh_seeds:clsa_CORNER``.
-     - Not built. ``citsam/pair_fit.py`` fits any count of pairs, and
+     - Partly built. ``citsam/pair_fit.py`` fits any count of pairs, and
        ``tests/test_pair_fit.py`` holds it to a known linear case, a third
        term of zero, the LTSA's fit of a and b, a constant column and a
-       samples file without a pair's column. ``citsam fit --cell clsa``
-       fits the three pairs, but no report of the variant's fit is committed
-       and no fresh-seed rerun of the variant has been made.
+       samples file without a pair's column. ``doc/fit_clsa.rst``, written
+       by ``make fit-clsa`` at commit 6386331, states for each term how its
+       share of the model's variance moves as Vpc falls: the latch pair's
+       falls and the input pair's rises at every step at every corner, and
+       the load pair's stays below 0.3 %. ``tests/test_report.py`` holds the
+       statement to shares that move one way, a share that turns, the
+       largest share in either order and a model without variance. The
+       variant's fresh-seed rerun, which is to confirm that trend with the
+       paired bootstrap, is not built.
 
 Cases from a second reading of the plan
 =======================================

@@ -257,7 +257,7 @@ The clocked current-latch sense amplifier `clsa` takes the LTSA's ports, port or
 | `make signoff-clsa` | Runs `signoff run signoff/clsa.toml` |
 | `python3 benches/type_decks.py` | Types every deck again, and with `--check` fails when a committed deck differs from its typing |
 
-In the run of `signoff run signoff/clsa.toml` that `make test` made at commit 2bd5149, on the hand-sized block, DRC, LVS, extraction, LEF, lock, rebuilt and the faults pass, and the block measures 119.57 um². Every row is measured at every corner and missed but the stretch rows, and `signoff/pending` lists each as `clsa:spec:ROW` with its figure. The two fit rows have no bench on the variant yet. `signoff run signoff/clsa.toml --only spec` took 388 core-seconds.
+In the run of `signoff run signoff/clsa.toml` that `make test` made at commit 2bd5149, on the hand-sized block, DRC, LVS, extraction, LEF, lock, rebuilt and the faults pass, and the block measures 119.57 um². Every row is measured at every corner and missed but the stretch rows, and `signoff/pending` lists each as `clsa:spec:ROW` with its figure. That run had no fit bench on the variant. In the run of `make signoff-clsa` at commit 306e14e, which added the fit bench, rows sigma_model and sigma_ratio are met at every corner and level, at worst −0.89 % at tt and VDD and −0.77 % at tt_cold and VDD, and clsa_sign is caught with −100 % at tt and 0.7 VDD.
 
 | Row | LTSA, block of trial 2 of ltsa-rc, `make signoff` at ec2391e | CLSA, hand-sized block, `make test` at 2bd5149 |
 |---|---|---|
@@ -268,9 +268,13 @@ In the run of `signoff run signoff/clsa.toml` that `make test` made at commit 2b
 | offset_pc07, worst corner (mV) | 36.3 at ff_hot | 23.2 at ff_hot |
 | area (um²) | 72.70 | 119.57 |
 
-The variant's offset at VDD has a mean of −8.6 to −10.0 mV at every corner. In a copy of one offset deck of the run at ec2391e's files, at tt, with the kit's mismatch switch `MC_MM_SWITCH` at 0 its offset read −4.5 mV, so the layout still loads xp and xn unequally, mostly through their coupling to the outputs. Its kickback is the hard row that the plan foresaw, three to four times the limit.
+The variant's offset at VDD has a mean of −8.6 to −10.0 mV at every corner. In a copy of one offset deck of the run at ec2391e's files, at tt, with the kit's mismatch switch `MC_MM_SWITCH` at 0 its offset read −4.5 mV, so the layout still loads xp and xn unequally, mostly through their coupling to the outputs. The wide Monte Carlo of `doc/fit_clsa.rst` reads means of −2.2 to −3.0 mV at VDD on 200 samples. The offset row draws the same 30 seeds at every corner, so its means of −8.6 to −10.0 mV are one draw, about two standard errors from the wider mean. Its kickback is the hard row that the plan foresaw, three to four times the limit.
 
-The variant has three pairs, so its model adds d·Diff(Vti) for the input pair to the LTSA's terms. `citsam/pair_fit.py` fits the offset to the threshold differences of any count of pairs. For a cell whose pairs are not the LTSA's, the wide Monte Carlo reads every finger of every pair that `netlist.pair_devices` finds, and `citsam fit --cell clsa` reports a, b and d with a correlation and, with `--checks`, a finite-difference slope for each pair. The fit bench, the comparison, the search and the fresh-seed rerun still take two pairs, and no report of the variant's fit is committed yet.
+The variant has three pairs, so its model adds d·Diff(Vti) for the input pair to the LTSA's terms. `citsam/pair_fit.py` fits the offset to the threshold differences of any count of pairs. For a cell whose pairs are not the LTSA's, the wide Monte Carlo reads every finger of every pair that `netlist.pair_devices` finds, and `citsam fit --cell clsa`, the fit bench and `citsam compare --cell clsa` take a coefficient and a correlation for each pair. The search and the fresh-seed rerun still take the LTSA's two pairs.
+
+`doc/fit_clsa.rst` was written by `make fit-clsa` at commit 6386331, on the hand-sized block's RC netlist. At 0.7 VDD the input pair carries 84 to 98 % of the model's variance, and at VDD the latch pair carries 81 to 88 %. As Vpc falls, the latch pair's share falls and the input pair's rises at every step at every corner. The load pair's share stays below 0.3 %, since P3 and P4 hold both outputs at VDD until CLK rises and P1 and P2 start each decision off. At tt the fitted a and d agree with central finite differences within 4.6 % and 2.9 %.
+
+A step of delvto on one device moves the thresholds that the operating point reports for the other pairs too, since it moves xp, xn and tail in the sampling state. In a deck of the schematic netlist at tt, a 5 mV step on N1 moved the reported Diff(Vtn) by 4.5 to 4.7 mV and Diff(Vti) by 0.1 to 0.2 mV. The finite differences therefore step each pair's first device up and down and solve the changes of offset against the changes of every pair's difference together, which `montecarlo_checks.solve_slopes` does.
 
 `signoff/clsa.toml` plants the faults whose targets pass on the clean block.
 
@@ -280,8 +284,9 @@ The variant has three pairs, so its model adds d·Diff(Vti) for the input pair t
 | clsa_no_dummies | The gates of both end dummies of the input row erased down to their diffusion | `make check-layout-clsa` |
 | clsa_no_guard_ring | The p+ guard ring left out | `make check-layout-clsa` |
 | clsa_unbalanced_outputs | A metal2 plate under the cell on the outp riser | `make check-layout-clsa` |
+| clsa_sign | The sign of the input pair's column flipped in the fitter of any count of pairs | spec:sigma_model |
 
-clsa_input_half_width waits for a sizing that meets the offset row, and clsa_sign for the fit bench with three pairs, and both are listed in `signoff/pending` until then.
+clsa_input_half_width waits for a sizing that meets the offset row, and is listed in `signoff/pending` until then. clsa_sign flips the input pair's term because, at 0.7 VDD, its coefficient times the sigma of its difference is the largest of the three at every corner of `doc/fit_clsa.rst`.
 
 ## Repository
 
