@@ -274,6 +274,8 @@ The variant has three pairs, so its model adds d·Diff(Vti) for the input pair t
 
 `doc/fit_clsa.rst` was written by `make fit-clsa` at commit 6386331, on the hand-sized block's RC netlist. At 0.7 VDD the input pair carries 84 to 98 % of the model's variance, and at VDD the latch pair carries 81 to 88 %. As Vpc falls, the latch pair's share falls and the input pair's rises at every step at every corner. The load pair's share stays below 0.3 %, since P3 and P4 hold both outputs at VDD until CLK rises and P1 and P2 start each decision off. At tt the fitted a and d agree with central finite differences within 4.6 % and 2.9 %.
 
+`doc/compare_clsa.rst` was written by `make compare-clsa` at commit 306e14e, on seeds apart from the fit's. The hand-sized variant sizes only its input pair by the area rule, for 8.0 mV. Against the Monte Carlo sigma, that rule is within +2.3 to +5.7 % at 0.7 VDD and 49 to 55 % low at VDD, where the latch pair's term dominates. The model's sigma, from the fitted coefficients and the kit's constants, reads 6 to 9 % above the Monte Carlo sigma at every level. The coefficients are taken on the thresholds that the operating point reports, which in a deck of the schematic netlist at tt moved by 0.90 to 0.98 of a step of delvto on N1 or N3, so the kit's sigmas of the differences overstate what the coefficients multiply.
+
 A step of delvto on one device moves the thresholds that the operating point reports for the other pairs too, since it moves xp, xn and tail in the sampling state. In a deck of the schematic netlist at tt, a 5 mV step on N1 moved the reported Diff(Vtn) by 4.5 to 4.7 mV and Diff(Vti) by 0.1 to 0.2 mV. The finite differences therefore step each pair's first device up and down and solve the changes of offset against the changes of every pair's difference together, which `montecarlo_checks.solve_slopes` does.
 
 `signoff/clsa.toml` plants the faults whose targets pass on the clean block.
