@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa compare-clsa
+.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa compare-clsa clock-low
 
 all: signoff
 
@@ -111,6 +111,11 @@ confirm: $(VENV)/installed $(EXTRACTED)
 # from the run folder of the last signoff run, which must be a run of the files as they are
 datasheet: $(VENV)/installed
 	$(VENV)/bin/python -m citsam datasheet build/signoff/ltsa --out doc/datasheet.rst
+
+# the read decks of the last signoff run, which must be a run of the files as they are, with the
+# CLK-low time bisected at every corner
+clock-low: $(VENV)/installed
+	$(VENV)/bin/python -m citsam clock-low --report doc/clock_low.rst
 
 # outside CI: the read and offset benches at the crossings, on the extracted block and on copies
 # of it with the wiring scaled

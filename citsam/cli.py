@@ -160,6 +160,7 @@ def main(argv=None):
     sheet.add_argument("--out", type=Path, required=True)
     sheet.add_argument("--fit", type=Path, default=Path("doc/fit.rst"))
     sheet.add_argument("--confirm", type=Path, default=Path("doc/confirm.rst"))
+    sheet.add_argument("--clock-low", type=Path, default=Path("doc/clock_low.rst"))
     sheet.add_argument("--limits", type=Path, default=corners.LIMITS)
     sheet.add_argument("--sizing", type=Path, default=Path("sizing/ltsa.toml"))
     sheet.add_argument("--pending", type=Path, default=Path("signoff/pending"))
@@ -175,6 +176,20 @@ def main(argv=None):
     crossing.add_argument("--from-runs", action="store_true",
                           help="judge the runs already in the output folder instead of simulating")
     crossing.add_argument("--report", type=Path, help="write the study's report in reStructuredText")
+
+    low = commands.add_parser("clock-low", help="bisect the least CLK-low time of the read bench at every corner, "
+                                                "on the deck of a signoff run")
+    low.add_argument("--run", type=Path, default=Path("build/signoff/ltsa"),
+                     help="the signoff run whose read decks are run again, which must be a run of these files")
+    low.add_argument("--limits", type=Path, default=corners.LIMITS)
+    low.add_argument("--sizing", type=Path, default=Path("sizing/ltsa.toml"))
+    low.add_argument("--extracted", type=Path, default=Path("build/extracted/ltsa.spice"))
+    low.add_argument("--short-ps", type=int, default=200, help="the short end of the bracket, where the bench "
+                                                               "must fail")
+    low.add_argument("--hand-corner", default="tt", help="the corner of the hand calculation")
+    low.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    low.add_argument("--out", type=Path, default=Path("build/clock_low"))
+    low.add_argument("--report", type=Path, help="write the study's report in reStructuredText")
 
     again = commands.add_parser("reseed", help="run the fit again on fresh seeds and check that b grows as the "
                                                "precharge falls")
@@ -230,8 +245,9 @@ COMMANDS = {
     "trial": ("search_trial", "trial_command"),
     "check-search": ("agreement", "check_search_command"),
     "bench-fit": ("fit", "bench_fit_command"),
-    "floor": ("floor", "floor_command"),
+    "floor": ("floor_study", "floor_command"),
     "datasheet": ("datasheet", "datasheet_command"),
     "crossings": ("crossings", "crossings_command"),
-    "reseed": ("reseed", "reseed_command"),
+    "reseed": ("reseed_study", "reseed_command"),
+    "clock-low": ("clock_low", "clock_low_command"),
 }

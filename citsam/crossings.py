@@ -44,7 +44,7 @@ def cases():
     for factor in FACTORS:
         for corner in PASSIVE_CORNERS:
             found.append(Case(f"wire_{factor:g}_{corner}", f"wire_{factor:g}", corner, ROWS, corner,
-                              f"wiring capacitance x {factor:g}"))
+                              f"wiring resistance and capacitance x {factor:g}"))
     return found
 
 

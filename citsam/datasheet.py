@@ -200,6 +200,15 @@ def confirm_rows(path, names):
     return {name: numbers(rows[name], CONFIRM_COLUMNS[1:], path) for name in names}, written_by(text, path)
 
 
+def least_clock_low(path):
+    """The least CLK-low time of the block and its corner, from the CLK-low report, with its source."""
+    text = report_text(path, "CLK-low report")
+    match = re.search(r"The least CLK-low time of the block is (\d+) ps, at (\w+)\.", text)
+    if not match:
+        raise DatasheetError(f"{path}: the report gives no least CLK-low time of the block")
+    return (int(match.group(1)), match.group(2)), written_by(text, path)
+
+
 def pending_rows(path):
     rows = []
     for line in report_text(path, "list of open items").splitlines():
@@ -223,7 +232,7 @@ def bench_clock(path):
 def model_defaults(path):
     text = report_text(path, "behavioural model")
     found = {}
-    for name in ("TDEC_PS", "OFFSET_MV", "RESOLUTION_MV"):
+    for name in ("TDEC_PS", "OFFSET_MV", "RESOLUTION_MV", "TLOW_MIN_PS"):
         match = re.search(rf"parameter real {name} = ([-+0-9.eE]+)", text)
         if not match:
             raise DatasheetError(f"{path}: the model has no real parameter {name}")
@@ -266,18 +275,22 @@ def generate(arguments):
     figures = read_figures(values, names)
     fit, fit_source = fit_rows(arguments.fit)
     confirmed, confirm_source = confirm_rows(arguments.confirm, names)
+    least, least_source = least_clock_low(arguments.clock_low)
     model = model_defaults(arguments.model)
     if round(model["TDEC_PS"], 1) != round(tdec.value.value, 1):
         raise DatasheetError(f"{arguments.model}: TDEC_PS is {model['TDEC_PS']:g} where the worst decision time "
                              f"is {tdec.value.value:.1f} ps")
+    if model["TLOW_MIN_PS"] != least[0]:
+        raise DatasheetError(f"{arguments.model}: TLOW_MIN_PS is {model['TLOW_MIN_PS']:g} where the least CLK-low "
+                             f"time is {least[0]} ps")
     missing = [file for _, file, made in datasheet_writer.VIEWS
                if "not committed" not in made and not Path(file).exists() and Path(file) != Path("doc/datasheet.rst")]
     if missing:
         raise DatasheetError(f"the hand-over view {missing[0]} is missing")
     sources = datasheet_writer.Sources(arguments.run, shared.commit(), shlex.join(["citsam", *sys.argv[1:]]),
-                                       fit_source, confirm_source)
+                                       fit_source, confirm_source, least_source)
     datasheet_writer.write(arguments.out, sources, specification, chosen, worst, figures, fit, confirmed,
-                           pending_rows(arguments.pending), bench_clock(arguments.bench), model, parasitics)
+                           pending_rows(arguments.pending), bench_clock(arguments.bench), model, parasitics, least)
     return worst
 
 

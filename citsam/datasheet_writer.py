@@ -83,9 +83,11 @@ class Sources:
     command: str
     fit: tuple
     confirm: tuple
+    clock_low: tuple
 
 
-def write(path, sources, specification, chosen, worst, figures, fit, confirmed, pending, clock, model, parasitics):
+def write(path, sources, specification, chosen, worst, figures, fit, confirmed, pending, clock, model, parasitics,
+          least):
     path = Path(path)
     names = list(specification.row("decision_time").corners)
     at = specification.row("decision_time").at
@@ -109,8 +111,9 @@ def write(path, sources, specification, chosen, worst, figures, fit, confirmed, 
         "command again.",
         "",
         f"Its figures come from the run of ``signoff run signoff/ltsa.toml`` in ``{sources.run}``, whose inputs are "
-        f"the files of {sources.commit}, from the fit report written by ``{sources.fit[0]}`` at {sources.fit[1]}, and "
-        f"from the confirming report written by ``{sources.confirm[0]}`` at {sources.confirm[1]}.",
+        f"the files of {sources.commit}, from the fit report written by ``{sources.fit[0]}`` at {sources.fit[1]}, "
+        f"from the confirming report written by ``{sources.confirm[0]}`` at {sources.confirm[1]}, and from the "
+        f"CLK-low report written by ``{sources.clock_low[0]}`` at {sources.clock_low[1]}.",
         "",
         "The block",
         "---------",
@@ -143,11 +146,15 @@ def write(path, sources, specification, chosen, worst, figures, fit, confirmed, 
         ("Bitline capacitance", f"{netlist.spice_number(str(at['cbl'])) * 1e15:g} fF"),
         ("Input for the decision time", f"{float(at['dvin']) * 1000:g} mV"),
         ("CLK high", f"{high_s * 1e9:g} ns with {edge_s * 1e12:g} ps edges"),
-        ("Minimum CLK low", f"{chosen.clock_low_ns:g} ns"),
+        ("Least CLK low, measured", f"{least[0]} ps at {least[1]}"),
+        ("CLK low in the sign-off's read bench", f"{chosen.clock_low_ns:g} ns"),
     ])
     lines += [
-        "", "The minimum CLK-low time is the time in which the pass devices return both outputs to their "
-        "bitlines and erase the previous decision to within 1 mV, which the read bench checks at every corner.",
+        "", "The least CLK-low time is the time in which the pass devices return both outputs to their "
+        "bitlines and erase the previous decision to within 1 mV. It was bisected to 50 ps at every corner on "
+        f"the read bench of the same extracted netlist by ``{sources.clock_low[0]}`` at {sources.clock_low[1]}, "
+        f"and the worst corner's figure is given. The sign-off runs the read bench with {chosen.clock_low_ns:g} ns, "
+        "the sizing file's setting.",
         "", "Specification", "-------------", "",
         "The worst figure of each row over its corners and conditions is the one nearest its limit.", "",
     ]
@@ -193,7 +200,9 @@ def write(path, sources, specification, chosen, worst, figures, fit, confirmed, 
                   ("TDEC_PS", f"{model['TDEC_PS']:g}", "Delay from the CLK rise to the decision, the worst decision time"),
                   ("OFFSET_MV", f"{model['OFFSET_MV']:g}", "Input offset added to V(bl) − V(blb)"),
                   ("RESOLUTION_MV", f"{model['RESOLUTION_MV']:g}",
-                   "An input within this of the trip point leaves both outputs X")])
+                   "An input within this of the trip point leaves both outputs X"),
+                  ("TLOW_MIN_PS", f"{model['TLOW_MIN_PS']:g}",
+                   "A CLK rise after a shorter CLK-low time leaves both outputs X, the least CLK-low time")])
     lines += ["", "Hand-over views", "---------------", ""]
     lines += rst([("View", "File", "Made by")] + list(VIEWS))
     lines += ["", "Open items", "----------", ""]

@@ -28,17 +28,17 @@ def bitlines(difference_v):
 
 
 def simulate(tmp_path, cycles, parameters=None, model=MODEL, defines=()):
-    """Run the model through cycles of (difference in volts, en) and return each cycle's outputs just
-    before CLK falls, and just before the decision time."""
+    """Run the model through cycles of (difference in volts, en), or (difference, en, CLK-low time in ps),
+    and return each cycle's outputs just before CLK rises, 300 ps after it and just before CLK falls."""
     overrides = ", ".join(f".{name}({value!r})" for name, value in (parameters or {}).items())
     lines = ["`timescale 1ps / 1fs", "module bench;", "    real bl = 1.2, blb = 1.2;",
              "    reg clk = 1'b0, en = 1'b1;", "    wire outp, outn;",
              f"    ltsa {'#(' + overrides + ') ' if overrides else ''}dut "
              "(.bl(bl), .blb(blb), .outp(outp), .outn(outn), .clk(clk), .en(en));", "    initial begin"]
-    for number, (difference, enable) in enumerate(cycles, 1):
+    for number, (difference, enable, *clock) in enumerate(cycles, 1):
         high, low = bitlines(difference)
         lines += [f"        bl = {high!r}; blb = {low!r}; en = 1'b{enable};",
-                  f"        #{LOW_PS - 1} $display(\"low {number} %b %b\", outp, outn);",
+                  f"        #{(clock[0] if clock else LOW_PS) - 1} $display(\"low {number} %b %b\", outp, outn);",
                   "        #1 clk = 1'b1;",
                   "        #300 $display(\"early %0d %b %b\", " + str(number) + ", outp, outn);",
                   f"        #{HIGH_PS - 301} $display(\"cycle %0d %b %b\", {number}, outp, outn);",
@@ -115,6 +115,26 @@ def test_an_input_inside_the_resolution_band_gives_x(tmp_path, difference_mv, ex
 def test_the_offset_moves_the_trip_point(tmp_path, offset_mv, difference_mv, expected):
     outputs = simulate(tmp_path, [(difference_mv / 1000, 1)], {"OFFSET_MV": offset_mv})
     assert decisions(outputs, 1) == [expected]
+
+
+def least_clock_low():
+    return float(re.search(r"parameter real TLOW_MIN_PS = ([0-9.]+)", MODEL.read_text()).group(1))
+
+
+@pytest.mark.parametrize("shorter_ps, expected", [(50, "xx"), (-50, "-")])
+def test_a_clk_low_time_50_ps_either_side_of_the_least_one(tmp_path, shorter_ps, expected):
+    low_ps = round(least_clock_low()) - shorter_ps
+    outputs = simulate(tmp_path, [(0.05, 1), (-0.05, 1, low_ps), (0.05, 1)])
+    assert decisions(outputs, 3) == ["+", expected, "+"]
+    if expected == "xx":
+        assert outputs[("early", 2)] == "xx"
+
+
+def test_the_default_least_clock_low_time_is_the_datasheets():
+    sheet = (ROOT / "doc" / "datasheet.rst").read_text()
+    match = re.search(r"Least CLK low, measured +(\d+) ps at", sheet)
+    assert match, "doc/datasheet.rst gives no least CLK-low time"
+    assert least_clock_low() == float(match.group(1))
 
 
 def test_the_default_decision_time_is_the_datasheets():

@@ -4,7 +4,8 @@
 module ltsa #(
     parameter real TDEC_PS = 396.5,
     parameter real OFFSET_MV = 0.0,
-    parameter real RESOLUTION_MV = 0.1
+    parameter real RESOLUTION_MV = 0.1,
+    parameter real TLOW_MIN_PS = 5320.0
 ) (
     input  real bl,
     input  real blb,
@@ -20,6 +21,7 @@ module ltsa #(
 );
 
     real d;
+    real fell_at = -1.0e12;
     integer cycle = 0;
 
     initial begin
@@ -29,6 +31,7 @@ module ltsa #(
 
     always @(negedge clk) begin
         cycle = cycle + 1;
+        fell_at = $realtime;
         outp <= 1'b1;
         outn <= 1'b1;
     end
@@ -40,7 +43,15 @@ module ltsa #(
         cycle = cycle + 1;
         edge_cycle = cycle;
         d = (bl - blb) + OFFSET_MV / 1000.0;
-        if (en !== 1'b1 || (d < RESOLUTION_MV / 1000.0 && d > -RESOLUTION_MV / 1000.0)) begin
+
+        // a short CLK-low time may leave the previous decision on the outputs
+        if ($realtime - fell_at < TLOW_MIN_PS) begin
+            outp <= 1'bx;
+            outn <= 1'bx;
+        end
+
+        if (en !== 1'b1 || $realtime - fell_at < TLOW_MIN_PS
+            || (d < RESOLUTION_MV / 1000.0 && d > -RESOLUTION_MV / 1000.0)) begin
             decision_p = 1'bx;
             decision_n = 1'bx;
         end else begin

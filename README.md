@@ -84,6 +84,13 @@ An RC netlist splits each net into pieces named `NET__*` that resistors join. `c
 
 The read bench prints no figure, and its rows fail, when the bitline differential at a CLK rise is more than 0.5 mV from dvin, when the latch at a CLK rise after a decision of the other sign differs by more than 1 mV from the latch after one of the same sign, or when a decision goes the wrong way. Its CLK-low time comes from `sizing/ltsa.toml`, which holds the 9 ns of the trial that the sizing search chose.
 
+`citsam clock-low` measures the least CLK-low time at which the read bench still passes. It takes the read deck of each corner from a `signoff run` folder of the files as they are, so that it runs the block's own RC netlist, and bisects the deck's CLK-low time to 50 ps between 200 ps, where the bench must fail, and the sizing file's setting, where it must pass and repeat the run's decision times. A time passes when every check of the bench holds and all five decisions are right. Where the bitline arrival check bounds a corner, the figure is the bench's, since the bench develops its bitlines within the CLK-low time, and the corner runs again with every bitline driven to its cycle's value from 300 ps before CLK falls until CLK rises. `doc/clock_low.rst` gives each corner's figure, the check and probe that bounded it, the erase comparison that failed there, and a hand calculation at tt from P3's on-resistance and the total capacitance on outp. `verilog/ltsa.v` takes the worst corner's figure as TLOW_MIN_PS, and the datasheet gives it beside the sign-off's setting.
+
+| Command | Does |
+|---|---|
+| `citsam clock-low` | Bisects the least CLK-low time at every corner of row decision_time on the read decks of `--run`, and with `--report` writes the report |
+| `make clock-low` | Runs the command that writes `doc/clock_low.rst`, after `make test` or `make signoff` has run the block's rows |
+
 ## Sensitivity fit
 
 citsam fits each sample's input offset to the threshold differences of the input pair and the latch load, offset = a·Diff(Vtn) + b·Diff(Vtp) + c, with Diff(Vtn) = VtN1 − VtN2 and Diff(Vtp) = VtP2 − VtP1. Each threshold is the `vth` that ngspice reports at the operating point of the sampling state, with its sign, and a device drawn as fingers takes the width-weighted mean of its fingers. The offset is the negated trip point of V(bl) − V(blb), so a positive offset makes the latch decide as if bl were higher.
@@ -177,11 +184,11 @@ The study ltsa-stretch of `doc/search_stretch.rst` added the stretch filter and 
 
 The block is handed over as its schematic and symbol in `xschem/`, the LEF in `lef/`, the behavioural model `verilog/ltsa.v`, and the datasheet `doc/datasheet.rst` with its plot. The layout and the extracted netlist are built and not committed.
 
-The model is SystemVerilog for Icarus Verilog with `-g2012`. Its bitlines are real inputs in volts, and its power pins appear only with `USE_POWER_PINS` defined. At each rising edge of CLK with EN high it decides on (bl − blb) + OFFSET_MV / 1000 and drives the outputs TDEC_PS later. The datasheet lists the parameters and their defaults. `tests/test_model.py` runs it with iverilog and vvp. The tests marked `signoff_run` hold it against the transistor-level block in the run folder of `signoff run`. These are the read bench's five decisions at tt, and the offset row's sample with the largest offset at tt, which its own single-copy deck decides at its trip point ± 1 mV. A copy of the model with the sign of OFFSET_MV flipped must fail that second test.
+The model is SystemVerilog for Icarus Verilog with `-g2012`. Its bitlines are real inputs in volts, and its power pins appear only with `USE_POWER_PINS` defined. At each rising edge of CLK with EN high it decides on (bl − blb) + OFFSET_MV / 1000 and drives the outputs TDEC_PS later. A rising edge less than TLOW_MIN_PS after the last falling edge drives both outputs X at once and decides X, since the latch may still hold the previous decision, and the tests run CLK-low times 50 ps either side of it. The datasheet lists the parameters and their defaults. `tests/test_model.py` runs it with iverilog and vvp. The tests marked `signoff_run` hold it against the transistor-level block in the run folder of `signoff run`. These are the read bench's five decisions at tt, and the offset row's sample with the largest offset at tt, which its own single-copy deck decides at its trip point ± 1 mV. A copy of the model with the sign of OFFSET_MV flipped must fail that second test.
 
 | Command | Does |
 |---|---|
-| `citsam datasheet RUN --out FILE` | Writes the datasheet and its plot from a `signoff run` folder, `doc/fit.rst` and `doc/confirm.rst`. It fails when the run's inputs have changed since, when a row is missing or unparsed in the run's spec table or report.json, when the worst decision time is not the one in the read bench's log, when the model's TDEC_PS is not that worst decision time, or when a report is missing |
+| `citsam datasheet RUN --out FILE` | Writes the datasheet and its plot from a `signoff run` folder, `doc/fit.rst`, `doc/confirm.rst` and `doc/clock_low.rst`. It fails when the run's inputs have changed since, when a row is missing or unparsed in the run's spec table or report.json, when the worst decision time is not the one in the read bench's log, when the model's TDEC_PS is not that worst decision time or its TLOW_MIN_PS not the least CLK-low time, or when a report is missing |
 | `make datasheet` | Writes `doc/datasheet.rst` from the last run of `signoff run` |
 
 ## Energy floor study
