@@ -84,7 +84,7 @@ An RC netlist splits each net into pieces named `NET__*` that resistors join. `c
 
 The read bench prints no figure, and its rows fail, when the bitline differential at a CLK rise is more than 0.5 mV from dvin, when the latch at a CLK rise after a decision of the other sign differs by more than 1 mV from the latch after one of the same sign, or when a decision goes the wrong way. Its CLK-low time comes from `sizing/ltsa.toml`, which holds the 9 ns of the trial that the sizing search chose.
 
-`citsam clock-low` measures the least CLK-low time at which the read bench still passes. It takes the read deck of each corner from a `signoff run` folder of the files as they are, so that it runs the block's own RC netlist, and bisects the deck's CLK-low time to 50 ps between 200 ps, where the bench must fail, and the sizing file's setting, where it must pass and repeat the run's decision times. A time passes when every check of the bench holds and all five decisions are right. Where the bitline arrival check bounds a corner, the figure is the bench's, since the bench develops its bitlines within the CLK-low time, and the corner runs again with every bitline driven to its cycle's value from 300 ps before CLK falls until CLK rises. `doc/clock_low.rst` gives each corner's figure, the check and probe that bounded it, the erase comparison that failed there, and a hand calculation at tt from P3's on-resistance and the total capacitance on outp. `verilog/ltsa.v` takes the worst corner's figure as TLOW_MIN_PS, and the datasheet gives it beside the sign-off's setting.
+`citsam clock-low` measures the least CLK-low time at which the read bench still passes. It takes the read deck of each corner from a `signoff run` folder of the files as they are, so that it runs the block's own RC netlist, and bisects the deck's CLK-low time to 50 ps between 200 ps, where the bench must fail, and the sizing file's setting, where it must pass and repeat the run's decision times. A time passes when every check of the bench holds and all five decisions are right. Where the bitline arrival check bounds a corner, the figure is the bench's, since the bench develops its bitlines within the CLK-low time, and the corner runs again with every bitline driven to its cycle's value from 300 ps before CLK falls until CLK rises. `doc/clock_low.rst`, written by `make clock-low` at commit c8f56aa, gives each corner's figure, the check and probe that bounded it, the erase comparison that failed there, and a hand calculation at tt from P3's on-resistance and the total capacitance on outp. The least CLK-low time runs from 3360 ps at ff_cold to 5320 ps at ss_hot, the erase check bounds it at every corner, and the hand figure at tt, 2860 ps, is 0.68 of the 4220 ps measured. `verilog/ltsa.v` takes the worst corner's figure as TLOW_MIN_PS, and the datasheet gives it beside the sign-off's setting of 9 ns.
 
 | Command | Does |
 |---|---|
@@ -211,7 +211,7 @@ Outside CI, `make crossings` runs the read and offset benches with `signoff sim`
 
 A case fails where a row is missed or the block stops deciding, and each failing case is listed in `signoff/pending` as `citsam:crossings:CASE`. The energy row is out of reach at every corner, so a miss of that row alone fails no case.
 
-`doc/crossings.rst` and `doc/fresh_seeds.rst` were written on the block of trial 158 of ltsa-offset-bound and its capacitance-only netlist, and have not been run again on the block of trial 2 of ltsa-rc. That block meets decision_time with 0.9 % of margin at ss_hot, so the crossings of slow wiring and low supply may miss it.
+`doc/crossings.rst` was written by `make crossings` at commit c8f56aa on the block of trial 2 of ltsa-rc and its RC netlist. That block meets decision_time with 0.9 % of margin at ss_hot, and with its wiring scaled by 1.2 at ss 125 C it reads 414.3 ps, so that case is listed as `citsam:crossings:wire_1.2_ss_hot`. Every other case holds. `doc/fresh_seeds.rst` was written at commit 3648330 on the same block.
 
 ## Sign-off configuration
 
