@@ -180,8 +180,9 @@ def high_ps(text):
 def developed(text, low_ps):
     """The deck with every bitline driven to its cycle's value from LEAD_PS before CLK falls until
     CLK rises, so that the bitlines have arrived before CLK falls and only the latch's reset is timed."""
-    if SIGNS not in text.splitlines()[0]:
-        raise ClockLowError(f"the read deck's title does not name the input signs {SIGNS}")
+    if deck_signs(text) != SIGNS:
+        raise ClockLowError(f"the read deck checks the input signs {deck_signs(text)}, where the developed bitlines "
+                            f"follow {SIGNS}")
     period = low_ps + high_ps(text)
     drives = {"vprechargebl": [], "vprechargeblb": [], "vwlblb": [], "vwlbl": []}
     for cycle, low in enumerate(LOW_SIDE):
@@ -213,6 +214,17 @@ def developed(text, low_ps):
         sources.append(f"{name} {node} 0 pwl(" + " ".join(f"{ps}p {level}" for ps, level in points) + ")")
     anchor = next(index for index, line in enumerate(kept) if line.lower().startswith(".model switch"))
     return "\n".join(kept[:anchor] + sources + kept[anchor:]) + "\n"
+
+
+def deck_signs(text):
+    """The sign of each cycle's input, as the deck's own sign check reads it."""
+    match = re.search(r"^let sign_ok = (.+)$", text, re.M)
+    if not match:
+        raise ClockLowError("the read deck has no sign check of its cycles' inputs")
+    found = re.findall(r"\(cycle_input_(\d) (gt|lt) 0\)", match.group(1))
+    if [int(cycle) for cycle, _ in found] != list(range(1, len(LOW_SIDE) + 1)):
+        raise ClockLowError(f"cannot read the sign check {match.group(1)[:80]!r}")
+    return " ".join("+" if relation == "gt" else "-" for _, relation in found)
 
 
 def simulate(text, folder):

@@ -123,6 +123,12 @@ def test_the_developed_bench_drives_each_bitline_before_clk_falls_until_clk_rise
     assert times == sorted(times)
 
 
+def test_a_deck_whose_signs_differ_cannot_be_developed():
+    text = deck_text().replace("(cycle_input_3 lt 0)", "(cycle_input_3 gt 0)")
+    with pytest.raises(clock_low.ClockLowError, match="checks the input signs \\+ \\+ \\+ - \\+"):
+        clock_low.developed(text, 1000)
+
+
 def test_a_deck_without_the_switch_sources_cannot_be_developed():
     text = "\n".join(line for line in deck_text().splitlines() if not line.startswith("vwlbl "))
     with pytest.raises(clock_low.ClockLowError, match="lacks the switch sources vwlbl"):
@@ -140,3 +146,16 @@ def test_the_worst_corner_is_taken_in_either_order():
 def test_the_hand_time_is_rc_times_the_log_of_the_swing_over_1_mv():
     hand = clock_low.Hand("tt", "P3", 5000.0, (("load on outp", 20e-15), ("rest", 10e-15)), 1.2)
     assert hand.seconds == pytest.approx(5000 * 30e-15 * math.log(1200))
+
+
+@pytest.mark.signoff_run
+def test_the_developed_deck_of_the_signoff_run_passes_at_the_sign_off_time(tmp_path):
+    from citsam import datasheet
+
+    run = ROOT / "build" / "signoff" / "ltsa"
+    text, _ = clock_low.read_run(run, "tt")
+    deck = clock_low.developed(clock_low.with_low_time(text, 9000), 9000)
+    outcome, _ = clock_low.simulate(deck, tmp_path)
+    assert outcome.passed, outcome.kind
+    logged = datasheet.logged_tdec(run, "tt")
+    assert max(abs(mine - theirs) for mine, theirs in zip(outcome.tdec_ps, logged)) < 5.0
