@@ -84,7 +84,7 @@ An RC netlist splits each net into pieces named `NET__*` that resistors join. `c
 
 The read bench prints no figure, and its rows fail, when the bitline differential at a CLK rise is more than 0.5 mV from dvin, when the latch at a CLK rise after a decision of the other sign differs by more than 1 mV from the latch after one of the same sign, or when a decision goes the wrong way. Its CLK-low time comes from `sizing/ltsa.toml`, which holds the 9 ns of the trial that the sizing search chose.
 
-`citsam clock-low` measures the least CLK-low time at which the read bench still passes. It takes the read deck of each corner from a `signoff run` folder of the files as they are, so that it runs the block's own RC netlist, and bisects the deck's CLK-low time to 50 ps between 200 ps, where the bench must fail, and the sizing file's setting, where it must pass and repeat the run's decision times. A time passes when every check of the bench holds and all five decisions are right. Where the bitline arrival check bounds a corner, the figure is the bench's, since the bench develops its bitlines within the CLK-low time, and the corner runs again with every bitline driven to its cycle's value from 300 ps before CLK falls until CLK rises. In a probe at tt on the run of commit c8479f4, that second bench still failed its arrival check at 200 and 2400 ps, where an output not yet reset pulls its bitline through the bench's 100 Ω switch, and passed from 4180 ps, 40 ps below the first bench's figure. `doc/clock_low.rst`, written by `make clock-low` at commit c8f56aa, gives each corner's figure, the check and probe that bounded it, the erase comparison that failed there, and a hand calculation at tt from P3's on-resistance and the total capacitance on outp. The least CLK-low time runs from 3360 ps at ff_cold to 5320 ps at ss_hot, the erase check bounds it at every corner, and the hand figure at tt, 2860 ps, is 0.68 of the 4220 ps measured. `verilog/ltsa.v` takes the worst corner's figure as TLOW_MIN_PS, and the datasheet gives it beside the sign-off's setting of 9 ns.
+`citsam clock-low` measures the least CLK-low time at which the read bench still passes. It takes the read deck of each corner from a `signoff run` folder of the files as they are, so that it runs the block's own RC netlist, and bisects the deck's CLK-low time to 50 ps between 200 ps, where the bench must fail, and the sizing file's setting, where it must pass and repeat the run's decision times. A time passes when every check of the bench holds and all five decisions are right. Where the bitline arrival check bounds a corner, the figure is the bench's, since the bench develops its bitlines within the CLK-low time, and the corner runs again with every bitline driven to its cycle's value from 300 ps before CLK falls until CLK rises. In a probe at tt on the run of commit c8479f4, that second bench still failed its arrival check at 200 and 2400 ps, where an output not yet reset pulls its bitline through the bench's 100 Ω switch, and passed at 4180 ps, where the first bench failed its erase check. `doc/clock_low.rst`, written by `make clock-low` at commit c8f56aa, gives each corner's figure, the check and probe that bounded it, the erase comparison that failed there, and a hand calculation at tt from P3's on-resistance and the total capacitance on outp. The least CLK-low time runs from 3360 ps at ff_cold to 5320 ps at ss_hot, the erase check bounds it at every corner, and the hand figure at tt, 2860 ps, is 0.68 of the 4220 ps measured. `verilog/ltsa.v` takes the worst corner's figure as TLOW_MIN_PS, and the datasheet gives it beside the sign-off's setting of 9 ns.
 
 | Command | Does |
 |---|---|
