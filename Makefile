@@ -180,15 +180,17 @@ compare-clsa: $(VENV)/installed $(CLSA_EXTRACTED)
 
 # The study is kept in build/search/study.db, so a second run with the same count only reads it.
 # A chosen trial is written over sizing/ltsa.toml, and the schematic must then be typed again.
-# The study tries the block of trial 2 of ltsa-rc first, and then three of its sizings with a larger load pair.
-STUDY = ltsa-stretch
+# The study holds decision_time and the offset 5 % and one in twenty inside their rows, and tries the
+# block of trial 2 of ltsa-rc first, and then three of its sizings with a larger input pair.
+STUDY = ltsa-margin
 TRIALS = 100
 CONFIRM = 5
-STARTS = sizing/starts_stretch/block_2.toml sizing/starts_stretch/load_long.toml \
-	sizing/starts_stretch/load_wide.toml sizing/starts_stretch/load_four.toml
+STARTS = sizing/starts_stretch/block_2.toml sizing/starts_margin/input_wide.toml \
+	sizing/starts_margin/input_eight.toml sizing/starts_margin/input_long.toml
+SIZE_REPORT = doc/search_margin.rst
 size: $(VENV)/installed
-	$(VENV)/bin/python -m citsam size --study $(STUDY) --trials $(TRIALS) --workers 2 --cores 4 \
-		$(foreach start,$(STARTS),--start $(start)) --confirm $(CONFIRM) --report doc/search_stretch.rst $(SIZE_OPTIONS)
+	$(VENV)/bin/python -m citsam size --study $(STUDY) --trials $(TRIALS) --workers 2 --cores 4 --margins \
+		$(foreach start,$(STARTS),--start $(start)) --confirm $(CONFIRM) --report $(SIZE_REPORT) $(SIZE_OPTIONS)
 
 signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
 	signoff run signoff/ltsa.toml

@@ -110,6 +110,10 @@ def main(argv=None):
                       help="try at most this many trials, in the order of the choice, through the offset row in a "
                            "scratch copy and the confirming Monte Carlo, and choose the first that stands")
     size.add_argument("--confirm-seed", type=int, default=7, help="the confirming run's seed")
+    size.add_argument("--margins", action="store_true",
+                      help="start a study that holds decision_time 5 %% inside its row and bounds the model sigma "
+                           "where a fresh draw of the offset row fails with a probability of 0.05, and confirm "
+                           "against that probability")
     size.add_argument("--confirm-workers", type=int, default=os.cpu_count() or 1)
 
     confirming = commands.add_parser("confirm", help="the confirming wide Monte Carlo of the offset at Vpc = VDD "

@@ -56,6 +56,26 @@ def failure_probability(mean, sigma, samples, limit):
     return min(1.0, max(0.0, 1 - value))
 
 
+def margin_sigma(mean, samples, limit, probability):
+    """The sigma at which a fresh draw of samples from N(mean, sigma) fails |mean| + 3 s against the limit
+    with the given probability, so that any smaller sigma fails less often."""
+    from scipy import optimize
+
+    if not 0 < probability < 1 or abs(mean) >= limit:
+        raise ConfirmError("the probability must lie between 0 and 1, and the mean inside the limit")
+    low, high = limit * 1e-3, limit / 3
+    return optimize.brentq(lambda sigma: failure_probability(mean, sigma, samples, limit) - probability, low, high,
+                           xtol=limit * 1e-9)
+
+
+def synthetic_share(mean, sigma, samples, limit, draws=2000, seed=1):
+    """The share of draws of samples from N(mean, sigma) whose |mean| + 3 s exceeds the limit, a second
+    simulation of failure_probability."""
+    generator = np.random.default_rng(seed)
+    offsets = generator.normal(mean, sigma, size=(draws, samples))
+    return float(np.mean(np.abs(offsets.mean(axis=1)) + 3 * offsets.std(axis=1, ddof=1) > limit))
+
+
 @dataclass(frozen=True)
 class Figures:
     corner: str

@@ -6,9 +6,9 @@ from pathlib import Path
 from citsam import corners, kit, search_report, shared, sizing
 from citsam.search_choice import (best_figures, choose, confirmations, confirmed_choice, record_of, rejected,
                                   write_choice)
-from citsam.search_space import (FILTERS, ROWS, SIGMA_BOUND_MV, STRETCH_BOUND_MV, UNMEASURED, SearchError,
-                                 constrained_rows, describe, limits, parameters_of, sizing_text, study_filters, suggest,
-                                 violations)
+from citsam.search_space import (CONFIRM_PROBABILITY, FILTERS, ROWS, STRETCH_BOUND_MV, UNMEASURED, SearchError,
+                                 constrained_rows, describe, limits, parameters_of, sizing_text, study_filters,
+                                 study_margins, suggest, violations)
 from citsam.search_trial import MONTE_CARLO_CORNERS, evaluate, figures, parasitics
 
 STUDY = "ltsa-least-area"
@@ -63,6 +63,7 @@ class Search:
     out: Path
     specification: object
     cores: int
+    margins: bool = False
 
     @property
     def rows(self):
@@ -77,7 +78,7 @@ class Search:
 
     def store(self, trial, outcome):
         worst = figures(outcome)
-        values = violations(worst, limits(self.specification))
+        values = violations(worst, limits(self.specification, self.margins))
         for name, value in constraints(values, outcome.reason, self.rows).items():
             trial.set_constraint(name, value)
         trial.set_user_attr("worst", worst)
@@ -105,8 +106,9 @@ def run(search, storage, trials, workers, starts=(), source="an unrecorded commi
         study.set_user_attr("seed", search.seed)
         study.set_user_attr("cores", workers * search.cores)
         study.set_user_attr("rows", list(search.rows))
-        study.set_user_attr("sigma_bound_mv", SIGMA_BOUND_MV)
+        study.set_user_attr("sigma_bound_mv", limits(search.specification, search.margins).sigma_mv)
         study.set_user_attr("filters", list(FILTERS))
+        study.set_user_attr("margins", search.margins)
         study.set_user_attr("stretch_bound_mv", STRETCH_BOUND_MV)
         study.set_user_attr("montecarlo_corners", list(MONTE_CARLO_CORNERS))
         study.set_user_attr("command", " ".join(["citsam", *sys.argv[1:]]))
@@ -122,6 +124,9 @@ def run(search, storage, trials, workers, starts=(), source="an unrecorded commi
         raise SearchError(f"the study {search.name!r} was started constraining the rows "
                           f"{', '.join(study.user_attrs.get('rows') or ['(none recorded)'])}, not "
                           f"{', '.join(search.rows)}")
+    elif study_margins(study.user_attrs.get("margins")) != search.margins:
+        started = "with" if study_margins(study.user_attrs.get("margins")) else "without"
+        raise SearchError(f"the study {search.name!r} was started {started} margins, and this run asks for the other")
     elif study_filters(study.user_attrs.get("filters")) != FILTERS:
         raise SearchError(f"the study {search.name!r} was started under the filters "
                           f"{', '.join(study_filters(study.user_attrs.get('filters')))}, not {', '.join(FILTERS)}")
@@ -156,16 +161,17 @@ def size_command(arguments):
         if arguments.trials < 0 or arguments.workers < 1 or arguments.cores < 1:
             raise SearchError("the trial count cannot be negative, and workers and cores must be at least 1")
         specification = corners.load(arguments.limits)
-        bars = limits(specification)
         rows = constrained_rows(specification)
         starts = arguments.start if arguments.start is not None else (
             [arguments.sizing] if arguments.sizing.exists() else [])
         starts = [sizing.load(path) for path in starts]
-        finder = Search(name, seed, Path.cwd(), out, specification, arguments.cores)
+        finder = Search(name, seed, Path.cwd(), out, specification, arguments.cores, arguments.margins)
         if arguments.trials:
             study = run(finder, storage, arguments.trials, arguments.workers, starts, shared.commit())
         else:
             study = open_study(name, storage, seed, create=False)
+        margins = study_margins(study.user_attrs.get("margins"))
+        bars = limits(specification, margins)
         found, failed = records(study, bars)
     except (SearchError, sizing.SizingError, corners.SpecificationError, kit.KitError) as error:
         print(f"size: FAIL: {error}", file=sys.stderr)
@@ -176,7 +182,8 @@ def size_command(arguments):
     try:
         if arguments.confirm:
             chosen = confirmed_choice(study, found, rows, out, Path.cwd(), specification, arguments.confirm_workers,
-                                      arguments.confirm_seed, arguments.confirm)
+                                      arguments.confirm_seed, arguments.confirm,
+                                      CONFIRM_PROBABILITY if margins else None)
         else:
             chosen = choose(found, rows, rejected(study))
     except SearchError as error:

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from citsam import netlist
 from citsam.search_space import CONSTRAINTS, FILTERS, ROWS, SearchError, candidate, sizing_text, violations
-from citsam.search_trial import command, last_lines
+from citsam.search_trial import READ_CORNERS, command, last_lines
 
 
 @dataclass(frozen=True)
@@ -111,6 +111,11 @@ def record_of(trial, bars, filters=FILTERS):
             raise SearchError(f"trial {trial.number} of the study holds {value!r} as its {name} figure")
     if reason is not None and not isinstance(reason, str):
         raise SearchError(f"trial {trial.number} of the study holds {reason!r} as its reason")
+    if reason is None:
+        lacking = [corner for corner in READ_CORNERS if corner not in read]
+        if lacking:
+            raise SearchError(f"trial {trial.number} of the study was simulated but holds no read figures at "
+                              f"{', '.join(lacking)}")
     try:
         chosen = candidate(trial.params)
     except KeyError as error:
@@ -185,7 +190,7 @@ def offset_bench(scratch, row, workers, out, log):
         raise SearchError(f"{error} ({last_lines(text, 1)})") from None
 
 
-def confirm_candidate(record, out, root, specification, workers, seed):
+def confirm_candidate(record, out, root, specification, workers, seed, probability_bound=None):
     """Draw and extract one trial in a scratch copy, run the offset row there with signoff, and then the
     confirming Monte Carlo on the same netlist. Where the trial's study holds the stretch filter, the offset
     bench also runs the stretch row at 0.7 VDD, which must pass too. The entry says whether the trial
@@ -228,7 +233,8 @@ def confirm_candidate(record, out, root, specification, workers, seed):
              "confirm": {result.corner: {"mean_mv": result.mean_mv, "sigma_mv": result.sigma_mv,
                                          "bound_mv": result.bound_mv, "probability": result.probability}
                          for result in results}}
-    found = confirm.verdict(rows, results, limit)
+    bound = confirm.PROBABILITY_BOUND if probability_bound is None else probability_bound
+    found = confirm.verdict(rows, results, limit, bound)
     if stretch:
         entry["stretch_row_mv"] = stretched
         stretch_limit = float(specification.row(STRETCH_ROW).max)
@@ -239,14 +245,14 @@ def confirm_candidate(record, out, root, specification, workers, seed):
     return entry
 
 
-def confirmed_choice(study, found, rows, out, root, specification, workers, seed, count):
+def confirmed_choice(study, found, rows, out, root, specification, workers, seed, count, probability_bound=None):
     """Take trials in the order of the choice and confirm each in turn, at most count of them, until one
     stands. Each candidate's entry is kept in the study."""
     for _ in range(count):
         chosen = choose(found, rows, rejected(study))
         if chosen is None or chosen.number in confirmations(study):
             return chosen
-        entry = confirm_candidate(chosen, out, root, specification, workers, seed)
+        entry = confirm_candidate(chosen, out, root, specification, workers, seed, probability_bound)
         kept = study.user_attrs.get("confirmations", {})
         kept[str(chosen.number)] = entry
         study.set_user_attr("confirmations", kept)

@@ -129,10 +129,34 @@ def confirmation_rows(study, names):
         yield (number, "verdict", "", "", "", entry.get("verdict", "not recorded"))
 
 
+def margin_lines(bars, specification):
+    """How a study with margins set its decision-time and model-sigma bounds, with the second simulation of
+    the second."""
+    from citsam import confirm
+
+    row = specification.row("offset")
+    samples, limit = int(row.samples), float(row.max)
+    share = confirm.synthetic_share(bars.mean_mv * 1e-3, bars.sigma_mv * 1e-3, samples, limit * 1e-3)
+    return [
+        f"The study holds margins. decision_time is held to {search_space.DECISION_MARGIN:g} of its row, "
+        f"{bars.decision_ps:g} ps, at each corner of the read bench. The model-sigma bound, {bars.sigma_mv:.3f} mV, "
+        f"is the sigma at which a fresh draw of the offset row's {samples} samples from a normal law with the mean "
+        f"bound of {bars.mean_mv:g} mV fails \\|mean\\| + 3 s against {limit:g} mV with a probability of "
+        f"{search_space.CONFIRM_PROBABILITY:g}. The sample mean and sample sigma of a normal draw are independent, "
+        f"so that probability is one minus the integral, over the chi-square law of {samples - 1} s²/sigma², of the "
+        f"chance that the sample mean lies within {limit:g} mV − 3 s of zero. The bound is its root in sigma, and a "
+        "smaller sigma or mean fails less often. As a second simulation, 2000 synthetic draws of "
+        f"{samples} samples at the bound, seed 1, fail the row in a share of {share:.4f}. The confirming run of a "
+        f"candidate judges its probability against {search_space.CONFIRM_PROBABILITY:g}.",
+        "",
+    ]
+
+
 def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed, specification):
     run = SearchRun(argv)
     path, pictures, source, made_by = report_start(run, path)
-    bars = search_space.limits(specification)
+    margins = search_space.study_margins(study.user_attrs.get("margins"))
+    bars = search_space.limits(specification, margins)
     front = search_choice.pareto(found)
     held = search_choice.pareto([record for record in found if record.filtered and not record.missed(rows)])
     picture = pictures / "front.png"
@@ -142,7 +166,7 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed,
     span = trial_span(study)
     reach = [row for row in search_space.ROWS if row not in rows]
     filters = search_space.study_filters(study.user_attrs.get("filters"))
-    bounds = {"sigma": f"{bars.sigma_mv:g} mV of model sigma at Vpc = VDD",
+    bounds = {"sigma": f"{bars.sigma_mv:.3g} mV of model sigma at Vpc = VDD",
               "mean": f"{bars.mean_mv:g} mV of \\|c\\| at Vpc = VDD",
               "row6": f"{bars.row6_pct:g} % of sigma error at each level",
               "stretch": f"{bars.stretch_mv:g} mV of model sigma at Vpc = {search_space.STRETCH_LEVEL:g} VDD",
@@ -184,6 +208,7 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed,
                     *[(row, "out of reach, reported only", f"{getattr(bars, FIELDS[row]):g} {search_space.UNITS[row]}")
                       for row in reach]]),
         "",
+        *(margin_lines(bars, specification) if margins else []),
         "Outcomes",
         "--------",
         "",

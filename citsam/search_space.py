@@ -37,6 +37,11 @@ ROW6_MARGIN_PCT = 5.0
 RESET_LIMIT_MV = 1.0
 INPUT_LIMIT_MV = 0.5
 
+# A study started with margins holds decision_time 5 % inside its row, and bounds the model sigma
+# where a fresh draw of the offset row's samples, at the mean bound, fails with this probability.
+DECISION_MARGIN = 0.95
+CONFIRM_PROBABILITY = 0.05
+
 # a figure that a trial could not measure counts as missed by this fraction of its limit
 UNMEASURED = 1.0
 
@@ -67,7 +72,18 @@ class Limits:
     area_um2: float
 
 
-def limits(specification):
+def margin_sigma_mv(specification, probability=CONFIRM_PROBABILITY, mean_mv=MEAN_BOUND_MV):
+    """The model-sigma bound of a study with margins, from the spread of the offset row's figure over
+    its count of samples."""
+    from citsam import confirm
+
+    row = specification.row("offset")
+    if not row.samples or row.max is None:
+        raise SearchError(f"{specification.path}: row offset has no sample count or no upper limit")
+    return 1e3 * confirm.margin_sigma(mean_mv * 1e-3, int(row.samples), float(row.max) * 1e-3, probability)
+
+
+def limits(specification, margins=False):
     def bar(row):
         value = specification.row(row).max
         if value is None:
@@ -77,8 +93,19 @@ def limits(specification):
     row6 = min(abs(float(specification.row("sigma_ratio").min)), float(specification.row("sigma_ratio").max))
     if ROW6_MARGIN_PCT >= row6:
         raise SearchError(f"the row 6 margin of {ROW6_MARGIN_PCT:g} % leaves nothing of the ±{row6:g} % limit")
-    return Limits(SIGMA_BOUND_MV, MEAN_BOUND_MV, ROW6_MARGIN_PCT, STRETCH_BOUND_MV, bar("energy"), bar("decision_time"),
+    sigma = margin_sigma_mv(specification) if margins else SIGMA_BOUND_MV
+    decision = bar("decision_time") * (DECISION_MARGIN if margins else 1.0)
+    return Limits(sigma, MEAN_BOUND_MV, ROW6_MARGIN_PCT, STRETCH_BOUND_MV, bar("energy"), decision,
                   bar("kickback"), RESET_LIMIT_MV, INPUT_LIMIT_MV, bar("area"))
+
+
+def study_margins(recorded):
+    """Whether a study was started with margins, from its record. A study that recorded none was not."""
+    if recorded is None:
+        return False
+    if not isinstance(recorded, bool):
+        raise SearchError(f"the study records {recorded!r} as its margins")
+    return recorded
 
 
 def study_filters(recorded):

@@ -677,3 +677,72 @@ def test_a_garbled_sign_off_configuration_stops_the_search_before_a_trial(tmp_pa
     with pytest.raises(search_space.SearchError, match="cannot read the sign-off configuration"):
         search.run(finder, storage, 1, 1)
     assert not search.open_study("test", storage, 1, create=True).trials
+
+
+SPECIFICATION = corners.load(ROOT / corners.LIMITS)
+
+
+def test_the_margin_bound_fails_a_fresh_draw_with_the_stated_probability():
+    from citsam import confirm
+
+    bound = search_space.margin_sigma_mv(SPECIFICATION)
+    assert 7.4 < bound < 7.7
+    assert confirm.failure_probability(2e-3, bound * 1e-3, 30, 0.030) == pytest.approx(0.05, abs=1e-6)
+    share = confirm.synthetic_share(2e-3, bound * 1e-3, 30, 0.030, draws=2000, seed=1)
+    assert abs(share - search_space.CONFIRM_PROBABILITY) <= 0.02
+    assert confirm.failure_probability(2e-3, bound * 0.99e-3, 30, 0.030) < 0.05
+    assert confirm.failure_probability(2e-3, bound * 1.01e-3, 30, 0.030) > 0.05
+
+
+def test_a_study_with_margins_holds_decision_time_at_380_ps_and_the_derived_sigma():
+    plain = search_space.limits(SPECIFICATION)
+    held = search_space.limits(SPECIFICATION, margins=True)
+    assert plain.decision_ps == 400 and plain.sigma_mv == 8.0
+    assert held.decision_ps == pytest.approx(380.0)
+    assert held.sigma_mv == pytest.approx(search_space.margin_sigma_mv(SPECIFICATION))
+
+
+def margin_record(number, area, delay, sigma):
+    bars = search_space.limits(SPECIFICATION, margins=True)
+    worst = {"energy": 75.0, "decision_time": delay, "kickback": 10.0, "reset": 0.2, "input": 0.01,
+             "sigma": sigma, "mean": 1.0, "row6": 3.0, "stretch": 8.0, "area": area}
+    return search_choice.Record(number, dict(PARAMETERS), area, worst, search_space.violations(worst, bars), None,
+                                READ, 7.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trials_either_side_of_380_ps_are_told_apart_in_either_order(order):
+    inside, outside = margin_record(1, 70.0, 379.9, 7.0), margin_record(2, 60.0, 380.1, 7.0)
+    rows = search_space.constrained_rows(SPECIFICATION)
+    assert search_choice.choose([inside, outside][::order], rows).number == 1
+    assert "decision_time" in outside.missed() and "decision_time" not in inside.missed()
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_trials_either_side_of_the_derived_sigma_bound_are_told_apart_in_either_order(order):
+    bound = search_space.margin_sigma_mv(SPECIFICATION)
+    inside, outside = margin_record(1, 70.0, 350.0, bound - 0.01), margin_record(2, 60.0, 350.0, bound + 0.01)
+    rows = search_space.constrained_rows(SPECIFICATION)
+    assert search_choice.choose([inside, outside][::order], rows).number == 1
+    assert not outside.filtered and inside.filtered
+
+
+def test_a_simulated_trial_whose_record_lacks_a_corner_fails(tmp_path, capsys):
+    storage = fake_study(tmp_path, [(60.0, None, 75.0)])
+    study = search.open_study("test", storage, 1, create=True)
+    trial = study.ask()
+    search_space.suggest(trial)
+    trial.set_user_attr("worst", {"energy": 75.0, "area": 50.0})
+    trial.set_user_attr("reason", None)
+    trial.set_user_attr("read", {corner: READ[corner] for corner in search_trial.READ_CORNERS[1:]})
+    trial.set_user_attr("area_um2", 50.0)
+    study.tell(trial, 50.0)
+    status, _ = size(tmp_path, storage)
+    assert status == 1
+    assert f"holds no read figures at {search_trial.READ_CORNERS[0]}" in capsys.readouterr().err
+
+
+def test_a_garbled_margin_record_fails():
+    with pytest.raises(search_space.SearchError, match="records 'yes' as its margins"):
+        search_space.study_margins("yes")
+    assert search_space.study_margins(None) is False

@@ -154,6 +154,8 @@ Each figure below is either a filter or a row. A trial that misses a filter is n
 
 The 8.0 mV bound comes from the offset row itself. The row judges 30 fixed samples, and at a true sigma of 8.0 mV a fresh draw of 30 fails it with a probability of about 0.08 at a 1 mV mean and 0.12 at 2 mV. The stretch row at 0.7 VDD judges 20 samples, whose sigma scatters by about 16 %, and by the chi-square law of the sample variance a true sigma of 8.5 mV at a 1 mV mean reads 30 mV or less with a probability of 0.82. A study records the filters it was started under, and its report and choice apply only those.
 
+A study started with `--margins` records it, and holds two figures inside their rows. decision_time must be 0.95 of its row, 380 ps, at each read corner. The model sigma at Vpc = VDD must be 7.565 mV or less, the sigma at which a fresh draw of the offset row's 30 samples at the 2 mV mean bound fails the row with a probability of 0.05, which `citsam/confirm.py` finds as the root of the confirming run's own integral. Its confirming runs judge the probability against 0.05 in place of 0.15. `tests/test_search.py` holds the bound against 2000 synthetic draws of 30 samples, which fail the row within 0.02 of 0.05, and holds the choice to trials either side of 380 ps and of the bound, in both orders.
+
 The choice takes the trials in one order. First come the trials that pass every filter and meet every row, least area first. Behind them come the other trials that pass the filters, by the fewest rows missed and then the least sum of the misses, each as a fraction of its limit. When the first trial in that order misses a row, the command says so and the sizing file's comment names the rows. The chosen trial is written to `sizing/ltsa.toml` with a `[search]` table that records the study, its seed, the trial, its area, its read figures at each corner and the rows it misses.
 
 The offset row's 30 samples need not agree with the wide Monte Carlo of the search. They follow the device order of the extracted netlist, and on the block of trial 157 of ltsa-least-area they read a sigma 1.21 times that of 200 wide samples, in the fit report of commit 5b2ee6c. With `--confirm COUNT` the command therefore tries the trials in the order of the choice, at most COUNT of them, until one stands. Each candidate is drawn and extracted in a scratch copy with `make candidate CHECKS=drc,lvs`. There `signoff sim signoff/ltsa.toml offset --samples 30 --at pc=1.0` runs the offset bench on the row's fixed samples, because `signoff run --only` takes whole groups and the spec group would also run the fit bench. On the block of trial 157, at commit ff4a9ad, that command gave the same 14 band ends as the offset row of the `signoff run` of `make test` at that commit. The extracted netlist then goes through the confirming Monte Carlo of `citsam confirm`. Where the study holds the stretch filter, `signoff sim signoff/ltsa.toml offset --samples 20 --at pc=0.7` then runs the stretch row's samples in the same copy. On the block of trial 2 of ltsa-rc, at commit aadbfe6, that command gave at ff_hot the same band ends, −29.81 and 36.27 mV, as the stretch row of the `signoff run` of `make signoff` at that commit. A candidate stands when its offset row, and the stretch row where it was run, are 30 mV or less at every corner and the confirming run passes. Each candidate's figures are kept in the study, and the report lists them. A candidate that fails is never chosen again from that study.
@@ -168,7 +170,8 @@ The confirming run draws 400 wide Monte Carlo samples at Vpc = VDD at every corn
 | `citsam confirm` | Runs the confirming Monte Carlo on `build/extracted/ltsa.spice`, or with `--from FILE` judges the samples that an earlier run wrote. `--offset-run DIR` judges and prints beside it the offset row of a `signoff run` folder, which must have simulated the same netlist |
 | `citsam trial FILE` | Draws, judges and simulates one sizing file as the search does, and prints its figures |
 | `citsam check-search FILE RUN` | Compares the `[search]` record of a sizing file with a `signoff run` folder. It fails when a recorded tdec or energy differs by more than 1 % from the worse cycle that sign-off simulated at that corner, or when the recorded area differs from sign-off's |
-| `make size` | Runs the study of `doc/search_stretch.rst` |
+| `citsam size --margins` | Starts a study that holds decision_time and the offset inside their rows, and confirms against a probability of 0.05 |
+| `make size` | Runs the study ltsa-margin, with margins, which is to write `doc/search_margin.rst` |
 
 With more than one worker, trials finish in an order that depends on their run times, so the sampler's choices are not repeated exactly from the seed.
 
@@ -302,7 +305,7 @@ clsa_input_half_width waits for a sizing that meets the offset row, and is liste
 | Folder | Holds |
 |---|---|
 | `citsam/` | The Python package |
-| `sizing/` | The chosen sizing, and in `starts/`, `starts_rc/` and `starts_stretch/` the sizings that the studies ltsa-offset-bound, ltsa-rc and ltsa-stretch tried first |
+| `sizing/` | The chosen sizing, and in `starts/`, `starts_rc/`, `starts_stretch/` and `starts_margin/` the sizings that the studies ltsa-offset-bound, ltsa-rc, ltsa-stretch and ltsa-margin tried first |
 | `xschem/` | Schematics, symbols and the scripts that type the schematics |
 | `mag/` | The Magic layout generators |
 | `benches/` | The ngspice decks that `signoff` runs, their templates and the script that types them |
