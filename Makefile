@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa compare-clsa clock-low
+.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa compare-clsa clock-low confirm-fresh
 
 all: signoff
 
@@ -107,6 +107,11 @@ fit-clsa: $(VENV)/installed $(CLSA)/clsa.spice $(CLSA_EXTRACTED)
 # the offset row of the last signoff run is printed beside the confirming figure
 confirm: $(VENV)/installed $(EXTRACTED)
 	$(VENV)/bin/python -m citsam confirm --offset-run build/signoff/ltsa --report doc/confirm.rst
+
+# the same run on the seed that first showed the probability at ff_cold over its bound
+confirm-fresh: $(VENV)/installed $(EXTRACTED)
+	$(VENV)/bin/python -m citsam confirm --seed 6029 --out build/confirm_fresh --offset-run build/signoff/ltsa \
+		--report doc/confirm_fresh.rst
 
 # from the run folder of the last signoff run, which must be a run of the files as they are
 datasheet: $(VENV)/installed
