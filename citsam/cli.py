@@ -139,6 +139,8 @@ def main(argv=None):
     single.add_argument("--out", type=Path, default=Path("build/search/single"))
     single.add_argument("--cores", type=int, default=4)
     single.add_argument("--limits", type=Path, default=corners.LIMITS)
+    single.add_argument("--margins", action="store_true", help="judge the figures against the bounds of a study "
+                                                                "with margins")
 
     agree = commands.add_parser("check-search", help="compare the search's record in a sizing file with a "
                                                      "signoff run of the block")

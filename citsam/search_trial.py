@@ -376,7 +376,7 @@ def trial_command(arguments):
         return 1
     outcome = evaluate(text, arguments.out, Path.cwd(), specification, arguments.cores)
     worst = figures(outcome)
-    values = violations(worst, limits(specification))
+    values = violations(worst, limits(specification, arguments.margins))
     for corner, measured in outcome.read.items():
         print(f"{corner}: " + ", ".join(f"{key} = {value:.4g}" for key, value in measured.items()))
     for corner, entry in outcome.montecarlo.items():
