@@ -1,9 +1,9 @@
 Confirming Monte Carlo
 ======================
 
-This report was written by ``citsam confirm --offset-run build/signoff/ltsa --report doc/confirm.rst`` at commit 9b71773. Do not edit it. Run the command again.
+This report was written by ``citsam confirm --offset-run build/signoff/ltsa --report doc/confirm.rst`` at commit 86f8072. Do not edit it. Run the command again.
 
-It simulated 400 samples at each corner on ``build/extracted/ltsa.spice``, in wide Monte Carlo decks with seeds from 7000, at Vpc = VDD, which took 1561 core-seconds.
+It simulated 400 samples at each corner on ``build/extracted/ltsa.spice``, in wide Monte Carlo decks with seeds from 7000, at Vpc = VDD, which took 1763 core-seconds.
 
 The figure is \|mean\| + 3 times the upper 95 % bound of sigma, which is 1.0621 times the sample sigma for 400 samples. The probability is the chance that \|mean\| + 3 sigma of a fresh draw of the offset row's samples from a normal law with this mean and sample sigma exceeds the row's limit.
 
@@ -25,4 +25,4 @@ The worst figure is 27.09 mV at ff_cold, and the greatest probability is 0.1294 
 
 The block is confirmed at every corner.
 
-The command took 219 s.
+The command took 398 s.
