@@ -73,12 +73,13 @@ copy, from the block and the three sizings of ``sizing/starts_margin/``, and
 was stopped by hand after 37 trials to free the cores for the attempts and
 sign-off. The two trials running then are marked failed in the study.
 ``doc/search_margin.rst`` reports it, with the trials nearest each bound. Of
-the 37, 29 missed a filter, most often the stretch filter, which the search
-keeps as it is, and ``doc/attempts/stretch.rst`` records that the stretch row
+the 37, 29 missed a filter, and each of those the stretch filter among others,
+counting an unmeasured figure as missed as the search does. The search keeps
+that filter as it is, and ``doc/attempts/stretch.rst`` records that the stretch row
 and decision_time are not met together. Seven passed every filter, and each of
-them missed decision_time, by 529.6 ps at ss_hot or more. No trial met
-decision_time even at 400 ps, and the nearest, at 396.5 ps, is the block
-itself, trial 0, which misses the offset bound. With no trial through every
+them missed decision_time, with 529.6 ps or more at its worst corner. No trial met
+380 ps, and the only one under 400 ps is the block itself, trial 0, at
+396.5 ps, which misses the offset bound. With no trial through every
 filter and row, the command fell back to trial 29, which passes the filters
 and misses decision_time with 529.6 ps and kickback with 32.75 mV. It was not
 taken, since it misses two rows that the block meets.
