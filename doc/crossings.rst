@@ -1,7 +1,7 @@
 Crossing study
 ==============
 
-This report was written by ``citsam crossings --report doc/crossings.rst`` at commit c8f56aa. Do not edit it. Run the command again.
+This report was written by ``citsam crossings --report doc/crossings.rst`` at commit 17c679c. Do not edit it. Run the command again.
 
 The read and offset benches ran with ``signoff sim`` on the configuration ``signoff/crossings.toml``, which adds the crossing corners to those of the locked specification and is never the sign-off. The skewed corners sf and fs run at −40 C and 125 C, the supply runs 5 % low at ss −40 C and ff 125 C, and ff 125 C at 5 % high is held only against the energy and kickback rows. The passive crossing runs two copies of the extracted netlist with every wiring capacitor, and every wire resistor of an RC netlist, scaled by 0.8 and 1.2, written by ``signoff/scale_wiring.py``, at ss −40 C, ss 125 C and ff 125 C. The offset row takes its 30 fixed samples at Vpc = VDD at each corner, and the read rows the worse of the two measured cycles.
 
@@ -73,4 +73,4 @@ Each failing case is listed in ``signoff/pending`` under its own item.
 Cost
 ----
 
-The study took 91 s of wall time and 11.1 core-minutes, counting signoff and every ngspice run that it waited for.
+The study took 86 s of wall time and 10.1 core-minutes, counting signoff and every ngspice run that it waited for.
