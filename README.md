@@ -115,7 +115,7 @@ The samples come from a wide Monte Carlo deck. One ngspice process holds up to 2
 
 The fit bench draws 100 training samples and 50 fresh ones for each corner and seed, at all four precharge levels in one ngspice process for each deck. The training decks take seeds from 1000 times the seed that `signoff` gives, and the fresh decks from 500 above that. It prints `sigma_ratio_err_pct`, the sigma of the model's predictions on its training samples against their Monte Carlo sigma, and `sigma_err_pct`, the sigma that the model explains on the fresh samples, sqrt(max(0, var(sim) − var(sim − pred))), against theirs. Only the second sees the sign of b. It also prints a, b, c_mv, cc_n, cc_p, rms_error_mv and sigma_mc_mv, and for the variant d and cc_i as well. The variant's bench draws 50 training samples and 30 fresh ones in decks of 10 copies. Its RC netlist grows dearer a copy as a deck grows: at tt, at one level with six transients, a deck of 25 copies took 14.1 core-seconds and one of 10 copies 2.9.
 
-`doc/compare.rst` was written by `make compare` at commit 11c3dd9 on the block of trial 2 of ltsa-rc and its RC netlist. Its Pelgrom-only sizing, N1/N2 4 x 1.165/0.2, is sized by the area rule for the 8.0 mV bound of the search.
+`doc/compare.rst` was written by `make compare` at commit 17c679c on the block of trial 2 of ltsa-rc and its RC netlist, and repeats the figures of its run at commit 11c3dd9 with a column for a. Its Pelgrom-only sizing, N1/N2 4 x 1.165/0.2, is sized by the area rule for the 8.0 mV bound of the search.
 
 `signoff` runs the bench once for each level, corner and seed, and may start the four levels of one corner and seed together. Each deck's thresholds and offsets are therefore stored under `build/cache/`, keyed by the SHA-256 of the deck text and `.spiceinit`, and a file lock on each key lets one run simulate a deck while the others go on to other decks or wait for it. Any change to the netlist, models, seed or control section gives a new key.
 
@@ -216,7 +216,7 @@ Outside CI, `make crossings` runs the read and offset benches with `signoff sim`
 
 A case fails where a row is missed or the block stops deciding, and each failing case is listed in `signoff/pending` as `citsam:crossings:CASE`. The energy row is out of reach at every corner, so a miss of that row alone fails no case.
 
-`doc/crossings.rst` was written by `make crossings` at commit c8f56aa on the block of trial 2 of ltsa-rc and its RC netlist. That block meets decision_time with 0.9 % of margin at ss_hot, and with its wiring scaled by 1.2 at ss 125 C it reads 414.3 ps, so that case is listed as `citsam:crossings:wire_1.2_ss_hot`. Every other case holds. `doc/fresh_seeds.rst` was written at commit 3648330 on the same block.
+`doc/crossings.rst` was written by `make crossings` at commit 17c679c on the block of trial 2 of ltsa-rc and its RC netlist, with the same figures as its run at commit c8f56aa. That block meets decision_time with 0.9 % of margin at ss_hot, and with its wiring scaled by 1.2 at ss 125 C it reads 414.3 ps, so that case is listed as `citsam:crossings:wire_1.2_ss_hot`. Every other case holds. `doc/fresh_seeds.rst` was written at commit 3648330 on the same block.
 
 ## Sign-off configuration
 
