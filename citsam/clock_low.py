@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from citsam import corners, datasheet, floor, hand_calculation, kit, shared, sizing as sizing_file, spice
+from citsam import corners, datasheet, floor, hand_calculation, kit, netlist, shared, sizing as sizing_file, spice
 from citsam.shared import rst_table
 
 STEP_PS = 50
@@ -256,7 +256,7 @@ class Corner:
 
 
 def study_corner(run, name, short_ps, long_ps, folder):
-    text, source = read_run(run, name)
+    text, _ = read_run(run, name)
     spent = 0.0
 
     def respond(mode):
@@ -329,8 +329,8 @@ class Hand:
 
 
 def hand_figure(chosen, extracted, corner, cload_f, kit_name, folder):
-    """The least CLK-low time by hand at one corner: the low output recharged from its bitline through
-    P3 alone, an RC settling from a full swing to the erase check's 1 mV."""
+    """The least CLK-low time from a hand calculation at one corner: the low output recharged from its
+    bitline through P3 alone, an RC settling from a full swing to the erase check's 1 mV."""
     devices = {name: chosen[name] for name in ("N1", "N2", "P1", "P2", "P3")}
     wires = floor.wiring(extracted)
     terms = (
@@ -480,8 +480,6 @@ def clock_low_command(arguments):
 
 
 def load_farads(text):
-    from citsam import netlist
-
     try:
         return netlist.spice_number(str(text))
     except ValueError:

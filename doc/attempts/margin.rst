@@ -70,7 +70,7 @@ Study with margins
 
 The study ltsa-margin ran with ``make size`` at commit 711971e in a scratch
 copy, from the block and the three sizings of ``sizing/starts_margin/``, and
-was stopped by hand after 37 trials to free the cores for the attempts and
+was stopped after 37 trials to free the cores for the attempts and
 sign-off. The two trials running then are marked failed in the study.
 ``doc/search_margin.rst`` reports it, with the trials nearest each bound. Of
 the 37, 29 missed a filter, and each of those the stretch filter among others,

@@ -183,7 +183,7 @@ The study ltsa-rc of `doc/search_rc.rst` then ran 100 trials under the same filt
 
 The study ltsa-stretch of `doc/search_stretch.rst` added the stretch filter and the Monte Carlo corner ff, 125 C, and ran 100 trials from the block and three sizings of it with a larger load pair, which `sizing/starts_stretch/` holds. Nineteen trials passed every filter and none met decision_time, so the command fell back to trial 67, which meets the stretch row in a scratch copy with 28.90 mV and misses decision_time with 486.1 ps at ss_hot. The block stays at trial 2, which meets decision_time. `doc/attempts/stretch.rst` gives the hand calculation of the least pair areas, the three attempts and why the stretch row and decision_time are not met together, and `doc/studies/load_term.py` fits the load pair's term of the model against its width and length over the study's trials.
 
-The study ltsa-margin of `doc/search_margin.rst` ran with margins from the block and three sizings of it with a larger input pair, which `sizing/starts_margin/` holds, and was stopped by hand after 37 trials. Seven trials passed every filter, every other simulated trial missed the stretch filter, and none met decision_time. The command's fallback, trial 29, misses decision_time and kickback, which the block meets, and was not taken. `doc/attempts/margin.rst` records the offset bound, the block's margins, why no sizing met both margins within the area row, and three attempts run with `citsam trial --margins`. The nearest, a wider foot under the larger input pair, met the offset bound with 384.3 ps at ss_hot and 89.04 um². The block stays at trial 2 of ltsa-rc, and `doc/confirm.rst` and `doc/confirm_fresh.rst` give its confirming runs at seeds 7 and 6029.
+The study ltsa-margin of `doc/search_margin.rst` ran with margins from the block and three sizings of it with a larger input pair, which `sizing/starts_margin/` holds, and was stopped after 37 trials. Seven trials passed every filter, every other simulated trial missed the stretch filter, and none met decision_time. The command's fallback, trial 29, misses decision_time and kickback, which the block meets, and was not taken. `doc/attempts/margin.rst` records the offset bound, the block's margins, why no sizing met both margins within the area row, and three attempts run with `citsam trial --margins`. The nearest, a wider foot under the larger input pair, met the offset bound with 384.3 ps at ss_hot and 89.04 um². The block stays at trial 2 of ltsa-rc, and `doc/confirm.rst` and `doc/confirm_fresh.rst` give its confirming runs at seeds 7 and 6029.
 
 ## Hand-over views
 
