@@ -68,14 +68,6 @@ def margin_sigma(mean, samples, limit, probability):
                            xtol=limit * 1e-9)
 
 
-def synthetic_share(mean, sigma, samples, limit, draws=2000, seed=1):
-    """The share of draws of samples from N(mean, sigma) whose |mean| + 3 s exceeds the limit, a second
-    simulation of failure_probability."""
-    generator = np.random.default_rng(seed)
-    offsets = generator.normal(mean, sigma, size=(draws, samples))
-    return float(np.mean(np.abs(offsets.mean(axis=1)) + 3 * offsets.std(axis=1, ddof=1) > limit))
-
-
 @dataclass(frozen=True)
 class Figures:
     corner: str

@@ -132,11 +132,12 @@ def confirmation_rows(study, names):
 def margin_lines(bars, specification):
     """How a study with margins set its decision-time and model-sigma bounds, with the second simulation of
     the second."""
-    from citsam import confirm
+    from citsam import model
 
     row = specification.row("offset")
     samples, limit = int(row.samples), float(row.max)
-    share = confirm.synthetic_share(bars.mean_mv * 1e-3, bars.sigma_mv * 1e-3, samples, limit * 1e-3)
+    share = model.row_failure_probability(bars.mean_mv * 1e-3, bars.sigma_mv * 1e-3, samples, limit * 1e-3,
+                                          draws=2000)
     return [
         f"The study holds margins. decision_time is held to {search_space.DECISION_MARGIN:g} of its row, "
         f"{bars.decision_ps:g} ps, at each corner of the read bench. The model-sigma bound, {bars.sigma_mv:.3f} mV, "

@@ -683,12 +683,12 @@ SPECIFICATION = corners.load(ROOT / corners.LIMITS)
 
 
 def test_the_margin_bound_fails_a_fresh_draw_with_the_stated_probability():
-    from citsam import confirm
+    from citsam import confirm, model
 
     bound = search_space.margin_sigma_mv(SPECIFICATION)
     assert 7.4 < bound < 7.7
     assert confirm.failure_probability(2e-3, bound * 1e-3, 30, 0.030) == pytest.approx(0.05, abs=1e-6)
-    share = confirm.synthetic_share(2e-3, bound * 1e-3, 30, 0.030, draws=2000, seed=1)
+    share = model.row_failure_probability(2e-3, bound * 1e-3, 30, 0.030, draws=2000, seed=1)
     assert abs(share - search_space.CONFIRM_PROBABILITY) <= 0.02
     assert confirm.failure_probability(2e-3, bound * 0.99e-3, 30, 0.030) < 0.05
     assert confirm.failure_probability(2e-3, bound * 1.01e-3, 30, 0.030) > 0.05
