@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa compare-clsa clock-low confirm-fresh
+.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa compare-clsa clock-low confirm-fresh size-clsa
 
 all: signoff
 
@@ -138,16 +138,20 @@ floor: $(VENV)/installed $(EXTRACTED)
 # Another sizing file is drawn, extracted and simulated in a copy of the sources, so that the
 # block's own build stays as it is. The copy's rows run without its faults.
 CHECKS = drc,lvs,spec
+CELL = ltsa
 CANDIDATE_DIR = build/candidates/$(basename $(notdir $(CANDIDATE)))
+CANDIDATE_TARGETS_ltsa = layout netlist sizing extract
+CANDIDATE_TARGETS_clsa = clsa $(CLSA_EXTRACTED)
 candidate:
 	test -n "$(CANDIDATE)" || { echo 'candidate: name a sizing file with CANDIDATE=FILE' >&2; exit 1; }
+	test -n "$(CANDIDATE_TARGETS_$(CELL))" || { echo 'candidate: CELL must be ltsa or clsa' >&2; exit 1; }
 	rm -rf $(CANDIDATE_DIR)
 	mkdir -p $(CANDIDATE_DIR)
 	cp -r Makefile pyproject.toml citsam mag xschem sizing signoff benches lef doc $(CANDIDATE_DIR)/
-	cp $(CANDIDATE) $(CANDIDATE_DIR)/sizing/ltsa.toml
-	cd $(CANDIDATE_DIR) && $(PYTHON_SYSTEM) xschem/ltsa_sch.py sizing/ltsa.toml xschem/ltsa.sch
-	$(MAKE) -C $(CANDIDATE_DIR) --no-print-directory layout netlist sizing extract
-	cd $(CANDIDATE_DIR) && ln -s $(CURDIR)/.venv .venv && signoff run signoff/ltsa.toml --only $(CHECKS)
+	cp $(CANDIDATE) $(CANDIDATE_DIR)/sizing/$(CELL).toml
+	cd $(CANDIDATE_DIR) && $(PYTHON_SYSTEM) xschem/$(CELL)_sch.py sizing/$(CELL).toml xschem/$(CELL).sch
+	$(MAKE) -C $(CANDIDATE_DIR) --no-print-directory $(CANDIDATE_TARGETS_$(CELL))
+	cd $(CANDIDATE_DIR) && ln -s $(CURDIR)/.venv .venv && signoff run signoff/$(CELL).toml --only $(CHECKS)
 
 # the corners of the search's range and the sizings on which the generator was found wanting
 RANGE_CASES = $(wildcard tests/cases/sizing_range_*.toml) tests/cases/sizing_blb_clk_short.toml \
@@ -196,6 +200,14 @@ SIZE_REPORT = doc/search_margin.rst
 size: $(VENV)/installed
 	$(VENV)/bin/python -m citsam size --study $(STUDY) --trials $(TRIALS) --workers 2 --cores 4 --margins \
 		$(foreach start,$(STARTS),--start $(start)) --confirm $(CONFIRM) --report $(SIZE_REPORT) $(SIZE_OPTIONS)
+
+# The variant's study tries the hand-sized block first and then two sizings with a larger latch pair. Its
+# trials run four at once on two cores each, since each Monte Carlo corner of a trial is five decks.
+CLSA_STUDY = clsa-least-area
+CLSA_STARTS = sizing/clsa.toml sizing/starts_clsa/latch_long.toml sizing/starts_clsa/latch_large.toml
+size-clsa: $(VENV)/installed
+	$(VENV)/bin/python -m citsam size --cell clsa --study $(CLSA_STUDY) --trials $(TRIALS) --workers 4 --cores 2 \
+		$(foreach start,$(CLSA_STARTS),--start $(start)) --report doc/search_clsa.rst $(SIZE_OPTIONS)
 
 signoff: $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spice
 	signoff run signoff/ltsa.toml

@@ -90,7 +90,8 @@ def main(argv=None):
 
     size = commands.add_parser("size", help="search for the least-area sizing that meets every row, on extracted "
                                             "candidates")
-    size.add_argument("--study", default=None, help="the study's name, by default ltsa-least-area")
+    size.add_argument("--cell", default="ltsa", help="the block whose sizing fields the search ranges over")
+    size.add_argument("--study", default=None, help="the study's name, by default CELL-least-area")
     size.add_argument("--seed", type=int, default=None, help="the TPE sampler's seed, by default 1")
     size.add_argument("--trials", type=int, required=True,
                       help="run trials until the study holds this many, or with 0 read the study as it is")
@@ -99,12 +100,13 @@ def main(argv=None):
     size.add_argument("--workers", type=int, default=1, help="trials at once")
     size.add_argument("--cores", type=int, default=4, help="cores for each trial's simulations")
     size.add_argument("--out", type=Path, default=None, help="run folders, by default build/search")
-    size.add_argument("--sizing", type=Path, default=Path("sizing/ltsa.toml"),
-                      help="the sizing file that a new study starts from and the choice is written to")
+    size.add_argument("--sizing", type=Path, default=None,
+                      help="the sizing file that a new study starts from and the choice is written to, by default "
+                           "sizing/CELL.toml")
     size.add_argument("--start", type=Path, action="append", default=None,
                       help="a sizing file that a new study tries first, given once for each file, by "
                            "default the file of --sizing")
-    size.add_argument("--limits", type=Path, default=corners.LIMITS)
+    size.add_argument("--limits", type=Path, help=CELL_LIMITS)
     size.add_argument("--report", type=Path, help="write a report in reStructuredText with its plot beside it")
     size.add_argument("--confirm", type=int, default=0, metavar="COUNT",
                       help="try at most this many trials, in the order of the choice, through the offset row in a "
@@ -138,7 +140,8 @@ def main(argv=None):
     single.add_argument("file", type=Path)
     single.add_argument("--out", type=Path, default=Path("build/search/single"))
     single.add_argument("--cores", type=int, default=4)
-    single.add_argument("--limits", type=Path, default=corners.LIMITS)
+    single.add_argument("--cell", default="ltsa")
+    single.add_argument("--limits", type=Path, help=CELL_LIMITS)
     single.add_argument("--margins", action="store_true", help="judge the figures against the bounds of a study "
                                                                 "with margins")
 
@@ -230,6 +233,8 @@ def main(argv=None):
             parser.error(str(error))
     if arguments.command == "compare" and arguments.names is None:
         arguments.names = "reference,other" if arguments.other else "reference"
+    if arguments.command == "size" and arguments.sizing is None:
+        arguments.sizing = Path(f"sizing/{arguments.cell}.toml")
     if arguments.command in ("fit", "confirm", "reseed"):
         for name, pattern in CELL_PATHS.items():
             if getattr(arguments, name, Path()) is None:

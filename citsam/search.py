@@ -5,13 +5,13 @@ from pathlib import Path
 
 from citsam import corners, kit, search_report, shared, sizing
 from citsam.search_choice import (best_figures, choose, confirmations, confirmed_choice, record_of, rejected,
-                                  write_choice)
+                                  study_cell, write_choice)
 from citsam.search_space import (CONFIRM_PROBABILITY, FILTERS, ROWS, STRETCH_BOUND_MV, UNMEASURED, SearchError,
                                  constrained_rows, describe, limits, parameters_of, sizing_text, study_filters,
                                  study_margins, suggest, violations)
 from citsam.search_trial import MONTE_CARLO_CORNERS, evaluate, figures, parasitics
 
-STUDY = "ltsa-least-area"
+STUDY = "{cell}-least-area"
 SEED = 1
 STORAGE = "build/search/study.db"
 FOLDER = Path("build/search")
@@ -64,16 +64,17 @@ class Search:
     specification: object
     cores: int
     margins: bool = False
+    cell: str = "ltsa"
 
     @property
     def rows(self):
         return constrained_rows(self.specification)
 
     def objective(self, trial):
-        chosen = suggest(trial)
+        chosen = suggest(trial, self.cell)
         text = sizing_text(chosen, f"Trial {trial.number} of the study {self.name}, written by citsam size.")
         outcome = evaluate(text, self.out / self.name / f"trial_{trial.number:04d}", self.root,
-                           self.specification, self.cores)
+                           self.specification, self.cores, self.cell)
         return self.store(trial, outcome)
 
     def store(self, trial, outcome):
@@ -101,9 +102,10 @@ def run(search, storage, trials, workers, starts=(), source="an unrecorded commi
     if remaining <= 0:
         return study
     # a sign-off configuration that no trial can copy stops the search before its first trial
-    parasitics(search.root)
+    parasitics(search.root, search.cell)
     if "seed" not in study.user_attrs:
         study.set_user_attr("seed", search.seed)
+        study.set_user_attr("cell", search.cell)
         study.set_user_attr("cores", workers * search.cores)
         study.set_user_attr("rows", list(search.rows))
         study.set_user_attr("sigma_bound_mv", limits(search.specification, search.margins).sigma_mv)
@@ -117,6 +119,9 @@ def run(search, storage, trials, workers, starts=(), source="an unrecorded commi
             for start in starts:
                 study.enqueue_trial(parameters_of(start))
             study.set_user_attr("starts", [str(start.path) for start in starts])
+    elif study.user_attrs.get("cell", "ltsa") != search.cell:
+        raise SearchError(f"the study {search.name!r} sizes the cell {study.user_attrs.get('cell', 'ltsa')}, "
+                          f"not {search.cell}")
     elif study.user_attrs["seed"] != search.seed:
         raise SearchError(f"the study {search.name!r} was started with seed {study.user_attrs.get('seed')}, "
                           f"not {search.seed}")
@@ -153,7 +158,7 @@ def records(study, bars):
 
 def size_command(arguments):
     started = time.monotonic()
-    name = arguments.study or STUDY
+    name = arguments.study or STUDY.format(cell=arguments.cell)
     seed = SEED if arguments.seed is None else arguments.seed
     out = arguments.out or FOLDER
     storage = arguments.storage or STORAGE
@@ -165,7 +170,11 @@ def size_command(arguments):
         starts = arguments.start if arguments.start is not None else (
             [arguments.sizing] if arguments.sizing.exists() else [])
         starts = [sizing.load(path) for path in starts]
-        finder = Search(name, seed, Path.cwd(), out, specification, arguments.cores, arguments.margins)
+        strangers = [str(start.path) for start in starts if start.cell != arguments.cell]
+        if strangers:
+            raise SearchError(f"{strangers[0]} sizes another cell than {arguments.cell}")
+        finder = Search(name, seed, Path.cwd(), out, specification, arguments.cores, arguments.margins,
+                        arguments.cell)
         if arguments.trials:
             study = run(finder, storage, arguments.trials, arguments.workers, starts, shared.commit())
         else:
@@ -185,7 +194,7 @@ def size_command(arguments):
                                       arguments.confirm_seed, arguments.confirm,
                                       CONFIRM_PROBABILITY if margins else None)
         else:
-            chosen = choose(found, rows, rejected(study))
+            chosen = choose(found, rows, rejected(study), study_cell(study))
     except SearchError as error:
         print(f"size: FAIL: {error}", file=sys.stderr)
         return 1

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from citsam import netlist
-from citsam.search_space import CONSTRAINTS, FILTERS, ROWS, SearchError, candidate, sizing_text, violations
+from citsam.search_space import CONSTRAINTS, FILTERS, ROWS, SearchError, candidate, cell_of, sizing_text, violations
 from citsam.search_trial import READ_CORNERS, command, last_lines
 
 
@@ -26,6 +26,10 @@ class Record:
         return {name: self.violations[name] for name in names if self.violations[name] > 0}
 
     @property
+    def cell(self):
+        return cell_of(self.params)
+
+    @property
     def filtered(self):
         """Simulated, and within every hard filter of its study."""
         return self.reason is None and not self.missed(self.filters)
@@ -39,22 +43,36 @@ def misses(record, names=None):
     return record.missed(names)
 
 
-def order(records, rows):
+# The current-latch variant cannot meet kickback in its plain form, so where no trial meets every row
+# but energy its choice holds rows 1 and 6 through the filters and the area row, and takes the least
+# kickback among those.
+LEAST_KICKBACK = {"clsa"}
+
+
+def order(records, rows, cell="ltsa"):
     """Trials in the order that the choice takes them. First come those that pass every filter and meet
     every constrained row, least area first. Behind them come the other trials that pass the filters, by
-    the fewest rows missed and then the least summed miss, each miss as a fraction of its limit."""
+    the fewest rows missed and then the least summed miss, each miss as a fraction of its limit. For a
+    cell that takes the least kickback, the trials that miss energy alone come second, least area first,
+    and then those that meet the area row, least kickback first."""
     eligible = [record for record in records if record.filtered]
     passing = [record for record in eligible if not record.missed(rows)]
     rest = [record for record in eligible if record.missed(rows)]
     passing.sort(key=lambda record: (record.area_um2, record.clock_low_ns, record.number))
     rest.sort(key=lambda record: (len(record.missed(rows)), sum(record.missed(rows).values()), record.area_um2,
                                   record.number))
-    return passing + rest
+    if cell not in LEAST_KICKBACK:
+        return passing + rest
+    energy = [record for record in rest if set(record.missed(rows)) == {"energy"}]
+    energy.sort(key=lambda record: (record.area_um2, record.clock_low_ns, record.number))
+    small = [record for record in rest if record not in energy and "area" not in record.missed(ROWS)]
+    small.sort(key=lambda record: (record.violations["kickback"], record.area_um2, record.number))
+    return passing + energy + small + [record for record in rest if record not in energy and record not in small]
 
 
-def choose(records, rows, rejected=()):
+def choose(records, rows, rejected=(), cell="ltsa"):
     """The first trial in the order of the choice that no confirming run has rejected."""
-    for record in order(records, rows):
+    for record in order(records, rows, cell):
         if record.number not in rejected:
             return record
     return None
@@ -175,12 +193,12 @@ def rejected(study):
 STRETCH_ROW = "offset_pc07"
 
 
-def offset_bench(scratch, row, workers, out, log):
+def offset_bench(scratch, row, workers, out, log, cell="ltsa"):
     """The offset bench under signoff sim in a scratch copy, with the row's samples and precharge level,
     and its figure at each corner. signoff's --only takes whole groups, so the bench runs alone."""
     from citsam import confirm
 
-    code, text = command(["signoff", "sim", "signoff/ltsa.toml", "offset", "--samples", str(row.samples),
+    code, text = command(["signoff", "sim", f"signoff/{cell}.toml", "offset", "--samples", str(row.samples),
                           "--at", f"pc={row.at['pc']}", "-j", str(workers), "--out", out], scratch, "offset", log)
     # signoff sim exits non-zero when a row misses, and the row's figures are judged by the caller, so only
     # a run that wrote no figures fails here
@@ -202,28 +220,30 @@ def confirm_candidate(record, out, root, specification, workers, seed, probabili
     row = specification.row("offset")
     limit = float(row.max)
     stretch = "stretch" in record.filters
+    cell = record.cell
     folder = Path(out).resolve() / "confirm"
     folder.mkdir(parents=True, exist_ok=True)
     stem = f"trial_{record.number:04d}"
     path = folder / f"{stem}.toml"
     path.write_text(sizing_text(candidate(record.params), f"Trial {record.number}, for a run of the offset row "
                                                           "in a scratch copy."))
-    code, text = command(["make", "--no-print-directory", "candidate", f"CANDIDATE={path}", "CHECKS=drc,lvs"],
+    code, text = command(["make", "--no-print-directory", "candidate", f"CANDIDATE={path}", f"CELL={cell}",
+                          "CHECKS=drc,lvs"],
                          root, "candidate", folder / f"{stem}.out")
     if code:
         raise SearchError(f"trial {record.number} could not be built in a scratch copy ({last_lines(text, 1)})")
 
     scratch = Path(root) / "build" / "candidates" / stem
     try:
-        rows, text = offset_bench(scratch, row, workers, "build/offset_row", folder / f"{stem}_offset.out")
+        rows, text = offset_bench(scratch, row, workers, "build/offset_row", folder / f"{stem}_offset.out", cell)
         if stretch:
             stretched, _ = offset_bench(scratch, specification.row(STRETCH_ROW), workers, "build/stretch_row",
-                                        folder / f"{stem}_stretch.out")
+                                        folder / f"{stem}_stretch.out", cell)
     except SearchError as error:
         raise SearchError(f"trial {record.number} could not be judged in a scratch copy: {error}") from None
     try:
-        cell = netlist.read(scratch / "build" / "extracted" / "ltsa.spice", "ltsa")
-        offsets, _ = confirm.simulate(cell, specification, names, confirm.SAMPLES, seed, workers, folder / stem)
+        extracted = netlist.read(scratch / "build" / "extracted" / f"{cell}.spice", cell)
+        offsets, _ = confirm.simulate(extracted, specification, names, confirm.SAMPLES, seed, workers, folder / stem)
         confirm.write_samples(folder / stem / "samples.csv", offsets)
         results = [confirm.figures(name, offsets[name], limit, int(row.samples)) for name in names]
     except Exception as error:  # noqa: BLE001 - the choice stops on any failure to judge the candidate
@@ -245,11 +265,16 @@ def confirm_candidate(record, out, root, specification, workers, seed, probabili
     return entry
 
 
+def study_cell(study):
+    return study.user_attrs.get("cell", "ltsa")
+
+
 def confirmed_choice(study, found, rows, out, root, specification, workers, seed, count, probability_bound=None):
     """Take trials in the order of the choice and confirm each in turn, at most count of them, until one
     stands. Each candidate's entry is kept in the study."""
+    cell = study_cell(study)
     for _ in range(count):
-        chosen = choose(found, rows, rejected(study))
+        chosen = choose(found, rows, rejected(study), cell)
         if chosen is None or chosen.number in confirmations(study):
             return chosen
         entry = confirm_candidate(chosen, out, root, specification, workers, seed, probability_bound)
@@ -257,5 +282,5 @@ def confirmed_choice(study, found, rows, out, root, specification, workers, seed
         kept[str(chosen.number)] = entry
         study.set_user_attr("confirmations", kept)
         print(f"size: trial {chosen.number} in a scratch copy: {entry['verdict']}", file=sys.stderr)
-    chosen = choose(found, rows, rejected(study))
+    chosen = choose(found, rows, rejected(study), cell)
     return chosen if chosen is not None and chosen.number in confirmations(study) else None

@@ -45,7 +45,7 @@ def search_lines(study, found, failed, rows):
 def sizes_cell(record):
     chosen = search_space.candidate(record.params)
     parts = []
-    for span in search_space.RANGE:
+    for span in search_space.span_range(record.cell):
         fingers, finger, length = chosen[span.name]
         parts.append(f"{span.name} {fingers}x{finger:g}/{length:g}")
     return ", ".join(parts)
@@ -155,6 +155,7 @@ def margin_lines(bars, specification):
 
 def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed, specification):
     run = SearchRun(argv)
+    cell = search_choice.study_cell(study)
     path, pictures, source, made_by = report_start(run, path)
     margins = search_space.study_margins(study.user_attrs.get("margins"))
     bars = search_space.limits(specification, margins)
@@ -186,7 +187,7 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed,
         f"on {study.user_attrs.get('cores', 'an unrecorded number of')} cores. Each trial drew its candidate with "
         "the Magic generator, ran ``signoff run --only drc,lvs`` and ``signoff extract`` in its own run folder, "
         f"simulated the read bench at {', '.join(search_trial.READ_CORNERS)} on that extracted netlist, and "
-        f"fitted a and b from {search_trial.MONTE_CARLO_SAMPLES} wide Monte Carlo samples at "
+        f"fitted {fitted_terms(cell)} from {search_trial.MONTE_CARLO_SAMPLES} wide Monte Carlo samples at "
         f"{', '.join(study.user_attrs.get('montecarlo_corners', search_trial.EARLIER_MONTE_CARLO_CORNERS))} and "
         f"Vpc of {', '.join(f'{level:g}' for level in search_trial.MONTE_CARLO_LEVELS)} VDD.",
         "",
@@ -260,7 +261,19 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed,
             lines += ["", "The chosen trial has not been through the offset row in a scratch copy and the "
                           "confirming Monte Carlo."]
         missed = chosen.missed(rows)
-        if missed:
+        least_kickback = cell in search_choice.LEAST_KICKBACK
+        if missed and least_kickback and set(missed) != {"energy"}:
+            lines += ["", f"No trial passes every filter and meets {', '.join(rows)}, or every row but energy"
+                          + (" without failing its confirmation" if turned else "")
+                          + ". The choice then holds the offset and row 6 through the filters and the area row, "
+                          "and among the trials that pass them takes the one with the least kickback, the row "
+                          "that the plain variant misses furthest. The chosen trial misses "
+                          f"{', '.join(sorted(missed))}."]
+        elif missed and least_kickback:
+            lines += ["", f"No trial passes every filter and meets {', '.join(rows)}"
+                          + (" without failing its confirmation" if turned else "")
+                          + ". The chosen trial is the least-area one of those that miss energy alone."]
+        elif missed:
             lines += ["", f"No trial passes every filter and meets {', '.join(rows)}"
                           + (" without failing its confirmation" if turned else "")
                           + ". Among the trials that pass the filters, the chosen one misses the fewest rows "
@@ -297,6 +310,7 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed,
                   *(rst_table([FRONT_COLUMNS, *front_rows(stretched)]) if stretched else ["No trial is on it."]),
                   ""]
 
+    lines += area_front_lines(found, rows, filters)
     lines += ["Pareto front", "------------", "",
               "A trial is on the front when no other trial has both less energy and a shorter decision time. "
               "Both figures are the worst over the read bench's corners.", "",
@@ -308,6 +322,31 @@ def write_search_report(study, found, failed, chosen, rows, path, argv, elapsed,
               f"   Worst energy against worst decision time of every simulated trial, {made_by}.", "",
               f"The command took {elapsed:.0f} s.", ""]
     path.write_text("\n".join(lines))
+
+
+def fitted_terms(cell):
+    from citsam import fit_report_pairs, topology
+
+    names = [fit_report_pairs.coefficient_name(pair) for pair in topology.of(cell).pairs]
+    return " and ".join(names) if len(names) < 3 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
+def area_front_lines(found, rows, filters):
+    """For each constrained row that no trial passing the filters meets, the trials that pass the filters
+    and that no other such trial beats on both area and the row's figure."""
+    eligible = [record for record in found if record.reason is None and not record.missed(filters)]
+    missed = [row for row in rows if row != "area" and not any(row not in record.missed(rows) for record in eligible)]
+    if not missed:
+        return []
+    lines = ["Area against each missed row", "----------------------------", "",
+             f"No trial that passes every filter meets {', '.join(missed)}. For each such row, a trial is on its "
+             "front when it passes every filter and no other such trial has both less area and a smaller worst "
+             "figure of the row.", ""]
+    for row in missed:
+        front = search_choice.pareto(eligible, "area", row)
+        lines += [f"Front of area against {row}:", "",
+                  *(rst_table([FRONT_COLUMNS, *front_rows(front)]) if front else ["No trial is on it."]), ""]
+    return lines
 
 
 FIELDS = {"energy": "energy_fj", "decision_time": "decision_ps", "kickback": "kick_mv", "area": "area_um2"}

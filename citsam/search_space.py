@@ -1,6 +1,6 @@
 from dataclasses import dataclass
 
-from citsam import sizing
+from citsam import sizing, topology
 
 
 # matched pairs share one set of sizes, so a trial never draws a mismatched pair
@@ -13,13 +13,27 @@ class Span:
     length_um: tuple
 
 
-RANGE = (
+LTSA_RANGE = (
     Span("N1N2", ("N1", "N2"), (4, 8), (0.42, 3.0), (0.15, 0.5)),
     Span("P1P2", ("P1", "P2"), (2, 4), (0.42, 2.5), (0.35, 0.7)),
     Span("P3P4", ("P3", "P4"), (1,), (0.42, 1.5), (0.35, 0.7)),
     Span("N3", ("N3",), (2, 4), (0.42, 5.0), (0.15, 0.3)),
     Span("N4", ("N4",), (2, 4, 6), (0.42, 5.0), (0.15, 0.3)),
 )
+
+# The variant's latch pair reaches 1 um of length, since its term at VDD falls with the pair's length
+# at a given area, and the input pair reaches twice the hand-sized block's width.
+CLSA_RANGE = (
+    Span("N1N2", ("N1", "N2"), (2, 4), (0.42, 3.0), (0.15, 1.0)),
+    Span("P1P2", ("P1", "P2"), (1, 2), (0.42, 2.5), (0.35, 0.7)),
+    Span("P3P4", ("P3", "P4"), (1, 2), (0.42, 1.5), (0.35, 0.7)),
+    Span("N3N4", ("N3", "N4"), (4, 8), (0.42, 3.0), (0.15, 0.5)),
+    Span("N5", ("N5",), (2, 4, 6), (0.42, 3.0), (0.15, 0.3)),
+    Span("N6", ("N6",), (2, 4, 6), (0.42, 3.0), (0.15, 0.3)),
+)
+
+RANGES = {"ltsa": LTSA_RANGE, "clsa": CLSA_RANGE}
+RANGE = LTSA_RANGE
 STEP_UM = 0.01
 CLOCK_LOW_NS = (3.0, 10.0)
 CLOCK_STEP_NS = 0.5
@@ -57,6 +71,22 @@ UNITS = {"sigma": "mV", "mean": "mV", "stretch": "mV", "row6": "%", "energy": "f
 
 class SearchError(RuntimeError):
     pass
+
+
+def span_range(cell):
+    try:
+        return RANGES[cell]
+    except KeyError:
+        raise SearchError(f"the search has no range for a cell named {cell!r}") from None
+
+
+def cell_of(values):
+    """The cell whose range names every parameter of a trial or every device group of a candidate."""
+    for cell, spans in RANGES.items():
+        keys = {f"{span.name}_finger_um" for span in spans}
+        if keys <= set(values) or {span.name for span in spans} <= set(values):
+            return cell
+    raise SearchError("the parameters match the search range of no cell")
 
 @dataclass(frozen=True)
 class Limits:
@@ -130,10 +160,10 @@ def grid(value, step):
     return round(round(value / step) * step, 6)
 
 
-def suggest(trial):
+def suggest(trial, cell="ltsa"):
     """Sizes and CLK-low time for one trial, as the parameters of a sizing file."""
     chosen = {}
-    for span in RANGE:
+    for span in span_range(cell):
         if len(span.fingers) > 1:
             fingers = trial.suggest_categorical(f"{span.name}_fingers", list(span.fingers))
         else:
@@ -149,7 +179,7 @@ def suggest(trial):
 def parameters_of(chosen_sizing):
     """The trial parameters that give a sizing file, for enqueueing it."""
     values = {}
-    for span in RANGE:
+    for span in span_range(chosen_sizing.cell):
         device = chosen_sizing[span.devices[0]]
         if len(span.fingers) > 1:
             values[f"{span.name}_fingers"] = device.fingers
@@ -162,7 +192,7 @@ def parameters_of(chosen_sizing):
 def candidate(values):
     """Fold trial parameters, as Optuna stores them, into the sizes of a sizing file."""
     chosen = {}
-    for span in RANGE:
+    for span in span_range(cell_of(values)):
         fingers = values.get(f"{span.name}_fingers", span.fingers[0])
         chosen[span.name] = (int(fingers), grid(values[f"{span.name}_finger_um"], STEP_UM),
                              grid(values[f"{span.name}_l_um"], STEP_UM))
@@ -173,8 +203,9 @@ def candidate(values):
 def sizing_text(chosen, comment, search=None):
     lines = [f"# {line}" if line else "#" for line in comment.splitlines()]
     lines += ["# Widths are totals over all fingers, in um.", ""]
-    spans = {device: span for span in RANGE for device in span.devices}
-    for device in sizing.DEVICES:
+    cell = cell_of(chosen)
+    spans = {device: span for span in span_range(cell) for device in span.devices}
+    for device in topology.of(cell).devices:
         fingers, finger, length = chosen[spans[device].name]
         lines += [f"[{device}]", f'model = "{sizing.MODELS[device[0]]}"', f"w = {round(fingers * finger, 6):g}",
                   f"l = {length:g}", f"fingers = {fingers}", ""]

@@ -1,4 +1,5 @@
 import json
+import math
 import os
 import re
 import shutil
@@ -21,6 +22,8 @@ EARLIER_MONTE_CARLO_CORNERS = ("ss_cold", "ss_hot")
 MONTE_CARLO_LEVELS = (1.0, 0.7)
 MONTE_CARLO_SAMPLES = 50
 MONTE_CARLO_SEED = 1
+# decks of 10 copies for the variant, whose RC netlist costs twice the core time a copy in decks of 25
+MONTE_CARLO_COPIES = {"ltsa": 25, "clsa": 10}
 
 
 class Infeasible(Exception):
@@ -32,26 +35,35 @@ class Infeasible(Exception):
 
 # trial folders
 
-CONFIGURATION = """include = "signoff/ltsa.limits.toml"
+CONFIGURATION = """include = "signoff/{cell}.limits.toml"
 
 [library]
-cells = ["ltsa"]
-layout = "build/ltsa/ltsa.gds"
-schematic = "build/ltsa/ltsa.spice"
+cells = ["{cell}"]
+layout = "build/{cell}/{cell}.gds"
+schematic = "build/{cell}/{cell}.spice"
 
 [[bench]]
 name = "read"
-deck = "benches/read.sp"
+deck = "benches/{deck}"
 """
 
+READ_DECKS = {"ltsa": "read.sp", "clsa": "clsa_read.sp"}
 LINKED = ("Makefile", "mag", "citsam", "benches")
 SIGNOFF_CONFIGURATION = Path("signoff/ltsa.toml")
 PARASITICS = ("c", "rc")
 
+# the make targets that draw a cell's schematic netlist, clock and layout, and that extract it
+DRAWN = {"ltsa": ("sizing", "netlist", "layout"), "clsa": ("clsa",)}
+EXTRACTED = {"ltsa": ("extract",), "clsa": ("build/extracted/clsa.spice",)}
 
-def parasitics(root):
+
+def signoff_configuration(cell):
+    return Path("signoff") / f"{cell}.toml"
+
+
+def parasitics(root, cell="ltsa"):
     """The parasitics that the project's sign-off configuration extracts the cell with, "c" unless set."""
-    path = Path(root) / SIGNOFF_CONFIGURATION
+    path = Path(root) / signoff_configuration(cell)
     try:
         table = tomllib.loads(path.read_text())
     except OSError as error:
@@ -65,36 +77,39 @@ def parasitics(root):
         raise SearchError(f"{path}: [library] must be a table and [[cell]] a list of tables")
 
     # a [[cell]] entry of the cell overrides the library's setting
-    values = [entry["parasitics"] for entry in entries if entry.get("name") == "ltsa" and "parasitics" in entry]
+    values = [entry["parasitics"] for entry in entries if entry.get("name") == cell and "parasitics" in entry]
     if len(set(map(repr, values))) > 1:
-        raise SearchError(f"{path}: two [[cell]] entries of ltsa set parasitics")
+        raise SearchError(f"{path}: two [[cell]] entries of {cell} set parasitics")
     value = values[0] if values else library.get("parasitics", "c")
     if value not in PARASITICS:
-        raise SearchError(f'{path}: parasitics of ltsa is {value!r} where "c" or "rc" belongs')
+        raise SearchError(f'{path}: parasitics of {cell} is {value!r} where "c" or "rc" belongs')
     return value
 
 
-def configuration(root):
+def configuration(root, cell="ltsa"):
     """The trial's configuration, which extracts with the parasitics of the sign-off configuration."""
-    return CONFIGURATION + f'\n[[cell]]\nname = "ltsa"\nparasitics = "{parasitics(root)}"\n'
+    if cell not in READ_DECKS:
+        raise SearchError(f"the search has no read deck for a cell named {cell!r}")
+    return (CONFIGURATION.format(cell=cell, deck=READ_DECKS[cell])
+            + f'\n[[cell]]\nname = "{cell}"\nparasitics = "{parasitics(root, cell)}"\n')
 
 
-def prepare(folder, root, text):
+def prepare(folder, root, text, cell="ltsa"):
     """A run folder that holds one candidate as a project of its own, so that signoff's
     build/extracted and build/signoff stay apart from every other trial's."""
     folder = Path(folder)
-    trial_configuration = configuration(root)
+    trial_configuration = configuration(root, cell)
     if folder.exists():
         shutil.rmtree(folder)
     for part in ("signoff", "sizing", "xschem"):
         (folder / part).mkdir(parents=True)
     for name in LINKED:
         (folder / name).symlink_to(root / name)
-    for name in ("ltsa.sym", "ltsa_sch.py"):
+    for name in (f"{cell}.sym", f"{cell}_sch.py"):
         (folder / "xschem" / name).symlink_to(root / "xschem" / name)
-    shutil.copyfile(root / "signoff" / "ltsa.limits.toml", folder / "signoff" / "ltsa.limits.toml")
-    (folder / "signoff" / "ltsa.toml").write_text(trial_configuration)
-    (folder / "sizing" / "ltsa.toml").write_text(text)
+    shutil.copyfile(root / "signoff" / f"{cell}.limits.toml", folder / "signoff" / f"{cell}.limits.toml")
+    (folder / "signoff" / f"{cell}.toml").write_text(trial_configuration)
+    (folder / "sizing" / f"{cell}.toml").write_text(text)
     return folder
 
 
@@ -125,22 +140,21 @@ def layout_area(gds):
     return round(box.width() * box.height(), 6)
 
 
-def draw(folder):
-    code, text = command([sys.executable, "xschem/ltsa_sch.py", "sizing/ltsa.toml", "xschem/ltsa.sch"], folder,
-                         "schematic", "schematic.out")
+def draw(folder, cell="ltsa"):
+    code, text = command([sys.executable, f"xschem/{cell}_sch.py", f"sizing/{cell}.toml", f"xschem/{cell}.sch"],
+                         folder, "schematic", "schematic.out")
     if code:
         raise Infeasible("schematic", last_lines(text))
-    code, text = command(["make", "--no-print-directory", "sizing", "netlist", "layout"], folder, "generator",
-                         "generator.out")
+    code, text = command(["make", "--no-print-directory", *DRAWN[cell]], folder, "generator", "generator.out")
     if code:
         raise Infeasible("generator", last_lines(text))
-    return layout_area(folder / "build" / "ltsa" / "ltsa.gds")
+    return layout_area(folder / "build" / cell / f"{cell}.gds")
 
 
-def judge_layout(folder):
-    code, text = command(["signoff", "run", "signoff/ltsa.toml", "--only", "drc,lvs"], folder, "drc",
+def judge_layout(folder, cell="ltsa"):
+    code, text = command(["signoff", "run", str(signoff_configuration(cell)), "--only", "drc,lvs"], folder, "drc",
                          "signoff_drc.out")
-    report = folder / "build" / "signoff" / "ltsa" / "report.json"
+    report = folder / "build" / "signoff" / cell / "report.json"
     try:
         checks = json.loads(report.read_text())["checks"]
     except (OSError, ValueError, KeyError):
@@ -152,27 +166,27 @@ def judge_layout(folder):
         if check.get("status") != "pass":
             failed = [item["text"] for item in check.get("items", []) if item.get("status") != "pass"]
             raise Infeasible(group, failed[0][:300] if failed else f"status {check.get('status')}")
-    code, text = command(["make", "--no-print-directory", "extract"], folder, "lvs", "extract.out")
+    code, text = command(["make", "--no-print-directory", *EXTRACTED[cell]], folder, "lvs", "extract.out")
     if code:
         raise Infeasible("lvs", last_lines(text))
-    return folder / "build" / "extracted" / "ltsa.spice"
+    return folder / "build" / "extracted" / f"{cell}.spice"
 
 
 ENERGY_TERMS = ("energy_vdd_fj", "energy_clk_fj", "energy_en_fj", "energy_bl_fj")
 
 
-def own_checks(gds, extracted):
+def own_checks(gds, extracted, cell="ltsa"):
     """The project's own layout checks, which the block must also pass in make test."""
     from citsam import layout_rules
 
     try:
-        result = layout_rules.check_layout(gds)
+        result = layout_rules.check_layout(gds, cell)
     except layout_rules.CheckError as error:
         raise Infeasible("check-layout", str(error)) from None
     if not result.passed:
         raise Infeasible("check-layout", result.failures[0])
     try:
-        symmetry = layout_rules.check_symmetry(extracted)
+        symmetry = layout_rules.check_symmetry(extracted, cell)
     except layout_rules.CheckError as error:
         raise Infeasible("check-symmetry", str(error)) from None
     if not symmetry.passed:
@@ -237,10 +251,10 @@ def read_figures(values, failures, where, dvin):
     return figures
 
 
-def read_bench(folder, cores, dvin):
+def read_bench(folder, cores, dvin, cell="ltsa"):
     out = folder / "build" / "read"
-    code, text = command(["signoff", "sim", "signoff/ltsa.toml", "read", "--corner", ",".join(READ_CORNERS),
-                          "-j", str(cores), "--out", "build/read"], folder, "read", "read.out")
+    code, text = command(["signoff", "sim", str(signoff_configuration(cell)), "read", "--corner",
+                          ",".join(READ_CORNERS), "-j", str(cores), "--out", "build/read"], folder, "read", "read.out")
     results = {}
     for corner in READ_CORNERS:
         runs = sorted((out / "spec" / "read").glob(f"{corner}_cbl_*"))
@@ -252,30 +266,42 @@ def read_bench(folder, cores, dvin):
 
 
 def monte_carlo(folder, extracted, chosen_sizing, specification, workers):
-    from citsam import fit, model, montecarlo, pelgrom
+    from citsam import fit, montecarlo, pelgrom
 
     constants = pelgrom.constants(specification.kit)
-    sigma_n = pelgrom.sigma_dvtn(chosen_sizing, constants)
-    sigma_p = pelgrom.sigma_dvtp(chosen_sizing, constants)
-    cell = netlist.read(extracted, "ltsa")
+    cell = netlist.read(extracted, chosen_sizing.cell)
     results = {}
     for name in MONTE_CARLO_CORNERS:
         corner = specification.corner(name)
         header = tuple(kit.corner_lines(corner.process, corner.temp, corner.vdd, specification.kit))
         bench = montecarlo.Bench(cell, header, corner.vdd, MONTE_CARLO_LEVELS)
-        chunks = montecarlo.plan(MONTE_CARLO_SAMPLES, montecarlo.COPIES["extracted"], 1000 * MONTE_CARLO_SEED)
+        copies = MONTE_CARLO_COPIES[chosen_sizing.cell]
+        chunks = montecarlo.plan(MONTE_CARLO_SAMPLES, copies, 1000 * MONTE_CARLO_SEED)
         samples = montecarlo.run(bench, chunks, folder / "montecarlo" / name, workers)
-        levels = {}
-        for level in MONTE_CARLO_LEVELS:
-            result = fit.fit(samples.dvtn[level], samples.dvtp[level], samples.offset[level], level)
-            levels[level] = {
-                "a": result.a, "b": result.b, "c_mv": result.c * 1e3,
-                "sigma_mv": model.predicted_sigma(result.coefficients, sigma_n, sigma_p) * 1e3,
-                "sigma_mc_mv": result.sigma_simulated * 1e3,
-                "row6_pct": (result.sigma_predicted / result.sigma_simulated - 1) * 100,
-            }
+        fits = fit.fit_levels(bench, samples)
+        levels = {level: level_figures(bench, fits[level], chosen_sizing, constants) for level in MONTE_CARLO_LEVELS}
         results[name] = {"levels": levels, "core_seconds": samples.seconds}
     return results
+
+
+def level_figures(bench, result, chosen_sizing, constants):
+    """The fitted terms of one level, the model sigma from the kit's constants and the sigma error of row 6.
+    The LTSA keeps its two-term fit, and any other cell has a term for every pair."""
+    from citsam import fit_report_pairs, model, pelgrom
+
+    if not bench.own_pairs:
+        sigma_n = pelgrom.sigma_dvtn(chosen_sizing, constants)
+        sigma_p = pelgrom.sigma_dvtp(chosen_sizing, constants)
+        figures = {"a": result.a, "b": result.b, "c_mv": result.c * 1e3,
+                   "sigma_mv": model.predicted_sigma(result.coefficients, sigma_n, sigma_p) * 1e3}
+    else:
+        terms = {fit_report_pairs.coefficient_name(pair): result.coefficients[pair.name] for pair in bench.pairs}
+        sigma = math.sqrt(sum((result.coefficients[pair.name] * pelgrom.sigma_pair(chosen_sizing, constants, pair))
+                              ** 2 for pair in bench.pairs))
+        figures = {**terms, "c_mv": result.c * 1e3, "sigma_mv": sigma * 1e3}
+    figures["sigma_mc_mv"] = result.sigma_simulated * 1e3
+    figures["row6_pct"] = (result.sigma_predicted / result.sigma_simulated - 1) * 100
+    return figures
 
 
 def stretch_sigma(montecarlo):
@@ -301,23 +327,25 @@ class Outcome:
     seconds: float = 0.0
 
 
-def evaluate(text, folder, root, specification, cores=4):
+def evaluate(text, folder, root, specification, cores=4, cell="ltsa"):
     """Draw, judge, extract and simulate one candidate in its own run folder."""
     started = time.monotonic()
     outcome = Outcome()
     try:
         try:
-            folder = prepare(folder, Path(root).resolve(), text)
+            folder = prepare(folder, Path(root).resolve(), text, cell)
         except SearchError as error:
             raise Infeasible("configuration", str(error)) from None
         try:
-            chosen_sizing = sizing.load(folder / "sizing" / "ltsa.toml")
+            chosen_sizing = sizing.load(folder / "sizing" / f"{cell}.toml")
         except sizing.SizingError as error:
             raise Infeasible("sizing", str(error)) from None
-        outcome.area_um2 = draw(folder)
-        extracted = judge_layout(folder)
-        own_checks(folder / "build" / "ltsa" / "ltsa.gds", extracted)
-        outcome.read = read_bench(folder, cores, float(specification.row("decision_time").at["dvin"]))
+        if chosen_sizing.cell != cell:
+            raise Infeasible("sizing", f"the sizing file sizes the cell {chosen_sizing.cell}, not {cell}")
+        outcome.area_um2 = draw(folder, cell)
+        extracted = judge_layout(folder, cell)
+        own_checks(folder / "build" / cell / f"{cell}.gds", extracted, cell)
+        outcome.read = read_bench(folder, cores, float(specification.row("decision_time").at["dvin"]), cell)
         if all("energy_fj" in figures and "tdec_ps" in figures for figures in outcome.read.values()):
             outcome.montecarlo = monte_carlo(folder, extracted, chosen_sizing, specification, cores)
             try:
@@ -374,7 +402,7 @@ def trial_command(arguments):
     except (corners.SpecificationError, OSError) as error:
         print(f"trial: FAIL: {error}", file=sys.stderr)
         return 1
-    outcome = evaluate(text, arguments.out, Path.cwd(), specification, arguments.cores)
+    outcome = evaluate(text, arguments.out, Path.cwd(), specification, arguments.cores, arguments.cell)
     worst = figures(outcome)
     values = violations(worst, limits(specification, arguments.margins))
     for corner, measured in outcome.read.items():
