@@ -483,7 +483,8 @@ foreach {part x0 gates} $latch_parts {
     set drains {}
     for {set i 0} {$i <= $count} {incr i} {
         set from_outer [expr {$part eq "right" ? $count - $i : $i}]
-        if {$from_outer % 2 == ($part eq "middle" ? 0 : 1)} {
+        set from_inner [expr {$count - $from_outer}]
+        if {$part eq "middle" ? $from_outer % 2 == 0 : $from_inner % 2 == 0} {
             lappend sources [lindex $contacts $i]
         } else {
             lappend drains [lindex $contacts $i]
