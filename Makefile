@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa compare-clsa clock-low confirm-fresh size-clsa
+.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa compare-clsa clock-low confirm-fresh size-clsa attempt-clsa
 
 all: signoff
 
@@ -201,10 +201,34 @@ size: $(VENV)/installed
 	$(VENV)/bin/python -m citsam size --study $(STUDY) --trials $(TRIALS) --workers 2 --cores 4 --margins \
 		$(foreach start,$(STARTS),--start $(start)) --confirm $(CONFIRM) --report $(SIZE_REPORT) $(SIZE_OPTIONS)
 
+# An attempt at a floor of the variant: the cell clsa drawn by mag/attempts/clsa_NAME.tcl at the sizes of
+# sizing/clsa.toml, against the hand-written schematic mag/attempts/clsa_NAME.spice, in a folder of its
+# own. It is judged for DRC and LVS, extracted with resistance and run on the read bench at every corner.
+ATTEMPT_DIR = build/attempts/clsa_$(ATTEMPT)
+ATTEMPT_JOBS = 2
+attempt-clsa: $(CLSA)/sizing.tcl $(CLSA)/clock.spice
+	test -f mag/attempts/clsa_$(ATTEMPT).tcl && test -f mag/attempts/clsa_$(ATTEMPT).spice \
+		|| { echo 'attempt-clsa: ATTEMPT=NAME must name mag/attempts/clsa_NAME.tcl and .spice' >&2; exit 1; }
+	rm -rf $(ATTEMPT_DIR)
+	mkdir -p $(ATTEMPT_DIR)/signoff $(ATTEMPT_DIR)/build/clsa
+	cp signoff/clsa.limits.toml $(ATTEMPT_DIR)/signoff/clsa.limits.toml
+	cp mag/attempts/signoff.toml $(ATTEMPT_DIR)/signoff/clsa.toml
+	cp $(CLSA)/clock.spice $(ATTEMPT_DIR)/build/clsa/clock.spice
+	cp mag/attempts/clsa_$(ATTEMPT).spice $(ATTEMPT_DIR)/build/clsa/clsa.spice
+	ln -s $(CURDIR)/benches $(ATTEMPT_DIR)/benches
+	CLSA_SIZING=$(CURDIR)/$(CLSA)/sizing.tcl CLSA_OUT=$(ATTEMPT_DIR)/build/clsa \
+		magic -dnull -noconsole -rcfile $(MAGICRC) mag/attempts/clsa_$(ATTEMPT).tcl </dev/null \
+		>$(ATTEMPT_DIR)/magic.log 2>&1 || { tail -20 $(ATTEMPT_DIR)/magic.log; exit 1; }
+	@if grep -q "^Error" $(ATTEMPT_DIR)/magic.log || [ ! -s $(ATTEMPT_DIR)/build/clsa/clsa.gds ]; then \
+		tail -20 $(ATTEMPT_DIR)/magic.log; echo "attempt-clsa: Magic did not write the GDS"; exit 1; fi
+	cd $(ATTEMPT_DIR) && signoff run signoff/clsa.toml --only drc,lvs
+	cd $(ATTEMPT_DIR) && signoff extract signoff/clsa.toml clsa
+	cd $(ATTEMPT_DIR) && signoff sim signoff/clsa.toml read -j $(ATTEMPT_JOBS) --out build/read
+
 # The variant's study tries the hand-sized block first and then two sizings with a larger latch pair. Its
 # trials run four at once on two cores each, since each Monte Carlo corner of a trial is five decks.
 CLSA_STUDY = clsa-least-area
-CLSA_STARTS = sizing/clsa.toml sizing/starts_clsa/latch_long.toml sizing/starts_clsa/latch_large.toml
+CLSA_STARTS = sizing/clsa.toml sizing/starts_clsa/latch_long.toml sizing/starts_clsa/latch_wide.toml
 size-clsa: $(VENV)/installed
 	$(VENV)/bin/python -m citsam size --cell clsa --study $(CLSA_STUDY) --trials $(TRIALS) --workers 4 --cores 2 \
 		$(foreach start,$(CLSA_STARTS),--start $(start)) --report doc/search_clsa.rst $(SIZE_OPTIONS)

@@ -128,6 +128,8 @@ def main(argv=None):
     confirming.add_argument("--seed", type=int, default=7,
                             help="the decks take seeds from 1000 times this, apart from the fit's")
     confirming.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    confirming.add_argument("--copies", type=int, help="copies of the cell in each deck, by default 25 of an "
+                                                       "extracted netlist and 50 of a schematic")
     confirming.add_argument("--out", type=Path, default=Path("build/confirm"))
     confirming.add_argument("--from", dest="stored", type=Path,
                             help="judge the samples of this file, which an earlier run wrote, instead of simulating, "
@@ -216,6 +218,14 @@ def main(argv=None):
                        help="judge two samples files that an earlier run wrote instead of simulating")
     again.add_argument("--report", type=Path, help="write the report in reStructuredText with its plot beside it")
 
+    kick = commands.add_parser("kickback", help="the swing of tail at the CLK rise and the input device's gate "
+                                                "capacitances, for the hand calculation of the variant's kickback")
+    kick.add_argument("--cell", default="clsa")
+    kick.add_argument("--netlist", type=Path, help=CELL_NETLIST)
+    kick.add_argument("--limits", type=Path, help=CELL_LIMITS)
+    kick.add_argument("--corner", default="ff_hot")
+    kick.add_argument("--out", type=Path, default=Path("build/kickback"))
+
     bench = commands.add_parser("bench-fit", help="the fit bench that signoff runs for row 6")
     bench.add_argument("--cell", default="ltsa")
     bench.add_argument("--limits", type=Path, help=CELL_LIMITS)
@@ -235,7 +245,7 @@ def main(argv=None):
         arguments.names = "reference,other" if arguments.other else "reference"
     if arguments.command == "size" and arguments.sizing is None:
         arguments.sizing = Path(f"sizing/{arguments.cell}.toml")
-    if arguments.command in ("fit", "confirm", "reseed"):
+    if arguments.command in ("fit", "confirm", "reseed", "kickback"):
         for name, pattern in CELL_PATHS.items():
             if getattr(arguments, name, Path()) is None:
                 setattr(arguments, name, Path(pattern.format(cell=arguments.cell)))
@@ -261,4 +271,5 @@ COMMANDS = {
     "crossings": ("crossings", "crossings_command"),
     "reseed": ("reseed_study", "reseed_command"),
     "clock-low": ("clock_low", "clock_low_command"),
+    "kickback": ("kickback", "kickback_command"),
 }

@@ -190,11 +190,14 @@ def same_netlist(run, netlist_path, cell):
                            "run signoff again")
 
 
-def simulate(cell, specification, names, samples, seed, workers, folder):
+def simulate(cell, specification, names, samples, seed, workers, folder, copies=None):
     """Offsets in mV at Vpc = VDD for each corner, from wide Monte Carlo decks of consecutive seeds."""
     from citsam import kit, montecarlo
 
-    copies = montecarlo.COPIES["extracted" if cell.extracted else "schematic"]
+    if copies is None:
+        copies = montecarlo.COPIES["extracted" if cell.extracted else "schematic"]
+    elif copies < 1:
+        raise ConfirmError(f"a deck needs at least one copy, not {copies}")
     offsets = {}
     seconds = 0.0
     for name in names:
@@ -266,8 +269,9 @@ def write_confirm_report(results, rows, arguments, found, seconds, elapsed, path
     if arguments.stored:
         origin = f"It judged the samples that an earlier run wrote to ``{arguments.stored}``."
     else:
+        decks = f"decks of {arguments.copies} copies" if arguments.copies else "decks"
         origin = (f"It simulated {arguments.samples} samples at each corner on ``{arguments.netlist}``, in wide Monte "
-                  f"Carlo decks with seeds from {1000 * arguments.seed}, at Vpc = VDD, which took "
+                  f"Carlo {decks} with seeds from {1000 * arguments.seed}, at Vpc = VDD, which took "
                   f"{seconds:.0f} core-seconds.")
     lines = [
         "Confirming Monte Carlo",
@@ -317,7 +321,7 @@ def confirm_command(arguments):
                 same_netlist(arguments.offset_run, arguments.netlist, arguments.cell)
             cell = netlist.read(arguments.netlist, arguments.cell)
             offsets, seconds = simulate(cell, specification, names, arguments.samples, arguments.seed,
-                                        arguments.workers, arguments.out)
+                                        arguments.workers, arguments.out, arguments.copies)
             write_samples(arguments.out / "samples.csv", offsets)
         results = [figures(name, offsets[name], limit, int(row.samples)) for name in names]
         rows = offset_row(arguments.offset_run, names) if arguments.offset_run else {}

@@ -7,6 +7,12 @@ PREFIX = "sky130_fd_pr__"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 MISMATCH_MODELS = ("nfet_01v8_lvt", "pfet_01v8_lvt")
 
+# gate oxide and overlap of the kit's nfet_01v8_lvt models (toxe, epsrox and cgso), for hand calculations
+NFET_LVT_TOXE_M = 4.148e-9
+NFET_LVT_EPSROX = 3.9
+NFET_LVT_CGSO_F_PER_M = 2.392894381e-10
+VACUUM_PERMITTIVITY = 8.8541878128e-12
+
 
 class KitError(ValueError):
     pass

@@ -21,15 +21,16 @@ LTSA_RANGE = (
     Span("N4", ("N4",), (2, 4, 6), (0.42, 5.0), (0.15, 0.3)),
 )
 
-# The variant's latch pair reaches 1 um of length, since its term at VDD falls with the pair's length
-# at a given area, and the input pair reaches twice the hand-sized block's width.
+# The variant's latch pair keeps two fingers, since with four its outputs stand more than 0.2 fF apart.
+# Its lengths stop at 0.5 um for the latch pair and 0.25 um for the input pair, past which the first
+# trials of the study decided at no corner within the 1 ns that CLK is high.
 CLSA_RANGE = (
-    Span("N1N2", ("N1", "N2"), (2, 4), (0.42, 3.0), (0.15, 1.0)),
-    Span("P1P2", ("P1", "P2"), (1, 2), (0.42, 2.5), (0.35, 0.7)),
-    Span("P3P4", ("P3", "P4"), (1, 2), (0.42, 1.5), (0.35, 0.7)),
-    Span("N3N4", ("N3", "N4"), (4, 8), (0.42, 3.0), (0.15, 0.5)),
-    Span("N5", ("N5",), (2, 4, 6), (0.42, 3.0), (0.15, 0.3)),
-    Span("N6", ("N6",), (2, 4, 6), (0.42, 3.0), (0.15, 0.3)),
+    Span("N1N2", ("N1", "N2"), (2,), (0.42, 3.0), (0.15, 0.5)),
+    Span("P1P2", ("P1", "P2"), (1, 2), (0.42, 2.5), (0.35, 0.5)),
+    Span("P3P4", ("P3", "P4"), (1, 2), (0.42, 1.5), (0.35, 0.5)),
+    Span("N3N4", ("N3", "N4"), (4, 8), (0.42, 3.0), (0.15, 0.25)),
+    Span("N5", ("N5",), (2, 4, 6), (0.42, 3.0), (0.15, 0.2)),
+    Span("N6", ("N6",), (2, 4, 6), (0.42, 3.0), (0.15, 0.2)),
 )
 
 RANGES = {"ltsa": LTSA_RANGE, "clsa": CLSA_RANGE}

@@ -218,3 +218,8 @@ def test_the_offset_row_must_be_of_the_netlist_simulated(tmp_path):
         confirm.same_netlist(tmp_path / "run", tmp_path / "other.spice", "ltsa")
     with pytest.raises(confirm.ConfirmError, match="holds no netlist"):
         confirm.same_netlist(tmp_path, tmp_path / "same.spice", "ltsa")
+
+
+def test_a_deck_of_no_copies_fails(tmp_path):
+    with pytest.raises(confirm.ConfirmError, match="at least one copy"):
+        confirm.simulate(None, None, ["tt"], 10, 1, 1, tmp_path, copies=0)
