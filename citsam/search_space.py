@@ -57,8 +57,9 @@ INPUT_LIMIT_MV = 0.5
 DECISION_MARGIN = 0.95
 CONFIRM_PROBABILITY = 0.05
 
-# a figure that a trial could not measure counts as missed by this fraction of its limit
-UNMEASURED = 1.0
+# A figure that a trial could not measure counts as missed by this fraction of its limit, further than
+# any measured figure, so that the sampler ranks a cell that never decides behind every cell that does.
+UNMEASURED = 10.0
 
 # no row of the specification buys back a filter
 FILTERS = ("sigma", "mean", "row6", "stretch", "reset", "input")

@@ -202,3 +202,10 @@ def test_the_area_front_names_each_row_that_no_filtered_trial_meets():
 
 def test_no_area_front_when_every_row_is_met():
     assert search_report.area_front_lines([record(1)], ROWS, search_space.FILTERS) == []
+
+
+def test_a_trial_that_never_decides_ranks_behind_one_that_misses_every_row_by_far():
+    slow = search.constraints(search_space.violations({"area": 70.0, "reset": 0.2, "input": 0.01}, BARS), None, ROWS)
+    far = search.constraints(search_space.violations(dict(MET, kickback=300.0, decision_time=2000.0, sigma=40.0,
+                                                          energy=400.0), BARS), None, ROWS)
+    assert sum(max(value, 0) for value in slow.values()) > sum(max(value, 0) for value in far.values())
