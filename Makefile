@@ -13,7 +13,7 @@ EXTRACTED := build/extracted/ltsa.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa compare-clsa clock-low confirm-fresh size-clsa attempt-clsa
+.PHONY: all sizing netlist layout extract check-layout fit confirm floor datasheet crossings fresh-seeds candidate range compare size signoff test clean clsa signoff-clsa check-layout-clsa fit-clsa compare-clsa clock-low confirm-fresh size-clsa attempt-clsa confirm-clsa kickback-clsa
 
 all: signoff
 
@@ -107,6 +107,16 @@ fit-clsa: $(VENV)/installed $(CLSA)/clsa.spice $(CLSA_EXTRACTED)
 # the offset row of the last signoff run is printed beside the confirming figure
 confirm: $(VENV)/installed $(EXTRACTED)
 	$(VENV)/bin/python -m citsam confirm --offset-run build/signoff/ltsa --report doc/confirm.rst
+
+# the variant's confirming run, in decks of 10 copies, where 25 copies of its RC netlist take twice the core
+# time a copy
+confirm-clsa: $(VENV)/installed $(CLSA_EXTRACTED)
+	$(VENV)/bin/python -m citsam confirm --cell clsa --copies 10 --out build/confirm_clsa \
+		--offset-run build/signoff/clsa --report doc/confirm_clsa.rst
+
+# the swing of tail and the input pair's gate for the hand calculation of the variant's kickback
+kickback-clsa: $(VENV)/installed $(CLSA_EXTRACTED)
+	$(VENV)/bin/python -m citsam kickback --cell clsa --corner ff_hot
 
 # the same run on the seed that first showed the probability at ff_cold over its bound
 confirm-fresh: $(VENV)/installed $(EXTRACTED)
