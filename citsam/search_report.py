@@ -332,19 +332,31 @@ def fitted_terms(cell):
 
 
 def area_front_lines(found, rows, filters):
-    """For each constrained row that no trial passing the filters meets, the trials that pass the filters
-    and that no other such trial beats on both area and the row's figure."""
+    """For each constrained row that no trial passing the filters meets, the trials that no other beats on
+    both area and the row's worst figure. Where no trial passes the filters, the fronts are taken over the
+    trials that decided at every read corner and were fitted, with one for the model sigma too."""
     eligible = [record for record in found if record.reason is None and not record.missed(filters)]
-    missed = [row for row in rows if row != "area" and not any(row not in record.missed(rows) for record in eligible)]
+    names = [row for row in rows if row != "area"]
+    basis = "passes every filter"
+    if not eligible:
+        eligible = [record for record in found if record.reason is None
+                    and all(name in record.worst for name in ("decision_time", "sigma"))]
+        names = ["sigma", *names]
+        basis = "decided at every read corner and was fitted"
+    missed = [name for name in names if not any(name not in record.missed((name,)) for record in eligible)]
     if not missed:
         return []
-    lines = ["Area against each missed row", "----------------------------", "",
-             f"No trial that passes every filter meets {', '.join(missed)}. For each such row, a trial is on its "
-             "front when it passes every filter and no other such trial has both less area and a smaller worst "
-             "figure of the row.", ""]
-    for row in missed:
-        front = search_choice.pareto(eligible, "area", row)
-        lines += [f"Front of area against {row}:", "",
+    lines = ["Area against each missed row", "----------------------------", ""]
+    if basis == "passes every filter":
+        lines += [f"No trial that passes every filter meets {', '.join(missed)}."]
+    else:
+        lines += [f"No trial passes every filter, so each front is taken over the {len(eligible)} trials that "
+                  f"{basis}, none of which meets {', '.join(missed)}."]
+    lines += [f"A trial is on a front when it {basis} and no other such trial has both less area and a smaller "
+              "worst figure of the row.", ""]
+    for name in missed:
+        front = search_choice.pareto(eligible, "area", name)
+        lines += [f"Front of area against {name}:", "",
                   *(rst_table([FRONT_COLUMNS, *front_rows(front)]) if front else ["No trial is on it."]), ""]
     return lines
 

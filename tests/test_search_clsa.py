@@ -204,6 +204,19 @@ def test_no_area_front_when_every_row_is_met():
     assert search_report.area_front_lines([record(1)], ROWS, search_space.FILTERS) == []
 
 
+def test_without_a_filtered_trial_the_fronts_take_every_trial_that_decided():
+    small = record(1, area=60.0, kickback=90.0, sigma=19.0)
+    narrow = record(2, area=75.0, kickback=95.0, sigma=13.0)
+    undecided = search_choice.Record(3, dict(PARAMETERS), 50.0, {"area": 50.0, "energy": 90.0},
+                                     search_space.violations({"area": 50.0, "energy": 90.0}, BARS), None, READ, 4.0)
+    for trials in ([small, narrow, undecided], [undecided, narrow, small]):
+        text = "\n".join(search_report.area_front_lines(trials, ROWS, search_space.FILTERS))
+        assert "over the 2 trials that decided at every read corner" in text
+        assert "Front of area against sigma" in text and "Front of area against kickback" in text
+        assert "Front of area against energy" not in text
+    assert [entry.number for entry in search_choice.pareto([narrow, small], "area", "sigma")] == [1, 2]
+
+
 def test_a_trial_that_never_decides_ranks_behind_one_that_misses_every_row_by_far():
     slow = search.constraints(search_space.violations({"area": 70.0, "reset": 0.2, "input": 0.01}, BARS), None, ROWS)
     far = search.constraints(search_space.violations(dict(MET, kickback=300.0, decision_time=2000.0, sigma=40.0,
