@@ -343,6 +343,7 @@ def area_front_lines(found, rows, filters):
                     and all(name in record.worst for name in ("decision_time", "sigma"))]
         names = ["sigma", *names]
         basis = "decided at every read corner and was fitted"
+        plural = "decided at every read corner and were fitted"
     missed = [name for name in names if not any(name not in record.missed((name,)) for record in eligible)]
     if not missed:
         return []
@@ -351,7 +352,7 @@ def area_front_lines(found, rows, filters):
         lines += [f"No trial that passes every filter meets {', '.join(missed)}."]
     else:
         lines += [f"No trial passes every filter, so each front is taken over the {len(eligible)} trials that "
-                  f"{basis}, none of which meets {', '.join(missed)}."]
+                  f"{plural}, none of which meets {', '.join(missed)}."]
     lines += [f"A trial is on a front when it {basis} and no other such trial has both less area and a smaller "
               "worst figure of the row.", ""]
     for name in missed:

@@ -211,7 +211,7 @@ def test_without_a_filtered_trial_the_fronts_take_every_trial_that_decided():
                                      search_space.violations({"area": 50.0, "energy": 90.0}, BARS), None, READ, 4.0)
     for trials in ([small, narrow, undecided], [undecided, narrow, small]):
         text = "\n".join(search_report.area_front_lines(trials, ROWS, search_space.FILTERS))
-        assert "over the 2 trials that decided at every read corner" in text
+        assert "over the 2 trials that decided at every read corner and were fitted" in text
         assert "Front of area against sigma" in text and "Front of area against kickback" in text
         assert "Front of area against energy" not in text
     assert [entry.number for entry in search_choice.pareto([narrow, small], "area", "sigma")] == [1, 2]
