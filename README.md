@@ -139,6 +139,8 @@ Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 
 
 A trial writes its candidate into a run folder of its own under `build/search/`, which holds the sizing file, a small configuration with the read bench, and links to the generator, benches and package. There it runs the Magic generator, `signoff run --only drc,lvs` and `signoff extract` with the parasitics that `signoff/ltsa.toml` sets for the cell, so that the trial sees the netlist that sign-off simulates, and then the project's own layout and symmetry checks. It takes the area from the bounding box of the generator's GDS. It then runs the read bench with `signoff sim` at ss and ff at −40 C and 125 C, and fits a and b to 50 wide Monte Carlo samples at ss, −40 C, ss, 125 C and ff, 125 C, at Vpc of VDD and 0.7 VDD. A study started before the stretch filter, which the first studies below were, fitted at ss only. A candidate that the sizing file refuses, that the generator cannot draw, that has a DRC error or an LVS mismatch, that fails an own layout check, or whose simulation fails ends as an infeasible trial with its reason, and the study goes on.
 
+A figure that a trial could not measure, such as the decision time of a cell that never reaches a 90 % swing while CLK is high, counts as missed by ten times its limit, so that the sampler ranks every cell that decides ahead of one that does not.
+
 Each figure below is either a filter or a row. A trial that misses a filter is never chosen, whatever its rows, and no row buys one back. The rows steer the sampler and decide the choice, except a row that the locked specification marks `out_of_reach`. Energy is such a row, so the search measures and reports it, but it neither constrains the sampler nor decides the choice.
 
 | Name | Kind | Met when |
@@ -282,13 +284,54 @@ In the run of `signoff run signoff/clsa.toml` that `make test` made at commit 2b
 
 The variant's offset at VDD has a mean of −8.6 to −10.0 mV at every corner. In a copy of one offset deck of the run at ec2391e's files, at tt, with the kit's mismatch switch `MC_MM_SWITCH` at 0 its offset read −4.5 mV, so the layout still loads xp and xn unequally, mostly through their coupling to the outputs. The wide Monte Carlo of `doc/fit_clsa.rst` reads means of −2.2 to −3.0 mV at VDD on 200 samples. The offset row draws the same 30 seeds at every corner, so its means of −8.6 to −10.0 mV are one draw, about two standard errors from the wider mean. Its kickback is the hard row that the plan foresaw, three to four times the limit.
 
-The variant has three pairs, so its model adds d·Diff(Vti) for the input pair to the LTSA's terms. `citsam/pair_fit.py` fits the offset to the threshold differences of any count of pairs. For a cell whose pairs are not the LTSA's, the wide Monte Carlo reads every finger of every pair that `netlist.pair_devices` finds, and `citsam fit --cell clsa`, the fit bench and `citsam compare --cell clsa` take a coefficient and a correlation for each pair. The search and the fresh-seed rerun still take the LTSA's two pairs.
+The variant has three pairs, so its model adds d·Diff(Vti) for the input pair to the LTSA's terms. `citsam/pair_fit.py` fits the offset to the threshold differences of any count of pairs. For a cell whose pairs are not the LTSA's, the wide Monte Carlo reads every finger of every pair that `netlist.pair_devices` finds, and `citsam fit --cell clsa`, the fit bench and `citsam compare --cell clsa` take a coefficient and a correlation for each pair, and so does `citsam size --cell clsa`. The fresh-seed rerun still takes the LTSA's two pairs.
 
 `doc/fit_clsa.rst` was written by `make fit-clsa` at commit 6386331, on the hand-sized block's RC netlist. At 0.7 VDD the input pair carries 84 to 98 % of the model's variance, and at VDD the latch pair carries 81 to 88 %. As Vpc falls, the latch pair's share falls and the input pair's rises at every step at every corner. The load pair's share stays below 0.3 %, since P3 and P4 hold both outputs at VDD until CLK rises and P1 and P2 start each decision off. At tt the fitted a and d agree with central finite differences within 4.6 % and 2.9 %.
 
 `doc/compare_clsa.rst` was written by `make compare-clsa` at commit 306e14e, on seeds apart from the fit's. The hand-sized variant sizes only its input pair by the area rule, for 8.0 mV. Against the Monte Carlo sigma, that rule is within +2.3 to +5.7 % at 0.7 VDD and 49 to 55 % low at VDD, where the latch pair's term dominates. The model's sigma, from the fitted coefficients and the kit's constants, reads 6 to 9 % above the Monte Carlo sigma at every level. The coefficients are taken on the thresholds that the operating point reports, which in a deck of the schematic netlist at tt moved by 0.90 to 0.98 of a step of delvto on N1 or N3, so the kit's sigmas of the differences overstate what the coefficients multiply.
 
 A step of delvto on one device moves the thresholds that the operating point reports for the other pairs too, since it moves xp, xn and tail in the sampling state. In a deck of the schematic netlist at tt, a 5 mV step on N1 moved the reported Diff(Vtn) by 4.5 to 4.7 mV and Diff(Vti) by 0.1 to 0.2 mV. The finite differences therefore step each pair's first device up and down and solve the changes of offset against the changes of every pair's difference together, which `montecarlo_checks.solve_slopes` does.
+
+### The variant's search and floors
+
+`citsam size --cell clsa` runs the same search on the variant's sizing fields, with the same filters, the model sigma from its three pairs and the limits of `signoff/clsa.limits.toml`, in which no row is out of reach. Each trial draws the cell with `mag/clsa.tcl`, judges and extracts it in its own run folder, runs the read bench at the four extreme corners and fits a, b and d to 50 wide Monte Carlo samples in decks of 10 copies. N1 and N2 keep two fingers, since with four the outputs stood more than 0.2 fF apart in the first trials, and the lengths stop where the first trials decided at no corner within the 1 ns that CLK is high.
+
+| Devices | Fingers | Finger width (um) | Length (um) |
+|---|---|---|---|
+| N1, N2 | 2 | 0.42 to 3.0 | 0.15 to 0.5 |
+| P1, P2 | 1 or 2 | 0.42 to 2.5 | 0.35 to 0.5 |
+| P3, P4 | 1 or 2 | 0.42 to 1.5 | 0.35 to 0.5 |
+| N3, N4 | 4 or 8 | 0.42 to 3.0 | 0.15 to 0.25 |
+| N5, N6 | 2, 4 or 6 each | 0.42 to 3.0 | 0.15 to 0.2 |
+
+The variant's choice holds one more order. Where no trial passes every filter and meets every row, the trials that miss energy alone come next, least area first, and then the trials that pass the filters and meet the area row, least kickback first.
+
+The study clsa-least-area of `doc/search_clsa.rst` ran 100 trials in 6809 s on 8 cores, four at a time on two cores each, from the hand-sized block and two sizings with a larger latch pair that `sizing/starts_clsa/` holds. Two earlier starts of the study were stopped after their first trials. In the first, every trial with four latch fingers failed LVS, since the generator put the xp riser on a drain, which commit 942198e mended. In the second, those trials failed the symmetry check, and the wider range gave cells that decided at no corner. 57 trials of the study decided at every read corner and were fitted, and none passed the sigma filter. The least model sigma at VDD was 13.54 mV, from trial 93 at 127.80 um², and the least area of a trial that decided was the block's own, 119.57 um². No trial passed every filter, so the command chose none, and the block stays at its hand sizing.
+
+`doc/confirm_clsa.rst`, written by `make confirm-clsa` at commit 441f2e1 on the block's RC netlist, gives 400 samples at every corner with sigmas of 16.21 to 18.24 mV and a probability of 0.9998 or more that the offset row fails. The model sigma at VDD and tt of `doc/compare_clsa.rst`, 18.24 mV, is 1.042 times the confirming sigma at tt, 17.51 mV.
+
+For each row that the variant misses, `doc/attempts/clsa_ROW.rst` gives a hand calculation of the least figure that the plain topology reaches at the offset bound, the study's best figure and three attempts. Two of the attempts change the circuit, and `doc/attempts/clsa_topologies.rst` gives them in full: PMOS switches that take the input gates off the bitlines while CLK is high, and a clocked device in each branch above the input pair in place of the clocked foot. `make attempt-clsa ATTEMPT=NAME` draws such an attempt from `mag/attempts/clsa_NAME.tcl` and its hand-written schematic `mag/attempts/clsa_NAME.spice`, at the sizes of `sizing/clsa.toml`, judges it for DRC and LVS, extracts it with resistance and runs the read bench at every corner, in `build/attempts/clsa_NAME/`. The third attempt of each row is a sizing file in `doc/attempts/clsa/`, run with `citsam trial --cell clsa`.
+
+| Row | Floor by hand | Best figure of the plain variant | Isolation switches at 0.42 um |
+|---|---|---|---|
+| offset | 8.0 mV of model sigma needs 12.9 um² of gate in the pairs, and the cell then measures at least 80.36 um² | 13.54 mV of model sigma, trial 93, and 62.5 mV on the block's offset row | 27.30 mV at ss_cold, met |
+| decision_time | 56 ps for the discharge of the losing output, far below the row | 647.1 ps at ss_hot, the attempt with a stronger load pair and foot | 787.4 ps at ss_hot |
+| energy | 46.4 fJ, below the row | 151.8 fJ at ff_hot, trial 99 | 164.3 fJ at ff_hot |
+| kickback | 95.1 mV with no overlap, 119.2 mV for the block's input pair | 58.5 mV at ff_hot, trial 22, whose input pair is outside the bound | 13.5 mV at ff_hot, met |
+| area | 78.357 um² for the least cell at the bound, which fails the read bench | 119.57 um², the block | 119.57 um² |
+
+The isolation switches at 0.42 um meet the offset and kickback rows at every corner at the plain variant's area, where the plain variant meets neither. They are named here and not built as a variant of their own, which the plan asks for with its own name, views and locked limits.
+
+`citsam kickback` runs one deck on the extracted netlist at one corner. Tail's swing at the CLK rise comes from a copy whose bitlines stay on sources at Vpc, and the hand figure Cgs·ΔV(tail)/(Cbl + Cgs) takes Cgs as two thirds of Cox·W·L and the source overlap of N4's fingers, from the kit's toxe and cgso. A second copy releases its bitlines as CLK rises and gives the kickback that the same deck simulates. `make kickback-clsa` runs it at ff 125 C. `doc/confirm_clsa.rst` comes from `make confirm-clsa`, the confirming run of the variant in decks of 10 copies, and `tests/test_clsa_sigma.py` holds the model sigma at VDD and tt of `doc/compare_clsa.rst` within 10 % of its sigma at tt.
+
+| Command | Does |
+|---|---|
+| `citsam size --cell clsa` | The search on the variant, with `sizing/clsa.toml` as its sizing file |
+| `citsam trial --cell clsa FILE` | Draws, judges and simulates one sizing file of the variant as the search does |
+| `make size-clsa` | Runs the study clsa-least-area, which wrote `doc/search_clsa.rst` |
+| `make attempt-clsa ATTEMPT=NAME` | Draws and runs an attempt of `mag/attempts/` |
+| `make kickback-clsa` | Runs `citsam kickback` on the built variant at ff 125 C |
+| `make confirm-clsa` | Runs the confirming Monte Carlo of the built variant and writes `doc/confirm_clsa.rst` |
 
 `signoff/clsa.toml` plants the faults whose targets pass on the clean block.
 
