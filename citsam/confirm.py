@@ -296,7 +296,8 @@ def write_confirm_report(results, rows, arguments, found, seconds, elapsed, path
     lines += [f"The worst figure is {worst_figure.bound_mv:.2f} mV at {worst_figure.corner}, and the greatest "
               f"probability is {worst_probability.probability:.4f} at {worst_probability.corner}."]
     if found:
-        lines += ["", "The block is not confirmed:", ""] + [f"- {line}" for line in found]
+        # a bare bar opens a substitution in reStructuredText
+        lines += ["", "The block is not confirmed:", ""] + ["- " + line.replace("|", "\\|") for line in found]
     else:
         lines += ["", "The block is confirmed at every corner."]
     lines += ["", f"The command took {elapsed:.0f} s.", ""]

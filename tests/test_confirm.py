@@ -153,6 +153,17 @@ def test_the_command_writes_its_report(tmp_path, capsys):
     assert all(name in text for name in NAMES)
 
 
+def test_a_report_of_a_block_that_fails_escapes_every_bar(tmp_path, capsys):
+    offsets = {name: list(shaped(0.5, 6.5, seed=index)) for index, name in enumerate(NAMES)}
+    offsets["tt_hot"] = list(shaped(2.0, 9.0))
+    report = tmp_path / "confirm.rst"
+    assert run_confirm(tmp_path, offsets, "--report", str(report)) == 1
+    text = report.read_text()
+    assert "- tt_hot: \\|mean\\| + 3 x upper sigma" in text
+    assert all(line[index - 1] == "\\" for line in text.splitlines() for index, character in enumerate(line)
+               if character == "|")
+
+
 def test_the_command_fails_on_a_garbled_sample_file(tmp_path, capsys):
     write(tmp_path / "samples.csv", "corner,sample,offset_mv\ntt,0,nan\n")
     assert cli.main(["confirm", "--from", str(tmp_path / "samples.csv"), "--corners", "tt"]) == 1

@@ -28,12 +28,13 @@ hand-sized block's N5, 4 x 2.0/0.15 um, with its gate and drain at VDD at
 ss 125 C. The bound is then (20 + 16.5) fF × 1.08 V / 0.709 mA = 56 ps.
 
 That bound is far below the row, so the analysis does not show the row out of
-reach. What sets the measured figure is not the discharge but the recovery of
-the winning output, which the bound leaves out. The output that wins also
-falls while both share the foot's current, and comes back only through a PMOS
-whose gate follows the losing output down. A larger P1 and P2
-speed that recovery and load both outputs, and a larger latch pair slows the
-regeneration that drives their gates.
+reach. The measured figure is more than ten times the bound, so most of it is
+not the discharge of the losing output. The output that wins also falls while
+both share the foot's current, and comes back only through a PMOS whose gate
+follows the losing output down. A larger P1 and P2 speed that recovery and load
+both outputs, and a larger latch pair slows the regeneration that drives their
+gates. The third attempt below, with a stronger load pair and foot, is the
+fastest drawn sizing of the plain variant.
 
 The study's best figure
 -----------------------
@@ -57,13 +58,13 @@ Attempt                              tdec, worst corner (ps)          Other rows
 ==================================== ================================ ==================================
 Input isolation switches, 1.0 um     764.6 at ss_hot                  kickback 31.5 mV at ff_hot
 Input isolation switches, 0.42 um    787.4 at ss_hot                  kickback 13.5 mV, met
-Clocked branches                     no decision on the RC netlist    556 to 828 ps on the schematic
+Clocked branches                     fails on the RC netlist          556 to 828 ps on the schematic
 P1/P2 2 x 2.5/0.35, N5/N6 6 x 2.0    647.1 at ss_hot                  158.8 um², energy 225.4 fJ
 ==================================== ================================ ==================================
 
 The stronger load pair and foot take 86.6 ps off the worst decision, 647.1
 against 733.7 ps at ss 125 C, and reach 405.9 ps at ff −40 C, at 158.8 um² and
 225.4 fJ. The isolation switches add 31 to 54 ps at ss 125 C, since the floating
-gates follow tail down, and the clocked branches do not decide on the drawn
-cell. No attempt comes within 240 ps of the row at ss 125 C, and the row stays
+gates follow tail down, and the clocked branches fail the read bench on the
+drawn cell. No attempt comes within 240 ps of the row at ss 125 C, and the row stays
 open without a floor that shows it out of reach.

@@ -2,8 +2,8 @@ Kickback floor of the current-latch variant
 ===========================================
 
 The plain variant reads 75.0 to 110.2 mV of kickback on its 50 fF bitlines
-against the 30 mV of the row, worst at ff 125 C. While CLK is low, tail floats
-about a threshold below Vpc. At the CLK rise it falls to ground, and the input
+against the 30 mV of the row, worst at ff 125 C. While CLK is low, tail charges
+through the input pair towards Vpc. At the CLK rise it falls to ground, and the input
 pair's gate capacitance carries that step to both bitlines in the same
 direction. This record gives the least kickback that the plain topology reaches
 at the offset bound, the study's best figure and three attempts. The row stays
@@ -32,8 +32,8 @@ from ``make kickback-clsa`` at commit a14ed18, which runs
 ``citsam kickback --cell clsa --corner ff_hot`` on the extracted RC netlist of
 the block. In that deck both bitlines of one copy stay on sources at Vpc = VDD,
 and tail falls from 1.0198 V before the CLK rise to 0.0041 V, a swing of
-1.0157 V. The swing is set by Vpc less the input pair's threshold, and not by
-its size. Even an input pair without overlap at the offset bound therefore
+1.0157 V. Tail comes within 0.18 V of Vpc through the input pair while CLK is
+low, so the swing follows Vpc and not the pair's size. Even an input pair without overlap at the offset bound therefore
 kicks its bitlines by 95 mV, more than three times the row, and a smaller pair
 lowers the kickback only as fast as it raises the offset.
 
