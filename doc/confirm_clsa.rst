@@ -1,9 +1,9 @@
 Confirming Monte Carlo
 ======================
 
-This report was written by ``citsam confirm --cell clsa --copies 10 --out build/confirm_clsa --offset-run build/signoff/clsa --report doc/confirm_clsa.rst`` at commit 441f2e1. Do not edit it. Run the command again.
+This report was written by ``citsam confirm --cell clsa --copies 10 --out build/confirm_clsa --offset-run build/signoff/clsa --report doc/confirm_clsa.rst`` at commit 3d67c19. Do not edit it. Run the command again.
 
-It simulated 400 samples at each corner on ``build/extracted/clsa.spice``, in wide Monte Carlo decks of 10 copies with seeds from 7000, at Vpc = VDD, which took 4323 core-seconds.
+It simulated 400 samples at each corner on ``build/extracted/clsa.spice``, in wide Monte Carlo decks of 10 copies with seeds from 7000, at Vpc = VDD, which took 4297 core-seconds.
 
 The figure is \|mean\| + 3 times the upper 95 % bound of sigma, which is 1.0621 times the sample sigma for 400 samples. The probability is the chance that \|mean\| + 3 sigma of a fresh draw of the offset row's samples from a normal law with this mean and sample sigma exceeds the row's limit.
 
@@ -32,19 +32,19 @@ The block is not confirmed:
 - ss_hot: offset row 55.35 mV, over 30 mV
 - ff_cold: offset row 62.45 mV, over 30 mV
 - ff_hot: offset row 62.43 mV, over 30 mV
-- tt: |mean| + 3 x upper sigma = 59.22 mV, over 30 mV
+- tt: \|mean\| + 3 x upper sigma = 59.22 mV, over 30 mV
 - tt: probability 1.000 of failing a fresh draw, over 0.15
-- tt_cold: |mean| + 3 x upper sigma = 59.25 mV, over 30 mV
+- tt_cold: \|mean\| + 3 x upper sigma = 59.25 mV, over 30 mV
 - tt_cold: probability 1.000 of failing a fresh draw, over 0.15
-- tt_hot: |mean| + 3 x upper sigma = 59.74 mV, over 30 mV
+- tt_hot: \|mean\| + 3 x upper sigma = 59.74 mV, over 30 mV
 - tt_hot: probability 1.000 of failing a fresh draw, over 0.15
-- ss_cold: |mean| + 3 x upper sigma = 57.79 mV, over 30 mV
+- ss_cold: \|mean\| + 3 x upper sigma = 57.79 mV, over 30 mV
 - ss_cold: probability 1.000 of failing a fresh draw, over 0.15
-- ss_hot: |mean| + 3 x upper sigma = 54.53 mV, over 30 mV
+- ss_hot: \|mean\| + 3 x upper sigma = 54.53 mV, over 30 mV
 - ss_hot: probability 1.000 of failing a fresh draw, over 0.15
-- ff_cold: |mean| + 3 x upper sigma = 60.98 mV, over 30 mV
+- ff_cold: \|mean\| + 3 x upper sigma = 60.98 mV, over 30 mV
 - ff_cold: probability 1.000 of failing a fresh draw, over 0.15
-- ff_hot: |mean| + 3 x upper sigma = 60.90 mV, over 30 mV
+- ff_hot: \|mean\| + 3 x upper sigma = 60.90 mV, over 30 mV
 - ff_hot: probability 1.000 of failing a fresh draw, over 0.15
 
-The command took 1593 s.
+The command took 1548 s.

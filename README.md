@@ -308,7 +308,7 @@ The variant's choice holds one more order. Where no trial passes every filter an
 
 The study clsa-least-area of `doc/search_clsa.rst` ran 100 trials in 6809 s on 8 cores, four at a time on two cores each, from the hand-sized block and two sizings with a larger latch pair that `sizing/starts_clsa/` holds. Two earlier starts of the study were stopped after their first trials. In the first, every trial with four latch fingers failed LVS, since the generator put the xp riser on a drain, which commit 942198e mended. In the second, those trials failed the symmetry check, and the wider range gave cells that decided at no corner. 57 trials of the study decided at every read corner and were fitted, and none passed the sigma filter. The least model sigma at VDD was 13.54 mV, from trial 93 at 127.80 um², and the least area of a trial that decided was the block's own, 119.57 um². No trial passed every filter, so the command chose none, and the block stays at its hand sizing.
 
-`doc/confirm_clsa.rst`, written by `make confirm-clsa` at commit 441f2e1 on the block's RC netlist, gives 400 samples at every corner with sigmas of 16.21 to 18.24 mV and a probability of 0.9998 or more that the offset row fails. The model sigma at VDD and tt of `doc/compare_clsa.rst`, 18.24 mV, is 1.042 times the confirming sigma at tt, 17.51 mV.
+`doc/confirm_clsa.rst`, written by `make confirm-clsa` at commit 3d67c19 on the block's RC netlist, with the same figures as its run at commit 441f2e1, gives 400 samples at every corner with sigmas of 16.21 to 18.24 mV and a probability of 0.9998 or more that the offset row fails. The model sigma at VDD and tt of `doc/compare_clsa.rst`, 18.24 mV, is 1.042 times the confirming sigma at tt, 17.51 mV.
 
 For each row that the variant misses, `doc/attempts/clsa_ROW.rst` gives a hand calculation of the least figure that the plain topology reaches at the offset bound, the study's best figure and three attempts. Two of the attempts change the circuit, and `doc/attempts/clsa_topologies.rst` gives them in full: PMOS switches that take the input gates off the bitlines while CLK is high, and a clocked device in each branch above the input pair in place of the clocked foot. `make attempt-clsa ATTEMPT=NAME` draws such an attempt from `mag/attempts/clsa_NAME.tcl` and its hand-written schematic `mag/attempts/clsa_NAME.spice`, at the sizes of `sizing/clsa.toml`, judges it for DRC and LVS, extracts it with resistance and runs the read bench at every corner, in `build/attempts/clsa_NAME/`. The third attempt of each row is a sizing file in `doc/attempts/clsa/`, run with `citsam trial --cell clsa`.
 
