@@ -328,7 +328,7 @@ The isolation switches at 0.42 um meet the offset and kickback rows at every cor
 |---|---|
 | `citsam size --cell clsa` | The search on the variant, with `sizing/clsa.toml` as its sizing file |
 | `citsam trial --cell clsa FILE` | Draws, judges and simulates one sizing file of the variant as the search does |
-| `make size-clsa` | Runs the study clsa-least-area, which wrote `doc/search_clsa.rst` |
+| `make size-clsa` | Runs the study clsa-least-area. `citsam size --cell clsa --study clsa-least-area --trials 0 --report doc/search_clsa.rst` wrote its report again from the study |
 | `make attempt-clsa ATTEMPT=NAME` | Draws and runs an attempt of `mag/attempts/` |
 | `make kickback-clsa` | Runs `citsam kickback` on the built variant at ff 125 C |
 | `make confirm-clsa` | Runs the confirming Monte Carlo of the built variant and writes `doc/confirm_clsa.rst` |
