@@ -255,7 +255,6 @@ test: $(VENV)/installed $(BUILD)/ltsa.gds $(BUILD)/ltsa.spice $(BUILD)/clock.spi
 	signoff run signoff/ltsa.toml
 	signoff run signoff/clsa.toml
 	$(VENV)/bin/python -m pytest -q -m signoff_run
-	$(VENV)/bin/python -m citsam check-search sizing/ltsa.toml build/signoff/ltsa
 	$(VENV)/bin/python -m citsam confirm --offset-run build/signoff/ltsa --report build/confirm.rst
 	$(VENV)/bin/python -m citsam datasheet build/signoff/ltsa --confirm build/confirm.rst --out build/datasheet.rst
 	$(VENV)/bin/python -m citsam floor

@@ -89,8 +89,8 @@ else
     if right eq 0
       echo "read: FAIL: a decision went the wrong way"
     else
-      * measured cycles: 3 decides - after +, 5 decides + after -
-      foreach k 3 5
+      * measured cycles: 1 decides + from the settled sampling state, 3 decides - after +, 5 decides + after -
+      foreach k 1 3 5
         let start = ($k - 1) * periodc
         let rise = start + tlowc - 1e-12
         let finish = $k * periodc

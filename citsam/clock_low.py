@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from citsam import corners, datasheet, floor, hand_calculation, kit, netlist, shared, sizing as sizing_file, spice
+from citsam import corners, datasheet, floor, hand_calculation, kit, netlist, search_trial, shared, sizing as sizing_file, spice
 from citsam.shared import rst_table
 
 STEP_PS = 50
@@ -86,9 +86,10 @@ def classify(text, where):
         raise ClockLowError(f"{where}: the latch at the CLK rise of {5 - len(latch)} of the five cycles is missing")
     if kinds:
         return Outcome(kinds[0], latch)
-    if len(reset) != 2 or len(tdec) != 2:
+    measured = len(search_trial.MEASURED_CYCLES)
+    if len(reset) != measured or len(tdec) != measured:
         raise ClockLowError(f"{where}: the read bench passed but printed {len(reset)} reset figures and "
-                            f"{len(tdec)} decision times where two of each belong")
+                            f"{len(tdec)} decision times where {measured} of each belong")
     return Outcome("pass", latch, tuple(reset), tuple(tdec))
 
 
@@ -279,7 +280,7 @@ def repeats_signoff(result, run, tolerance_ps=0.5):
     """At the long end the study's deck is the signoff run's own, so its decision times must match."""
     logged = datasheet.logged_tdec(run, result.name)
     at_long = result.plain.probes[1][1]
-    if len(at_long.tdec_ps) != 2 or max(abs(a - b) for a, b in zip(at_long.tdec_ps, logged)) > tolerance_ps:
+    if len(at_long.tdec_ps) != len(logged) or max(abs(a - b) for a, b in zip(at_long.tdec_ps, logged)) > tolerance_ps:
         raise ClockLowError(f"at {result.name} the study's deck at the sign-off's CLK-low time gives decision "
                             f"times {at_long.tdec_ps} ps where the signoff run printed {tuple(logged)} ps")
 

@@ -274,7 +274,7 @@ def write_report(path, judged, specification, corners, command_text, commit, ela
         "copies of the extracted netlist with every wiring capacitor, and every wire resistor of an RC netlist, "
         "scaled by 0.8 and 1.2, written by "
         "``signoff/scale_wiring.py``, at ss −40 C, ss 125 C and ff 125 C. The offset row takes its 30 fixed "
-        "samples at Vpc = VDD at each corner, and the read rows the worse of the two measured cycles.",
+        "samples at Vpc = VDD at each corner, and the read rows the worst of the three measured cycles.",
         "",
         "Each figure is the worst over its corner's values, the one nearest the limit. A case fails where a row "
         "is missed or the block stops deciding. The energy row is out of reach at every corner of the "

@@ -121,8 +121,9 @@ def logged_tdec(run, corner):
     if len(runs) != 1:
         raise DatasheetError(f"{run}: {len(runs)} runs of the read bench at {corner}, not 1")
     values, failures = search_trial.read_log(runs[0] / "run.log")
-    if failures or len(values.get("tdec_ps", ())) != 2:
-        raise DatasheetError(f"{runs[0]}/run.log: the read bench printed no two decision times")
+    measured = len(search_trial.MEASURED_CYCLES)
+    if failures or len(values.get("tdec_ps", ())) != measured:
+        raise DatasheetError(f"{runs[0]}/run.log: the read bench printed no {measured} decision times")
     return values["tdec_ps"]
 
 
@@ -241,7 +242,7 @@ def model_defaults(path):
 
 
 def read_figures(values, names):
-    """The worse cycle's decision time and energy at each corner."""
+    """The worst cycle's decision time and energy at each corner."""
     found = {}
     for name in names:
         entry = {}

@@ -65,7 +65,7 @@ def plot(figures, limits, path, made_by):
         axis.set_ylim(0, max(limit, max(figures[name][key] for name in names)) * 1.15)
         axis.tick_params(axis="x", labelrotation=45, labelsize=7)
         axis.legend(fontsize=7, loc="lower right")
-    figure.suptitle("ltsa: read bench at each corner, worse of the two measured cycles", fontsize=9)
+    figure.suptitle("ltsa: read bench at each corner, worst of the three measured cycles", fontsize=9)
     figure.text(0.01, 0.01, made_by, fontsize=5)
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(path, dpi=110)
@@ -168,7 +168,7 @@ def write(path, sources, specification, chosen, worst, figures, fit, confirmed, 
         "", f"The worst decision time, {tdec.value.value:.1f} ps at {tdec.value.corner}, is the figure that the read "
         "bench printed in its log of the same run.",
         "", "Decision time and energy", "------------------------", "",
-        "Each figure is the worse of the read bench's two measured cycles at the corner.", "",
+        "Each figure is the worst of the read bench's three measured cycles at the corner.", "",
     ]
     lines += rst([("Corner", "tdec (ps)", "Energy (fJ)")] +
                  [(name, f"{figures[name]['tdec_ps']:.1f}", f"{figures[name]['energy_fj']:.1f}") for name in names])

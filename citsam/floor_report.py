@@ -190,7 +190,7 @@ def write_report(study, path):
         f"``doc/studies/energy_floor.py`` types. The floor and the buffered latches hold CLK high for "
         f"{FLOOR_HIGH_NS:g} ns instead of the bench's {BENCH_HIGH_NS:g} ns, so that their slow decisions complete. "
         f"The floor holds CLK low for {low['floor']:g} ns and the block for {low['block']:g} ns. Energy is the "
-        f"worse of the two measured cycles, split by the supply that delivered it.",
+        f"worst of the three measured cycles, split by the supply that delivered it.",
         "",
         "Floor of the topology",
         "---------------------",

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from citsam import spice
 from citsam.floor import BENCH_HIGH_NS, EXTRACTED_CASE, FLOOR_HIGH_NS, LEAK_HIGH_NS, FloorError, deck
-from citsam.search_trial import ENERGY_TERMS, Infeasible, read_figures, read_log, worst_corner
+from citsam.search_trial import ENERGY_TERMS, MEASURED_CYCLES, Infeasible, read_figures, read_log, worst_corner
 
 
 @dataclass
@@ -57,8 +57,10 @@ def simulate(job):
             result.failure = failures[0].removeprefix("read: FAIL: ")
         elif "tdec_ps" not in result.figures:
             result.failure = "no decision reached 0.9 VDD while CLK was high"
-        worse = max((0, 1), key=lambda cycle: sum(values.get(name, [0, 0])[cycle] for name in ENERGY_TERMS))
-        result.terms = {name: values[name][worse] for name in ENERGY_TERMS if len(values.get(name, ())) == 2}
+        measured = len(MEASURED_CYCLES)
+        worst = max(range(measured),
+                    key=lambda cycle: sum(values.get(name, [0] * measured)[cycle] for name in ENERGY_TERMS))
+        result.terms = {name: values[name][worst] for name in ENERGY_TERMS if len(values.get(name, ())) == measured}
     except (spice.SpiceError, Infeasible) as error:
         result.failure = str(error)
     return result

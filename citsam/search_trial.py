@@ -173,6 +173,9 @@ def judge_layout(folder, cell="ltsa"):
 
 
 ENERGY_TERMS = ("energy_vdd_fj", "energy_clk_fj", "energy_en_fj", "energy_bl_fj")
+# the read bench's measured cycles: the first read from the settled sampling state, and two that
+# follow a decision of the other sign
+MEASURED_CYCLES = (1, 3, 5)
 
 
 def own_checks(gds, extracted, cell="ltsa"):
@@ -233,21 +236,22 @@ def read_figures(values, failures, where, dvin):
     # A decision that never reaches 90 % of the swing while CLK is high has no tdec. The bench
     # then prints only the energy terms of each cycle, so the energy is their sum, and the
     # decision time and kickback are left unmeasured and so missed.
+    measured = len(MEASURED_CYCLES)
     count = len(values.get("tdec_ps", ()))
-    if count == 2:
+    if count == measured:
         names = ("tdec_ps", "energy_fj", "kick_mv")
     elif count == 0:
         names = ENERGY_TERMS
     else:
-        raise Infeasible("read", f"{where} printed {count} values of tdec_ps, not 2")
+        raise Infeasible("read", f"{where} printed {count} values of tdec_ps, not {measured}")
     for name in names:
-        if len(values.get(name, ())) != 2:
-            raise Infeasible("read", f"{where} printed {len(values.get(name, ()))} values of {name}, not 2")
-    if count == 2:
+        if len(values.get(name, ())) != measured:
+            raise Infeasible("read", f"{where} printed {len(values.get(name, ()))} values of {name}, not {measured}")
+    if count == measured:
         for name in names:
             figures[name] = max(values[name])
     else:
-        figures["energy_fj"] = max(sum(values[name][cycle] for name in ENERGY_TERMS) for cycle in (0, 1))
+        figures["energy_fj"] = max(sum(values[name][cycle] for name in ENERGY_TERMS) for cycle in range(measured))
     return figures
 
 

@@ -59,9 +59,11 @@ Each bitline is ``{cbl}`` to ground, and each output carries ``{cload}``.
 CLK has 50 ps edges and is high for 1 ns and low for the CLK-low time of
 ``sizing/ltsa.toml``, which the build writes to ``build/ltsa/clock.spice`` for
 the deck to include. The bench runs five cycles with the input signs
-+, +, −, −, + and measures cycles 3 and 5, so that each measured decision
-follows one of the other sign. A cycle runs as follows, with t the time from
-the start of the CLK fall.
++, +, −, −, + and measures cycles 1, 3 and 5. Cycle 1 starts from the settled
+sampling state of the operating point, as the first read after any idle time
+does. Cycles 3 and 5 each follow a decision of the other sign. Each row takes
+the worst of the three. A cycle runs as follows, with t the time from the
+start of the CLK fall.
 
 .. list-table::
    :header-rows: 1
@@ -117,7 +119,8 @@ The figures of each measured cycle are below.
      - VDD times the charge that vdd, clk, en and both precharge sources
        deliver over the cycle, from the start of one CLK fall to the next,
        counting only the intervals in which a source's current flows out of
-       it. The sink is not counted. It is the sum of ``energy_vdd_fj``,
+       it. Cycle 1 runs from the operating point, so it holds no reset of an
+       earlier decision and no bitline restore. The sink is not counted. It is the sum of ``energy_vdd_fj``,
        ``energy_clk_fj``, ``energy_en_fj`` and ``energy_bl_fj``.
    * - ``kick_mv``
      - The largest excursion of either bitline from its value when CLK

@@ -52,10 +52,10 @@ def test_the_read_bench_times_a_known_delay_for_each_sign(tmp_path):
     # 200 ps of line, then 0.8957 of the 50 ps edge to reach 1.08 V from a 50 mV start, less the
     # 25 ps to CLK's midpoint, and 2 ps of lag in the 100 ohm output resistor with 20 fF
     hand = 200 + 0.8957 * 50 - 25 + 2
-    assert figures["tdec_ps"] == [pytest.approx(hand, abs=5), pytest.approx(hand, abs=5)]
-    assert "read: cycle 3" in output and "read: cycle 5" in output
-    assert figures["kick_mv"] == [pytest.approx(0, abs=0.01)] * 2
-    assert figures["reset_err_mv"] == [pytest.approx(0, abs=0.1)] * 2
+    assert figures["tdec_ps"] == [pytest.approx(hand, abs=5)] * 3
+    assert "read: cycle 1" in output and "read: cycle 3" in output and "read: cycle 5" in output
+    assert figures["kick_mv"] == [pytest.approx(0, abs=0.01)] * 3
+    assert figures["reset_err_mv"] == [pytest.approx(0, abs=0.1)] * 3
 
 
 def test_the_read_bench_energy_of_a_capacitor_network(tmp_path):
@@ -66,7 +66,11 @@ def test_the_read_bench_energy_of_a_capacitor_network(tmp_path):
     supply = 3e-15 * vdd ** 2 * 1e15
     # each cycle restores one bitline, 50 fF of bench and 5 fF of cell, by dvin
     bitline = (50e-15 + 5e-15) * 0.05 * vdd * 1e15
-    for index in range(2):
+    # the first cycle starts from the settled state, so no CLK fall and no bitline restore falls in it
+    assert figures["energy_clk_fj"][0] == pytest.approx(clock, rel=0.05)
+    assert figures["energy_vdd_fj"][0] == pytest.approx(0, abs=0.01)
+    assert figures["energy_bl_fj"][0] == pytest.approx(0, abs=0.01)
+    for index in (1, 2):
         assert figures["energy_clk_fj"][index] == pytest.approx(clock, rel=0.05)
         assert figures["energy_vdd_fj"][index] == pytest.approx(supply, rel=0.05)
         assert figures["energy_bl_fj"][index] == pytest.approx(bitline, rel=0.05)
@@ -77,7 +81,7 @@ def test_the_reset_check_passes_a_slow_reset_given_time_and_fails_it_without(tmp
     (tmp_path / "long").mkdir()
     (tmp_path / "short").mkdir()
     figures, _ = run_bench(tmp_path / "long", "read.sp", "standin_slow_reset.spice", READ, clock_low="3n")
-    assert len(figures["tdec_ps"]) == 2
+    assert len(figures["tdec_ps"]) == 3
     figures, output = run_bench(tmp_path / "short", "read.sp", "standin_slow_reset.spice", READ, clock_low="1n")
     assert "tdec_ps" not in figures and "energy_fj" not in figures
     assert "read: FAIL: the latch at a CLK rise still holds the previous decision" in output

@@ -10,6 +10,9 @@ ROOT = Path(__file__).resolve().parents[1]
 LATCH = "\n".join(f"cycle_latch_{k}       =  {value:e}" for k, value in
                   zip(range(1, 6), (0.05, 0.0504, -0.0504, -0.0504, 0.0504)))
 PASSED = LATCH + """
+read: cycle 1
+tdec_ps = 3.1979840000e+02
+reset_err_mv = -1.3000000000e-02
 read: cycle 3
 tdec_ps = 3.0512180000e+02
 reset_err_mv = -4.048200000e-01
@@ -21,17 +24,18 @@ reset_err_mv = 4.0585000000e-01
 
 def outcome(kind):
     latch = {1: 0.05, 2: 0.0504, 3: -0.0504, 4: -0.0504, 5: 0.0504}
-    return clock_low.Outcome(kind, latch, (0.4, -0.4) if kind == "pass" else (), (305.0, 306.0) if kind == "pass"
-                             else ())
+    return clock_low.Outcome(kind, latch, (0.0, 0.4, -0.4) if kind == "pass" else (),
+                             (320.0, 305.0, 306.0) if kind == "pass" else ())
 
 
 def response(least_ps, failing="erase"):
     return lambda ps: outcome("pass" if ps >= least_ps else failing)
 
 
-def test_a_passing_log_gives_both_reset_figures():
+def test_a_passing_log_gives_the_reset_figure_of_each_measured_cycle():
     found = clock_low.classify(PASSED, "read.log")
-    assert found.passed and found.reset_mv == (-0.40482, 0.40585) and found.tdec_ps == (305.1218, 306.8876)
+    assert found.passed and found.reset_mv == (-0.013, -0.40482, 0.40585)
+    assert found.tdec_ps == (319.7984, 305.1218, 306.8876)
 
 
 @pytest.mark.parametrize("line, kind", [

@@ -47,7 +47,8 @@ The least CLK-low time of the block is 850 ps, at ss_cold. The sign-off runs the
 
 
 def value_lines():
-    """Two values of every row at every corner it names, the first corner's the worst of each row."""
+    """Two values of every row at every corner it names, and three of each read row as the read bench's three
+    measured cycles, the first corner's the worst of each row."""
     lines = []
     base = {"offset": -20.0, "decision_time": 300.0, "energy": 150.0, "kickback": 20.0, "area": 79.0,
             "sigma_model": -2.0, "sigma_ratio": -1.5, "offset_pc07": -28.0, "leakage": 2.0}
@@ -59,8 +60,9 @@ def value_lines():
             step = 0.9 ** index
             where = f"{name} cbl=50f cload=20f dvin=0.05 pc=1.0" if row.name in ("decision_time", "energy") \
                 else f"{name} pc=1.0"
-            lines.append((row.name, where, base[row.name] * step))
-            lines.append((row.name, where, base[row.name] * step * 0.99))
+            scales = (0.98, 1, 0.99) if row.name in ("decision_time", "energy", "kickback") else (1, 0.99)
+            for scale in scales:
+                lines.append((row.name, where, base[row.name] * step * scale))
     return lines
 
 
@@ -247,8 +249,16 @@ def test_a_stale_run_fails(tmp_path, at_root):
 def test_a_decision_time_unlike_the_bench_log_fails(tmp_path, at_root):
     run = make_run(tmp_path / "run")
     log = next((run / "spec" / "read").glob("tt_*")) / "run.log"
-    log.write_text("tdec_ps = 299.0\ntdec_ps = 297.0\n")
+    log.write_text("tdec_ps = 294.0\ntdec_ps = 299.0\ntdec_ps = 297.0\n")
     with pytest.raises(datasheet.DatasheetError, match="is not the read bench's 299 ps"):
+        datasheet.generate(arguments(tmp_path, run))
+
+
+def test_a_bench_log_of_two_measured_cycles_fails(tmp_path, at_root):
+    run = make_run(tmp_path / "run")
+    log = next((run / "spec" / "read").glob("tt_*")) / "run.log"
+    log.write_text("tdec_ps = 300.0\ntdec_ps = 297.0\n")
+    with pytest.raises(datasheet.DatasheetError, match="printed no 3 decision times"):
         datasheet.generate(arguments(tmp_path, run))
 
 

@@ -222,22 +222,25 @@ def test_a_garbled_filter_record_fails(recorded, message):
         search_space.study_filters(recorded)
 
 
-def test_the_read_figures_take_the_worse_cycle_and_fail_a_wrong_decision(tmp_path):
+def test_the_read_figures_take_the_worst_cycle_and_fail_a_wrong_decision(tmp_path):
     values = {f"cycle_{name}_{k}": [0.05 if k in (1, 2, 5) else -0.05] for k in range(1, 6)
               for name in ("input", "latch")}
-    values.update(tdec_ps=[390.0, 401.0], energy_fj=[81.0, 79.0], kick_mv=[12.0, 11.0])
+    values.update(tdec_ps=[390.0, 401.0, 395.0], energy_fj=[60.0, 81.0, 79.0], kick_mv=[12.0, 11.0, 11.5])
     figures = search_trial.read_figures(values, [], tmp_path / "run.log", 0.05)
     assert (figures["tdec_ps"], figures["energy_fj"], figures["kick_mv"]) == (401.0, 81.0, 12.0)
+    first = dict(values, tdec_ps=[410.6, 395.3, 396.5], energy_fj=[81.0, 79.0, 60.0], kick_mv=[11.0, 11.5, 12.0])
+    figures = search_trial.read_figures(first, [], tmp_path / "run.log", 0.05)
+    assert (figures["tdec_ps"], figures["energy_fj"], figures["kick_mv"]) == (410.6, 81.0, 12.0)
     stale = search_trial.read_figures(values, ["read: FAIL: the latch at a CLK rise still holds"], tmp_path, 0.05)
     assert "tdec_ps" not in stale
     with pytest.raises(search_trial.Infeasible, match="wrong way"):
         search_trial.read_figures(values, ["read: FAIL: a decision went the wrong way"], tmp_path, 0.05)
-    values["tdec_ps"] = [390.0]
-    with pytest.raises(search_trial.Infeasible, match="1 values of tdec_ps"):
+    values["tdec_ps"] = [390.0, 401.0]
+    with pytest.raises(search_trial.Infeasible, match="2 values of tdec_ps, not 3"):
         search_trial.read_figures(values, [], tmp_path / "run.log", 0.05)
     del values["tdec_ps"], values["energy_fj"], values["kick_mv"]
-    values.update(energy_vdd_fj=[20.0, 21.0], energy_clk_fj=[10.0, 10.0], energy_en_fj=[0.5, 0.5],
-                  energy_bl_fj=[70.0, 68.0])
+    values.update(energy_vdd_fj=[0.0, 20.0, 21.0], energy_clk_fj=[10.0, 10.0, 10.0], energy_en_fj=[0.5, 0.5, 0.5],
+                  energy_bl_fj=[0.0, 70.0, 68.0])
     slow = search_trial.read_figures(values, [], tmp_path / "run.log", 0.05)
     assert "tdec_ps" not in slow and "kick_mv" not in slow
     assert slow["energy_fj"] == pytest.approx(100.5)

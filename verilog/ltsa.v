@@ -2,7 +2,7 @@
 `timescale 1ps / 1fs
 
 module ltsa #(
-    parameter real TDEC_PS = 396.5,
+    parameter real TDEC_PS = 410.6,
     parameter real OFFSET_MV = 0.0,
     parameter real RESOLUTION_MV = 0.1,
     parameter real TLOW_MIN_PS = 5320.0
