@@ -378,26 +378,28 @@ for {set i 1} {$i < $gate_count} {incr i} {
     }
 }
 
-# Foot row beside the ring and the well, tail N3 foot N4 vss N4 foot N3 tail for each pair of
-# pairs. Every foot region then lies between an N3 and an N4 finger, so that the decision current
-# crosses no foot wire. Spare N4 fingers stand round the first vss region and spare N3 fingers at
-# the right end, each pair with a foot region of its own.
+# Foot row beside the ring and the well, vss N4 foot N3 tail N3 foot N4 vss for each pair of
+# pairs, so that two N3 fingers share each tail region. Every foot region then lies between an N3
+# and an N4 finger, so that the decision current crosses no foot wire. Spare N4 fingers stand
+# round the first vss region and spare N3 fingers round the first tail region, each pair with a
+# foot region of its own.
 proc foot_order {n3 n4} {
     set pairs [expr {min($n3, $n4)}]
-    set order [list tail]
+    set order [list vss]
     for {set i 0} {$i < $pairs / 2} {incr i} {
-        lappend order N3 foot N4 vss N4 foot N3 tail
+        lappend order N4 foot N3 tail N3 foot N4 vss
     }
     set spare [list]
     for {set i 0} {$i < ($n4 - $pairs) / 2} {incr i} {
         lappend spare N4 foot N4 vss
     }
-    set first [lsearch $order vss]
-    set order [concat [lrange $order 0 $first] $spare [lrange $order [expr {$first + 1}] end]]
+    set order [concat [lrange $order 0 0] $spare [lrange $order 1 end]]
+    set spare [list]
     for {set i 0} {$i < ($n3 - $pairs) / 2} {incr i} {
-        lappend order N3 foot N3 tail
+        lappend spare N3 foot N3 tail
     }
-    return $order
+    set first [lsearch $order tail]
+    return [concat [lrange $order 0 $first] $spare [lrange $order [expr {$first + 1}] end]]
 }
 
 set foot_sequence [foot_order $sizing(N3.fingers) $sizing(N4.fingers)]
@@ -495,7 +497,10 @@ for {set i 1} {$i <= $count} {incr i} {
     set first $i
 }
 
-foreach {net y} [list tail $tail_link_y foot $foot_link_y] {
+# The row's first region is vss, so the tail bus climbs to metal2 in the gap before the row and
+# runs on to the tail regions there.
+set tail_entry [expr {[lindex $foot_contacts 0] - 0.43}]
+foreach {net y start} [list tail $tail_link_y $tail_entry foot $foot_link_y {}] {
     set xs {}
     foreach region $foot_regions {
         lassign $region name x reach
@@ -505,15 +510,18 @@ foreach {net y} [list tail $tail_link_y foot $foot_link_y] {
         draw metal1 [expr {$x - 0.115}] [expr {min($y, $foot_y)}] [expr {$x + 0.115}] [expr {max($y, $foot_y)}]
         via_at $x $y
     }
-    wire metal2 [expr {[lindex $xs 0] - 0.13}] $y [expr {[lindex $xs end] + 0.13}] $y 0.13
+    if {$start eq ""} {
+        set start [lindex $xs 0]
+    }
+    wire metal2 [expr {$start - 0.13}] $y [expr {[lindex $xs end] + 0.13}] $y 0.13
 }
 
-# tail bus from the input row to the first tail region, whose bar reaches down to it
+# tail bus from the input row to its via before the foot row
 set tail_left [lindex $in_contacts 0]
-set tail_right [lindex $foot_contacts 0]
-wire metal1 [expr {$tail_left - 0.145}] $input_y $tail_right $input_y $rule(power_half)
-draw metal1 [expr {$tail_right - 0.16}] [expr {min($input_y - 0.15, $tail_link_y - 0.13)}] \
-    [expr {$tail_right + 0.16}] [expr {max($input_y + 0.15, $tail_link_y + 0.13)}]
+wire metal1 [expr {$tail_left - 0.145}] $input_y $tail_entry $input_y $rule(power_half)
+draw metal1 [expr {$tail_entry - 0.16}] [expr {min($input_y - 0.15, $tail_link_y - 0.13)}] \
+    [expr {$tail_entry + 0.16}] [expr {max($input_y + 0.15, $tail_link_y + 0.13)}]
+via_at $tail_entry $tail_link_y
 
 # The well sits just above the clock line, and higher where a tall foot row needs the room
 # under the vdd rail for its enable bar.
@@ -644,16 +652,17 @@ foreach x [list $x_bl $x_blb] {
     wire metal2 $x $clk_y $x $clk_level 0.13
     via_at $x $clk_y
 }
-# the clock line turns up between the well and the foot row to the bar over the N3 contacts
+# The clock line turns up between the well and the foot row and climbs to metal2 there, since
+# the N3 contacts stand inside the row over regions whose bars may reach above their level.
 set clk_turn_x [expr {$foot_gap + $rule(metal_space) + 0.13}]
 wire metal1 [expr {$x_bl - 0.16}] $clk_y [expr {$clk_turn_x + 0.115}] $clk_y $rule(bus_half)
 wire metal1 $clk_turn_x [expr {$clk_y - 0.115}] $clk_turn_x [expr {$foot_clk_level + 0.13}] $rule(bus_half)
-wire metal1 [expr {$clk_turn_x - 0.115}] $foot_clk_level [expr {[lindex $clk_pcs 0] + 0.16}] $foot_clk_level 0.13
+via_at $clk_turn_x $foot_clk_level
 foreach x $clk_pcs {
     mcon_at $x $foot_clk_level
     via_at $x $foot_clk_level
 }
-wire metal2 [lindex $clk_pcs 0] $foot_clk_level [lindex $clk_pcs end] $foot_clk_level 0.13
+wire metal2 [expr {$clk_turn_x - 0.13}] $foot_clk_level [expr {[lindex $clk_pcs end] + 0.13}] $foot_clk_level 0.13
 set clk_pin_x [lindex $clk_pcs end]
 
 # shield lines on the facing sides of the two rings

@@ -73,7 +73,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -60 0 0 {name=N1
-W=6.12
+W=6.36
 L=0.15
 nf=4
 mult=1
@@ -115,7 +115,7 @@ model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -60 0 1 {name=N2
-W=6.12
+W=6.36
 L=0.15
 nf=4
 mult=1
@@ -143,9 +143,9 @@ model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 180 180 0 0 {name=N4
-W=10
+W=20
 L=0.15
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" 
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -20,17 +20,17 @@ The port order is `bl blb outp outn clk en vdd vss`.
 
 | Device | W (um) | L (um) | Fingers |
 |---|---|---|---|
-| N1, N2 | 6.12 | 0.15 | 4 each |
+| N1, N2 | 6.36 | 0.15 | 4 each |
 | P1, P2 | 3.8 | 0.35 | 2 each |
 | P3, P4 | 0.96 | 0.36 | 1 each |
 | N3 | 10 | 0.15 | 2 |
-| N4 | 10 | 0.15 | 2 |
+| N4 | 20 | 0.15 | 4 |
 
-These are the sizes of trial 2 of the study that `doc/search_rc.rst` reports, the least-area trial that passes every filter of the search and meets the decision_time, kickback and area rows on the netlist with wire resistance. The sizing that the block started from is kept in `tests/cases/sizing_starting.toml`.
+The sizes are those of trial 2 of the study that `doc/search_rc.rst` reports, the least-area trial that passes every filter of the search and meets the decision_time, kickback and area rows on the netlist with wire resistance, with two changes made by hand. N4 takes four fingers in place of two. While CLK is low, N1 and N2 charge the floating tail towards VDD − Vtn, and the stronger foot removes that charge at the CLK rise, so that a first read after any CLK-low time meets decision_time. EN is static, so the wider N4 costs no energy. N1 and N2 take 1.59 um fingers in place of 1.53 um, the height that the area row leaves, for offset margin. `doc/attempts/first_read.rst` records the change and its attempts. The sizing that the block started from is kept in `tests/cases/sizing_starting.toml`.
 
 The input pair is one row of eight fingers in the order N1 N1 N2 N2 N2 N2 N1 N1, with a dummy finger at each end and a p+ guard ring around the row. Each dummy has its gate, drain and source on tail, so that LVS drops it as a shorted device. The outer region of each dummy reaches tail only through the dummy's gate, and the two tail regions beside the dummies, which carry one finger each, have contacts half as tall as the others, so that every finger of the pair sees the same source resistance. P1 to P4 share one n-well with an n+ ring. The outp and outn buses lie on opposite sides of each row, and the clock line runs between a vss line and a vdd line so that it couples to neither bus.
 
-N3 and N4 share one diffusion beside both the ring and the well, in the order tail N3 foot N4 vss N4 foot N3 tail, so that every foot region lies between an N3 and an N4 finger and the decision current crosses no foot wire. Each region of that row carries metal1 with a row of mcon cuts along its contact. The vss regions run down to the rail on metal1, the first tail region takes the tail bus from the input row, and the other tail and foot regions join on metal2. `doc/attempts/rc.rst` gives the resistance of each net before and after this layout.
+N3 and N4 share one diffusion beside both the ring and the well, in the order vss N4 foot N3 tail N3 foot N4 vss for each two fingers of N3, so that both N3 fingers share one tail region and each of their foot regions lies between an N3 and an N4 finger. The two N4 fingers beyond those stand round a vss region of their own at the left end, with a foot region between them. Each region of that row carries metal1 with a row of mcon cuts along its contact. The vss regions run down to the rail on metal1. The tail bus from the input row climbs to metal2 before the foot row and lands on the tail region, and the foot regions join on metal2. The clock also climbs to metal2 before the row and runs over it to the N3 contact above the tail region. `doc/attempts/rc.rst` gives the resistance of each net before and after an earlier mend of this row's metal, and `doc/attempts/first_read.rst` that of the present row.
 
 ## Building and signing off
 
