@@ -1,49 +1,49 @@
 Sensitivity fit
 ===============
 
-This report was written by ``citsam fit --corners all --samples 200 --checks --report doc/fit.rst`` at commit 4d632db. Do not edit it. Run the command again.
+This report was written by ``citsam fit --corners all --samples 200 --checks --report doc/fit.rst`` at commit f856e15. Do not edit it. Run the command again.
 
 The wide Monte Carlo ran 200 samples of cell ``ltsa`` from ``build/extracted/ltsa.spice``, in decks of up to 25 copies with seeds from 1000, at each corner and precharge level below. Each sample's offset was found by bisection on V(bl) − V(blb), and its thresholds were read at the operating point of the sampling state. The fit is offset = a·Diff(Vtn) + b·Diff(Vtp) + c on those samples.
 
 Fit
 ---
 
-======= ========= ===== ====== ====== ===== ====== ============== ==================== ====================
-Corner  Vpc (VDD) a     b      c (mV) cc_n  cc_p   rms error (mV) sigma predicted (mV) sigma simulated (mV)
-======= ========= ===== ====== ====== ===== ====== ============== ==================== ====================
-tt      0.7       0.677 0.439  -0.16  0.646 0.706  1.10           7.68                 7.76
-tt      0.8       0.911 0.086  0.05   0.983 0.133  0.74           7.31                 7.35
-tt      0.9       0.982 -0.004 0.06   0.993 -0.022 0.92           7.81                 7.87
-tt      1         0.978 -0.008 0.03   0.993 -0.028 0.89           7.78                 7.83
-tt_cold 0.7       0.875 0.152  -0.16  0.955 0.253  0.76           7.19                 7.23
-tt_cold 0.8       0.976 0.012  -0.07  0.992 0.005  0.99           7.76                 7.83
-tt_cold 0.9       0.987 0.001  -0.10  0.993 -0.012 0.95           7.85                 7.91
-tt_cold 1         0.988 0.002  -0.16  0.993 -0.012 0.91           7.85                 7.91
-tt_hot  0.7       0.533 0.703  -0.28  0.320 0.883  1.98           9.78                 9.98
-tt_hot  0.8       0.742 0.347  -0.10  0.776 0.588  0.38           7.30                 7.31
-tt_hot  0.9       0.918 0.089  -0.07  0.983 0.137  0.67           7.37                 7.40
-tt_hot  1         0.932 -0.009 -0.08  0.995 -0.032 0.76           7.41                 7.45
-ss_cold 0.7       0.924 0.048  -0.19  0.987 0.068  1.04           7.36                 7.43
-ss_cold 0.8       0.969 0.003  -0.06  0.991 -0.009 1.03           7.71                 7.78
-ss_cold 0.9       0.977 0.002  -0.05  0.992 -0.012 0.96           7.77                 7.83
-ss_cold 1         0.979 0.002  -0.08  0.993 -0.011 0.92           7.78                 7.84
-ss_hot  0.7       0.551 0.613  -0.24  0.415 0.853  1.86           8.94                 9.13
-ss_hot  0.8       0.801 0.212  0.05   0.911 0.380  0.46           6.89                 6.91
-ss_hot  0.9       0.938 0.026  0.13   0.993 0.030  0.81           7.46                 7.51
-ss_hot  1         0.934 -0.008 0.15   0.994 -0.029 0.82           7.43                 7.48
-ff_cold 0.7       0.752 0.361  -0.27  0.760 0.586  0.77           7.40                 7.44
-ff_cold 0.8       0.976 0.043  -0.22  0.991 0.051  0.85           7.77                 7.82
-ff_cold 0.9       1.017 -0.009 -0.30  0.993 -0.030 0.94           8.09                 8.14
-ff_cold 1         1.014 -0.007 -0.41  0.993 -0.027 0.93           8.06                 8.11
-ff_hot  0.7       0.669 0.684  -0.36  0.417 0.831  1.76           9.91                 10.07
-ff_hot  0.8       0.809 0.405  -0.28  0.749 0.606  0.40           8.09                 8.10
-ff_hot  0.9       0.952 0.160  -0.36  0.960 0.238  0.55           7.79                 7.81
-ff_hot  1         0.976 -0.002 -0.41  0.996 -0.018 0.70           7.76                 7.80
-======= ========= ===== ====== ====== ===== ====== ============== ==================== ====================
+======= ========= ===== ====== ====== ===== ===== ============== ==================== ====================
+Corner  Vpc (VDD) a     b      c (mV) cc_n  cc_p  rms error (mV) sigma predicted (mV) sigma simulated (mV)
+======= ========= ===== ====== ====== ===== ===== ============== ==================== ====================
+tt      0.7       0.659 0.427  -0.05  0.700 0.724 0.96           7.58                 7.64
+tt      0.8       0.919 0.090  0.02   0.984 0.220 0.70           7.41                 7.44
+tt      0.9       0.992 0.003  0.08   0.995 0.081 0.81           7.82                 7.86
+tt      1         0.988 -0.001 0.13   0.995 0.075 0.78           7.78                 7.82
+tt_cold 0.7       0.876 0.155  -0.19  0.958 0.329 0.80           7.29                 7.33
+tt_cold 0.8       0.985 0.022  -0.12  0.993 0.111 0.90           7.79                 7.84
+tt_cold 0.9       0.996 0.011  -0.08  0.994 0.094 0.84           7.86                 7.91
+tt_cold 1         0.997 0.010  -0.05  0.994 0.093 0.82           7.87                 7.91
+tt_hot  0.7       0.500 0.683  -0.09  0.398 0.893 1.67           9.37                 9.52
+tt_hot  0.8       0.737 0.342  -0.03  0.811 0.618 0.36           7.37                 7.38
+tt_hot  0.9       0.925 0.092  -0.04  0.985 0.222 0.61           7.45                 7.48
+tt_hot  1         0.940 -0.004 0.01   0.996 0.069 0.66           7.40                 7.43
+ss_cold 0.7       0.928 0.057  -0.25  0.985 0.171 1.07           7.40                 7.48
+ss_cold 0.8       0.978 0.015  -0.16  0.992 0.100 0.97           7.72                 7.78
+ss_cold 0.9       0.985 0.011  -0.08  0.994 0.094 0.87           7.77                 7.82
+ss_cold 1         0.988 0.011  -0.04  0.994 0.094 0.82           7.79                 7.84
+ss_hot  0.7       0.522 0.592  -0.05  0.489 0.864 1.57           8.58                 8.72
+ss_hot  0.8       0.803 0.210  0.04   0.924 0.435 0.45           7.01                 7.03
+ss_hot  0.9       0.948 0.032  0.08   0.994 0.128 0.72           7.51                 7.54
+ss_hot  1         0.941 -0.001 0.15   0.995 0.075 0.71           7.42                 7.45
+ff_cold 0.7       0.742 0.353  -0.18  0.797 0.615 0.70           7.42                 7.46
+ff_cold 0.8       0.986 0.048  -0.18  0.992 0.147 0.80           7.83                 7.87
+ff_cold 0.9       1.027 -0.001 -0.13  0.995 0.074 0.85           8.09                 8.13
+ff_cold 1         1.023 0.000  -0.08  0.995 0.077 0.82           8.06                 8.10
+ff_hot  0.7       0.637 0.668  -0.15  0.488 0.844 1.49           9.65                 9.77
+ff_hot  0.8       0.800 0.401  -0.15  0.785 0.636 0.39           8.16                 8.17
+ff_hot  0.9       0.955 0.162  -0.21  0.964 0.313 0.51           7.90                 7.92
+ff_hot  1         0.979 0.003  -0.19  0.997 0.082 0.62           7.71                 7.74
+======= ========= ===== ====== ====== ===== ===== ============== ==================== ====================
 
 The sigma predicted is the sigma of the model's predictions on the samples it was fitted to. The rms error is that of the offset against the model.
 
-b grows at every step as Vpc falls at tt, tt_hot, ss_hot, ff_hot. b does not grow at tt_cold from 1 to 0.9 VDD (b 0.002 then 0.001); at ss_cold from 1 to 0.9 VDD (b 0.002 then 0.002); at ff_cold from 1 to 0.9 VDD (b -0.007 then -0.009).
+b grows at every step as Vpc falls at tt, tt_cold, tt_hot, ss_cold, ss_hot, ff_hot. b does not grow at ff_cold from 1 to 0.9 VDD (b 0.000 then -0.001).
 
 Offset row
 ----------
@@ -53,13 +53,13 @@ The offset row judges \|mean\| + 3 sigma of 30 samples against 30 mV. Taking the
 ======= ========= ========== =================================
 Corner  Mean (mV) Sigma (mV) Probability of failing row offset
 ======= ========= ========== =================================
-tt      -0.46     7.83       0.0466
-tt_cold -0.65     7.91       0.0578
-tt_hot  -0.55     7.45       0.0173
-ss_cold -0.57     7.84       0.0485
-ss_hot  -0.32     7.48       0.0177
-ff_cold -0.92     8.11       0.0936
-ff_hot  -0.90     7.80       0.0489
+tt      0.40      7.82       0.0447
+tt_cold 0.24      7.91       0.0534
+tt_hot  0.27      7.43       0.0152
+ss_cold 0.25      7.84       0.0457
+ss_hot  0.41      7.45       0.0166
+ff_cold 0.21      8.10       0.0800
+ff_hot  0.08      7.74       0.0352
 ======= ========= ========== =================================
 
 Plots
@@ -67,42 +67,42 @@ Plots
 
 .. figure:: fit/scatter_tt.png
 
-   Offset against Diff(Vtn) and Diff(Vtp) at tt, made by citsam fit --corners all --samples 200 --checks --report doc/fit.rst at commit 4d632db.
+   Offset against Diff(Vtn) and Diff(Vtp) at tt, made by citsam fit --corners all --samples 200 --checks --report doc/fit.rst at commit f856e15.
 
 .. figure:: fit/correlation.png
 
-   Correlation of the offset with each term against Vpc, made by citsam fit --corners all --samples 200 --checks --report doc/fit.rst at commit 4d632db.
+   Correlation of the offset with each term against Vpc, made by citsam fit --corners all --samples 200 --checks --report doc/fit.rst at commit f856e15.
 
 Second simulations
 ------------------
 
-These ran in the same command at tt. For the finite differences, one deck held three copies of the circuit without mismatch. The second copy had the delvto of every N1 finger raised by 5 mV and the third that of every P2 finger, each with ``alter``. The offset was found by 16 bisection steps, and each slope is the change of offset over the change of Diff(Vtn) or Diff(Vtp) that the operating point reported. A PMOS threshold as ngspice reports it falls when delvto rises, so the P2 step lowers Diff(Vtp).
+These ran in the same command at tt. For the finite differences, one deck held 4 copies of the circuit without mismatch. For each pair, the delvto of every finger of its first device was raised by 5 mV in one copy and lowered by 5 mV in the next with ``alter`` (copies 1 and 2 N1, copies 3 and 4 P2). The offset was found by 16 bisection steps. A step on one device also moves the thresholds that the operating point reports for the other pairs, because it moves the bias of the sampling state, so the coefficients by difference solve the changes of offset against the changes of Diff(Vtn) and Diff(Vtp) in all the steps together. A PMOS threshold as ngspice reports it falls when delvto rises, so raising the delvto of P2 lowers Diff(Vtp).
 
 ========= ======== =============== ======== ===============
 Vpc (VDD) a fitted a by difference b fitted b by difference
 ========= ======== =============== ======== ===============
-0.7       0.677    0.666           0.439    0.417
-0.8       0.911    0.917           0.086    0.083
-0.9       0.982    0.988           -0.004   -0.001
-1         0.978    0.981           -0.008   -0.005
+0.7       0.659    0.668           0.427    0.429
+0.8       0.919    0.918           0.090    0.084
+0.9       0.992    0.986           0.003    -0.001
+1         0.988    0.980           -0.001   -0.005
 ========= ======== =============== ======== ===============
 
-The fitted a and the difference agree within 1.7 % at every level. Where the fitted b is 0.05 or more (0.7, 0.8 VDD), b agrees within 5.0 % with the same sign. Elsewhere b is too small for a relative comparison.
+The fitted a and the difference agree within 1.3 % at every level. Where the fitted b is 0.05 or more (0.7, 0.8 VDD), b agrees within 6.7 % with the same sign. Elsewhere b is too small for a relative comparison.
 
-signoff gives the samples of a row the seeds 1, 2 and on, and the offset row draws 30. citsam's single-copy decks with those 30 seeds at Vpc = 1 VDD gave a sigma of 9.04 mV and a mean of -0.33 mV. The wide Monte Carlo above gave 7.83 mV and -0.46 mV, so the two sigmas differ by 13 %. The offset row of ``signoff run``, read from ``build/signoff/ltsa/spec/offset``, gave 9.04 mV and -0.33 mV on its 30 samples, and its 30 samples of the same seeds differ from citsam's by 3.8e-09 mV at most.
+signoff gives the samples of a row the seeds 1, 2 and on, and the offset row draws 30. citsam's single-copy decks with those 30 seeds at Vpc = 1 VDD gave a sigma of 7.31 mV and a mean of -1.19 mV. The wide Monte Carlo above gave 7.82 mV and +0.40 mV, so the two sigmas differ by 7 %. The offset row of ``signoff run``, read from ``build/signoff/ltsa/spec/offset``, gave 7.31 mV and -1.19 mV on its 30 samples, and its 30 samples of the same seeds differ from citsam's by 3.7e-09 mV at most.
 
 For the speed figure, one wide deck at Vpc = 1 VDD was set against 2 samples whose 15 steps (the operating point, both ends of the bracket and every bisection step) each ran in an ngspice process of its own, on the same netlist and one after the other. Core-seconds are the processor time of the ngspice processes.
 
 ========= ====== ========================== =============================== =====
 Netlist   Copies Wide deck (samples/core-s) One run a step (samples/core-s) Ratio
 ========= ====== ========================== =============================== =====
-schematic 50     18.622                     0.400                           46.6
-extracted 25     1.915                      0.293                           6.5
+schematic 50     8.596                      0.226                           38.0
+extracted 25     0.788                      0.153                           5.2
 ========= ====== ========================== =============================== =====
 
-The wide deck's first copy and the first sample run a step at a time share a seed, and gave offsets of schematic +13.000 mV against +13.000 mV, and extracted -21.350 mV against -21.277 mV.
+The wide deck's first copy and the first sample run a step at a time share a seed, and gave offsets of schematic +12.781 mV against +12.781 mV, and extracted -5.237 mV against -5.237 mV.
 
 Run time
 --------
 
-The fit took 413 s of wall time and 2877 core-seconds of ngspice with 8 workers, or 0.49 samples per core-second, counting each sample once for all its levels.
+The fit took 1834 s of wall time and 7305 core-seconds of ngspice with 8 workers, or 0.19 samples per core-second, counting each sample once for all its levels.
