@@ -1,9 +1,9 @@
 Crossing study
 ==============
 
-This report was written by ``citsam crossings --report doc/crossings.rst`` at commit 17c679c. Do not edit it. Run the command again.
+This report was written by ``citsam crossings --report doc/crossings.rst`` at commit b604b61. Do not edit it. Run the command again.
 
-The read and offset benches ran with ``signoff sim`` on the configuration ``signoff/crossings.toml``, which adds the crossing corners to those of the locked specification and is never the sign-off. The skewed corners sf and fs run at −40 C and 125 C, the supply runs 5 % low at ss −40 C and ff 125 C, and ff 125 C at 5 % high is held only against the energy and kickback rows. The passive crossing runs two copies of the extracted netlist with every wiring capacitor, and every wire resistor of an RC netlist, scaled by 0.8 and 1.2, written by ``signoff/scale_wiring.py``, at ss −40 C, ss 125 C and ff 125 C. The offset row takes its 30 fixed samples at Vpc = VDD at each corner, and the read rows the worse of the two measured cycles.
+The read and offset benches ran with ``signoff sim`` on the configuration ``signoff/crossings.toml``, which adds the crossing corners to those of the locked specification and is never the sign-off. The skewed corners sf and fs run at −40 C and 125 C, the supply runs 5 % low at ss −40 C and ff 125 C, and ff 125 C at 5 % high is held only against the energy and kickback rows. The passive crossing runs two copies of the extracted netlist with every wiring capacitor, and every wire resistor of an RC netlist, scaled by 0.8 and 1.2, written by ``signoff/scale_wiring.py``, at ss −40 C, ss 125 C and ff 125 C. The offset row takes its 30 fixed samples at Vpc = VDD at each corner, and the read rows the worst of the three measured cycles.
 
 Each figure is the worst over its corner's values, the one nearest the limit. A case fails where a row is missed or the block stops deciding. The energy row is out of reach at every corner of the specification, so its figures are shown and compared but a miss of that row alone fails no case. It stays open in ``signoff/pending`` as ``ltsa:spec:energy``.
 
@@ -13,19 +13,19 @@ Figures at the crossings
 ================ ============================== =========== ========= =========== ============= =======
 Case             Conditions                     Offset (mV) tdec (ps) Energy (fJ) Kickback (mV) Verdict
 ================ ============================== =========== ========= =========== ============= =======
-sf_cold          sf, 1.2 V, -40 C, extracted    -27.7       295.5     153.4       11.9          holds
-sf_hot           sf, 1.2 V, 125 C, extracted    -26.4       364.3     172.1       20.4          holds
-fs_cold          fs, 1.2 V, -40 C, extracted    -28.3       282.7     157.9       22.7          holds
-fs_hot           fs, 1.2 V, 125 C, extracted    -28.4       386.1     184.9       29.1          holds
-ss_cold_1v14     ss, 1.14 V, -40 C, extracted   -27.3       340.9     133.7       12.2          holds
-ff_hot_1v14      ff, 1.14 V, 125 C, extracted   -27.6       357.9     167.1       26.2          holds
-ff_hot_1v26      ff, 1.26 V, 125 C, extracted   not held    not held  207.6       29.5          holds
-wire_0.8_ss_cold ss, 1.2 V, -40 C, wiring x 0.8 -27.4       294.9     145.7       13.4          holds
-wire_0.8_ss_hot  ss, 1.2 V, 125 C, wiring x 0.8 -26.1       379.5     164.7       21.8          holds
-wire_0.8_ff_hot  ff, 1.2 V, 125 C, wiring x 0.8 -27.5       321.9     181.1       27.5          holds
-wire_1.2_ss_cold ss, 1.2 V, -40 C, wiring x 1.2 -27.6       326.3     155.8       14.2          holds
-wire_1.2_ss_hot  ss, 1.2 V, 125 C, wiring x 1.2 -26.1       414.3     175.4       22.6          fails
-wire_1.2_ff_hot  ff, 1.2 V, 125 C, wiring x 1.2 -27.7       354.7     192.4       28.2          holds
+sf_cold          sf, 1.2 V, -40 C, extracted    -23.1       308.6     152.6       12.2          holds
+sf_hot           sf, 1.2 V, 125 C, extracted    -22.1       365.9     171.1       20.7          holds
+fs_cold          fs, 1.2 V, -40 C, extracted    -23.9       285.2     156.9       23.0          holds
+fs_hot           fs, 1.2 V, 125 C, extracted    -24.1       378.0     184.1       29.4          holds
+ss_cold_1v14     ss, 1.14 V, -40 C, extracted   -23.2       352.2     132.8       12.4          holds
+ff_hot_1v14      ff, 1.14 V, 125 C, extracted   -23.2       354.1     166.6       26.5          holds
+ff_hot_1v26      ff, 1.26 V, 125 C, extracted   not held    not held  207.2       29.7          holds
+wire_0.8_ss_cold ss, 1.2 V, -40 C, wiring x 0.8 -23.3       303.9     144.9       13.6          holds
+wire_0.8_ss_hot  ss, 1.2 V, 125 C, wiring x 0.8 -21.9       378.1     163.6       22.0          holds
+wire_0.8_ff_hot  ff, 1.2 V, 125 C, wiring x 0.8 -23.0       319.2     180.9       27.7          holds
+wire_1.2_ss_cold ss, 1.2 V, -40 C, wiring x 1.2 -23.3       335.2     154.6       14.5          holds
+wire_1.2_ss_hot  ss, 1.2 V, 125 C, wiring x 1.2 -21.9       412.9     173.8       22.9          fails
+wire_1.2_ff_hot  ff, 1.2 V, 125 C, wiring x 1.2 -23.2       351.4     191.7       28.5          holds
 ================ ============================== =========== ========= =========== ============= =======
 
 The plain corner beside each case
@@ -36,19 +36,19 @@ The plain corner is the sign-off corner nearest the case: tt at the same tempera
 ================ ============ =========== ========= =========== ============= ===============
 Case             Plain corner Offset (mV) tdec (ps) Energy (fJ) Kickback (mV) tdec change (%)
 ================ ============ =========== ========= =========== ============= ===============
-sf_cold          tt_cold      -27.9       275.1     155.7       17.2          +7.4
-sf_hot           tt_hot       -26.3       360.4     176.9       25.2          +1.1
-fs_cold          tt_cold      -27.9       275.1     155.7       17.2          +2.8
-fs_hot           tt_hot       -26.3       360.4     176.9       25.2          +7.1
-ss_cold_1v14     ss_cold      -27.5       310.4     150.8       13.8          +9.8
-ff_hot_1v14      ff_hot       -27.7       338.2     186.8       27.9          +5.8
-ff_hot_1v26      ff_hot       not held    not held  186.8       27.9          -
-wire_0.8_ss_cold ss_cold      -27.5       310.4     150.8       13.8          -5.0
-wire_0.8_ss_hot  ss_hot       -26.1       396.5     170.0       22.2          -4.3
-wire_0.8_ff_hot  ff_hot       -27.7       338.2     186.8       27.9          -4.8
-wire_1.2_ss_cold ss_cold      -27.5       310.4     150.8       13.8          +5.1
-wire_1.2_ss_hot  ss_hot       -26.1       396.5     170.0       22.2          +4.5
-wire_1.2_ff_hot  ff_hot       -27.7       338.2     186.8       27.9          +4.9
+sf_cold          tt_cold      -23.5       281.6     154.7       17.4          +9.6
+sf_hot           tt_hot       -22.0       358.1     175.9       25.5          +2.2
+fs_cold          tt_cold      -23.5       281.6     154.7       17.4          +1.3
+fs_hot           tt_hot       -22.0       358.1     175.9       25.5          +5.6
+ss_cold_1v14     ss_cold      -23.2       319.6     149.8       14.1          +10.2
+ff_hot_1v14      ff_hot       -23.1       335.3     186.3       28.1          +5.6
+ff_hot_1v26      ff_hot       not held    not held  186.3       28.1          -
+wire_0.8_ss_cold ss_cold      -23.2       319.6     149.8       14.1          -4.9
+wire_0.8_ss_hot  ss_hot       -21.9       395.3     168.7       22.5          -4.4
+wire_0.8_ff_hot  ff_hot       -23.1       335.3     186.3       28.1          -4.8
+wire_1.2_ss_cold ss_cold      -23.2       319.6     149.8       14.1          +4.9
+wire_1.2_ss_hot  ss_hot       -21.9       395.3     168.7       22.5          +4.4
+wire_1.2_ff_hot  ff_hot       -23.1       335.3     186.3       28.1          +4.8
 ================ ============ =========== ========= =========== ============= ===============
 
 Worst figure of each row
@@ -57,10 +57,10 @@ Worst figure of each row
 ============= ============== ====================== ===============
 Row           Limit          Worst at the crossings Case
 ============= ============== ====================== ===============
-offset        within ±30 mV  -28.43 mV              fs_hot
-decision_time at most 400 ps 414.3 ps               wire_1.2_ss_hot
-energy        at most 80 fJ  207.6 fJ               ff_hot_1v26
-kickback      at most 30 mV  29.48 mV               ff_hot_1v26
+offset        within ±30 mV  -24.09 mV              fs_hot
+decision_time at most 400 ps 412.9 ps               wire_1.2_ss_hot
+energy        at most 80 fJ  207.2 fJ               ff_hot_1v26
+kickback      at most 30 mV  29.72 mV               ff_hot_1v26
 ============= ============== ====================== ===============
 
 Failing cases
@@ -68,9 +68,9 @@ Failing cases
 
 Each failing case is listed in ``signoff/pending`` under its own item.
 
-- ``citsam:crossings:wire_1.2_ss_hot``: decision_time 414.3 against at most 400.
+- ``citsam:crossings:wire_1.2_ss_hot``: decision_time 412.9 against at most 400.
 
 Cost
 ----
 
-The study took 86 s of wall time and 10.1 core-minutes, counting signoff and every ngspice run that it waited for.
+The study took 262 s of wall time and 16.9 core-minutes, counting signoff and every ngspice run that it waited for.
