@@ -186,7 +186,7 @@ compare: $(VENV)/installed $(EXTRACTED)
 		|| grep -q '^offset,' build/offset/spec/values.csv; }
 	$(VENV)/bin/python -m citsam compare sizing/ltsa.toml $(EXTRACTED) \
 		tests/cases/sizing_pelgrom_only.toml $(PELGROM)/build/extracted/ltsa.spice \
-		--names 'the searched sizing,the Pelgrom-only sizing' --corners tt,ss_hot,ff_hot --samples 400 \
+		--names 'the block,the Pelgrom-only sizing' --corners tt,ss_hot,ff_hot --samples 400 \
 		--offset-runs build/signoff/ltsa/spec/offset $(PELGROM)/build/offset/spec/offset \
 		--report doc/compare.rst
 
