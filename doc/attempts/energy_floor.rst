@@ -1,9 +1,9 @@
 Energy floor study
 ==================
 
-This report was written by ``citsam floor --report doc/attempts/energy_floor.rst`` at commit 7db1c20. Do not edit it. Run the command again.
+This report was written by ``citsam floor --report doc/attempts/energy_floor.rst`` at commit 80a2dee. Do not edit it. Run the command again.
 
-Every deck is the read bench of ``benches/read.sp`` with 20 fF on each output, 50 fF bitlines, a 50 mV input and Vpc = 1 VDD, run by ngspice with one thread at the seven corners of the specification, without mismatch. The cells come from ``doc/studies/energy_floor.spice``, which ``doc/studies/energy_floor.py`` types. The floor and the buffered latches hold CLK high for 3 ns instead of the bench's 1 ns, so that their slow decisions complete. The floor holds CLK low for 10 ns and the block for 9 ns. Energy is the worse of the two measured cycles, split by the supply that delivered it.
+Every deck is the read bench of ``benches/read.sp`` with 20 fF on each output, 50 fF bitlines, a 50 mV input and Vpc = 1 VDD, run by ngspice with one thread at the seven corners of the specification, without mismatch. The cells come from ``doc/studies/energy_floor.spice``, which ``doc/studies/energy_floor.py`` types. The floor and the buffered latches hold CLK high for 3 ns instead of the bench's 1 ns, so that their slow decisions complete. The floor holds CLK low for 10 ns and the block for 9 ns. Energy is the worst of the three measured cycles, split by the supply that delivered it.
 
 Floor of the topology
 ---------------------
@@ -13,36 +13,36 @@ Every device but the input pair is at its least drawn size for its role: P1 and 
 ========== ============== ======= ========= ========================== =============== ========================== ======== ======== =============
 Sigma (mV) N1, N2 (um)    Corner  tdec (ps) Energy, CLK high 3 ns (fJ) Leakage (fJ/ns) Energy, CLK high 1 ns (fJ) vdd (fJ) clk (fJ) Bitlines (fJ)
 ========== ============== ======= ========= ========================== =============== ========================== ======== ======== =============
-7          4 x 2.03/0.15  tt      1128.3    84.1                       0.09            83.9                       17.2     4.1      62.7
-7          4 x 2.03/0.15  tt_cold 987.8     80.8                       0.03            80.7                       15.9     3.8      61.0
-7          4 x 2.03/0.15  tt_hot  1349.6    90.7                       0.55            89.6                       20.9     4.7      64.9
-7          4 x 2.03/0.15  ss_cold 1278.2    79.5                       0.16            79.2                       15.0     3.5      61.0
-7          4 x 2.03/0.15  ss_hot  1693.2    87.4                       0.65            86.1                       18.2     4.2      64.9
-7          4 x 2.03/0.15  ff_cold 806.9     82.0                       0.01            82.0                       16.8     4.1      60.9
-7          4 x 2.03/0.15  ff_hot  1146.6    95.8                       1.45            92.9                       26.1     4.9      64.7
-8          4 x 1.555/0.15 tt      975.2     74.8                       0.03            74.7                       14.1     4.1      56.5
-8          4 x 1.555/0.15 tt_cold 850.9     72.0                       0.01            72.0                       13.0     3.8      55.1
-8          4 x 1.555/0.15 tt_hot  1170.6    80.4                       0.40            79.6                       17.3     4.7      58.3
-8          4 x 1.555/0.15 ss_cold 1098.9    70.9                       0.06            70.8                       12.4     3.5      55.0
-8          4 x 1.555/0.15 ss_hot  1472.2    77.7                       0.28            77.1                       15.1     4.2      58.4
-8          4 x 1.555/0.15 ff_cold 695.9     73.1                       0.01            73.1                       13.8     4.2      55.1
-8          4 x 1.555/0.15 ff_hot  992.1     85.2                       1.41            82.3                       21.9     4.9      58.1
-9          4 x 1.23/0.15  tt      875.7     68.5                       0.02            68.4                       12.0     4.1      52.2
-9          4 x 1.23/0.15  tt_cold 762.6     66.1                       0.01            66.1                       11.1     3.8      51.0
-9          4 x 1.23/0.15  tt_hot  1053.6    73.3                       0.34            72.6                       14.8     4.6      53.7
-9          4 x 1.23/0.15  ss_cold 982.7     65.0                       0.02            65.0                       10.5     3.5      50.9
-9          4 x 1.23/0.15  ss_hot  1328.1    71.0                       0.17            70.7                       12.9     4.2      53.8
-9          4 x 1.23/0.15  ff_cold 624.6     67.1                       0.00            67.1                       11.8     4.1      51.1
-9          4 x 1.23/0.15  ff_hot  890.7     77.9                       1.40            75.1                       19.1     5.0      53.7
+7          4 x 2.03/0.15  tt      1192.2    84.1                       0.09            83.9                       17.2     4.1      62.7
+7          4 x 2.03/0.15  tt_cold 1035.8    80.8                       0.03            80.7                       15.9     3.8      61.0
+7          4 x 2.03/0.15  tt_hot  1400.7    90.7                       0.55            89.6                       20.9     4.7      64.9
+7          4 x 2.03/0.15  ss_cold 1344.4    79.5                       0.16            79.2                       15.0     3.5      61.0
+7          4 x 2.03/0.15  ss_hot  1771.8    87.4                       0.65            86.1                       18.2     4.2      64.9
+7          4 x 2.03/0.15  ff_cold 842.9     82.0                       0.01            82.0                       16.8     4.1      60.9
+7          4 x 2.03/0.15  ff_hot  1174.9    95.8                       1.45            92.9                       26.1     4.9      64.7
+8          4 x 1.555/0.15 tt      1023.5    74.8                       0.03            74.7                       14.1     4.1      56.5
+8          4 x 1.555/0.15 tt_cold 887.4     72.0                       0.01            72.0                       13.0     3.8      55.1
+8          4 x 1.555/0.15 tt_hot  1210.1    80.4                       0.40            79.6                       17.3     4.7      58.3
+8          4 x 1.555/0.15 ss_cold 1149.8    70.9                       0.06            70.8                       12.4     3.5      55.0
+8          4 x 1.555/0.15 ss_hot  1533.2    77.7                       0.28            77.1                       15.1     4.2      58.4
+8          4 x 1.555/0.15 ff_cold 723.1     73.1                       0.01            73.1                       13.8     4.2      55.1
+8          4 x 1.555/0.15 ff_hot  1014.3    85.2                       1.41            82.3                       21.9     4.9      58.1
+9          4 x 1.23/0.15  tt      913.6     68.5                       0.02            68.4                       12.0     4.1      52.2
+9          4 x 1.23/0.15  tt_cold 791.4     66.1                       0.01            66.1                       11.1     3.8      51.0
+9          4 x 1.23/0.15  tt_hot  1084.8    73.3                       0.34            72.6                       14.8     4.6      53.7
+9          4 x 1.23/0.15  ss_cold 1023.0    65.0                       0.02            65.0                       10.5     3.5      50.9
+9          4 x 1.23/0.15  ss_hot  1376.7    71.0                       0.17            70.7                       12.9     4.2      53.8
+9          4 x 1.23/0.15  ff_cold 645.9     67.1                       0.00            67.1                       11.8     4.1      51.1
+9          4 x 1.23/0.15  ff_hot  909.2     77.9                       1.40            75.1                       19.1     5.0      53.7
 ========== ============== ======= ========= ========================== =============== ========================== ======== ======== =============
 
 The leakage is the energy that each cycle gains when CLK stays high 4 ns instead of 3 ns, by a second run of each deck. The energy with the bench's CLK-high time takes 2 ns of it back out, and it is the floor's figure below. The terms by supply are those of the longer CLK-high time.
 
-At 7 mV the worst energy with the bench's CLK-high time is 92.9 fJ at ff_hot, and 6 of 7 corners exceed 80 fJ (tt, tt_cold, tt_hot, ss_hot, ff_cold, ff_hot). The decision takes 807 to 1693 ps, the longest at ss_hot.
+At 7 mV the worst energy with the bench's CLK-high time is 92.9 fJ at ff_hot, and 6 of 7 corners exceed 80 fJ (tt, tt_cold, tt_hot, ss_hot, ff_cold, ff_hot). The decision takes 843 to 1772 ps, the longest at ss_hot.
 
-At 8 mV the worst energy with the bench's CLK-high time is 82.3 fJ at ff_hot, and 1 of 7 corners exceed 80 fJ (ff_hot). The decision takes 696 to 1472 ps, the longest at ss_hot.
+At 8 mV the worst energy with the bench's CLK-high time is 82.3 fJ at ff_hot, and 1 of 7 corners exceed 80 fJ (ff_hot). The decision takes 723 to 1533 ps, the longest at ss_hot.
 
-At 9 mV the worst energy with the bench's CLK-high time is 75.1 fJ at ff_hot, and 0 of 7 corners exceed 80 fJ. The decision takes 625 to 1328 ps, the longest at ss_hot.
+At 9 mV the worst energy with the bench's CLK-high time is 75.1 fJ at ff_hot, and 0 of 7 corners exceed 80 fJ. The decision takes 646 to 1377 ps, the longest at ss_hot.
 
 Hand calculation at tt
 ----------------------
@@ -84,12 +84,12 @@ Net  Capacitance (fF)
 ==== ================
 bl   0.54
 blb  0.54
-outp 4.84
-outn 4.89
-clk  4.57
-en   0.92
-tail 6.20
-foot 4.04
+outp 4.86
+outn 4.91
+clk  4.48
+en   1.86
+tail 5.41
+foot 6.04
 ==== ================
 
 The sweep takes inverter sizes of 1, 2 and 4 units on two latches: the rebuilt block of ``sizing/ltsa.toml`` and the floor at 8 mV. The plain latch of each, with the same wiring estimate, is listed first.
@@ -97,14 +97,14 @@ The sweep takes inverter sizes of 1, 2 and 4 units on two latches: the rebuilt b
 ====================== ===== ================== ================= ================= ==========
 Cell                   Latch Inverters (N/P um) Worst tdec (ps)   Worst energy (fJ) Unmeasured
 ====================== ===== ================== ================= ================= ==========
-ltsa_wired_block       block none               345.1 at ss_hot   175.8 at ff_hot   none
-ltsa_buffered_block_x1 block 0.5 / 1            1084.0 at tt_cold 179.0 at ff_hot   ss_cold
-ltsa_buffered_block_x2 block 1 / 2              910.8 at ss_cold  185.6 at ff_hot   none
-ltsa_buffered_block_x4 block 2 / 4              592.5 at ss_cold  198.1 at ff_hot   none
-ltsa_wired_floor       floor none               1706.9 at ss_hot  104.7 at ff_hot   none
-ltsa_buffered_floor_x1 floor 0.5 / 1            2046.1 at ss_cold 112.2 at ff_hot   none
-ltsa_buffered_floor_x2 floor 1 / 2              1463.7 at ss_cold 118.5 at ff_hot   none
-ltsa_buffered_floor_x4 floor 2 / 4              1188.8 at ss_cold 131.7 at ff_hot   none
+ltsa_wired_block       block none               342.8 at ss_hot   178.0 at ff_hot   none
+ltsa_buffered_block_x1 block 0.5 / 1            1090.6 at tt_cold 180.5 at ff_hot   ss_cold
+ltsa_buffered_block_x2 block 1 / 2              916.5 at ss_cold  187.2 at ff_hot   none
+ltsa_buffered_block_x4 block 2 / 4              595.5 at ss_cold  199.9 at ff_hot   none
+ltsa_wired_floor       floor none               1793.0 at ss_hot  103.8 at ff_hot   none
+ltsa_buffered_floor_x1 floor 0.5 / 1            2116.3 at ss_cold 111.2 at ff_hot   none
+ltsa_buffered_floor_x2 floor 1 / 2              1529.8 at ss_cold 117.5 at ff_hot   none
+ltsa_buffered_floor_x4 floor 2 / 4              1249.0 at ss_cold 130.7 at ff_hot   none
 ====================== ===== ================== ================= ================= ==========
 
 The sweep's choice on the rebuilt block is ltsa_buffered_block_x4, the least worst energy among the sizes that meet 400 ps at every corner, or the fastest when none does. Its figures at every corner stand beside the plain block's below, as tdec (ps) / energy (fJ). The signoff run column comes from ``build/signoff/ltsa``. The study deck on the extracted block must agree with it within 1 %, and it shows what the wiring estimate leaves out.
@@ -112,13 +112,13 @@ The sweep's choice on the rebuilt block is ltsa_buffered_block_x4, the least wor
 ======= ============= ===================== =============== ================================
 Corner  Signoff run   Study deck, extracted Plain, estimate Buffered, ltsa_buffered_block_x4
 ======= ============= ===================== =============== ================================
-tt      306.9 / 163.5 306.9 / 163.5         261.1 / 153.5   339.8 / 171.6
-tt_cold 275.1 / 155.7 275.1 / 155.7         229.1 / 146.0   436.4 / 163.2
-tt_hot  360.4 / 176.9 360.4 / 176.9         313.6 / 166.1   295.0 / 185.8
-ss_cold 310.4 / 150.8 310.4 / 150.8         258.2 / 141.3   592.5 / 158.6
-ss_hot  396.5 / 170.0 396.5 / 170.0         345.1 / 159.5   352.8 / 178.8
-ff_cold 250.4 / 160.9 250.4 / 160.9         209.2 / 151.4   326.6 / 168.3
-ff_hot  338.2 / 186.8 338.2 / 186.8         292.9 / 175.8   248.7 / 198.1
+tt      312.6 / 162.5 312.6 / 162.5         266.7 / 155.0   339.9 / 172.6
+tt_cold 281.6 / 154.7 281.6 / 154.7         237.2 / 147.3   438.8 / 164.2
+tt_hot  358.1 / 175.9 358.1 / 175.9         311.3 / 168.0   288.3 / 187.3
+ss_cold 319.6 / 149.8 319.6 / 149.8         267.5 / 142.6   595.5 / 159.5
+ss_hot  395.3 / 168.7 395.3 / 168.7         342.8 / 161.0   346.8 / 179.9
+ff_cold 256.9 / 160.2 256.9 / 160.2         215.4 / 152.7   327.6 / 169.2
+ff_hot  335.3 / 186.3 335.3 / 186.3         290.4 / 178.0   241.4 / 199.9
 ======= ============= ===================== =============== ================================
 
 Unmeasured figures
@@ -129,4 +129,4 @@ Unmeasured figures
 Cost
 ----
 
-The study ran 105 decks in 14 s of wall time and 1.7 core-minutes of ngspice.
+The study ran 105 decks in 64 s of wall time and 2.8 core-minutes of ngspice.
