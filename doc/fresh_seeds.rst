@@ -1,7 +1,7 @@
 Fit on fresh seeds
 ==================
 
-This report was written by ``citsam reseed --report doc/fresh_seeds.rst`` at commit 3648330. Do not edit it. Run the command again.
+This report was written by ``citsam reseed --report doc/fresh_seeds.rst`` at commit 3e6a59f. Do not edit it. Run the command again.
 
 The wide Monte Carlo of ``citsam fit`` ran 800 samples at each precharge level at tt_cold, ss_cold and ff_cold, and 200 at tt, tt_hot, ss_hot and ff_hot, twice on the same extracted block, in decks seeded from 1000 and from 11000. The first set repeats the seeds of ``doc/fit.rst``, and the fits of its first 200 samples at each corner agree with that report's a, b and c within its rounding. The decks take consecutive seeds, so those are the report's copies. No committed report used the decks seeded from 11000. The fit reports used seeds from 1000, the confirming run seeds from 7000, the fit bench of row 6 seeds from 1000, 1500, 2000 and 2500, the speed check of the fit report seeds from 9000, and the offset rows seeds 1 to 30.
 
@@ -10,34 +10,34 @@ Each coefficient is given with its 95% percentile bootstrap interval from 2000 r
 ======= ========= ====================== ========================= ====================== ====================== ========================= ======================
 Corner  Vpc (VDD) a, seed 1              b, seed 1                 c (mV), seed 1         a, seed 11             b, seed 11                c (mV), seed 11
 ======= ========= ====================== ========================= ====================== ====================== ========================= ======================
-tt      0.7       0.677 (0.658 to 0.697) 0.439 (0.427 to 0.451)    -0.16 (-0.31 to -0.01) 0.654 (0.638 to 0.671) 0.448 (0.435 to 0.460)    0.04 (-0.11 to 0.18)
-tt      0.8       0.911 (0.897 to 0.925) 0.086 (0.079 to 0.093)    0.05 (-0.06 to 0.15)   0.917 (0.905 to 0.930) 0.095 (0.088 to 0.102)    0.01 (-0.09 to 0.10)
-tt      0.9       0.982 (0.965 to 1.000) -0.004 (-0.013 to 0.005)  0.06 (-0.06 to 0.19)   0.992 (0.978 to 1.007) 0.003 (-0.005 to 0.012)   -0.03 (-0.15 to 0.08)
-tt      1         0.978 (0.962 to 0.995) -0.008 (-0.016 to 0.001)  0.03 (-0.09 to 0.15)   0.989 (0.975 to 1.002) -0.002 (-0.010 to 0.006)  -0.08 (-0.20 to 0.03)
-tt_cold 0.7       0.874 (0.867 to 0.880) 0.156 (0.151 to 0.160)    -0.13 (-0.18 to -0.07) 0.875 (0.868 to 0.882) 0.162 (0.158 to 0.166)    -0.13 (-0.19 to -0.07)
-tt_cold 0.8       0.978 (0.970 to 0.986) 0.014 (0.009 to 0.019)    -0.16 (-0.23 to -0.10) 0.987 (0.979 to 0.995) 0.018 (0.014 to 0.023)    -0.16 (-0.23 to -0.10)
-tt_cold 0.9       0.990 (0.982 to 0.998) 0.002 (-0.003 to 0.007)   -0.22 (-0.28 to -0.15) 0.998 (0.990 to 1.006) 0.005 (0.001 to 0.010)    -0.22 (-0.28 to -0.15)
-tt_cold 1         0.990 (0.983 to 0.998) 0.002 (-0.003 to 0.007)   -0.29 (-0.35 to -0.23) 0.997 (0.990 to 1.005) 0.004 (-0.000 to 0.008)   -0.29 (-0.36 to -0.23)
-tt_hot  0.7       0.533 (0.498 to 0.568) 0.703 (0.683 to 0.723)    -0.28 (-0.56 to -0.01) 0.496 (0.468 to 0.526) 0.706 (0.685 to 0.726)    0.02 (-0.23 to 0.27)
-tt_hot  0.8       0.742 (0.734 to 0.749) 0.347 (0.342 to 0.352)    -0.10 (-0.15 to -0.04) 0.734 (0.726 to 0.741) 0.354 (0.349 to 0.358)    -0.04 (-0.10 to 0.01)
-tt_hot  0.9       0.918 (0.905 to 0.930) 0.089 (0.082 to 0.096)    -0.07 (-0.16 to 0.02)  0.924 (0.913 to 0.935) 0.095 (0.089 to 0.102)    -0.13 (-0.22 to -0.05)
-tt_hot  1         0.932 (0.917 to 0.947) -0.009 (-0.017 to -0.002) -0.08 (-0.19 to 0.02)  0.942 (0.930 to 0.953) -0.005 (-0.012 to 0.002)  -0.18 (-0.28 to -0.09)
-ss_cold 0.7       0.923 (0.915 to 0.932) 0.052 (0.047 to 0.058)    -0.16 (-0.23 to -0.09) 0.930 (0.921 to 0.939) 0.060 (0.055 to 0.065)    -0.15 (-0.22 to -0.07)
-ss_cold 0.8       0.971 (0.963 to 0.980) 0.006 (0.001 to 0.011)    -0.12 (-0.19 to -0.05) 0.980 (0.972 to 0.989) 0.010 (0.006 to 0.015)    -0.12 (-0.19 to -0.05)
-ss_cold 0.9       0.979 (0.971 to 0.987) 0.003 (-0.002 to 0.008)   -0.14 (-0.21 to -0.07) 0.987 (0.979 to 0.995) 0.006 (0.002 to 0.011)    -0.14 (-0.20 to -0.07)
-ss_cold 1         0.982 (0.974 to 0.989) 0.003 (-0.002 to 0.008)   -0.19 (-0.26 to -0.13) 0.989 (0.981 to 0.996) 0.005 (0.001 to 0.010)    -0.19 (-0.25 to -0.12)
-ss_hot  0.7       0.551 (0.519 to 0.583) 0.613 (0.594 to 0.632)    -0.24 (-0.50 to 0.02)  0.515 (0.490 to 0.543) 0.618 (0.597 to 0.638)    0.06 (-0.18 to 0.30)
-ss_hot  0.8       0.801 (0.793 to 0.810) 0.212 (0.207 to 0.217)    0.05 (-0.02 to 0.11)   0.801 (0.792 to 0.809) 0.220 (0.215 to 0.224)    0.06 (-0.00 to 0.12)
-ss_hot  0.9       0.938 (0.923 to 0.954) 0.026 (0.018 to 0.034)    0.13 (0.02 to 0.24)    0.948 (0.935 to 0.961) 0.033 (0.025 to 0.040)    0.05 (-0.05 to 0.16)
-ss_hot  1         0.934 (0.919 to 0.950) -0.008 (-0.016 to -0.000) 0.15 (0.04 to 0.26)    0.945 (0.932 to 0.957) -0.003 (-0.011 to 0.005)  0.05 (-0.05 to 0.15)
-ff_cold 0.7       0.750 (0.743 to 0.756) 0.363 (0.358 to 0.368)    -0.16 (-0.21 to -0.10) 0.739 (0.732 to 0.746) 0.370 (0.366 to 0.375)    -0.16 (-0.21 to -0.11)
-ff_cold 0.8       0.977 (0.970 to 0.985) 0.044 (0.039 to 0.049)    -0.32 (-0.38 to -0.26) 0.983 (0.976 to 0.990) 0.047 (0.043 to 0.052)    -0.33 (-0.39 to -0.27)
-ff_cold 0.9       1.019 (1.011 to 1.027) -0.008 (-0.013 to -0.003) -0.44 (-0.51 to -0.38) 1.026 (1.018 to 1.034) -0.006 (-0.010 to -0.001) -0.47 (-0.53 to -0.40)
-ff_cold 1         1.016 (1.008 to 1.024) -0.007 (-0.012 to -0.002) -0.57 (-0.63 to -0.50) 1.022 (1.015 to 1.030) -0.005 (-0.010 to -0.001) -0.59 (-0.65 to -0.52)
-ff_hot  0.7       0.669 (0.637 to 0.700) 0.684 (0.667 to 0.701)    -0.36 (-0.60 to -0.11) 0.636 (0.611 to 0.663) 0.686 (0.669 to 0.704)    -0.09 (-0.31 to 0.15)
-ff_hot  0.8       0.809 (0.801 to 0.817) 0.405 (0.400 to 0.409)    -0.28 (-0.34 to -0.23) 0.799 (0.792 to 0.807) 0.410 (0.406 to 0.414)    -0.22 (-0.28 to -0.17)
-ff_hot  0.9       0.952 (0.942 to 0.962) 0.160 (0.154 to 0.166)    -0.36 (-0.44 to -0.29) 0.955 (0.945 to 0.965) 0.166 (0.160 to 0.171)    -0.42 (-0.49 to -0.34)
-ff_hot  1         0.976 (0.963 to 0.990) -0.002 (-0.009 to 0.005)  -0.41 (-0.51 to -0.32) 0.984 (0.973 to 0.995) 0.003 (-0.004 to 0.009)   -0.51 (-0.61 to -0.42)
+tt      0.7       0.659 (0.642 to 0.675) 0.427 (0.416 to 0.438)    -0.05 (-0.18 to 0.08)  0.670 (0.652 to 0.688) 0.433 (0.422 to 0.444)    -0.08 (-0.22 to 0.04)
+tt      0.8       0.919 (0.907 to 0.932) 0.090 (0.083 to 0.098)    0.02 (-0.07 to 0.12)   0.908 (0.898 to 0.918) 0.092 (0.084 to 0.098)    0.07 (-0.02 to 0.16)
+tt      0.9       0.992 (0.977 to 1.006) 0.003 (-0.005 to 0.012)   0.08 (-0.04 to 0.18)   0.980 (0.968 to 0.992) 0.004 (-0.005 to 0.012)   0.14 (0.03 to 0.25)
+tt      1         0.988 (0.974 to 1.002) -0.001 (-0.009 to 0.007)  0.13 (0.02 to 0.23)    0.976 (0.964 to 0.988) -0.001 (-0.009 to 0.007)  0.20 (0.10 to 0.30)
+tt_cold 0.7       0.871 (0.865 to 0.878) 0.155 (0.151 to 0.159)    -0.21 (-0.26 to -0.16) 0.873 (0.867 to 0.880) 0.159 (0.155 to 0.163)    -0.20 (-0.25 to -0.15)
+tt_cold 0.8       0.981 (0.972 to 0.989) 0.015 (0.010 to 0.020)    -0.17 (-0.23 to -0.10) 0.982 (0.974 to 0.991) 0.019 (0.015 to 0.024)    -0.13 (-0.20 to -0.08)
+tt_cold 0.9       0.992 (0.984 to 1.000) 0.004 (-0.001 to 0.008)   -0.12 (-0.18 to -0.05) 0.993 (0.985 to 1.001) 0.007 (0.002 to 0.011)    -0.09 (-0.15 to -0.03)
+tt_cold 1         0.993 (0.985 to 1.000) 0.003 (-0.001 to 0.008)   -0.08 (-0.14 to -0.02) 0.992 (0.985 to 1.001) 0.006 (0.002 to 0.011)    -0.05 (-0.11 to 0.00)
+tt_hot  0.7       0.500 (0.471 to 0.527) 0.683 (0.663 to 0.701)    -0.09 (-0.32 to 0.15)  0.527 (0.496 to 0.555) 0.689 (0.669 to 0.709)    -0.20 (-0.44 to 0.01)
+tt_hot  0.8       0.737 (0.730 to 0.743) 0.342 (0.338 to 0.346)    -0.03 (-0.08 to 0.02)  0.738 (0.732 to 0.744) 0.345 (0.341 to 0.349)    -0.04 (-0.08 to 0.01)
+tt_hot  0.9       0.925 (0.914 to 0.936) 0.092 (0.085 to 0.098)    -0.04 (-0.12 to 0.05)  0.914 (0.905 to 0.923) 0.094 (0.087 to 0.100)    0.01 (-0.07 to 0.09)
+tt_hot  1         0.940 (0.928 to 0.952) -0.004 (-0.011 to 0.002)  0.01 (-0.09 to 0.09)   0.930 (0.920 to 0.940) -0.004 (-0.011 to 0.003)  0.06 (-0.02 to 0.15)
+ss_cold 0.7       0.921 (0.913 to 0.931) 0.053 (0.047 to 0.058)    -0.29 (-0.36 to -0.22) 0.927 (0.919 to 0.935) 0.059 (0.053 to 0.063)    -0.26 (-0.33 to -0.19)
+ss_cold 0.8       0.972 (0.963 to 0.981) 0.007 (0.002 to 0.013)    -0.22 (-0.28 to -0.15) 0.975 (0.967 to 0.984) 0.012 (0.007 to 0.016)    -0.17 (-0.24 to -0.11)
+ss_cold 0.9       0.980 (0.972 to 0.988) 0.004 (-0.001 to 0.009)   -0.13 (-0.19 to -0.07) 0.982 (0.974 to 0.991) 0.008 (0.003 to 0.012)    -0.10 (-0.16 to -0.04)
+ss_cold 1         0.984 (0.976 to 0.991) 0.004 (-0.000 to 0.009)   -0.08 (-0.14 to -0.02) 0.984 (0.977 to 0.992) 0.007 (0.003 to 0.011)    -0.05 (-0.11 to 0.00)
+ss_hot  0.7       0.522 (0.494 to 0.546) 0.592 (0.574 to 0.610)    -0.05 (-0.27 to 0.17)  0.545 (0.515 to 0.573) 0.599 (0.581 to 0.618)    -0.15 (-0.38 to 0.06)
+ss_hot  0.8       0.803 (0.795 to 0.812) 0.210 (0.205 to 0.216)    0.04 (-0.02 to 0.10)   0.798 (0.791 to 0.804) 0.214 (0.210 to 0.219)    0.06 (0.01 to 0.12)
+ss_hot  0.9       0.948 (0.935 to 0.961) 0.032 (0.025 to 0.040)    0.08 (-0.02 to 0.18)   0.936 (0.925 to 0.947) 0.033 (0.025 to 0.040)    0.14 (0.05 to 0.24)
+ss_hot  1         0.941 (0.928 to 0.954) -0.001 (-0.009 to 0.006)  0.15 (0.04 to 0.24)    0.931 (0.920 to 0.942) -0.002 (-0.009 to 0.006)  0.21 (0.12 to 0.31)
+ff_cold 0.7       0.742 (0.736 to 0.749) 0.362 (0.358 to 0.367)    -0.16 (-0.21 to -0.11) 0.743 (0.736 to 0.749) 0.364 (0.360 to 0.368)    -0.20 (-0.26 to -0.15)
+ff_cold 0.8       0.981 (0.974 to 0.989) 0.043 (0.039 to 0.047)    -0.22 (-0.27 to -0.16) 0.981 (0.974 to 0.989) 0.047 (0.043 to 0.051)    -0.19 (-0.25 to -0.14)
+ff_cold 0.9       1.023 (1.015 to 1.031) -0.008 (-0.013 to -0.003) -0.17 (-0.23 to -0.11) 1.023 (1.016 to 1.032) -0.005 (-0.009 to -0.001) -0.14 (-0.20 to -0.09)
+ff_cold 1         1.019 (1.011 to 1.027) -0.007 (-0.011 to -0.002) -0.12 (-0.18 to -0.05) 1.019 (1.011 to 1.027) -0.004 (-0.008 to 0.000)  -0.09 (-0.15 to -0.03)
+ff_hot  0.7       0.637 (0.611 to 0.662) 0.668 (0.652 to 0.684)    -0.15 (-0.36 to 0.06)  0.662 (0.636 to 0.688) 0.672 (0.656 to 0.690)    -0.26 (-0.47 to -0.06)
+ff_hot  0.8       0.800 (0.793 to 0.807) 0.401 (0.397 to 0.405)    -0.15 (-0.21 to -0.10) 0.804 (0.798 to 0.809) 0.403 (0.400 to 0.407)    -0.17 (-0.21 to -0.12)
+ff_hot  0.9       0.955 (0.946 to 0.964) 0.162 (0.157 to 0.167)    -0.21 (-0.29 to -0.14) 0.947 (0.940 to 0.955) 0.164 (0.159 to 0.169)    -0.18 (-0.24 to -0.11)
+ff_hot  1         0.979 (0.968 to 0.990) 0.003 (-0.003 to 0.009)   -0.19 (-0.28 to -0.11) 0.969 (0.960 to 0.978) 0.004 (-0.003 to 0.010)   -0.14 (-0.22 to -0.06)
 ======= ========= ====================== ========================= ====================== ====================== ========================= ======================
 
 .. image:: fresh_seeds.png
@@ -53,69 +53,69 @@ The power beside each interval is the chance that the interval of that pair woul
 ======================= ========================= ===== ========================= =====
 Pair at tt              seed 1                    Power seed 11                   Power
 ======================= ========================= ===== ========================= =====
-b(0.7 VDD) − b(0.8 VDD) 0.3531 (0.3371 to 0.3694) 1.000 0.3530 (0.3372 to 0.3686) 1.000
-b(0.8 VDD) − b(0.9 VDD) 0.0900 (0.0871 to 0.0932) 1.000 0.0917 (0.0882 to 0.0946) 1.000
-b(0.9 VDD) − b(1 VDD)   0.0041 (0.0032 to 0.0050) 1.000 0.0054 (0.0043 to 0.0064) 1.000
+b(0.7 VDD) − b(0.8 VDD) 0.3371 (0.3220 to 0.3516) 1.000 0.3414 (0.3265 to 0.3570) 1.000
+b(0.8 VDD) − b(0.9 VDD) 0.0867 (0.0839 to 0.0896) 1.000 0.0878 (0.0850 to 0.0906) 1.000
+b(0.9 VDD) − b(1 VDD)   0.0044 (0.0034 to 0.0055) 1.000 0.0046 (0.0036 to 0.0054) 1.000
 Verdict                 holds                           holds
 ======================= ========================= ===== ========================= =====
 
 ======================= ========================== ===== ========================= =====
 Pair at tt_cold         seed 1                     Power seed 11                   Power
 ======================= ========================== ===== ========================= =====
-b(0.7 VDD) − b(0.8 VDD) 0.1413 (0.1377 to 0.1449)  1.000 0.1437 (0.1402 to 0.1470) 1.000
-b(0.8 VDD) − b(0.9 VDD) 0.0120 (0.0111 to 0.0128)  1.000 0.0132 (0.0124 to 0.0141) 1.000
-b(0.9 VDD) − b(1 VDD)   0.0002 (-0.0003 to 0.0008) 0.129 0.0010 (0.0004 to 0.0016) 0.916
+b(0.7 VDD) − b(0.8 VDD) 0.1396 (0.1365 to 0.1429)  1.000 0.1401 (0.1368 to 0.1434) 1.000
+b(0.8 VDD) − b(0.9 VDD) 0.0116 (0.0107 to 0.0125)  1.000 0.0123 (0.0115 to 0.0131) 1.000
+b(0.9 VDD) − b(1 VDD)   0.0002 (-0.0002 to 0.0006) 0.149 0.0006 (0.0002 to 0.0010) 0.783
 Verdict                 holds                            holds
 ======================= ========================== ===== ========================= =====
 
 ======================= ========================= ===== ========================= =====
 Pair at tt_hot          seed 1                    Power seed 11                   Power
 ======================= ========================= ===== ========================= =====
-b(0.7 VDD) − b(0.8 VDD) 0.3564 (0.3381 to 0.3744) 1.000 0.3520 (0.3338 to 0.3704) 1.000
-b(0.8 VDD) − b(0.9 VDD) 0.2579 (0.2503 to 0.2657) 1.000 0.2583 (0.2509 to 0.2656) 1.000
-b(0.9 VDD) − b(1 VDD)   0.0985 (0.0967 to 0.1004) 1.000 0.1002 (0.0979 to 0.1023) 1.000
+b(0.7 VDD) − b(0.8 VDD) 0.3402 (0.3227 to 0.3569) 1.000 0.3432 (0.3257 to 0.3615) 1.000
+b(0.8 VDD) − b(0.9 VDD) 0.2504 (0.2432 to 0.2573) 1.000 0.2517 (0.2447 to 0.2590) 1.000
+b(0.9 VDD) − b(1 VDD)   0.0962 (0.0946 to 0.0979) 1.000 0.0977 (0.0960 to 0.0994) 1.000
 Verdict                 holds                           holds
 ======================= ========================= ===== ========================= =====
 
-======================= =========================== ===== ========================= =====
-Pair at ss_cold         seed 1                      Power seed 11                   Power
-======================= =========================== ===== ========================= =====
-b(0.7 VDD) − b(0.8 VDD) 0.0465 (0.0440 to 0.0491)   1.000 0.0494 (0.0469 to 0.0518) 1.000
-b(0.8 VDD) − b(0.9 VDD) 0.0031 (0.0022 to 0.0040)   1.000 0.0043 (0.0033 to 0.0052) 1.000
-b(0.9 VDD) − b(1 VDD)   -0.0000 (-0.0006 to 0.0006) 0.020 0.0007 (0.0001 to 0.0014) 0.647
+======================= =========================== ===== ========================== =====
+Pair at ss_cold         seed 1                      Power seed 11                    Power
+======================= =========================== ===== ========================== =====
+b(0.7 VDD) − b(0.8 VDD) 0.0455 (0.0432 to 0.0477)   1.000 0.0469 (0.0446 to 0.0493)  1.000
+b(0.8 VDD) − b(0.9 VDD) 0.0033 (0.0023 to 0.0043)   1.000 0.0039 (0.0030 to 0.0048)  1.000
+b(0.9 VDD) − b(1 VDD)   -0.0001 (-0.0008 to 0.0005) 0.008 0.0004 (-0.0002 to 0.0010) 0.300
 Verdict                 holds                             holds
-======================= =========================== ===== ========================= =====
+======================= =========================== ===== ========================== =====
 
 ======================= ========================= ===== ========================= =====
 Pair at ss_hot          seed 1                    Power seed 11                   Power
 ======================= ========================= ===== ========================= =====
-b(0.7 VDD) − b(0.8 VDD) 0.4008 (0.3806 to 0.4209) 1.000 0.3982 (0.3772 to 0.4194) 1.000
-b(0.8 VDD) − b(0.9 VDD) 0.1858 (0.1800 to 0.1917) 1.000 0.1867 (0.1806 to 0.1923) 1.000
-b(0.9 VDD) − b(1 VDD)   0.0342 (0.0332 to 0.0353) 1.000 0.0360 (0.0346 to 0.0372) 1.000
+b(0.7 VDD) − b(0.8 VDD) 0.3814 (0.3614 to 0.4004) 1.000 0.3851 (0.3656 to 0.4049) 1.000
+b(0.8 VDD) − b(0.9 VDD) 0.1782 (0.1730 to 0.1835) 1.000 0.1811 (0.1756 to 0.1868) 1.000
+b(0.9 VDD) − b(1 VDD)   0.0336 (0.0325 to 0.0346) 1.000 0.0346 (0.0335 to 0.0357) 1.000
 Verdict                 holds                           holds
 ======================= ========================= ===== ========================= =====
 
 ======================= ============================ ===== ============================ =====
 Pair at ff_cold         seed 1                       Power seed 11                      Power
 ======================= ============================ ===== ============================ =====
-b(0.7 VDD) − b(0.8 VDD) 0.3192 (0.3126 to 0.3256)    1.000 0.3232 (0.3170 to 0.3294)    1.000
-b(0.8 VDD) − b(0.9 VDD) 0.0524 (0.0513 to 0.0536)    1.000 0.0530 (0.0519 to 0.0540)    1.000
-b(0.9 VDD) − b(1 VDD)   -0.0012 (-0.0016 to -0.0008) 0.000 -0.0005 (-0.0009 to -0.0001) 0.000
+b(0.7 VDD) − b(0.8 VDD) 0.3194 (0.3134 to 0.3255)    1.000 0.3172 (0.3115 to 0.3232)    1.000
+b(0.8 VDD) − b(0.9 VDD) 0.0512 (0.0502 to 0.0522)    1.000 0.0518 (0.0507 to 0.0529)    1.000
+b(0.9 VDD) − b(1 VDD)   -0.0013 (-0.0017 to -0.0009) 0.000 -0.0010 (-0.0014 to -0.0006) 0.000
 Verdict                 fails                              fails
 ======================= ============================ ===== ============================ =====
 
 ======================= ========================= ===== ========================= =====
 Pair at ff_hot          seed 1                    Power seed 11                   Power
 ======================= ========================= ===== ========================= =====
-b(0.7 VDD) − b(0.8 VDD) 0.2796 (0.2648 to 0.2942) 1.000 0.2763 (0.2620 to 0.2910) 1.000
-b(0.8 VDD) − b(0.9 VDD) 0.2446 (0.2375 to 0.2520) 1.000 0.2445 (0.2374 to 0.2517) 1.000
-b(0.9 VDD) − b(1 VDD)   0.1618 (0.1598 to 0.1641) 1.000 0.1629 (0.1606 to 0.1651) 1.000
+b(0.7 VDD) − b(0.8 VDD) 0.2672 (0.2535 to 0.2807) 1.000 0.2692 (0.2551 to 0.2838) 1.000
+b(0.8 VDD) − b(0.9 VDD) 0.2390 (0.2319 to 0.2457) 1.000 0.2389 (0.2321 to 0.2460) 1.000
+b(0.9 VDD) − b(1 VDD)   0.1587 (0.1570 to 0.1605) 1.000 0.1605 (0.1585 to 0.1624) 1.000
 Verdict                 holds                           holds
 ======================= ========================= ===== ========================= =====
 
 These corners fail on the fresh seeds, and each is listed in ``signoff/pending`` under ``citsam:fresh_seeds:CORNER``.
 
-- ff_cold. b(0.9 VDD) − b(1 VDD) is -0.0005 (-0.0009 to -0.0001), which does not reach above zero.
+- ff_cold. b(0.9 VDD) − b(1 VDD) is -0.0010 (-0.0014 to -0.0006), which does not reach above zero.
 
 Bootstrap and normal theory
 ---------------------------
@@ -125,12 +125,12 @@ At tt and 0.7 VDD on the fresh seeds, the t interval of ordinary least squares a
 =========== ====================== ======================
 Coefficient Normal theory          Bootstrap
 =========== ====================== ======================
-a           0.654 (0.635 to 0.672) 0.654 (0.638 to 0.671)
-b           0.448 (0.437 to 0.459) 0.448 (0.435 to 0.460)
-c (mV)      0.04 (-0.11 to 0.18)   0.04 (-0.11 to 0.18)
+a           0.670 (0.654 to 0.687) 0.670 (0.652 to 0.688)
+b           0.433 (0.423 to 0.443) 0.433 (0.422 to 0.444)
+c (mV)      -0.08 (-0.22 to 0.05)  -0.08 (-0.22 to 0.04)
 =========== ====================== ======================
 
 Cost
 ----
 
-The two sets took 2565 s of wall time and 229.2 core-minutes of ngspice.
+The two sets took 8375 s of wall time and 589.5 core-minutes of ngspice.
