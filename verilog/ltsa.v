@@ -2,10 +2,10 @@
 `timescale 1ps / 1fs
 
 module ltsa #(
-    parameter real TDEC_PS = 410.6,
+    parameter real TDEC_PS = 395.3,
     parameter real OFFSET_MV = 0.0,
     parameter real RESOLUTION_MV = 0.1,
-    parameter real TLOW_MIN_PS = 5320.0
+    parameter real TLOW_MIN_PS = 5250.0
 ) (
     input  real bl,
     input  real blb,
