@@ -499,6 +499,13 @@ that test or run is not built yet, the entry says so.
        variant's fresh-seed rerun, which is to confirm that trend with the
        paired bootstrap, is not built.
 
+   * - First read after a long CLK low
+     - medium
+     - Tail settles near 1.0 V while CLK is low. Cycle 1 read 410.6 ps at
+       ss_hot, unmeasured.
+     - The read bench measures cycle 1. N4 takes four fingers.
+     - Row decision_time of ``signoff run``.
+
 Cases from a second reading of the plan
 =======================================
 

@@ -82,9 +82,9 @@ An RC netlist splits each net into pieces named `NET__*` that resistors join. `c
 | `benches/read.sp` | decision_time, energy, kickback | Five cycles with input signs +, +, −, −, + on 50 fF bitlines, cycles 1, 3 and 5 measured, printing `tdec_ps`, `energy_fj`, `kick_mv` and `reset_err_mv` |
 | `benches/standby.sp` | leakage | Operating point with EN and CLK low and the bitlines at VDD, printing `leak_na` |
 
-The read bench prints no figure, and its rows fail, when the bitline differential at a CLK rise is more than 0.5 mV from dvin, when the latch at a CLK rise after a decision of the other sign differs by more than 1 mV from the latch after one of the same sign, or when a decision goes the wrong way. Its CLK-low time comes from `sizing/ltsa.toml`, which holds the 9 ns of the trial that the sizing search chose.
+The read bench prints no figure, and its rows fail, when the bitline differential at a CLK rise is more than 0.5 mV from dvin, when the latch at a CLK rise after a decision of the other sign differs by more than 1 mV from the latch after one of the same sign, or when a decision goes the wrong way. Its CLK-low time comes from `sizing/ltsa.toml`, which holds the 9 ns of the trial that the sizing search chose. Cycle 1 starts from the settled sampling state, so the bench also measures the first read after any longer CLK-low time.
 
-`citsam clock-low` measures the least CLK-low time at which the read bench still passes. It takes the read deck of each corner from a `signoff run` folder of the files as they are, so that it runs the block's own RC netlist, and bisects the deck's CLK-low time to 50 ps between 200 ps, where the bench must fail, and the sizing file's setting, where it must pass and repeat the run's decision times. A time passes when every check of the bench holds and all five decisions are right. Where the bitline arrival check bounds a corner, the figure is the bench's, since the bench develops its bitlines within the CLK-low time, and the corner runs again with every bitline driven to its cycle's value from 300 ps before CLK falls until CLK rises. In a probe at tt on the run of commit c8479f4, that second bench still failed its arrival check at 200 and 2400 ps, where an output not yet reset pulls its bitline through the bench's 100 Ω switch, and passed at 4180 ps, where the first bench failed its erase check. `doc/clock_low.rst`, written by `make clock-low` at commit c8f56aa, gives each corner's figure, the check and probe that bounded it, the erase comparison that failed there, and a hand calculation at tt from P3's on-resistance and the total capacitance on outp. The least CLK-low time runs from 3360 ps at ff_cold to 5320 ps at ss_hot, the erase check bounds it at every corner, and the hand figure at tt, 2860 ps, is 0.68 of the 4220 ps measured. `verilog/ltsa.v` takes the worst corner's figure as TLOW_MIN_PS, and the datasheet gives it beside the sign-off's setting of 9 ns.
+`citsam clock-low` measures the least CLK-low time at which the read bench still passes. It takes the read deck of each corner from a `signoff run` folder of the files as they are, so that it runs the block's own RC netlist, and bisects the deck's CLK-low time to 50 ps between 200 ps, where the bench must fail, and the sizing file's setting, where it must pass and repeat the run's decision times. A time passes when every check of the bench holds and all five decisions are right. Where the bitline arrival check bounds a corner, the figure is the bench's, since the bench develops its bitlines within the CLK-low time, and the corner runs again with every bitline driven to its cycle's value from 300 ps before CLK falls until CLK rises. In a probe at tt on the run of commit c8479f4, that second bench still failed its arrival check at 200 and 2400 ps, where an output not yet reset pulls its bitline through the bench's 100 Ω switch, and passed at 4180 ps, where the first bench failed its erase check. `doc/clock_low.rst`, written by `make clock-low` at commit d756bf7, gives each corner's figure, the check and probe that bounded it, the erase comparison that failed there, and a hand calculation at tt from P3's on-resistance and the total capacitance on outp. The least CLK-low time runs from 3360 ps at ff_cold to 5250 ps at ss_hot, the erase check bounds it at every corner, and the hand figure at tt, 2889 ps, is 0.69 of the 4180 ps measured. `verilog/ltsa.v` takes the worst corner's figure as TLOW_MIN_PS, and the datasheet gives it beside the sign-off's setting of 9 ns.
 
 | Command | Does |
 |---|---|
@@ -171,7 +171,7 @@ The confirming run draws 400 wide Monte Carlo samples at Vpc = VDD at every corn
 | `citsam size --trials 0 --confirm COUNT` | Tries candidates in the order of the choice through the offset row in a scratch copy and the confirming run, and writes the first that stands |
 | `citsam confirm` | Runs the confirming Monte Carlo on `build/extracted/ltsa.spice`, or with `--from FILE` judges the samples that an earlier run wrote. `--offset-run DIR` judges and prints beside it the offset row of a `signoff run` folder, which must have simulated the same netlist |
 | `citsam trial FILE` | Draws, judges and simulates one sizing file as the search does, and prints its figures |
-| `citsam check-search FILE RUN` | Compares the `[search]` record of a sizing file with a `signoff run` folder. It fails when a recorded tdec or energy differs by more than 1 % from the worst cycle that sign-off simulated at that corner, or when the recorded area differs from sign-off's. `make test` does not run it, since the block's record holds the decision times that the search read on cycles 3 and 5 alone |
+| `citsam check-search FILE RUN` | Compares the `[search]` record of a sizing file with a `signoff run` folder. It fails when a recorded tdec or energy differs by more than 1 % from the worst cycle that sign-off simulated at that corner, or when the recorded area differs from sign-off's. `make test` does not run it, since the block's sizing is a hand change of a trial and holds no record |
 | `citsam size --margins` | Starts a study that holds decision_time and the offset inside their rows, and confirms against a probability of 0.05 |
 | `make size` | Runs the study ltsa-margin, with margins, which is to write `doc/search_margin.rst` |
 
@@ -181,11 +181,13 @@ The first least-area study of 160 trials held the model sigma to 7.0 mV, and fou
 
 The study ltsa-offset-bound of `doc/search_offset_bound.rst` ran 160 trials under the filters above on capacitance-only netlists, starting from the block of that time and the three trials nearest 400 ps of the earlier studies, whose sizes `sizing/starts/` holds. Its trial 158 met decision_time with 381.1 ps at ss_hot, but read 450.9 ps on the RC netlist of the same layout. The mended layout of `doc/attempts/rc.rst` brought that to 418.0 ps with the same sizes.
 
-The study ltsa-rc of `doc/search_rc.rst` then ran 100 trials under the same filters with every trial judged on its RC netlist, starting from the mended layout's sizing and two sizings with a wider foot, which `sizing/starts_rc/` holds. Two trials passed every filter and met decision_time, kickback and area. The least-area one, trial 2, passed its offset row in a scratch copy and the confirming run, and the block is built at it and signed off on its RC netlist. In the run of `make signoff` at commit 4d632db its worst decision time is 396.5 ps at ss_hot, and `doc/confirm.rst` gives its confirming figures.
+The study ltsa-rc of `doc/search_rc.rst` then ran 100 trials under the same filters with every trial judged on its RC netlist, starting from the mended layout's sizing and two sizings with a wider foot, which `sizing/starts_rc/` holds. Two trials passed every filter and met decision_time, kickback and area. The least-area one, trial 2, passed its offset row in a scratch copy and the confirming run, and the block was built at it and signed off on its RC netlist, with a worst decision time of 396.5 ps at ss_hot on the read bench of that time, which measured cycles 3 and 5 alone. The block has since taken N4 at four fingers and N1 and N2 at 1.59 um fingers by hand, and `doc/attempts/first_read.rst` records why.
 
-The study ltsa-stretch of `doc/search_stretch.rst` added the stretch filter and the Monte Carlo corner ff, 125 C, and ran 100 trials from the block and three sizings of it with a larger load pair, which `sizing/starts_stretch/` holds. Nineteen trials passed every filter and none met decision_time, so the command fell back to trial 67, which meets the stretch row in a scratch copy with 28.90 mV and misses decision_time with 486.1 ps at ss_hot. The block stays at trial 2, which meets decision_time. `doc/attempts/stretch.rst` gives the hand calculation of the least pair areas, the three attempts and why the stretch row and decision_time are not met together, and `doc/studies/load_term.py` fits the load pair's term of the model against its width and length over the study's trials.
+The study ltsa-stretch of `doc/search_stretch.rst` added the stretch filter and the Monte Carlo corner ff, 125 C, and ran 100 trials from the block and three sizings of it with a larger load pair, which `sizing/starts_stretch/` holds. Nineteen trials passed every filter and none met decision_time, so the command fell back to trial 67, which meets the stretch row in a scratch copy with 28.90 mV and misses decision_time with 486.1 ps at ss_hot. The block stayed at trial 2, which meets decision_time. `doc/attempts/stretch.rst` gives the hand calculation of the least pair areas, the three attempts and why the stretch row and decision_time are not met together, and `doc/studies/load_term.py` fits the load pair's term of the model against its width and length over the study's trials. On the present block the stretch row reads 21.8 mV at ss_cold on its 20 fixed samples and is met. The wide Monte Carlo of `doc/fit.rst` gives a sigma of 9.77 mV at ff_hot and 0.7 VDD, whose three times is 29.3 mV, so the row's margin rests mostly on its draw.
 
-The study ltsa-margin of `doc/search_margin.rst` ran with margins from the block and three sizings of it with a larger input pair, which `sizing/starts_margin/` holds, and was stopped after 37 trials. Seven trials passed every filter, every other simulated trial missed the stretch filter, and none met decision_time. The command's fallback, trial 29, misses decision_time and kickback, which the block meets, and was not taken. `doc/attempts/margin.rst` records the offset bound, the block's margins, why no sizing met both margins within the area row, and three attempts run with `citsam trial --margins`. The nearest, a wider foot under the larger input pair, met the offset bound with 384.3 ps at ss_hot and 89.04 um². The block stays at trial 2 of ltsa-rc, and `doc/confirm.rst` and `doc/confirm_fresh.rst` give its confirming runs at seeds 7 and 6029.
+The study ltsa-margin of `doc/search_margin.rst` ran with margins from the block and three sizings of it with a larger input pair, which `sizing/starts_margin/` holds, and was stopped after 37 trials. Seven trials passed every filter, every other simulated trial missed the stretch filter, and none met decision_time. The command's fallback, trial 29, misses decision_time and kickback, which the block meets, and was not taken. `doc/attempts/margin.rst` records the offset bound, the block's margins, why no sizing met both margins within the area row, and three attempts run with `citsam trial --margins`. The nearest, a wider foot under the larger input pair, met the offset bound with 384.3 ps at ss_hot and 89.04 um². The block stayed at trial 2 of ltsa-rc.
+
+`doc/confirm.rst` and `doc/confirm_fresh.rst`, written by `make confirm` at commit 0ecc1ab and `make confirm-fresh` at commit b3eb803 on the present block, give its confirming runs at seeds 7 and 6029. The greatest probability that a fresh draw fails the offset row is 0.119 at seed 7 and 0.101 at seed 6029, both at ff_cold.
 
 ## Hand-over views
 
@@ -218,7 +220,7 @@ Outside CI, `make crossings` runs the read and offset benches with `signoff sim`
 
 A case fails where a row is missed or the block stops deciding, and each failing case is listed in `signoff/pending` as `citsam:crossings:CASE`. The energy row is out of reach at every corner, so a miss of that row alone fails no case.
 
-`doc/crossings.rst` was written by `make crossings` at commit 17c679c on the block of trial 2 of ltsa-rc and its RC netlist, with the same figures as its run at commit c8f56aa. That block meets decision_time with 0.9 % of margin at ss_hot, and with its wiring scaled by 1.2 at ss 125 C it reads 414.3 ps, so that case is listed as `citsam:crossings:wire_1.2_ss_hot`. Every other case holds. `doc/fresh_seeds.rst` was written at commit 3648330 on the same block.
+`doc/crossings.rst` was written by `make crossings` at commit b604b61 on the block and its RC netlist. The block meets decision_time with 1.2 % of margin at ss_hot, and with its wiring scaled by 1.2 at ss 125 C it reads 412.9 ps, so that case is listed as `citsam:crossings:wire_1.2_ss_hot`. Every other case holds. `doc/fresh_seeds.rst` was written at commit 3648330 on the same block.
 
 ## Sign-off configuration
 
@@ -273,14 +275,16 @@ The clocked current-latch sense amplifier `clsa` takes the LTSA's ports, port or
 
 In the run of `signoff run signoff/clsa.toml` that `make test` made at commit 2bd5149, on the hand-sized block, DRC, LVS, extraction, LEF, lock, rebuilt and the faults pass, and the block measures 119.57 um². Every row is measured at every corner and missed but the stretch rows, and `signoff/pending` lists each as `clsa:spec:ROW` with its figure. That run had no fit bench on the variant. In the run of `make signoff-clsa` at commit 306e14e, which added the fit bench, rows sigma_model and sigma_ratio are met at every corner and level, at worst −0.89 % at tt and VDD and −0.77 % at tt_cold and VDD, and clsa_sign is caught with −100 % at tt and 0.7 VDD.
 
-| Row | LTSA, block of trial 2 of ltsa-rc, `make signoff` at ec2391e | CLSA, hand-sized block, `make test` at 2bd5149 |
+| Row | LTSA, the block, `signoff run` of the files of f856e15 | CLSA, hand-sized block, `make test` at 2bd5149, read rows from `signoff sim` at ab11b05 |
 |---|---|---|
-| offset, worst corner (mV) | 28.9 at ff_cold | 62.5 at ff_cold |
-| decision_time at ss_hot (ps) | 396.5 | 733.7 |
-| energy at ff_hot (fJ) | 186.8 | 180.3 |
-| kickback at ff_hot (mV) | 27.9 | 110.2 |
-| offset_pc07, worst corner (mV) | 36.3 at ff_hot | 23.2 at ff_hot |
-| area (um²) | 72.70 | 119.57 |
+| offset, worst corner (mV) | 24.2 at ff_cold | 62.5 at ff_cold |
+| decision_time at ss_hot (ps) | 395.3 | 762.8 |
+| energy at ff_hot (fJ) | 186.3 | 180.3 |
+| kickback at ff_hot (mV) | 28.1 | 122.8 |
+| offset_pc07, worst corner (mV) | 21.8 at ss_cold | 23.2 at ff_hot |
+| area (um²) | 79.99 | 119.57 |
+
+Both blocks' read rows take the worst of the read bench's three measured cycles. The decision times and kickback of the variant's study and attempts below were read on cycles 3 and 5 alone, with the bench of their time. On the hand-sized block cycle 1 reads 29.1 ps slower at ss_hot and 12.6 mV more kickback at ff_hot than the worse of those two.
 
 The variant's offset at VDD has a mean of −8.6 to −10.0 mV at every corner. In a copy of one offset deck of the run at ec2391e's files, at tt, with the kit's mismatch switch `MC_MM_SWITCH` at 0 its offset read −4.5 mV, so the layout still loads xp and xn unequally, mostly through their coupling to the outputs. The wide Monte Carlo of `doc/fit_clsa.rst` reads means of −2.2 to −3.0 mV at VDD on 200 samples. The offset row draws the same 30 seeds at every corner, so its means of −8.6 to −10.0 mV are one draw, about two standard errors from the wider mean. Its kickback is the hard row that the plan foresaw, three to four times the limit.
 
