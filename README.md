@@ -115,7 +115,7 @@ The samples come from a wide Monte Carlo deck. One ngspice process holds up to 2
 
 The fit bench draws 100 training samples and 50 fresh ones for each corner and seed, at all four precharge levels in one ngspice process for each deck. The training decks take seeds from 1000 times the seed that `signoff` gives, and the fresh decks from 500 above that. It prints `sigma_ratio_err_pct`, the sigma of the model's predictions on its training samples against their Monte Carlo sigma, and `sigma_err_pct`, the sigma that the model explains on the fresh samples, sqrt(max(0, var(sim) − var(sim − pred))), against theirs. Only the second sees the sign of b. It also prints a, b, c_mv, cc_n, cc_p, rms_error_mv and sigma_mc_mv, and for the variant d and cc_i as well. The variant's bench draws 50 training samples and 30 fresh ones in decks of 10 copies. Its RC netlist grows dearer a copy as a deck grows: at tt, at one level with six transients, a deck of 25 copies took 14.1 core-seconds and one of 10 copies 2.9.
 
-`doc/compare.rst` was written by `make compare` at commit 17c679c on the block of trial 2 of ltsa-rc and its RC netlist, and repeats the figures of its run at commit 11c3dd9 with a column for a. Its Pelgrom-only sizing, N1/N2 4 x 1.165/0.2, is sized by the area rule for the 8.0 mV bound of the search.
+`doc/compare.rst` was written by `make compare` at commit 0134656 on the block and its RC netlist. Its Pelgrom-only sizing, N1/N2 4 x 1.165/0.2, is sized by the area rule for the 8.0 mV bound of the search, and spends 1.864 um² of gate on N1 and N2 against the block's 1.908 um². At 0.7 VDD the block's Monte Carlo sigma is 11.2 to 18.5 % below the Pelgrom-only sizing's at tt, ss_hot and ff_hot, and at VDD 1.6 to 4.7 % above it.
 
 `signoff` runs the bench once for each level, corner and seed, and may start the four levels of one corner and seed together. Each deck's thresholds and offsets are therefore stored under `build/cache/`, keyed by the SHA-256 of the deck text and `.spiceinit`, and a file lock on each key lets one run simulate a deck while the others go on to other decks or wait for it. Any change to the netlist, models, seed or control section gives a new key.
 
@@ -183,7 +183,7 @@ The study ltsa-offset-bound of `doc/search_offset_bound.rst` ran 160 trials unde
 
 The study ltsa-rc of `doc/search_rc.rst` then ran 100 trials under the same filters with every trial judged on its RC netlist, starting from the mended layout's sizing and two sizings with a wider foot, which `sizing/starts_rc/` holds. Two trials passed every filter and met decision_time, kickback and area. The least-area one, trial 2, passed its offset row in a scratch copy and the confirming run, and the block was built at it and signed off on its RC netlist, with a worst decision time of 396.5 ps at ss_hot on the read bench of that time, which measured cycles 3 and 5 alone. The block has since taken N4 at four fingers and N1 and N2 at 1.59 um fingers by hand, and `doc/attempts/first_read.rst` records why.
 
-The study ltsa-stretch of `doc/search_stretch.rst` added the stretch filter and the Monte Carlo corner ff, 125 C, and ran 100 trials from the block and three sizings of it with a larger load pair, which `sizing/starts_stretch/` holds. Nineteen trials passed every filter and none met decision_time, so the command fell back to trial 67, which meets the stretch row in a scratch copy with 28.90 mV and misses decision_time with 486.1 ps at ss_hot. The block stayed at trial 2, which meets decision_time. `doc/attempts/stretch.rst` gives the hand calculation of the least pair areas, the three attempts and why the stretch row and decision_time are not met together, and `doc/studies/load_term.py` fits the load pair's term of the model against its width and length over the study's trials. On the present block the stretch row reads 21.8 mV at ss_cold on its 20 fixed samples and is met. The wide Monte Carlo of `doc/fit.rst` gives a sigma of 9.77 mV at ff_hot and 0.7 VDD, whose three times is 29.3 mV, so the row's margin rests mostly on its draw.
+The study ltsa-stretch of `doc/search_stretch.rst` added the stretch filter and the Monte Carlo corner ff, 125 C, and ran 100 trials from the block and three sizings of it with a larger load pair, which `sizing/starts_stretch/` holds. Nineteen trials passed every filter and none met decision_time, so the command fell back to trial 67, which meets the stretch row in a scratch copy with 28.90 mV and misses decision_time with 486.1 ps at ss_hot. The block stayed at trial 2, which meets decision_time. `doc/attempts/stretch.rst` gives the hand calculation of the least pair areas, the three attempts and why the stretch row and decision_time are not met together, and `doc/studies/load_term.py` fits the load pair's term of the model against its width and length over the study's trials. On the present block the stretch row reads 21.8 mV at ss_cold on its 20 fixed samples and is met. The wide Monte Carlo gives a sigma at ff_hot and 0.7 VDD of 9.77 mV on the 200 samples of `doc/fit.rst` and 10.35 mV on the 400 of `doc/compare.rst`, whose three times is 31.1 mV, so the row's pass rests on its draw and `citsam:stretch_offset_pc07` stays listed.
 
 The study ltsa-margin of `doc/search_margin.rst` ran with margins from the block and three sizings of it with a larger input pair, which `sizing/starts_margin/` holds, and was stopped after 37 trials. Seven trials passed every filter, every other simulated trial missed the stretch filter, and none met decision_time. The command's fallback, trial 29, misses decision_time and kickback, which the block meets, and was not taken. `doc/attempts/margin.rst` records the offset bound, the block's margins, why no sizing met both margins within the area row, and three attempts run with `citsam trial --margins`. The nearest, a wider foot under the larger input pair, met the offset bound with 384.3 ps at ss_hot and 89.04 um². The block stayed at trial 2 of ltsa-rc.
 
@@ -220,7 +220,7 @@ Outside CI, `make crossings` runs the read and offset benches with `signoff sim`
 
 A case fails where a row is missed or the block stops deciding, and each failing case is listed in `signoff/pending` as `citsam:crossings:CASE`. The energy row is out of reach at every corner, so a miss of that row alone fails no case.
 
-`doc/crossings.rst` was written by `make crossings` at commit b604b61 on the block and its RC netlist. The block meets decision_time with 1.2 % of margin at ss_hot, and with its wiring scaled by 1.2 at ss 125 C it reads 412.9 ps, so that case is listed as `citsam:crossings:wire_1.2_ss_hot`. Every other case holds. `doc/fresh_seeds.rst` was written at commit 3648330 on the same block.
+`doc/crossings.rst` was written by `make crossings` at commit b604b61 on the block and its RC netlist. The block meets decision_time with 1.2 % of margin at ss_hot, and with its wiring scaled by 1.2 at ss 125 C it reads 412.9 ps, so that case is listed as `citsam:crossings:wire_1.2_ss_hot`. Every other case holds. `doc/fresh_seeds.rst` was written by `make fresh-seeds` at commit 3e6a59f on the same block. The trend holds at every corner but ff_cold, where b(0.9 VDD) − b(1.0 VDD) is −0.0010 (−0.0014 to −0.0006) on 800 fresh samples, and that corner stays listed as `citsam:fresh_seeds:ff_cold`.
 
 ## Sign-off configuration
 
