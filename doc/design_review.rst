@@ -506,6 +506,13 @@ that test or run is not built yet, the entry says so.
      - The read bench measures cycle 1. N4 takes four fingers.
      - Row decision_time of ``signoff run``.
 
+   * - The model's delay and unequal output loads
+     - low
+     - TDEC_PS read as the worst delay, yet the block slows near its trip
+       point. Unequal loads on outp and outn shift the offset.
+     - The datasheet states both.
+     - ``doc/datasheet.rst``.
+
 Cases from a second reading of the plan
 =======================================
 

@@ -120,6 +120,8 @@ def test_a_whole_datasheet_from_a_run(tmp_path, at_root):
     assert "The worst decision time, 300.0 ps at tt," in text
     assert re.search(r"\nLeast CLK low, measured +850 ps at ss_cold\n", text)
     assert re.search(r"\nCLK low in the sign-off's read bench +9 ns\n", text)
+    assert re.search(r"\nLoad on each output +20 fF, equal on outp and outn\. Any difference", text)
+    assert "decision with 50 mV beyond the trip point. The block decides later for a smaller input" in text
     assert "by ``citsam clock-low --report doc/clock_low.rst`` at commit 2468ace" in text
     assert (tmp_path / "sheet" / "datasheet.png").stat().st_size > 0
     by_name = {entry.row.name: entry for entry in worst}
