@@ -657,7 +657,17 @@ foreach x [list $x_bl $x_blb] {
 set clk_turn_x [expr {$foot_gap + $rule(metal_space) + 0.13}]
 wire metal1 [expr {$x_bl - 0.16}] $clk_y [expr {$clk_turn_x + 0.115}] $clk_y $rule(bus_half)
 wire metal1 $clk_turn_x [expr {$clk_y - 0.115}] $clk_turn_x [expr {$foot_clk_level + 0.13}] $rule(bus_half)
-via_at $clk_turn_x $foot_clk_level
+# A low clock level brings the via beside the end of the vss shield line, so there its metal1 pad
+# runs along the riser, whose width keeps the spacing.
+if {abs($foot_clk_level - ($pring_top - $rule(ring_width) / 2.0)) < $rule(bus_half) + 0.13 + $rule(metal_space)} {
+    draw metal1 [expr {$clk_turn_x - 0.13}] [expr {$foot_clk_level - 0.16}] [expr {$clk_turn_x + 0.13}] \
+        [expr {$foot_clk_level + 0.16}]
+    draw metal2 [expr {$clk_turn_x - 0.13}] [expr {$foot_clk_level - 0.16}] [expr {$clk_turn_x + 0.13}] \
+        [expr {$foot_clk_level + 0.16}]
+    square via1 $clk_turn_x $foot_clk_level 0.13
+} else {
+    via_at $clk_turn_x $foot_clk_level
+}
 foreach x $clk_pcs {
     mcon_at $x $foot_clk_level
     via_at $x $foot_clk_level
