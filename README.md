@@ -135,7 +135,7 @@ Each copy keeps its mismatch at every precharge level, so the fits at two levels
 | N3 | 2 or 4 | 0.42 to 5.0 | 0.15 to 0.3 |
 | N4 | 2, 4 or 6 | 0.42 to 5.0 | 0.15 to 0.3 |
 
-Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 ns. The sizings in `tests/cases/sizing_range_*.toml` are the corners of this range. `make range` builds each of them with `make candidate CANDIDATE=FILE CHECKS=drc,lvs` and runs the own layout checks on it, together with `tests/cases/sizing_blb_clk_short.toml` and `sizing_m1_spacing.toml`, two sizings inside the range that the first generator drew with a short and a spacing error. The foot row stands beside the rows, so N3 and N4 may take taller fingers than the input pair, and the well moves up where a foot row would reach the vdd rail. In a run of `make range` at commit 53e311d, all six pass DRC and LVS and the four corners pass the own checks, while the other two read 0.207 and 0.221 fF in the symmetry check against its 0.2 fF, and a trial like them ends as infeasible.
+Widths and lengths step by 0.01 um, and the CLK-low time by 0.5 ns from 3 to 10 ns. The sizings in `tests/cases/sizing_range_*.toml` are the corners of this range. `make range` builds each of them with `make candidate CANDIDATE=FILE CHECKS=drc,lvs` and runs the own layout checks on it, together with `tests/cases/sizing_blb_clk_short.toml` and `sizing_m1_spacing.toml`, two sizings inside the range that the first generator drew with a short and a spacing error. The foot row stands beside the rows, so N3 and N4 may take taller fingers than the input pair, and the well moves up where a foot row would reach the vdd rail. `make range` also builds the Pelgrom-only sizing of `make compare`. In a run of `make range` at commit 88c0e94, all seven pass DRC and LVS, and the four corners and the Pelgrom-only sizing pass the own checks, while the other two read 0.209 and 0.222 fF in the symmetry check against its 0.2 fF, and a trial like them ends as infeasible.
 
 A trial writes its candidate into a run folder of its own under `build/search/`, which holds the sizing file, a small configuration with the read bench, and links to the generator, benches and package. There it runs the Magic generator, `signoff run --only drc,lvs` and `signoff extract` with the parasitics that `signoff/ltsa.toml` sets for the cell, so that the trial sees the netlist that sign-off simulates, and then the project's own layout and symmetry checks. It takes the area from the bounding box of the generator's GDS. It then runs the read bench with `signoff sim` at ss and ff at −40 C and 125 C, and fits a and b to 50 wide Monte Carlo samples at ss, −40 C, ss, 125 C and ff, 125 C, at Vpc of VDD and 0.7 VDD. A study started before the stretch filter, which the first studies below were, fitted at ss only. A candidate that the sizing file refuses, that the generator cannot draw, that has a DRC error or an LVS mismatch, that fails an own layout check, or whose simulation fails ends as an infeasible trial with its reason, and the study goes on.
 
