@@ -102,9 +102,9 @@ Attempts
 
 Each attempt was drawn by the generator, judged for DRC and LVS with
 ``make candidate CHECKS=drc,lvs`` in a scratch copy, extracted with
-resistance, and run on the read bench at every corner with ``signoff sim``. A change of layout
-renumbers the devices of the extracted netlist and so draws the offset row's
-30 samples afresh, and each attempt's offset row ran with
+resistance, and run on the read bench at every corner with ``signoff sim``.
+A change of layout renumbers the devices of the extracted netlist and so
+draws the offset row's 30 samples afresh, and each attempt's offset row ran with
 ``signoff sim signoff/ltsa.toml offset --samples 30 --at pc=1.0`` in its copy.
 The block of trial 2 reads 28.92 mV at ff_cold there.
 
@@ -142,13 +142,16 @@ to 148 Ω. Both meet decision_time and fail the offset row at ff_cold, which
 the block meets, and were left out.
 
 Attempts 1 and 2 hold the input pair's fingers at the same places in the
-extracted netlist, and their offset rows read the same draw within the
-systematic change: a sigma of 9.40 and 9.38 mV at ff_cold against 8.30 mV
-from 400 wide samples. Attempt 3 gives N1 and N2 the 0.06 um of cell height
+extracted netlist, X0, X4, X5, X9, X11, X15, X19 and X20, and their offset
+rows read the same draw: a sigma of 9.40 and 9.38 mV at ff_cold, against
+8.35 mV from 400 wide samples of the same input pair on the block of trial 2
+at seed 7. Attempt 3 gives N1 and N2 the 0.06 um of cell height
 that the area row leaves, 3.9 % more gate area and 1.9 % less model sigma.
 Its extracted netlist orders the devices otherwise, and its offset row reads a
 sigma of 7.57 mV at ff_cold. Most of the 6 mV between attempts 2 and 3 is
-therefore the draw, not the design. The confirming runs, which draw 400
+therefore the draw, not the design. A sizing with N4 at 2 × 6 um, drawn
+only for this probe, whose 20 devices Magic also orders otherwise, read
+23.88 mV at ff_cold on the same input pair as the block of trial 2. The confirming runs, which draw 400
 samples, are what judge the change of offset.
 
 Attempt 3 is the block. On its RC netlist ``citsam confirm`` gave a
